@@ -1,0 +1,287 @@
+"""Command benches of Dryss: python3 -m dryss.bench loop|tuning|blocks."""
+
+import argparse
+import os
+import resource
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, measure, spice
+
+REFERENCE_HZ = 50e6
+WINDOW = (0.28, 0.72)  # tuning window as fractions of VDD
+PRESET_MID = 0.5
+STEP_PS = 20.0
+CLOSED_LOOP_S = 2.5e-6
+SETTLED_CYCLES = 40
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    corner: str
+    behavioural: bool = False
+    log: list = field(default_factory=list)
+
+    @classmethod
+    def from_environment(cls, behavioural=False):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"the bench needs {', '.join(missing)} in its environment")
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        if behavioural:
+            netlist = ROOT / "spice/behavioural/cells.spice"
+        return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), netlist,
+                   float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"], behavioural)
+
+    @classmethod
+    def standalone(cls, bench, corner_name, behavioural=False):
+        """The files that signoff would give, written under build/ for a run from make."""
+        settings = corners.corner(corner_name)
+        folder = ROOT / "build" / bench / corner_name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(corners.header(corner_name))
+        netlist = ROOT / "spice/behavioural/cells.spice"
+        if not behavioural:
+            netlist = folder / "cells.spice"
+            netlist.write_text(corners.netlist(ROOT / "build/netlist"))
+        return cls(folder, folder / "header.spice", netlist, settings["vdd"], corner_name, behavioural)
+
+    def includes(self, top=True):
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if top:
+            lines.append(f'.include "{ROOT}/spice/dryss.spice"')
+        return "\n".join(lines)
+
+    def ring_start(self, prefix):
+        """Initial conditions that kick the ring out of its balanced operating point."""
+        if self.behavioural:
+            return f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0"
+        return f".ic v({prefix}xvco.r1)=0"
+
+    def simulate(self, name, body):
+        log = spice.run(self.folder, name, body)
+        self.log.append((name, spice.analysis_seconds(log)))
+        return log
+
+
+def bit_sources(prefix, value, width, vdd, node_prefix=""):
+    """Static control bits, MSB first in the port order."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"v{prefix.lower()}{bit} {node_prefix}{prefix}{bit} 0 dc {level}")
+    return lines
+
+
+def wrdata_block(path, vectors):
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(vectors)}"]
+
+
+def edges(table, node, vdd, edge="rise"):
+    return measure.crossings(table["time"], table[node], vdd / 2, edge)
+
+
+# OSCILLATOR SWEEPS
+
+def loaded_oscillator(setup, points, name, n_value=24):
+    """Frequencies of the vco loaded by the real divider, sampler tap and dcc input, one run per (band, vctrl, guess)."""
+    vdd = setup.vdd
+    body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}",
+            "xbias vdd 0 en nbias pbias bias",
+            "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco",
+            "xdivider vdd 0 ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst div pulse divider",
+            "xsspd vdd 0 ref tap sclk vs vdc sspd", "vref ref 0 dc 0",
+            "xdcc vdd 0 nbias ck en far farb dccout dcc", "vfar far 0 dc 0", "vfarb farb 0 dc {vdd}",
+            "vrst rst 0 dc 0", "vctrl vctrl 0 dc 0.9"]
+    body += bit_sources("band", 0, 4, vdd) + bit_sources("n", n_value, 5, vdd) + bit_sources("m", 4, 3, vdd)
+    body += [setup.ring_start(""), ".control"]
+    for index, (band, vctrl, guess) in enumerate(points):
+        step = spice.maxstep(1.5 * guess)
+        stop = 3e-9 + 30 / guess
+        for bit in range(4):
+            body.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0.0}")
+        body += [f"alter vctrl dc = {vctrl:.6f}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+        body += wrdata_block(f"{name}_{index}.txt", ["v(ck)", "i(vvdd)"]) + ["destroy all"]
+    body += [".endc"]
+    setup.simulate(name, "\n".join(body))
+    found = []
+    for index, (band, vctrl, guess) in enumerate(points):
+        table = measure.read_wrdata(setup.folder / f"{name}_{index}.txt", ["time", "v(ck)"])
+        rising = edges(table, "v(ck)", vdd)
+        rising = rising[rising > 3e-9]
+        if len(rising) < 8:
+            raise BenchError(f"the oscillator gave {len(rising)} edges at band {band}, VCTRL {vctrl:.3f} V")
+        found.append(measure.frequency(rising[2:]))
+    return found
+
+
+# CLOSED LOOP
+
+def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, name, m_value=4, trim=16):
+    """The whole core at one set of codes, started from VCTRL and VDC, with the pumps on only when closed."""
+    vdd = setup.vdd
+    frequency = n_value * REFERENCE_HZ
+    step = spice.maxstep(frequency)
+    half = 0.5 / REFERENCE_HZ
+    body = [setup.includes(), "vvdd vdd 0 {vdd}",
+            f"vrefsource refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
+            "rref refsource ref 50",
+            "ven_bias en_bias 0 dc {vdd}", "ven_helper en_helper 0 dc 0", "ven_dcc en_dcc 0 dc {vdd}",
+            "vpreset preset 0 dc 0", "vpsel1 psel1 0 dc 0", "vpsel0 psel0 0 dc 0",
+            # Enables get real edges, as the logic will drive them.
+            "vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
+            ("ven_sscp en_sscp 0 pwl(0 0 4n 0 4.1n {vdd})" if closed else "ven_sscp en_sscp 0 dc 0")]
+    body += bit_sources("band", band, 4, vdd) + bit_sources("n", n_value, 5, vdd)
+    body += bit_sources("m", m_value, 3, vdd) + bit_sources("trim", trim, 5, vdd)
+    body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
+             "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
+    body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
+             setup.ring_start("xdut."), f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "run"]
+    body += wrdata_block(f"{name}.txt", ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", "v(xdut.vs)", "v(xdut.vctrl)", "v(spine_far)",
+                                         "i(vvdd)"])
+    body += [".endc"]
+    setup.simulate(name, "\n".join(body))
+    return measure.read_wrdata(setup.folder / f"{name}.txt",
+                               ["time", "v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", "v(xdut.vs)", "i(vvdd)"])
+
+
+def open_loop_frequency(setup, table, start):
+    rising = edges(table, "v(xdut.ck)", setup.vdd)
+    return measure.frequency(rising[rising > start])
+
+
+def tap_average(table, start):
+    """Mean of the tap over whole ring cycles after start."""
+    time, tap = table["time"], table["v(xdut.tap)"]
+    mid = (tap[time > start].max() + tap[time > start].min()) / 2
+    rising = measure.crossings(time, tap, mid, "rise")
+    rising = rising[rising > start]
+    window = (time >= rising[0]) & (time <= rising[-1])
+    return np.trapezoid(tap[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def choose_band(setup, target, vdd):
+    """Band whose mid-window frequency lies nearest the target, and the local Kvco there."""
+    middle = PRESET_MID * vdd
+    guesses = [target * (1.0 if setup.behavioural else 1.6 / (1 + 0.25 * band)) for band in range(16)]
+    bands = [0] if setup.behavioural else list(range(16))
+    mids = loaded_oscillator(setup, [(band, middle, guesses[band]) for band in bands], "bands")
+    best = bands[int(np.argmin([abs(f - target) for f in mids]))]
+    low, high = loaded_oscillator(setup, [(best, middle - 0.05, target), (best, middle + 0.05, target)], "kvco")
+    return best, (high - low) / 0.1, dict(zip(bands, mids))
+
+
+def loop(setup, n_value):
+    target = n_value * REFERENCE_HZ
+    vdd = setup.vdd
+    band, kvco, _ = choose_band(setup, target, vdd)
+    if kvco <= 0:
+        raise BenchError(f"the oscillator's gain at band {band} is {kvco / 1e6:.1f} MHz/V, not positive")
+
+    # OPEN LOOP, TWO CORRECTIONS
+    start, stop = 10e-9, 70e-9
+    vctrl, vdc, history = PRESET_MID * vdd, None, []
+    for attempt in range(3):
+        table = loop_deck(setup, n_value, band, vctrl, vdc, 15e-9, stop, False, f"open{attempt}")
+        frequency = open_loop_frequency(setup, table, start)
+        history.append((vctrl, frequency))
+        vdc = tap_average(table, start)
+        if attempt == 2:
+            break
+        if len(history) > 1:
+            (v0, f0), (v1, f1) = history[-2:]
+            if f1 != f0 and v1 != v0:
+                kvco = (f1 - f0) / (v1 - v0)
+        vctrl += (target - frequency) / kvco
+        if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
+            raise BenchError(f"band {band} needs VCTRL = {vctrl:.3f} V, outside the tuning window")
+    residual_ppm = (history[-1][1] - target) / target * 1e6
+
+    # REFERENCE PLACED ON THE LOCK POINT, THEN STEPPED
+    # The held sample is the tap as it was at an effective instant, which lags the sampling edge by the sampler's
+    # tracking delay. The reference moves so that this instant falls STEP_PS after the tap's crossing of VDC.
+    time, tap, sclk, held = table["time"], table["v(xdut.tap)"], table["v(xdut.sclk)"], table["v(xdut.vs)"]
+    sampling = measure.crossings(time, sclk, vdd / 2, "rise")
+    sampling = sampling[sampling > start]
+    if not len(sampling):
+        raise BenchError("the open-loop run shows no sampling edge after start-up")
+    first = sampling[0]
+    sample = np.interp(first + 0.3 / target, time, held)
+    instants = measure.crossings(time, tap, sample, "rise")
+    instant = instants[np.argmin(abs(instants - first))]
+    crossings = measure.crossings(time, tap, vdc, "rise")
+    lock = crossings[np.argmin(abs(crossings - instant))]
+    delay = 15e-9 - (instant - lock) + STEP_PS * 1e-12
+
+    # CLOSED LOOP
+    stop = 15e-9 + CLOSED_LOOP_S
+    table = loop_deck(setup, n_value, band, vctrl, vdc, delay, stop, True, "closed")
+    return figures(setup, table, target, stop) | {
+        "band": band, "kvco_mhz_per_v": kvco / 1e6, "vctrl_v": vctrl, "open_loop_residual_ppm": residual_ppm}
+
+
+def figures(setup, table, target, stop):
+    vdd = setup.vdd
+    settled = stop - SETTLED_CYCLES / REFERENCE_HZ
+    rising = edges(table, "v(xdut.ck)", vdd)
+    sampling = edges(table, "v(xdut.sclk)", vdd)
+    window = rising[rising >= settled]
+    errors = measure.phase_errors(sampling[sampling >= settled + 1 / target], rising, 1 / target)
+    time, current = table["time"], table["i(vvdd)"]
+    last = time >= settled
+    power = -vdd * np.trapezoid(current[last], time[last]) / (time[last][-1] - time[last][0])
+    all_errors = measure.phase_errors(sampling[(sampling > 15e-9) & (sampling < stop - 1 / target)], rising, 1 / target)
+    np.savetxt(setup.folder / "phase_error_ps.txt", all_errors * 1e12, fmt="%.4f")
+    return {
+        "phase_pp_ps": measure.peak_to_peak(errors) * 1e12,
+        "frequency_error_ppm": abs(measure.frequency_error_ppm(window, target)),
+        "spur_dbc": measure.spur_dbc(window, REFERENCE_HZ),
+        "power_mw": power * 1e3,
+        "phase_first_ps": all_errors[0] * 1e12,
+    }
+
+
+# ENTRY
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dryss.bench")
+    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("--n", type=int, default=24)
+    parser.add_argument("--behavioural", action="store_true", help="run the loop on the behavioural stand-ins")
+    parser.add_argument("--corner", help="run outside signoff at this corner of the specification")
+    options = parser.parse_args(arguments)
+    if not 12 <= options.n <= 24:
+        print(f"N = {options.n} is outside 12 to 24", file=sys.stderr)
+        return 2
+    try:
+        if options.corner:
+            setup = Setup.standalone(options.bench, options.corner, options.behavioural)
+        else:
+            setup = Setup.from_environment(options.behavioural)
+        found = loop(setup, options.n)
+    except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    seconds = sum(spent for _, spent in setup.log)
+    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"analysis_seconds = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+"""Corners of the specification and the kit's model cards for each, for runs outside signoff."""
+
+import os
+from pathlib import Path
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "passives": "nom"},
+    "ss": {"process": "ss", "vdd": 1.71, "temp": 125, "passives": "high"},
+    "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "passives": "low"},
+}
+
+CELLS = ["bias", "vco", "divider", "pfd", "helper_cp", "sspd", "sscp", "loop_filter", "dcc", "spine"]
+
+
+class CornerError(ValueError):
+    pass
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise CornerError(f"unknown corner {name!r}: choose one of {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def header(name):
+    """Model cards, temperature and vdd of a corner, as signoff writes them for its own runs."""
+    settings = corner(name)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+    if not (kit / "sky130.lib.spice").exists():
+        raise CornerError(f"the kit's combined models are not under {kit}: set PDK_ROOT")
+    process, passives = settings["process"], settings["passives"]
+    # The kit pairs typical passives with every transistor corner, so the passive cards are named here.
+    rescap = "typical" if passives == "nom" else passives
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f'.include "{kit}/continuous/{part}.spice"' for part in (
+        f"parameters_fet_{process}", f"parameters_res_{passives}", f"parameters_cap_{passives}",
+        "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f'.include "{kit}/corners/{process}.spice"', f'.include "{kit}/corners/{process}/specialized_cells.spice"',
+              f'.include "{kit}/rescap/res_{rescap}__cap_{rescap}.spice"',
+              f'.include "{kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice"']
+    lines += [f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(folder="build/netlist", cells=CELLS):
+    """Every leaf cell's xschem netlist as one text."""
+    parts = []
+    for cell in cells:
+        path = Path(folder, f"{cell}.spice")
+        if not path.exists():
+            raise CornerError(f"{path} is missing: run make netlists")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
