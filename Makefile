@@ -1,14 +1,35 @@
 CELLS := bias vco divider pfd helper_cp sspd sscp loop_filter dcc spine
 CORNER ?= tt
 N ?= 24
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all netlists unit loop blocks tuning test signoff clean
+# Arguments are refused before anything runs.
+ifneq ($(filter loop tuning blocks unit,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CORNER),tt ss ff),)
+$(error unknown corner '$(CORNER)': choose tt, ss or ff)
+endif
+endif
+ifneq ($(filter loop,$(MAKECMDGOALS)),)
+ifeq ($(filter $(N),12 13 14 15 16 17 18 19 20 21 22 23 24),)
+$(error N = $(N) is outside 12 to 24)
+endif
+endif
+
+.PHONY: all setup netlists unit loop blocks tuning test pytest signoff clean
 
 all: netlists
+
+# SET-UP
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -20,9 +41,30 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
 
 # BENCHES
-unit: $(DRAWN)
+unit: setup $(DRAWN)
 	@test -n "$(CELL)" || { echo "usage: make unit CELL=name CORNER=tt"; exit 2; }
 	$(PYTHON) -m dryss.unit $(CELL) $(CORNER)
+
+loop: setup netlists
+	$(PYTHON) -m dryss.bench loop --corner $(CORNER) --n $(N)
+
+tuning: setup netlists
+	$(PYTHON) -m dryss.bench tuning --corner $(CORNER)
+
+blocks: setup netlists
+	$(PYTHON) -m dryss.bench blocks --corner $(CORNER)
+
+# TESTS
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+# signoff runs the benches with the venv's python, so it comes first on PATH.
+signoff: setup netlists
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/dryss.toml
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff
 
 clean:
 	rm -rf build

@@ -96,8 +96,8 @@ def edges(table, node, vdd, edge="rise"):
 
 # OSCILLATOR SWEEPS
 
-def loaded_oscillator(setup, points, name, n_value=24):
-    """Frequencies of the vco loaded by the real divider, sampler tap and dcc input, one run per (band, vctrl, guess)."""
+def oscillator_deck(setup, n_value=24):
+    """The vco with its real loads: divider, sampler tap (tracking) and dcc input."""
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}",
             "xbias vdd 0 en nbias pbias bias",
@@ -107,25 +107,61 @@ def loaded_oscillator(setup, points, name, n_value=24):
             "xdcc vdd 0 nbias ck en far farb dccout dcc", "vfar far 0 dc 0", "vfarb farb 0 dc {vdd}",
             "vrst rst 0 dc 0", "vctrl vctrl 0 dc 0.9"]
     body += bit_sources("band", 0, 4, vdd) + bit_sources("n", n_value, 5, vdd) + bit_sources("m", 4, 3, vdd)
-    body += [setup.ring_start(""), ".control"]
-    for index, (band, vctrl, guess) in enumerate(points):
-        step = spice.maxstep(1.5 * guess)
-        stop = 3e-9 + 30 / guess
+    return body + [setup.ring_start("")]
+
+
+def oscillator_runs(setup, points, name):
+    """One transient per (band, vctrl, step, stop); returns the rising CK edges of each."""
+    vdd = setup.vdd
+    body = oscillator_deck(setup) + [".control"]
+    for index, (band, vctrl, step, stop) in enumerate(points):
         for bit in range(4):
             body.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0.0}")
         body += [f"alter vctrl dc = {vctrl:.6f}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
-        body += wrdata_block(f"{name}_{index}.txt", ["v(ck)", "i(vvdd)"]) + ["destroy all"]
+        body += wrdata_block(f"{name}_{index}.txt", ["v(ck)"]) + ["destroy all"]
     body += [".endc"]
     setup.simulate(name, "\n".join(body))
     found = []
-    for index, (band, vctrl, guess) in enumerate(points):
+    for index, (band, vctrl, step, stop) in enumerate(points):
         table = measure.read_wrdata(setup.folder / f"{name}_{index}.txt", ["time", "v(ck)"])
         rising = edges(table, "v(ck)", vdd)
-        rising = rising[rising > 3e-9]
-        if len(rising) < 8:
+        found.append(rising[rising > 3e-9])
+    return found
+
+
+def oscillator_frequencies(setup, points, name):
+    """Frequencies at (band, vctrl) points: a coarse run finds each, then a run at 50 steps a cycle measures it."""
+    coarse = oscillator_runs(setup, [(band, vctrl, 25e-12, 25e-9) for band, vctrl in points], f"{name}_coarse")
+    fine = []
+    for (band, vctrl), rising in zip(points, coarse):
+        if len(rising) < 4:
+            raise BenchError(f"the oscillator gave {len(rising)} edges at band {band}, VCTRL {vctrl:.3f} V")
+        guess = measure.frequency(rising[1:])
+        fine.append((band, vctrl, spice.maxstep(guess), 3e-9 + 25 / guess))
+    found = []
+    for (band, vctrl), rising in zip(points, oscillator_runs(setup, fine, name)):
+        if len(rising) < 12:
             raise BenchError(f"the oscillator gave {len(rising)} edges at band {band}, VCTRL {vctrl:.3f} V")
         found.append(measure.frequency(rising[2:]))
     return found
+
+
+def tuning(setup):
+    vdd = setup.vdd
+    low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
+    points = [(band, vctrl) for band in range(16) for vctrl in (low, high)]
+    found = oscillator_frequencies(setup, points, "tuning")
+    bottom, top = found[0::2], found[1::2]
+    with open(setup.folder / "tuning.csv", "w") as table:
+        table.write("band,f_low_ghz,f_high_ghz\n")
+        for band in range(16):
+            table.write(f"{band},{bottom[band] / 1e9:.5f},{top[band] / 1e9:.5f}\n")
+            print(f"band {band:2d}: {bottom[band] / 1e9:.4f} to {top[band] / 1e9:.4f} GHz")
+    # Bands fall in frequency as the code rises; each pair is the faster band's bottom against the slower one's top.
+    overlaps = [(top[band + 1] - bottom[band]) / bottom[band] * 100 for band in range(15)]
+    spans = [(top[band] - bottom[band]) / ((top[band] + bottom[band]) / 2) * 100 for band in range(16)]
+    return {"fmin_ghz": min(bottom) / 1e9, "fmax_ghz": max(top) / 1e9, "overlap_min_pct": min(overlaps),
+            "span_min_pct": min(spans)}
 
 
 # CLOSED LOOP
@@ -176,11 +212,10 @@ def tap_average(table, start):
 def choose_band(setup, target, vdd):
     """Band whose mid-window frequency lies nearest the target, and the local Kvco there."""
     middle = PRESET_MID * vdd
-    guesses = [target * (1.0 if setup.behavioural else 1.6 / (1 + 0.25 * band)) for band in range(16)]
     bands = [0] if setup.behavioural else list(range(16))
-    mids = loaded_oscillator(setup, [(band, middle, guesses[band]) for band in bands], "bands")
+    mids = oscillator_frequencies(setup, [(band, middle) for band in bands], "bands")
     best = bands[int(np.argmin([abs(f - target) for f in mids]))]
-    low, high = loaded_oscillator(setup, [(best, middle - 0.05, target), (best, middle + 0.05, target)], "kvco")
+    low, high = oscillator_frequencies(setup, [(best, middle - 0.05), (best, middle + 0.05)], "kvco")
     return best, (high - low) / 0.1, dict(zip(bands, mids))
 
 
@@ -254,11 +289,109 @@ def figures(setup, table, target, stop):
     }
 
 
+# BLOCKS
+
+def pump_compliance(setup, vdc):
+    """Largest error of either pump's current from its mid-window value across the tuning window, in percent."""
+    vdd = setup.vdd
+    low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
+    body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
+            "vhigh high 0 dc {vdd}", "vlow low 0 dc 0", "vwindow window 0 dc 0.9",
+            f"vplus plus 0 dc {vdc + 0.1:.6f}", f"vminus minus 0 dc {vdc - 0.1:.6f}", f"vcentre centre 0 dc {vdc:.6f}"]
+    # Each pump drives the swept window voltage through its own ammeter.
+    for name, up, down in (("up", "high", "low"), ("down", "low", "high")):
+        body += [f"xhelper_{name} vdd 0 nbias high {up} {down} out_{name} helper_cp", f"vmeter_{name} out_{name} window dc 0"]
+    for name, sample in (("sink", "plus"), ("source", "minus")):
+        body += [f"xsscp_{name} vdd 0 nbias {sample} centre high high high low low low low out_{name} sscp",
+                 f"vmeter_{name} out_{name} window dc 0"]
+    body += [f".dc vwindow {low:.6f} {high:.6f} {(high - low) / 20:.6f}", ".control", "run"]
+    body += wrdata_block("pumps.txt", [f"i(vmeter_{name})" for name in ("up", "down", "sink", "source")]) + [".endc"]
+    setup.simulate("pumps", "\n".join(body))
+    names = [f"i(vmeter_{name})" for name in ("up", "down", "sink", "source")]
+    table = measure.read_wrdata(setup.folder / "pumps.txt", ["v(v-sweep)"] + names)
+    sweep = table["v(v-sweep)"]
+    middle = np.argmin(abs(sweep - PRESET_MID * vdd))
+    errors, currents = [], {}
+    for name in names:
+        current = table[name]
+        if abs(current[middle]) < 1e-9:
+            raise BenchError(f"the pump current {name} is {current[middle]:.3g} A at mid window")
+        errors.append(np.max(abs(current / current[middle] - 1)) * 100)
+        currents[name] = current[middle]
+    return {"pump_error_pct": measure.worst(errors),
+            "helper_up_ua": abs(currents["i(vmeter_up)"]) * 1e6, "helper_down_ua": abs(currents["i(vmeter_down)"]) * 1e6,
+            "sscp_sink_ua": abs(currents["i(vmeter_sink)"]) * 1e6, "sscp_source_ua": abs(currents["i(vmeter_source)"]) * 1e6}
+
+
+def sampling_deck(setup, n_value, band, vctrl, reset_release, name, m_value=4):
+    """The vco, sampler and divider with their loads, free-running against the reference."""
+    vdd = setup.vdd
+    frequency = n_value * REFERENCE_HZ
+    step = spice.maxstep(frequency)
+    half = 0.5 / REFERENCE_HZ
+    body = oscillator_deck(setup, n_value)[:-1]
+    body = [line for line in body if not line.startswith(("vref ", "vrst ", "vctrl ", "vband"))]
+    body += bit_sources("band", band, 4, vdd)
+    body += [f"vctrl vctrl 0 dc {vctrl:.6f}",
+             f"vrefsource refsource 0 pulse(0 {{vdd}} 15n 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
+             "rref refsource ref 50", f"vrst rst 0 pwl(0 {{vdd}} {reset_release:.4e} {{vdd}} {reset_release + 1e-10:.4e} 0)",
+             setup.ring_start(""), f".tran {step:.4e} 120n 0 {step:.4e}", ".control", "run"]
+    body += wrdata_block(f"{name}.txt", ["v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)"]) + [".endc"]
+    setup.simulate(name, "\n".join(body))
+    return measure.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)"])
+
+
+def sampling(setup, n_value, mids, m_value=4):
+    """dV/dphi of the tap, the pump's conduction in ring cycles, and PULSE's margin to the tracking phase."""
+    vdd = setup.vdd
+    target = n_value * REFERENCE_HZ
+    band = min(mids, key=lambda code: abs(mids[code] - target))
+    margins, cycles, slopes = [], [], []
+    for phase, release in enumerate((2e-9, 2e-9 + 0.37 * n_value / target)):
+        table = sampling_deck(setup, n_value, band, PRESET_MID * vdd, release, f"sampling_n{n_value}_{phase}", m_value)
+        time = table["time"]
+        ring = measure.frequency(edges(table, "v(ck)", vdd)[5:])
+        settled = time > 15e-9
+        tap = table["v(tap)"]
+        middle = (tap[settled].max() + tap[settled].min()) / 2
+        for crossing in measure.crossings(time, tap, middle, "rise")[-20:]:
+            around = (time > crossing - 0.03 / ring) & (time < crossing + 0.03 / ring)
+            slopes.append(np.polyfit(time[around], tap[around], 1)[0] / (2 * np.pi * ring))
+        sclk_rise, sclk_fall = edges(table, "v(sclk)", vdd), edges(table, "v(sclk)", vdd, "fall")
+        pulse_rise, pulse_fall = edges(table, "v(pulse)", vdd), edges(table, "v(pulse)", vdd, "fall")
+        pulse_rise, pulse_fall = pulse_rise[pulse_rise > 20e-9], pulse_fall[pulse_fall > 20e-9]
+        if len(pulse_rise) < 2 or len(pulse_fall) < 2:
+            raise BenchError(f"PULSE gave {len(pulse_rise)} rising edges at N = {n_value}")
+        for rise in pulse_rise:
+            after = sclk_rise[sclk_rise <= rise]
+            falls = sclk_fall[sclk_fall > rise]
+            ends = pulse_fall[pulse_fall > rise]
+            if not len(after) or not len(falls) or not len(ends):
+                continue
+            margins += [rise - after[-1], falls[0] - ends[0]]
+            cycles.append((ends[0] - rise) * ring)
+    return {f"dvdphi_n{n_value}_v_per_rad": float(np.mean(slopes)), f"pulse_cycles_n{n_value}": float(np.mean(cycles)),
+            f"tp_tref_n{n_value}": float(np.mean(cycles)) / n_value, f"band_n{n_value}": band}, margins
+
+
+def blocks(setup):
+    vdd = setup.vdd
+    mids = dict(zip(range(16), oscillator_frequencies(setup, [(band, PRESET_MID * vdd) for band in range(16)], "bands")))
+    found, margins = {}, []
+    for n_value in (24, 12):
+        figures_n, margins_n = sampling(setup, n_value, mids)
+        found |= figures_n
+        margins += margins_n
+    found["pulse_margin_ps"] = measure.worst(margins, "min") * 1e12
+    found |= pump_compliance(setup, PRESET_MID * vdd)
+    return found
+
+
 # ENTRY
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dryss.bench")
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "tuning", "blocks"])
     parser.add_argument("--n", type=int, default=24)
     parser.add_argument("--behavioural", action="store_true", help="run the loop on the behavioural stand-ins")
     parser.add_argument("--corner", help="run outside signoff at this corner of the specification")
@@ -271,7 +404,7 @@ def main(arguments=None):
             setup = Setup.standalone(options.bench, options.corner, options.behavioural)
         else:
             setup = Setup.from_environment(options.behavioural)
-        found = loop(setup, options.n)
+        found = {"loop": lambda: loop(setup, options.n), "tuning": lambda: tuning(setup), "blocks": lambda: blocks(setup)}[options.bench]()
     except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import corners
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\b", re.I)
-FAILURE = re.compile(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!?\s*$", re.I)
+from .spice import FAILURE
 
 
 def run(cell, corner_name):

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification, the plan and the limits. They
+worked concrete cases by hand and from the kit's model files, with no circuit simulation. Each finding below was
+shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan
+added cases S1 to S4. The status column says what has been run; a finding stays open until its test or run exists
+and passes.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Inverters 1.5 times slower at ss and 0.73 times at ff, and MIM from 0.69 to 1.32 of typical, left a tt range of
+       0.45 to 1.6 GHz short at both ends, with bands overlapping under 1% at cap-high.
+     - blocks range and overlap rows
+     - tt covers about 0.4 to 1.9 GHz, every band spans at least 28% inside the window, overlap aim 6% at tt and 4%
+       at ss and ff.
+     - tuning bench at tt, ss, ff; ``make range-sweep`` at the crossings
+     - see the results table in the README
+   * - R2
+     - A restoring buffer feeding the sampler fixes the edge rate, so dV/dphi scales as 1/f and N = 12 trims to about
+       5.9 MHz when N = 24 trims to 2.5 MHz.
+     - blocks bandwidth rows
+     - The sampler is fed by a non-restoring tap, a starved copy of a ring stage.
+     - blocks bench, dV/dphi at N = 12 and 24
+     - tap built; bandwidth rows wait for the model
+   * - R3
+     - A delay-based pump pulse spreads about 2.3:1 from ff to ss, beyond the filter's 2.2:1 allowance.
+     - blocks bandwidth_low at ff
+     - The sscp conducts for M ring cycles counted from the tap, so Tp/Tref = M/N.
+     - blocks bench, Tp/Tref at N = 12 and 24
+     - built; bandwidth rows wait for the model
+   * - R4
+     - The loop-gain budget was added in quadrature. Stacked, it reached x/÷1.76 against the filter's x/÷1.45.
+     - risks bandwidth and peaking rows
+     - gm x R is a resistor ratio, Kvco within ±8% of its chord over the middle 70%, trim rounding within ±4%,
+       budget stacked to x/÷1.36.
+     - bandwidth and peaking rows from the fitted model
+     - sscp gm resistor built; rows wait for the model
+   * - R5
+     - The lock window ignored the sampler's reference path and grew at ss, leaving 27 to 75 ps against an offset of
+       110 to 256 ps.
+     - risks lock time at ss
+     - The pfd takes its reference from SCLK through a replica of the retiming flip-flop, which is clocked from the
+       tap, and W comes from replica ring stages at about T/4. The offset must stay under 60 ps.
+     - blocks bench, lock-point offset and W; logic bench cases from both sides of the window
+     - built; figures in the blocks bench
+   * - R6
+     - The slow pole decays in about 1 us, so a preset 0.4 mV off moves the 20 ps step response by 8.6 ps.
+     - blocks model agreement, risks lock rows
+     - The loop run corrects VCTRL and the C1 node twice from the open-loop frequency, then closes the loop with the
+       step. Manual mode enters the locked state directly.
+     - loop bench
+     - built; lock rows at tt in CI
+   * - R7
+     - A band whose Kvco sags above mid window cannot reach a target 8.3% above its middle, and the search had no retry.
+     - risks lock time
+     - After trim, a target outside the two trim counts steps the band and trims once more.
+     - logic bench case at a band boundary
+     - not built yet (logic)
+   * - R8
+     - At 1.71 V a ladder across VDD moves the mid preset 1.1% and the trim chord to 0.532 V.
+     - risks lock time and bandwidth at ss and ff
+     - Window and presets are fractions of VDD, and the chord's ±5% is in the budget.
+     - tuning bench and pump_compliance at every corner
+     - built; figures in the tuning and blocks benches
+
+.. list-table:: Cases of the second reading
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - PULSE placed by the divider's own phase can fall in the sampler's tracking phase after the helper is turned
+       off, and the loop then has no gain while the count still reads right.
+     - blocks lock in manual mode
+     - PULSE is generated from SCLK, retimed on the tap's falling edge, and lasts M ring cycles, whatever the
+       divider's phase.
+     - blocks bench figure pulse_overlap_ps at two divider phases, and its own row
+     - see the results table in the README
+   * - S2
+     - With 3% overlap, a band retry can leave a band that reaches the target for one that does not, and the fastest
+       band can step past the last code.
+     - risks lock time
+     - Retry only when the target lies outside the full window extrapolated from the two trim counts, never past an
+       end code, and hold the Kvco limit across the whole window.
+     - logic bench case
+     - not built yet (logic), listed
+   * - S3
+     - After drift out of the band at hot and low supply, the logic waits in acquire for ever.
+     - clock stays off frequency
+     - Acquire times out after about 400 cycles and restarts from the band search, reporting the event in STATUS.
+     - logic bench case
+     - not built yet (logic), listed
+   * - S4
+     - A duty bench driven by a 50% clock passes with a corrector that corrects nothing.
+     - spine duty rows
+     - The duty bench drives the dcc with the worst duty of the vco's CK buffer, above and below 50%, and the dcc's
+       required correction range is 42% to 58% at 1.2 GHz.
+     - dcc unit bench at 42% and 58%; duty bench
+     - dcc unit bench built; duty bench not built yet, listed
