@@ -65,6 +65,11 @@ class Setup:
             lines.append(f'.include "{ROOT}/spice/dryss.spice"')
         return "\n".join(lines)
 
+    @property
+    def held(self):
+        """The sampler's hold capacitor, which VS follows only once a cycle through the transfer gate."""
+        return "v(xdut.vs)" if self.behavioural else "v(xdut.xsspd.hold)"
+
     def ring_start(self, prefix):
         """Initial conditions that kick the ring out of its balanced operating point."""
         if self.behavioural:
@@ -186,12 +191,12 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
              "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
     body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
              setup.ring_start("xdut."), f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "run"]
-    body += wrdata_block(f"{name}.txt", ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", "v(xdut.vs)", "v(xdut.vctrl)", "v(spine_far)",
+    body += wrdata_block(f"{name}.txt", ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)",
                                          "i(vvdd)"])
     body += [".endc"]
     setup.simulate(name, "\n".join(body))
     return measure.read_wrdata(setup.folder / f"{name}.txt",
-                               ["time", "v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", "v(xdut.vs)", "i(vvdd)"])
+                               ["time", "v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "i(vvdd)"])
 
 
 def open_loop_frequency(setup, table, start):
@@ -248,7 +253,7 @@ def loop(setup, n_value):
     # REFERENCE PLACED ON THE LOCK POINT, THEN STEPPED
     # The held sample is the tap as it was at an effective instant, which lags the sampling edge by the sampler's
     # tracking delay. The reference moves so that this instant falls STEP_PS after the tap's crossing of VDC.
-    time, tap, sclk, held = table["time"], table["v(xdut.tap)"], table["v(xdut.sclk)"], table["v(xdut.vs)"]
+    time, tap, sclk, held = table["time"], table["v(xdut.tap)"], table["v(xdut.sclk)"], table[setup.held]
     sampling = measure.crossings(time, sclk, vdd / 2, "rise")
     sampling = sampling[sampling > start]
     if not len(sampling):
