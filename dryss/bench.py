@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -31,33 +32,44 @@ class Setup:
     netlist: Path
     vdd: float
     corner: str
-    behavioural: bool = False
+    behavioural: frozenset = frozenset()
     log: list = field(default_factory=list)
 
     @classmethod
-    def from_environment(cls, behavioural=False):
+    def from_environment(cls, behavioural=frozenset()):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
                    if not os.environ.get(name)]
         if missing:
             raise BenchError(f"the bench needs {', '.join(missing)} in its environment")
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        if behavioural:
-            netlist = ROOT / "spice/behavioural/cells.spice"
-        return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), netlist,
-                   float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"], behavioural)
+        setup = cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                    float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"], frozenset(behavioural))
+        setup.mix(setup.netlist.read_text())
+        return setup
 
     @classmethod
-    def standalone(cls, bench, corner_name, behavioural=False):
+    def standalone(cls, bench, corner_name, behavioural=frozenset()):
         """The files that signoff would give, written under build/ for a run from make."""
         settings = corners.corner(corner_name)
         folder = ROOT / "build" / bench / corner_name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(corners.header(corner_name))
-        netlist = ROOT / "spice/behavioural/cells.spice"
-        if not behavioural:
-            netlist = folder / "cells.spice"
-            netlist.write_text(corners.netlist(ROOT / "build/netlist"))
-        return cls(folder, folder / "header.spice", netlist, settings["vdd"], corner_name, behavioural)
+        drawn = [cell for cell in corners.CELLS if cell not in behavioural]
+        setup = cls(folder, folder / "header.spice", folder / "cells.spice", settings["vdd"], corner_name, frozenset(behavioural))
+        setup.netlist.write_text(corners.netlist(ROOT / "build/netlist", drawn))
+        setup.mix(setup.netlist.read_text())
+        return setup
+
+    def mix(self, transistors):
+        """Swap the named cells for their behavioural stand-ins, for closing the loop one block at a time."""
+        if not self.behavioural:
+            return
+        stand_ins = (ROOT / "spice/behavioural/cells.spice").read_text()
+        kept = [match[0] for match in re.finditer(r"(?ims)^\.subckt (\w+)\b.*?^\.ends\b[^\n]*", stand_ins)
+                if match[1].lower() in self.behavioural]
+        for cell in self.behavioural:
+            transistors = re.sub(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b[^\n]*", "", transistors)
+        self.netlist = self.folder / "cells_mixed.spice"
+        self.netlist.write_text(transistors + "\n" + "\n".join(kept) + "\n")
 
     def includes(self, top=True):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -68,11 +80,11 @@ class Setup:
     @property
     def held(self):
         """The sampler's hold capacitor, which VS follows only once a cycle through the transfer gate."""
-        return "v(xdut.vs)" if self.behavioural else "v(xdut.xsspd.hold)"
+        return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
     def ring_start(self, prefix):
         """Initial conditions that kick the ring out of its balanced operating point."""
-        if self.behavioural:
+        if "vco" in self.behavioural:
             return f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0"
         return f".ic v({prefix}xvco.r1)=0"
 
@@ -217,7 +229,7 @@ def tap_average(table, start):
 def choose_band(setup, target, vdd):
     """Band whose mid-window frequency lies nearest the target, and the local Kvco there."""
     middle = PRESET_MID * vdd
-    bands = [0] if setup.behavioural else list(range(16))
+    bands = [0] if "vco" in setup.behavioural else list(range(16))
     mids = oscillator_frequencies(setup, [(band, middle) for band in bands], "bands")
     best = bands[int(np.argmin([abs(f - target) for f in mids]))]
     low, high = oscillator_frequencies(setup, [(best, middle - 0.05), (best, middle + 0.05)], "kvco")
@@ -398,17 +410,21 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dryss.bench")
     parser.add_argument("bench", choices=["loop", "tuning", "blocks"])
     parser.add_argument("--n", type=int, default=24)
-    parser.add_argument("--behavioural", action="store_true", help="run the loop on the behavioural stand-ins")
+    parser.add_argument("--behavioural", default="", help="cells to run as behavioural stand-ins, with commas, or all")
     parser.add_argument("--corner", help="run outside signoff at this corner of the specification")
     options = parser.parse_args(arguments)
     if not 12 <= options.n <= 24:
         print(f"N = {options.n} is outside 12 to 24", file=sys.stderr)
         return 2
+    behavioural = set(corners.CELLS) if options.behavioural == "all" else set(filter(None, options.behavioural.split(",")))
+    if unknown := behavioural - set(corners.CELLS):
+        print(f"unknown cells {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
     try:
         if options.corner:
-            setup = Setup.standalone(options.bench, options.corner, options.behavioural)
+            setup = Setup.standalone(options.bench, options.corner, behavioural)
         else:
-            setup = Setup.from_environment(options.behavioural)
+            setup = Setup.from_environment(behavioural)
         found = {"loop": lambda: loop(setup, options.n), "tuning": lambda: tuning(setup), "blocks": lambda: blocks(setup)}[options.bench]()
     except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
         print(f"Error: {error}", file=sys.stderr)
