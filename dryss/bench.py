@@ -202,7 +202,7 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
     body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
              "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
     body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
-             setup.ring_start("xdut."), f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "run"]
+             setup.ring_start("xdut."), f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "run", "rusage all"]
     body += wrdata_block(f"{name}.txt", ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)",
                                          "i(vvdd)"])
     body += [".endc"]
@@ -227,13 +227,20 @@ def tap_average(table, start):
 
 
 def choose_band(setup, target, vdd):
-    """Band whose mid-window frequency lies nearest the target, and the local Kvco there."""
+    """Band whose mid-window frequency lies nearest the target, and the local Kvco there.
+
+    Every band is run coarsely, and the two nearest again at 50 steps a cycle."""
     middle = PRESET_MID * vdd
     bands = [0] if "vco" in setup.behavioural else list(range(16))
-    mids = oscillator_frequencies(setup, [(band, middle) for band in bands], "bands")
-    best = bands[int(np.argmin([abs(f - target) for f in mids]))]
+    coarse = oscillator_runs(setup, [(band, middle, 25e-12, 25e-9) for band in bands], "bands_coarse")
+    rough = {band: measure.frequency(rising[1:]) for band, rising in zip(bands, coarse) if len(rising) >= 4}
+    if not rough:
+        raise BenchError("no band oscillates at mid window")
+    nearest = sorted(rough, key=lambda band: abs(rough[band] - target))[:2]
+    mids = dict(zip(nearest, oscillator_frequencies(setup, [(band, middle) for band in nearest], "bands")))
+    best = min(mids, key=lambda band: abs(mids[band] - target))
     low, high = oscillator_frequencies(setup, [(best, middle - 0.05), (best, middle + 0.05)], "kvco")
-    return best, (high - low) / 0.1, dict(zip(bands, mids))
+    return best, (high - low) / 0.1, mids
 
 
 def loop(setup, n_value):
@@ -263,26 +270,46 @@ def loop(setup, n_value):
     residual_ppm = (history[-1][1] - target) / target * 1e6
 
     # REFERENCE PLACED ON THE LOCK POINT, THEN STEPPED
-    # The held sample is the tap as it was at an effective instant, which lags the sampling edge by the sampler's
-    # tracking delay. The reference moves so that this instant falls STEP_PS after the tap's crossing of VDC.
-    time, tap, sclk, held = table["time"], table["v(xdut.tap)"], table["v(xdut.sclk)"], table[setup.held]
-    sampling = measure.crossings(time, sclk, vdd / 2, "rise")
-    sampling = sampling[sampling > start]
-    if not len(sampling):
-        raise BenchError("the open-loop run shows no sampling edge after start-up")
-    first = sampling[0]
-    sample = np.interp(first + 0.3 / target, time, held)
-    instants = measure.crossings(time, tap, sample, "rise")
-    instant = instants[np.argmin(abs(instants - first))]
-    crossings = measure.crossings(time, tap, vdc, "rise")
-    lock = crossings[np.argmin(abs(crossings - instant))]
-    delay = 15e-9 - (instant - lock) + STEP_PS * 1e-12
+    # The sampling edge first goes onto the tap's crossing of VDC. A fourth open-loop run then reads the held error
+    # there, where the tap is straight, and turns it into time by the tap's slope.
+    delay = 15e-9 + crossing_lead(setup, table, vdc, target, start)
+    table = loop_deck(setup, n_value, band, vctrl, vdc, delay, stop, False, "open3")
+    delay -= held_error(setup, table, vdc, target, start)
+    delay += STEP_PS * 1e-12
 
     # CLOSED LOOP
     stop = 15e-9 + CLOSED_LOOP_S
     table = loop_deck(setup, n_value, band, vctrl, vdc, delay, stop, True, "closed")
     return figures(setup, table, target, stop) | {
         "band": band, "kvco_mhz_per_v": kvco / 1e6, "vctrl_v": vctrl, "open_loop_residual_ppm": residual_ppm}
+
+
+def first_sampling_edge(setup, table, start):
+    sampling = edges(table, "v(xdut.sclk)", setup.vdd)
+    sampling = sampling[sampling > start]
+    if not len(sampling):
+        raise BenchError("the open-loop run shows no sampling edge after start-up")
+    return sampling[0]
+
+
+def crossing_lead(setup, table, vdc, target, start):
+    """Time from the first sampling edge to the nearest rising crossing of VDC by the tap."""
+    first = first_sampling_edge(setup, table, start)
+    crossings = measure.crossings(table["time"], table["v(xdut.tap)"], vdc, "rise")
+    return measure.phase_errors([first], crossings, 1 / target)[0]
+
+
+def held_error(setup, table, vdc, target, start):
+    """How late the first sample sits after the lock point, from the held voltage and the tap's slope."""
+    time, tap = table["time"], table["v(xdut.tap)"]
+    first = first_sampling_edge(setup, table, start)
+    # The hold node is read 10 ps after SCLK's crossing, after the switch opens and before the transfer gate shares it.
+    sample = np.interp(first + 10e-12, time, table[setup.held])
+    crossings = measure.crossings(time, tap, vdc, "rise")
+    nearest = crossings[np.argmin(abs(crossings - first))]
+    around = (time > nearest - 0.05 / target) & (time < nearest + 0.05 / target)
+    slope = np.polyfit(time[around], tap[around], 1)[0]
+    return (sample - vdc) / slope
 
 
 def figures(setup, table, target, stop):
