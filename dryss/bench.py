@@ -50,7 +50,7 @@ class Setup:
     def standalone(cls, bench, corner_name, behavioural=frozenset()):
         """The files that signoff would give, written under build/ for a run from make."""
         settings = corners.corner(corner_name)
-        folder = ROOT / "build" / bench / corner_name
+        folder = ROOT / "build" / bench / (corner_name + ("-behavioural-" + "-".join(sorted(behavioural)) if behavioural else ""))
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(corners.header(corner_name))
         drawn = [cell for cell in corners.CELLS if cell not in behavioural]
@@ -103,6 +103,10 @@ def bit_sources(prefix, value, width, vdd, node_prefix=""):
     return lines
 
 
+# KLU speeds the matrix work by about a seventh here. It breaks .noise, so noise decks must not take it.
+TRANSIENT_OPTIONS = ".option klu"
+
+
 def wrdata_block(path, vectors):
     return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(vectors)}"]
 
@@ -124,7 +128,7 @@ def oscillator_deck(setup, n_value=24):
             "xdcc vdd 0 nbias ck en far farb dccout dcc", "vfar far 0 dc 0", "vfarb farb 0 dc {vdd}",
             "vrst rst 0 dc 0", "vctrl vctrl 0 dc 0.9"]
     body += bit_sources("band", 0, 4, vdd) + bit_sources("n", n_value, 5, vdd) + bit_sources("m", 4, 3, vdd)
-    return body + [setup.ring_start("")]
+    return body + [setup.ring_start(""), TRANSIENT_OPTIONS]
 
 
 def oscillator_runs(setup, points, name):
@@ -146,18 +150,22 @@ def oscillator_runs(setup, points, name):
     return found
 
 
-def oscillator_frequencies(setup, points, name):
-    """Frequencies at (band, vctrl) points: a coarse run finds each, then a run at 50 steps a cycle measures it."""
-    coarse = oscillator_runs(setup, [(band, vctrl, 25e-12, 25e-9) for band, vctrl in points], f"{name}_coarse")
-    fine = []
-    for (band, vctrl), rising in zip(points, coarse):
-        if len(rising) < 4:
-            raise BenchError(f"the oscillator gave {len(rising)} edges at band {band}, VCTRL {vctrl:.3f} V")
-        guess = measure.frequency(rising[1:])
-        fine.append((band, vctrl, spice.maxstep(guess), 3e-9 + 25 / guess))
+def oscillator_frequencies(setup, points, name, timing=None):
+    """Frequencies at (band, vctrl) points at 50 steps a cycle. Without a known (step, stop), a coarse run finds each
+    frequency first."""
+    if timing:
+        fine = [(band, vctrl, *timing) for band, vctrl in points]
+    else:
+        coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for band, vctrl in points], f"{name}_coarse")
+        fine = []
+        for (band, vctrl), rising in zip(points, coarse):
+            if len(rising) < 4:
+                raise BenchError(f"the oscillator gave {len(rising)} edges at band {band}, VCTRL {vctrl:.3f} V")
+            guess = measure.frequency(rising[1:])
+            fine.append((band, vctrl, spice.maxstep(guess), 3e-9 + 16 / guess))
     found = []
     for (band, vctrl), rising in zip(points, oscillator_runs(setup, fine, name)):
-        if len(rising) < 12:
+        if len(rising) < 10:
             raise BenchError(f"the oscillator gave {len(rising)} edges at band {band}, VCTRL {vctrl:.3f} V")
         found.append(measure.frequency(rising[2:]))
     return found
@@ -202,7 +210,8 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
     body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
              "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
     body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
-             setup.ring_start("xdut."), f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "run", "rusage all"]
+             setup.ring_start("xdut."), TRANSIENT_OPTIONS, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             ".control", "run", "rusage all"]
     body += wrdata_block(f"{name}.txt", ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)",
                                          "i(vvdd)"])
     body += [".endc"]
@@ -229,17 +238,24 @@ def tap_average(table, start):
 def choose_band(setup, target, vdd):
     """Band whose mid-window frequency lies nearest the target, and the local Kvco there.
 
-    Every band is run coarsely, and the two nearest again at 50 steps a cycle."""
+    A binary search over coarse runs, as the logic's band search does, then the last two bands again at 50 steps a
+    cycle. Bands fall in frequency as the code rises."""
     middle = PRESET_MID * vdd
-    bands = [0] if "vco" in setup.behavioural else list(range(16))
-    coarse = oscillator_runs(setup, [(band, middle, 25e-12, 25e-9) for band in bands], "bands_coarse")
-    rough = {band: measure.frequency(rising[1:]) for band, rising in zip(bands, coarse) if len(rising) >= 4}
-    if not rough:
-        raise BenchError("no band oscillates at mid window")
-    nearest = sorted(rough, key=lambda band: abs(rough[band] - target))[:2]
-    mids = dict(zip(nearest, oscillator_frequencies(setup, [(band, middle) for band in nearest], "bands")))
+    if "vco" in setup.behavioural:
+        candidates = [0]
+    else:
+        low, high = 0, 15
+        while high - low > 1:
+            code = (low + high) // 2
+            rising = oscillator_runs(setup, [(code, middle, 30e-12, 20e-9)], f"search{code}")[0]
+            if len(rising) < 4:
+                raise BenchError(f"band {code} does not oscillate at mid window")
+            low, high = (code, high) if measure.frequency(rising[1:]) > target else (low, code)
+        candidates = [low, high]
+    step, stop = spice.maxstep(1.3 * target), 3e-9 + 16 / target
+    mids = dict(zip(candidates, oscillator_frequencies(setup, [(band, middle) for band in candidates], "bands", (step, stop))))
     best = min(mids, key=lambda band: abs(mids[band] - target))
-    low, high = oscillator_frequencies(setup, [(best, middle - 0.05), (best, middle + 0.05)], "kvco")
+    low, high = oscillator_frequencies(setup, [(best, middle - 0.05), (best, middle + 0.05)], "kvco", (step, stop))
     return best, (high - low) / 0.1, mids
 
 
@@ -251,7 +267,7 @@ def loop(setup, n_value):
         raise BenchError(f"the oscillator's gain at band {band} is {kvco / 1e6:.1f} MHz/V, not positive")
 
     # OPEN LOOP, TWO CORRECTIONS
-    start, stop = 10e-9, 70e-9
+    start, stop = 10e-9, 45e-9
     vctrl, vdc, history = PRESET_MID * vdd, None, []
     for attempt in range(3):
         table = loop_deck(setup, n_value, band, vctrl, vdc, 15e-9, stop, False, f"open{attempt}")
@@ -352,8 +368,8 @@ def pump_compliance(setup, vdc):
     body += wrdata_block("pumps.txt", [f"i(vmeter_{name})" for name in ("up", "down", "sink", "source")]) + [".endc"]
     setup.simulate("pumps", "\n".join(body))
     names = [f"i(vmeter_{name})" for name in ("up", "down", "sink", "source")]
-    table = measure.read_wrdata(setup.folder / "pumps.txt", ["v(v-sweep)"] + names)
-    sweep = table["v(v-sweep)"]
+    table = measure.read_wrdata(setup.folder / "pumps.txt", ["v-sweep"] + names)
+    sweep = table["v-sweep"]
     middle = np.argmin(abs(sweep - PRESET_MID * vdd))
     errors, currents = [], {}
     for name in names:
@@ -362,37 +378,38 @@ def pump_compliance(setup, vdc):
             raise BenchError(f"the pump current {name} is {current[middle]:.3g} A at mid window")
         errors.append(np.max(abs(current / current[middle] - 1)) * 100)
         currents[name] = current[middle]
-    return {"pump_error_pct": measure.worst(errors),
+    return {"pump_error_pct": measure.worst(errors), "helper_error_pct": measure.worst(errors[:2]),
+            "sscp_error_pct": measure.worst(errors[2:]),
             "helper_up_ua": abs(currents["i(vmeter_up)"]) * 1e6, "helper_down_ua": abs(currents["i(vmeter_down)"]) * 1e6,
             "sscp_sink_ua": abs(currents["i(vmeter_sink)"]) * 1e6, "sscp_source_ua": abs(currents["i(vmeter_source)"]) * 1e6}
 
 
-def sampling_deck(setup, n_value, band, vctrl, reset_release, name, m_value=4):
+def sampling_deck(setup, n_value, band, vctrl, reset_release, name):
     """The vco, sampler and divider with their loads, free-running against the reference."""
     vdd = setup.vdd
     frequency = n_value * REFERENCE_HZ
     step = spice.maxstep(frequency)
     half = 0.5 / REFERENCE_HZ
-    body = oscillator_deck(setup, n_value)[:-1]
+    body = oscillator_deck(setup, n_value)
     body = [line for line in body if not line.startswith(("vref ", "vrst ", "vctrl ", "vband"))]
     body += bit_sources("band", band, 4, vdd)
     body += [f"vctrl vctrl 0 dc {vctrl:.6f}",
              f"vrefsource refsource 0 pulse(0 {{vdd}} 15n 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
              "rref refsource ref 50", f"vrst rst 0 pwl(0 {{vdd}} {reset_release:.4e} {{vdd}} {reset_release + 1e-10:.4e} 0)",
-             setup.ring_start(""), f".tran {step:.4e} 120n 0 {step:.4e}", ".control", "run"]
+             f".tran {step:.4e} 120n 0 {step:.4e}", ".control", "run"]
     body += wrdata_block(f"{name}.txt", ["v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)"]) + [".endc"]
     setup.simulate(name, "\n".join(body))
     return measure.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)"])
 
 
-def sampling(setup, n_value, mids, m_value=4):
+def sampling(setup, n_value, mids):
     """dV/dphi of the tap, the pump's conduction in ring cycles, and PULSE's margin to the tracking phase."""
     vdd = setup.vdd
     target = n_value * REFERENCE_HZ
     band = min(mids, key=lambda code: abs(mids[code] - target))
     margins, cycles, slopes = [], [], []
     for phase, release in enumerate((2e-9, 2e-9 + 0.37 * n_value / target)):
-        table = sampling_deck(setup, n_value, band, PRESET_MID * vdd, release, f"sampling_n{n_value}_{phase}", m_value)
+        table = sampling_deck(setup, n_value, band, PRESET_MID * vdd, release, f"sampling_n{n_value}_{phase}")
         time = table["time"]
         ring = measure.frequency(edges(table, "v(ck)", vdd)[5:])
         settled = time > 15e-9

@@ -1,0 +1,51 @@
+"""Plots for the README from a make run's folders: python3 -m dryss.plots [CORNER]."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "doc/plots"
+
+
+def tuning(corner):
+    table = np.genfromtxt(ROOT / f"build/tuning/{corner}/tuning.csv", delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for band, low, high in zip(table["band"], table["f_low_ghz"], table["f_high_ghz"]):
+        axes.plot([0.28, 0.72], [low, high], color="tab:blue" if int(band) % 2 else "tab:orange", lw=1.2)
+    axes.axhspan(0.6, 1.2, color="0.9", zorder=0)
+    axes.set(xlabel="VCTRL / VDD", ylabel="frequency (GHz)", title=f"vco bands at the window's edges, {corner}")
+    figure.tight_layout()
+    figure.savefig(OUT / f"tuning_{corner}.png")
+
+
+def lock(corner):
+    folder = ROOT / f"build/loop/{corner}"
+    errors = np.loadtxt(folder / "phase_error_ps.txt")
+    table = measure.read_wrdata(folder / "closed.txt", ["time", "v(xdut.vctrl)"])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    cycles = np.arange(len(errors))
+    top.plot(cycles, errors - errors[-1], ".-", ms=3, lw=0.8)
+    top.set(ylabel="phase error (ps)", title=f"20 ps reference step, transistor loop, {corner}")
+    bottom.plot(table["time"] * 50e6 - 0.75, table["v(xdut.vctrl)"] * 1e3, lw=0.6)
+    bottom.set(xlabel="reference cycle", ylabel="VCTRL (mV)")
+    figure.tight_layout()
+    figure.savefig(OUT / f"lock_{corner}.png")
+
+
+def main(arguments):
+    corner = arguments[0] if arguments else "tt"
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning(corner)
+    lock(corner)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
