@@ -25,8 +25,9 @@ RPULSE pulses pulse 50
 VC vctrl 0 {vc}
 X1 vdd 0 nbias vs vdc pulse en trim4 trim3 trim2 trim1 trim0 vctrl sscp
 * Copy of R1 for Gm x R
-XRCOPY rcopy 0 0 sky130_fd_pr__res_high_po_1p41 L=382.5 mult=1
+XRCOPY rcopy 0 0 sky130_fd_pr__res_high_po_1p41 L=407.6 mult=1
 VRCOPY rcopy 0 0.1
+.csparam vddc={vdd}
 
 .control
 set wr_singlescale
@@ -161,6 +162,51 @@ echo "gm_uA_per_V_cm1p2_vctrl1p3 = $&gm"
 echo "linearity_error_pct_cm1p2_vctrl1p3 = $&lin"
 echo "current_error_pct_cm1p2_vctrl1p3 = $&ierr"
 echo "offset_nA_cm1p2_vctrl1p3 = $&off"
+* TUNING WINDOW AT CODE 16
+* VDC = 0.5 VDD and VS - VDC = +100, -100 and 0 mV while VCTRL sweeps 0.28 to 0.72 VDD.
+* Each current's error is against its own value at VCTRL = 0.5 VDD, as in the blocks bench.
+* Vectors belong to the plot they were made in, so the sweep limits are kept as variables.
+let vlow = 0.28 * vddc
+let vhigh = 0.72 * vddc
+let vinc = (vhigh - vlow) / 20
+let vcmsink = 0.5 * vddc + 0.05
+let vcmsource = 0.5 * vddc - 0.05
+let vcmmid = 0.5 * vddc
+set vlow = $&vlow
+set vhigh = $&vhigh
+set vinc = $&vinc
+set vcmsource = $&vcmsource
+set vcmmid = $&vcmmid
+alterparam vdt=0.1
+alterparam vcm=$&vcmsink
+reset
+dc vc $vlow $vhigh $vinc
+let isink = i(vc)
+let esink = vecmax(abs(isink / isink[10] - 1)) * 100
+let isinkmid = isink[10] * 1e9
+echo "sscp_window_sink_nA = $&isinkmid"
+echo "sscp_window_sink_error_pct = $&esink"
+set esink = $&esink
+alterparam vdt=-0.1
+alterparam vcm=$vcmsource
+reset
+dc vc $vlow $vhigh $vinc
+let isource = i(vc)
+let esource = vecmax(abs(isource / isource[10] - 1)) * 100
+let isourcemid = isource[10] * 1e9
+let ewin = max($esink, esource)
+echo "sscp_window_source_nA = $&isourcemid"
+echo "sscp_window_source_error_pct = $&esource"
+echo "sscp_window_error_pct = $&ewin"
+alterparam vdt=0
+alterparam vcm=$vcmmid
+reset
+dc vc $vlow $vhigh $vinc
+let ioff = i(vc) * 1e9
+let offmin = vecmin(ioff)
+let offmax = vecmax(ioff)
+echo "sscp_window_offset_min_nA = $&offmin"
+echo "sscp_window_offset_max_nA = $&offmax"
 * TRIM CODES AT +150 MV
 alterparam vcm=0.9
 alterparam vc=0.9
@@ -228,5 +274,15 @@ tran 10p 62n 0 20p
 meas tran qs1 integ i(vc) from=41n to=61n
 let first = (qs1 * 1e15 - $q0keep) / ($q1keep - $q0keep)
 echo "first_pulse_after_step_share = $&first"
+* OVERSHOOT AFTER A 10 MV STEP, PULSE HELD HIGH
+alterparam pdc=1
+alterparam vstep=0.01
+reset
+tran 10p 62n 0 20p
+meas tran ibefore find i(vc) at=40n
+meas tran ipeak min i(vc) from=40.5n to=61n
+meas tran iafter find i(vc) at=61n
+let overshoot = ((ipeak - ibefore) / (iafter - ibefore) - 1) * 100
+echo "step_overshoot_pct = $&overshoot"
 .endc
 .end
