@@ -212,12 +212,12 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
     body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
              setup.ring_start("xdut."), TRANSIENT_OPTIONS, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
              ".control", "run", "rusage all"]
-    body += wrdata_block(f"{name}.txt", ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)",
-                                         "i(vvdd)"])
-    body += [".endc"]
+    vectors = ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)", "i(vvdd)"]
+    if "pfd" not in setup.behavioural:
+        vectors += ["v(xdut.div)", "v(xdut.xpfd.refq)"]
+    body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
     setup.simulate(name, "\n".join(body))
-    return measure.read_wrdata(setup.folder / f"{name}.txt",
-                               ["time", "v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "i(vvdd)"])
+    return measure.read_wrdata(setup.folder / f"{name}.txt", ["time"] + vectors)
 
 
 def open_loop_frequency(setup, table, start):
@@ -338,6 +338,12 @@ def figures(setup, table, target, stop):
     time, current = table["time"], table["i(vvdd)"]
     last = time >= settled
     power = -vdd * np.trapezoid(current[last], time[last]) / (time[last][-1] - time[last][0])
+    found = {}
+    if "pfd" not in setup.behavioural:
+        # The lock-point offset e0: DIV against the pfd's replica of the reference, wrapped to a ring period.
+        refq = edges(table, "v(xdut.xpfd.refq)", vdd)
+        divided = edges(table, "v(xdut.div)", vdd)
+        found["lock_offset_ps"] = float(np.mean(measure.phase_errors(refq[refq >= settled], divided, 1 / target))) * 1e12
     all_errors = measure.phase_errors(sampling[(sampling > 15e-9) & (sampling < stop - 1 / target)], rising, 1 / target)
     np.savetxt(setup.folder / "phase_error_ps.txt", all_errors * 1e12, fmt="%.4f")
     return {
@@ -346,7 +352,7 @@ def figures(setup, table, target, stop):
         "spur_dbc": measure.spur_dbc(window, REFERENCE_HZ),
         "power_mw": power * 1e3,
         "phase_first_ps": all_errors[0] * 1e12,
-    }
+    } | found
 
 
 # BLOCKS
@@ -355,7 +361,7 @@ def pump_compliance(setup, vdc):
     """Largest error of either pump's current from its mid-window value across the tuning window, in percent."""
     vdd = setup.vdd
     low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
-    body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
+    body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd_ramp 0 en nbias pbias bias",
             "vhigh high 0 dc {vdd}", "vlow low 0 dc 0", "vwindow window 0 dc 0.9",
             f"vplus plus 0 dc {vdc + 0.1:.6f}", f"vminus minus 0 dc {vdc - 0.1:.6f}", f"vcentre centre 0 dc {vdc:.6f}"]
     # Each pump drives the swept window voltage through its own ammeter.
@@ -364,13 +370,24 @@ def pump_compliance(setup, vdc):
     for name, sample in (("sink", "plus"), ("source", "minus")):
         body += [f"xsscp_{name} vdd 0 nbias {sample} centre high high high low low low low out_{name} sscp",
                  f"vmeter_{name} out_{name} window dc 0"]
-    body += [f".dc vwindow {low:.6f} {high:.6f} {(high - low) / 20:.6f}", ".control", "run"]
-    body += wrdata_block("pumps.txt", [f"i(vmeter_{name})" for name in ("up", "down", "sink", "source")]) + [".endc"]
-    setup.simulate("pumps", "\n".join(body))
+    # Each point is a transient from the bias's power-up, averaged once settled. An operating point or a DC sweep found
+    # the sscp's cascode bias nodes in more than one state, while every transient settled in the same one.
+    sweep = np.linspace(low, high, 11)
     names = [f"i(vmeter_{name})" for name in ("up", "down", "sink", "source")]
-    table = measure.read_wrdata(setup.folder / "pumps.txt", ["v-sweep"] + names)
-    sweep = table["v-sweep"]
-    middle = np.argmin(abs(sweep - PRESET_MID * vdd))
+    body += ["vramp vdd_ramp 0 pwl(0 0 20n {vdd})", TRANSIENT_OPTIONS, ".control"]
+    for index, level in enumerate(sweep):
+        body += [f"alter vwindow dc = {level:.6f}", "tran 1n 400n 0 2n"]
+        body += [f"meas tran point{index}_{name[2:-1]} avg {name} from=300n to=400n" for name in names]
+        body += ["destroy all"]
+    body += [".endc"]
+    log = setup.simulate("pumps", "\n".join(body))
+    table = {}
+    for name in names:
+        values = [re.search(rf"^point{index}_{name[2:-1]}\s*=\s*(\S+)", log, re.M) for index in range(len(sweep))]
+        if not all(values):
+            raise BenchError(f"the pump sweep did not print every point of {name}")
+        table[name] = np.array([float(value[1]) for value in values])
+    middle = len(sweep) // 2
     errors, currents = [], {}
     for name in names:
         current = table[name]
@@ -396,10 +413,24 @@ def sampling_deck(setup, n_value, band, vctrl, reset_release, name):
     body += [f"vctrl vctrl 0 dc {vctrl:.6f}",
              f"vrefsource refsource 0 pulse(0 {{vdd}} 15n 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
              "rref refsource ref 50", f"vrst rst 0 pwl(0 {{vdd}} {reset_release:.4e} {{vdd}} {reset_release + 1e-10:.4e} 0)",
+             # The pfd and the disabled helper pump load DIV and SCLK as in the core.
+             "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin pfd",
+             "xhelper vdd 0 nbias helper_off up dn vctrl helper_cp", "vhelper_off helper_off 0 dc 0",
              f".tran {step:.4e} 120n 0 {step:.4e}", ".control", "run"]
-    body += wrdata_block(f"{name}.txt", ["v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)"]) + [".endc"]
+    vectors = ["v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)", "v(xpfd.win_source)", "v(xpfd.win_delayed)"]
+    body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
     setup.simulate(name, "\n".join(body))
-    return measure.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)"])
+    return measure.read_wrdata(setup.folder / f"{name}.txt", ["time"] + vectors)
+
+
+def window_delay(setup, table, ring):
+    """The pfd's window W, from its undelayed to its delayed window signal, median over the run."""
+    sources = edges(table, "v(xpfd.win_source)", setup.vdd)
+    delayed = edges(table, "v(xpfd.win_delayed)", setup.vdd)
+    delays = [later[0] - source for source in sources if len(later := delayed[(delayed > source) & (delayed < source + 0.5 / ring)])]
+    if len(delays) < 2:
+        raise BenchError("the pfd's window signal fired fewer than twice")
+    return float(np.median(delays))
 
 
 def sampling(setup, n_value, mids):
@@ -407,11 +438,12 @@ def sampling(setup, n_value, mids):
     vdd = setup.vdd
     target = n_value * REFERENCE_HZ
     band = min(mids, key=lambda code: abs(mids[code] - target))
-    margins, cycles, slopes = [], [], []
+    margins, cycles, slopes, windows = [], [], [], []
     for phase, release in enumerate((2e-9, 2e-9 + 0.37 * n_value / target)):
         table = sampling_deck(setup, n_value, band, PRESET_MID * vdd, release, f"sampling_n{n_value}_{phase}")
         time = table["time"]
         ring = measure.frequency(edges(table, "v(ck)", vdd)[5:])
+        windows.append(window_delay(setup, table, ring) * ring)
         settled = time > 15e-9
         tap = table["v(tap)"]
         middle = (tap[settled].max() + tap[settled].min()) / 2
@@ -432,7 +464,8 @@ def sampling(setup, n_value, mids):
             margins += [rise - after[-1], falls[0] - ends[0]]
             cycles.append((ends[0] - rise) * ring)
     return {f"dvdphi_n{n_value}_v_per_rad": float(np.mean(slopes)), f"pulse_cycles_n{n_value}": float(np.mean(cycles)),
-            f"tp_tref_n{n_value}": float(np.mean(cycles)) / n_value, f"band_n{n_value}": band}, margins
+            f"tp_tref_n{n_value}": float(np.mean(cycles)) / n_value, f"band_n{n_value}": band,
+            f"window_n{n_value}_periods": float(np.mean(windows))}, margins
 
 
 def blocks(setup):
