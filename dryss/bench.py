@@ -214,7 +214,7 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
              ".control", "run", "rusage all"]
     vectors = ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)", "i(vvdd)"]
     if "pfd" not in setup.behavioural:
-        vectors += ["v(xdut.div)", "v(xdut.xpfd.refq)"]
+        vectors += ["v(div)", "v(xdut.xpfd.refq)"]
     body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
     setup.simulate(name, "\n".join(body))
     return measure.read_wrdata(setup.folder / f"{name}.txt", ["time"] + vectors)
@@ -339,10 +339,10 @@ def figures(setup, table, target, stop):
     last = time >= settled
     power = -vdd * np.trapezoid(current[last], time[last]) / (time[last][-1] - time[last][0])
     found = {}
-    if "pfd" not in setup.behavioural:
+    if not {"pfd", "divider"} & setup.behavioural:
         # The lock-point offset e0: DIV against the pfd's replica of the reference, wrapped to a ring period.
         refq = edges(table, "v(xdut.xpfd.refq)", vdd)
-        divided = edges(table, "v(xdut.div)", vdd)
+        divided = edges(table, "v(div)", vdd)
         found["lock_offset_ps"] = float(np.mean(measure.phase_errors(refq[refq >= settled], divided, 1 / target))) * 1e12
     all_errors = measure.phase_errors(sampling[(sampling > 15e-9) & (sampling < stop - 1 / target)], rising, 1 / target)
     np.savetxt(setup.folder / "phase_error_ps.txt", all_errors * 1e12, fmt="%.4f")

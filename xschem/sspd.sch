@@ -209,3 +209,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C4 model=cap_mim_m3_1 W=22 
 C {lab_pin.sym} 1500 170 0 1 {name=l90 lab=VDC}
 C {lab_pin.sym} 1500 230 0 1 {name=l91 lab=VSS}
 T {1 pF, 2.5 mV ripple at 1.2 GHz} 1600 192 0 0 0.15 0.15 {}
+T {TAP LOAD DUMMY} 2000 -460 0 0 0.3 0.3 {}
+T {The dummy sampler takes the hold capacitor's place on TAP while SCLK is high, so the tap's load
+stays the same through the reference cycle. Without it the ring ran 5 ps a period faster while tracking.} 2000 -430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -360 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1980 -360 0 0 {name=l92 lab=SCLK}
+C {lab_pin.sym} 2020 -390 0 1 {name=l93 lab=TAP}
+C {lab_pin.sym} 2020 -360 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 2020 -330 0 1 {name=l95 lab=DUMMY_HOLD}
+T {copy of M13, opposite clock} 2100 -368 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -260 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1980 -260 0 0 {name=l96 lab=SCLKB}
+C {lab_pin.sym} 2020 -290 0 1 {name=l97 lab=TAP}
+C {lab_pin.sym} 2020 -260 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 2020 -230 0 1 {name=l99 lab=DUMMY_HOLD}
+T {copy of M14, opposite clock} 2100 -268 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -140 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -170 0 1 {name=l100 lab=DUMMY_HOLD}
+C {lab_pin.sym} 2000 -110 0 1 {name=l101 lab=VSS}
+T {equal to the hold capacitor} 2100 -148 0 0 0.15 0.15 {}

@@ -12,15 +12,36 @@ The behavioural stand-ins have the leaf cells' ports. The vco is a quadrature os
 ## How the loop run starts
 
 - The band is the one whose mid-window frequency lies nearest N x 50 MHz, found by sweeping the loaded vco.
-- Three open-loop runs of 70 ns follow, with both pumps off and VCTRL and the C1 node set by initial condition.
+- Three open-loop runs of 45 ns (70 ns in the runs below) follow, with both pumps off and VCTRL and the C1 node set by initial condition.
   The first is at the mid preset. Each next VCTRL moves by the frequency error over Kvco (the band's local slope
   first, then the secant of the two runs), so VCTRL and C1 are corrected twice.
-- The held sample in the last open-loop run tells where the sampler sits against its lock point (VS = VDC). The
-  reference is then moved so that the first sample comes 20 ps late, which is the 20 ps phase step.
+- The reference edge is first moved onto the tap's crossing of VDC, and a fourth open-loop run reads the held error
+  there, where the tap is straight. The reference is then moved so that the first sample comes 20 ps late against
+  the point where the held sample equals VDC, which is the 20 ps phase step.
 - The closed loop runs 2.5 us with the helper pump disabled, as manual mode starts it.
 
 ## Runs
 
-| step | cells on transistors | phase_pp_ps | frequency_error_ppm | spur_dbc | first error against final (ps) |
-|---|---|---|---|---|---|
-| behavioural | none | 0.16 | 0.21 | -90.8 | 20.3 |
+Each row is one run of the loop bench at tt and N = 24, with the cells not yet swapped as stand-ins. Phase figures are
+the output's rising edge against SCLK at each reference edge. "Step seen" is the first cycle's error against the last
+one's.
+
+| step | cells on transistors | phase_pp_ps | frequency_error_ppm | spur_dbc | step seen (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 1 | none | 0.16 | 0.21 | -90.8 | 20.3 | 12 |
+| 2 | bias, loop_filter | 0.16 | 0.21 | -90.8 | 20.3 | 64 |
+| 3 | and sspd | 1.99 | 2.37 | -81.2 | 141 | 107 |
+| 4 | and sscp | 1.57 | 1.82 | -79.5 | 152 | 250 |
+| 5 | and pfd, helper_cp | 1.51 | 1.79 | -79.8 | 153 | 519 |
+| 5b | the same, bench mended | 0.009 | 0.008 | -83.5 | 18.4 | 606 |
+| 6 | every cell (first sscp and pfd) | 5.05 | 7.3 | -26.5 | -12.7 | 3067 |
+
+- Steps 3 to 5 lock, but their step was far from 20 ps. The bench read the held sample after the sspd's transfer gate
+  had shared it with VS, and it turned a sample near the top of the tap's swing into time by the slope at the
+  crossing. We mended the bench (step 5b): it reads the hold node 10 ps after SCLK's crossing, and it places the
+  reference in two moves, the second from a sample where the tap is straight.
+- Step 6 locks at tt within the lock rows (5.05 ps peak to peak against 10 ps, 7.3 ppm against 100 ppm) and draws
+  6.97 mW. Its spur misses the -35 dBc row; doc/notes/spur.md has the cause. Its phase still drifted by 2.6 ps over the
+  last 40 cycles, and it settled 12.7 ps away from where the step was placed, so the step it showed was -12.7 ps, not
+  20 ps. We have not found the cause yet. The ring's period step between the sampler's two phases (spur.md) moves
+  the edge against the sampling instant and is the first suspect.

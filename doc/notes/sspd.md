@@ -16,6 +16,8 @@ VS. VDC is the tap's average.
   sample for the whole reference period, and the sscp input does not follow the 1.2 GHz tap during tracking. The sscp
   reaches only 62% of a VS step within its first pulse, so it could not recover from that swing in time.
 - Tap average. R1 (res_high_po_0p35, 74.5 kOhm) and C4 (985 fF) give 73 ns.
+- Tap load dummy. M21 and M22 connect a second 20 fF capacitor (C5) to TAP while SCLK is high, so TAP carries the same
+  load in both halves of the reference cycle.
 
 Charge sharing at each transfer moves VS by a fraction C1 / (C1 + C2 + load) of the difference to HOLD, measured at 0.74
 with 3 fF of sscp input. In the loop this is a sampled pole at z = 0.26, a few degrees at a 2 MHz bandwidth.
@@ -55,8 +57,9 @@ expected sample, to skip the 73 ns settling.
 | R1 | res_high_po_0p35, L = 67 um | 74.5 kOhm |
 | C4 | cap_mim_m3_1 22 x 22 um | 985 fF |
 | C3 | 3 fF | wire load on SCLK |
+| M21, M22, C5 | as M13, M14 and C1 | dummy sampler on TAP while SCLK is high |
 
-All MOSFETs have L = 0.15 um. 20 MOSFETs.
+All MOSFETs have L = 0.15 um. 22 MOSFETs.
 
 ## Results
 
@@ -108,3 +111,9 @@ The cell draws 6 uA from VDD at every corner, most of it switching SCLK.
   3.1 mV/ps at mid-crossing at tt. A 4 um sampler gained only 6% more slope for twice the net kick, so we kept 2 um.
 - Half-size TAP dummies left 0.28 fC net into TAP. Sweeping their widths, 1.4 um (nfet) and 1.5 um (pfet) brought it
   to 0.06 fC. Without them it was 0.76 fC.
+- In the first whole-transistor loop run at tt the reference spur read -26.5 dBc. The ring's period was 816.7 ps
+  while the sampler held and 811.6 ps while it tracked, a triangle of ±14 ps on the output edges at 50 MHz. The load
+  change on TAP reaches the ring through the tap stage, which a ring node drives. Decoupling the vco's
+  starving gates did not help (5.1 to 6.1 ps). A dummy sampler that puts an equal capacitor on TAP while SCLK is high
+  brought the difference to 0.18 ps in the same 70 ns open-loop run of the whole core. The record is in
+  doc/notes/spur.md.

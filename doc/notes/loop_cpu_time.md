@@ -1,0 +1,35 @@
+# CPU time of the loop run
+
+The architecture budgets the transistor loop run at 20 minutes a corner on one core (aim 10), and the specification
+replaces it by two shorter runs where it would pass 30 minutes. Our first whole-transistor run passes 30 minutes.
+
+## Figures
+
+From `python3 -m dryss.bench loop --corner tt` with every cell on transistors (the run recorded in
+loop_closure.md), on this 8-core machine with four other ngspice runs beside it:
+
+| part | simulated | CPU |
+|---|---|---|
+| band search and Kvco, vco with its loads | 20 short runs | about 4 min |
+| four open-loop runs of the whole core | 4 x 70 ns | about 5 min |
+| closed loop | 2.515 us | about 41 min |
+| whole command | | 51 min (3067 s) |
+
+- The core has 437 MOSFETs, 2508 circuit equations, and runs at the fixed 16.7 ps step (50 steps a cycle at 1.2 GHz):
+  a 70 ns open-loop run took 4250 time points and 18453 Newton iterations in 76 s.
+- Device evaluation takes three quarters of that time (55 s of 76), factor and solve the rest.
+- Alone on the machine, a deck of 206 kit transistors evaluated in 2.4 us a device per iteration; in the loop run it
+  was 6.8 us, most of it from the other runs sharing the memory bus.
+
+## What was tried
+
+| attempt | change | effect on a 25 ns open-loop run |
+|---|---|---|
+| 1 | `.option klu` | analysis 27.5 s to 23.7 s, kept |
+| 2 | `.option reltol=3e-3` | iterations 6543 to 6403, no gain, not kept |
+| 3 | `.option bypass=1` (inverter chain) | no change, not kept |
+| 4 | open-loop runs 70 to 45 ns, band search as a binary search | about 4 min saved, kept |
+
+The divider (179 MOSFETs against its budget of 130) and the pfd (70) are the largest cells. The loop still runs whole
+in every corner's bench, and signoff's time-out for it is set to 100 minutes. The two-run replacement that the
+specification allows is not built yet, and the CPU budget stays on the pending list.
