@@ -82,11 +82,16 @@ class Setup:
         """The sampler's hold capacitor, which VS follows only once a cycle through the transfer gate."""
         return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
-    def ring_start(self, prefix):
-        """Initial conditions that kick the ring out of its balanced operating point."""
-        if "vco" in self.behavioural:
-            return f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0"
-        return f".ic v({prefix}xvco.r1)=0"
+    def ring_start(self, prefix, sample=None):
+        """Initial conditions that kick the ring out of its balanced operating point, and that give the sampler's
+        isolated nodes a value: with SCLK low the dummy sampler's capacitor floats, and without a value the operating
+        point failed every stepping method and fell back to ngspice's transient operating point, which took tens of
+        minutes."""
+        lines = [f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0" if "vco" in self.behavioural else f".ic v({prefix}xvco.r1)=0"]
+        if "sspd" not in self.behavioural:
+            level = sample if sample is not None else self.vdd / 2
+            lines.append(f".ic v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f}")
+        return "\n".join(lines)
 
     def simulate(self, name, body):
         log = spice.run(self.folder, name, body)
@@ -210,7 +215,7 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
     body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
              "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
     body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
-             setup.ring_start("xdut."), TRANSIENT_OPTIONS, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             setup.ring_start("xdut.", vdc), TRANSIENT_OPTIONS, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
              ".control", "run", "rusage all"]
     vectors = ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)", "i(vvdd)"]
     if "pfd" not in setup.behavioural:
@@ -463,8 +468,11 @@ def sampling(setup, n_value, mids):
                 continue
             margins += [rise - after[-1], falls[0] - ends[0]]
             cycles.append((ends[0] - rise) * ring)
-    return {f"dvdphi_n{n_value}_v_per_rad": float(np.mean(slopes)), f"pulse_cycles_n{n_value}": float(np.mean(cycles)),
-            f"tp_tref_n{n_value}": float(np.mean(cycles)) / n_value, f"band_n{n_value}": band,
+    # The run is not locked, so a sampling edge can fall on the tap's falling edge that retimes it and one pulse comes
+    # out a ring cycle short. The median is the width in lock; the shortest is printed beside it.
+    return {f"dvdphi_n{n_value}_v_per_rad": float(np.mean(slopes)), f"pulse_cycles_n{n_value}": float(np.median(cycles)),
+            f"pulse_cycles_min_n{n_value}": float(np.min(cycles)),
+            f"tp_tref_n{n_value}": float(np.median(cycles)) / n_value, f"band_n{n_value}": band,
             f"window_n{n_value}_periods": float(np.mean(windows))}, margins
 
 

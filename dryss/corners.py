@@ -53,4 +53,6 @@ def netlist(folder="build/netlist", cells=CELLS):
     return "\n".join(parts)
 
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
+# When gmin and source stepping fail, ngspice falls back to a pseudo-transient operating point, by default 10 us in
+# 100 ns steps, which takes tens of minutes on the core. 200 ns in 5 ns steps settles the bias and takes seconds.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\noptran 1 1 1 5n 200n 0\n"
