@@ -83,18 +83,22 @@ class Setup:
         return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
     def ring_start(self, prefix, sample=None):
-        """Initial conditions that kick the ring out of its balanced operating point, and that give the sampler's
-        isolated nodes a value: with SCLK low the dummy sampler's capacitor floats, and without a value the operating
-        point failed every stepping method and fell back to ngspice's transient operating point, which took tens of
-        minutes."""
-        lines = [f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0" if "vco" in self.behavioural else f".ic v({prefix}xvco.r1)=0"]
+        """Initial conditions: the behavioural ring's kick, and values for the sampler's isolated nodes.
+
+        The transistor ring leaves its balanced operating point by itself within 2 ns. Forcing one of its nodes made
+        the operating point fail at ff, and ngspice's transient fallback then drops every initial condition. With SCLK
+        low at time zero the hold, dummy and VS capacitors sit between off switches, so they get the tap's average."""
+        lines = [f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0"] if "vco" in self.behavioural else []
         if "sspd" not in self.behavioural:
             level = sample if sample is not None else self.vdd / 2
-            lines.append(f".ic v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f}")
+            lines.append(f".ic v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
         return "\n".join(lines)
 
-    def simulate(self, name, body):
+    def simulate(self, name, body, initial_conditions=False):
         log = spice.run(self.folder, name, body)
+        if initial_conditions and "Transient op started" in log:
+            raise BenchError(f"{name}: the operating point needed ngspice's transient fallback, which drops the initial "
+                             f"conditions that the run rests on; see {self.folder / name}.log")
         self.log.append((name, spice.analysis_seconds(log)))
         return log
 
@@ -221,7 +225,7 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
     if "pfd" not in setup.behavioural:
         vectors += ["v(div)", "v(xdut.xpfd.refq)"]
     body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
-    setup.simulate(name, "\n".join(body))
+    setup.simulate(name, "\n".join(body), initial_conditions=True)
     return measure.read_wrdata(setup.folder / f"{name}.txt", ["time"] + vectors)
 
 
@@ -348,7 +352,11 @@ def figures(setup, table, target, stop):
         # The lock-point offset e0: DIV against the pfd's replica of the reference, wrapped to a ring period.
         refq = edges(table, "v(xdut.xpfd.refq)", vdd)
         divided = edges(table, "v(div)", vdd)
-        found["lock_offset_ps"] = float(np.mean(measure.phase_errors(refq[refq >= settled], divided, 1 / target))) * 1e12
+        # Manual mode never ran the helper loop, so DIV may sit whole ring periods away from REFQ.
+        refq = refq[refq >= settled]
+        nearest = divided[np.clip(np.searchsorted(divided, refq), 0, len(divided) - 1)]
+        offset = np.mod(nearest - refq + 0.5 / target, 1 / target) - 0.5 / target
+        found["lock_offset_ps"] = float(np.mean(offset)) * 1e12
     all_errors = measure.phase_errors(sampling[(sampling > 15e-9) & (sampling < stop - 1 / target)], rising, 1 / target)
     np.savetxt(setup.folder / "phase_error_ps.txt", all_errors * 1e12, fmt="%.4f")
     return {

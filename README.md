@@ -1,0 +1,113 @@
+# Dryss
+
+Dryss is an integer-N sub-sampling PLL on SKY130 that makes the 0.6 to 1.2 GHz core clock of a many-core
+accelerator from a 50 MHz reference, with N from 12 to 24. A sampling phase detector samples the oscillator's tap at
+each reference edge and drives a sub-sampling charge pump, so the divider's noise is not multiplied by N squared. A
+helper frequency loop (divider, pfd, helper pump) pulls the oscillator into capture and is turned off in lock. A
+duty-cycle corrector drives a tapered buffer into a 1 pF clock spine. The supply is 1.8 V ±5% and the junction range
+-40 to 125 C.
+
+Every analog block is a transistor-level xschem leaf schematic on the kit's devices (xschem/), and the level above
+them is hand-written SPICE (spice/dryss.spice). The control logic, the phase-domain model and the drawn oscillator are
+not built yet (see signoff/pending).
+
+```
+                 +-----------+  VS, VDC  +---------+  ISS   +-------------+  VCTRL  +---------+  CK  +-----+    +-------+
+ REF 50 MHz ---->| sspd      |---------->| sscp    |------->| loop_filter |-------->|   vco   |--+-->| dcc |--->| spine |--> 1 pF
+                 | buffer,   |           | gm set  |        | R, C1, C2,  |         | ring,   |  |   +-----+    +-------+  |
+                 | sampler,  |<----------| by R,   |        | presets     |         | bank,   |  |      ^ far-end sense      |
+                 | dummy     |   TAP     | trim    |<--+    +-------------+         | tap     |  |      +--------------------+
+                 +-----------+           +---------+   | PULSE (M ring cycles       +---------+  |
+                    | SCLK                             |  after each sample)           ^ BAND     |
+                    +----------------------------------+-----------------------+       |          |
+                    v                                                          |  +---------+     |
+                 +-----------------+  UP/DN beyond W  +-----------+            +--| divider |<----+ CK, TAP
+                 | pfd, replica FF,|----------------->| helper_cp |--> VCTRL      +---------+
+                 | window W ~ T/4  |<----------------------------------- DIV -------+
+                 +-----------------+
+                    | INWIN to the control logic
+   bias (beta multiplier) feeds every block's reference current
+```
+
+## Results
+
+Figures from the schematic (transistor cells with estimated wire loads, no layout) unless marked model. The
+limits are the specification's. "pending" rows are listed in signoff/pending with their reasons.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| range_low (GHz) | at most 0.6 | 0.359 | | 0.474 | `make tuning` |
+| range_high (GHz) | at least 1.2 | 1.862 | | 2.387 | `make tuning` |
+| band_overlap (%) | at least 3 | 15.0 | | 31.4 | `make tuning` |
+| pump_compliance (%) | at most 10 | 3.06 | 2.99 | | `make blocks` |
+| pulse_in_hold (ps, own row) | at least 100 | 445 | 459 | | `make blocks` |
+| lock_typical (ps) | at most 10 | 5.05 | | | `make loop` |
+| lock_frequency_typical (ppm) | at most 100 | 7.3 | | | `make loop` |
+| spur (dBc) | at most -35 | -26.5 | -55.9 | | `make loop` |
+| power (mW) | at most 20 | 6.97 | | | `make loop` |
+| lock time, bandwidth, peaking, jitter, duty, model agreement | | pending | pending | pending | model, jitter and duty benches not written yet |
+
+## Using it
+
+Set-up and the main job, on a machine with ngspice, xschem, signoff and the SKY130 kit under $PDK_ROOT:
+
+    make loop
+
+It makes a Python venv (.venv) with the packages of requirements.txt, netlists the schematics, and runs the closed
+loop on transistors at `CORNER=tt` and `N=24`, printing lock, spur and power. A corner other than tt, ss and ff, or
+an N outside 12 to 24, is refused before anything runs.
+
+The tests, which CI runs through `.ci/run`:
+
+    make test
+
+It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` whole, and prints signoff/pending.
+
+| target | what it does |
+|---|---|
+| `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
+| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco |
+| `make blocks CORNER=tt` | pump compliance, dV/dphi, Tp/Tref and PULSE placement |
+| `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
+| `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of
+signoff/dryss.toml at the typical, slow and fast corners and holds each figure to the specification's limits, which
+signoff/dryss.limits.toml carries unchanged. Only a last line of SIGNOFF PASS is signed off. A run whose failures
+are all listed in signoff/pending ends SIGNOFF OPEN, which is not a sign-off. signoff/pending names every row not met
+yet and every part of the specification not built yet, each with its reason.
+
+## Blocks
+
+| cell | ports | job |
+|---|---|---|
+| bias | VDD VSS EN NBIAS PBIAS | beta multiplier in res_high_po with start-up, 20 uA |
+| vco | VDD VSS NBIAS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP | starved three-stage ring, 4-bit MIM bank, V-to-I, restoring buffer CK, non-restoring tap |
+| divider | VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST DIV PULSE | /2/3 prescaler and counter, DIV retimed from the tap, PULSE of M ring cycles after each sampling edge |
+| pfd | VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN | PFD with reset delay, replica flip-flop on SCLK, window W from replica ring stages |
+| helper_cp | VDD VSS NBIAS EN UP DN VCTRL | helper pump, about 100 uA |
+| sspd | VDD VSS REF TAP SCLK VS VDC | reference buffer, sampler with dummies and transfer gate, tap average |
+| sscp | VDD VSS NBIAS VS VDC PULSE EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCTRL | transconductor with gm set by res_high_po, 5-bit output trim, steered output |
+| loop_filter | VDD VSS VCTRL PRESET PSEL1 PSEL0 | R, C1, C2 with presets on VCTRL and the C1 node |
+| dcc | VDD VSS NBIAS CK EN SENSE SENSEB OUT | integrating duty corrector on the spine's far end |
+| spine | VDD VSS IN OUT FAR OUTB | tapered spine buffer and far-end receiver |
+
+The spine wire (200 Ohm and 1 pF in five sections) is in the top level, spice/dryss.spice. Each block has a note in
+doc/notes/ with its sizes, its unit-bench figures and the failures met while designing it.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics |
+| spice/ | the core's top level, and behavioural stand-ins used only while closing the loop |
+| dryss/ | bench scripts, measurement code, corner set-up, plots |
+| benches/unit/ | one unit bench per block |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| tests/ | pytest cases of the measurement code |
+| doc/ | design review table, notes, plots |
+
+Python packages: numpy, scipy, control, matplotlib, cocotb and pytest from PyPI (requirements.txt). ngspice 45,
+xschem and signoff come with the machine.
