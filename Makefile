@@ -3,6 +3,8 @@ CORNER ?= tt
 N ?= 24
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))

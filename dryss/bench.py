@@ -82,16 +82,23 @@ class Setup:
         """The sampler's hold capacitor, which VS follows only once a cycle through the transfer gate."""
         return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
-    def ring_start(self, prefix, sample=None):
-        """Initial conditions: the behavioural ring's kick, and values for the sampler's isolated nodes.
+    def ring_start(self, prefix, sample=None, loaded_oscillator=False):
+        """Initial conditions: a kick for the ring, and values for the sampler's isolated nodes.
 
-        The transistor ring leaves its balanced operating point by itself within 2 ns. Forcing one of its nodes made
-        the operating point fail at ff, and ngspice's transient fallback then drops every initial condition. With SCLK
-        low at time zero the hold, dummy and VS capacitors sit between off switches, so they get the tap's average."""
-        lines = [f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0"] if "vco" in self.behavioural else []
+        With SCLK low at time zero the hold, dummy and VS capacitors sit between off switches. The operating point
+        converged at every corner only as follows: in the loop decks, the sampler's nodes as .ic at the tap's average
+        and the transistor ring left to leave its balanced point by itself (it does within 2 ns); in the oscillator
+        decks, the ring's first node forced low and the sampler's nodes as .nodeset. Otherwise ngspice fell back to
+        its transient operating point, which drops every initial condition."""
+        lines = []
+        if "vco" in self.behavioural:
+            lines.append(f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0")
+        elif loaded_oscillator:
+            lines.append(f".ic v({prefix}xvco.r1)=0")
         if "sspd" not in self.behavioural:
             level = sample if sample is not None else self.vdd / 2
-            lines.append(f".ic v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
+            card = ".nodeset" if loaded_oscillator else ".ic"
+            lines.append(f"{card} v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
         return "\n".join(lines)
 
     def simulate(self, name, body, initial_conditions=False):
@@ -137,7 +144,7 @@ def oscillator_deck(setup, n_value=24):
             "xdcc vdd 0 nbias ck en far farb dccout dcc", "vfar far 0 dc 0", "vfarb farb 0 dc {vdd}",
             "vrst rst 0 dc 0", "vctrl vctrl 0 dc 0.9"]
     body += bit_sources("band", 0, 4, vdd) + bit_sources("n", n_value, 5, vdd) + bit_sources("m", 4, 3, vdd)
-    return body + [setup.ring_start(""), TRANSIENT_OPTIONS]
+    return body + [setup.ring_start("", loaded_oscillator=True), TRANSIENT_OPTIONS]
 
 
 def oscillator_runs(setup, points, name):

@@ -1,4 +1,5 @@
-"""Plots for the README from a make run's folders: python3 -m dryss.plots [CORNER]."""
+"""Plots for the README: python3 -m dryss.plots TUNING_FOLDER LOOP_FOLDER LABEL, from the folders that the tuning
+and loop benches write (build/tuning/tt and build/loop/tt from make, or signoff's own)."""
 
 import sys
 from pathlib import Path
@@ -14,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc/plots"
 
 
-def tuning(corner):
-    table = np.genfromtxt(ROOT / f"build/tuning/{corner}/tuning.csv", delimiter=",", names=True)
+def tuning(folder, corner):
+    table = np.genfromtxt(Path(folder) / "tuning.csv", delimiter=",", names=True)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for band, low, high in zip(table["band"], table["f_low_ghz"], table["f_high_ghz"]):
         axes.plot([0.28, 0.72], [low, high], color="tab:blue" if int(band) % 2 else "tab:orange", lw=1.2)
@@ -25,8 +26,8 @@ def tuning(corner):
     figure.savefig(OUT / f"tuning_{corner}.png")
 
 
-def lock(corner):
-    folder = ROOT / f"build/loop/{corner}"
+def lock(folder, corner):
+    folder = Path(folder)
     errors = np.loadtxt(folder / "phase_error_ps.txt")
     table = measure.read_wrdata(folder / "closed.txt", ["time", "v(xdut.vctrl)"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
@@ -40,10 +41,13 @@ def lock(corner):
 
 
 def main(arguments):
-    corner = arguments[0] if arguments else "tt"
+    if len(arguments) != 3:
+        print("usage: python3 -m dryss.plots TUNING_FOLDER LOOP_FOLDER CORNER", file=sys.stderr)
+        return 2
+    tuning_folder, loop_folder, corner = arguments
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning(corner)
-    lock(corner)
+    tuning(tuning_folder, corner)
+    lock(loop_folder, corner)
     return 0
 
 

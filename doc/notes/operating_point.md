@@ -1,15 +1,20 @@
 # Operating points that took tens of minutes
 
-Some open-loop and oscillator runs took 20 minutes and more for 45 ns, where the same deck had taken under a minute.
+Some open-loop and oscillator runs took 20 minutes and more for 45 ns, where the same deck had taken under a minute,
+and one open-loop run at ff started with VCTRL at 0.24 V instead of its initial condition of 0.945 V.
 
 - Cause: the operating point failed every stepping method (first iteration, gmin stepping, source stepping), and
   ngspice fell back to its transient operating point. Its default runs 10 us of the whole circuit in 100 ns steps,
-  and the ring and the TSPC divider force far shorter steps than that.
-- The failures came after the sspd gained its dummy sampler: with SCLK low at time zero, the dummy's capacitor sits
-  between two off switches. They also came at ss in the oscillator sweep before that change, so the dummy is not the
-  only ill-conditioned node; the divider's dynamic nodes and the ring's balanced point are others.
-- Fix: every deck gets `optran 1 1 1 5n 200n 0` in its .spiceinit, so the fallback runs 200 ns in 5 ns steps and
-  takes seconds. The loop decks also set initial conditions on the sampler's hold and dummy capacitors, at the tap's
-  average once it is known.
-- Seen in: `python3 -m dryss.bench loop --corner tt` (second open-loop run) and `python3 -m dryss.bench tuning
-  --corner ss` (second coarse point), both before the fix.
+  and the ring forces far shorter steps than that. The fallback also drops every .ic, which is how VCTRL was lost.
+- What made the operating point fail: nodes that float at time zero (with SCLK low the sampler's hold, dummy and VS
+  capacitors sit between off switches), and forcing the ring's first node low in the whole core. Forcing that node
+  was still needed in the oscillator decks, where the sampler's nodes converge only as .nodeset.
+- Fix: the loop decks set the sampler's nodes by .ic at the tap's average and leave the transistor ring to start by
+  itself, which it does within 2 ns. The oscillator decks force the ring's first node and guide the sampler's nodes
+  by .nodeset. With these, the operating point converged by gmin stepping in the loop deck at tt, ss and ff and in
+  six oscillator points at ss and ff (runs on copies of the benches' decks, operating point only).
+- Guard: a loop deck whose log shows the transient fallback stops the bench with an error, since its result would
+  not start from the stated VCTRL. Every deck also gets `optran 1 1 1 5n 200n 0` in its .spiceinit, so where an
+  oscillator deck does fall back, the fallback runs 200 ns in 5 ns steps.
+- Seen in: `python3 -m dryss.bench loop --corner tt` and `--corner ff` (open-loop runs) and
+  `python3 -m dryss.bench tuning --corner ss` (second coarse point), before the fix.
