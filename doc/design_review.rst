@@ -24,20 +24,21 @@ and passes.
      - tt covers about 0.4 to 1.9 GHz, every band spans at least 28% inside the window, overlap aim 6% at tt and 4%
        at ss and ff.
      - tuning bench at tt, ss, ff; ``make range-sweep`` at the crossings
-     - see the results table in the README
+     - range met at tt, ss and ff; overlap 15.0% at tt and 31.4% at ff but 0.72% at ss, listed as pending
    * - R2
      - A restoring buffer feeding the sampler fixes the edge rate, so dV/dphi scales as 1/f and N = 12 trims to about
        5.9 MHz when N = 24 trims to 2.5 MHz.
      - blocks bandwidth rows
      - The sampler is fed by a non-restoring tap, a starved copy of a ring stage.
      - blocks bench, dV/dphi at N = 12 and 24
-     - tap built; bandwidth rows wait for the model
+     - 0.52 V/rad at N = 24 and 0.64 V/rad at N = 12 (tt); bandwidth rows wait for the model
    * - R3
      - A delay-based pump pulse spreads about 2.3:1 from ff to ss, beyond the filter's 2.2:1 allowance.
      - blocks bandwidth_low at ff
      - The sscp conducts for M ring cycles counted from the tap, so Tp/Tref = M/N.
      - blocks bench, Tp/Tref at N = 12 and 24
-     - built; bandwidth rows wait for the model
+     - PULSE lasts 4 ring cycles at N = 12 and 24 (tt); in the free-running blocks run a pulse whose sampling edge
+       falls near its retiming edge comes out one cycle short; bandwidth rows wait for the model
    * - R4
      - The loop-gain budget was added in quadrature. Stacked, it reached x/÷1.76 against the filter's x/÷1.45.
      - risks bandwidth and peaking rows
@@ -52,14 +53,15 @@ and passes.
      - The pfd takes its reference from SCLK through a replica of the retiming flip-flop, which is clocked from the
        tap, and W comes from replica ring stages at about T/4. The offset must stay under 60 ps.
      - blocks bench, lock-point offset and W; logic bench cases from both sides of the window
-     - built; figures in the blocks bench
+     - W is 0.22 T at N = 24 and 0.25 T at N = 12 between the window's labels, and the pfd's functional window
+       0.28 T (tt); the offset e0 is measured in the loop run (README)
    * - R6
      - The slow pole decays in about 1 us, so a preset 0.4 mV off moves the 20 ps step response by 8.6 ps.
      - blocks model agreement, risks lock rows
      - The loop run corrects VCTRL and the C1 node twice from the open-loop frequency, then closes the loop with the
        step. Manual mode enters the locked state directly.
      - loop bench
-     - built; lock rows at tt in CI
+     - built; lock_frequency_typical met (26.6 ppm), lock_typical open at 17.0 ps in the last run (README)
    * - R7
      - A band whose Kvco sags above mid window cannot reach a target 8.3% above its middle, and the search had no retry.
      - risks lock time
@@ -71,7 +73,7 @@ and passes.
      - risks lock time and bandwidth at ss and ff
      - Window and presets are fractions of VDD, and the chord's ±5% is in the budget.
      - tuning bench and pump_compliance at every corner
-     - built; figures in the tuning and blocks benches
+     - pump_compliance 3.1% at tt, 3.0% at ss and 3.4% at ff
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
@@ -90,7 +92,7 @@ and passes.
      - PULSE is generated from SCLK, retimed on the tap's falling edge, and lasts M ring cycles, whatever the
        divider's phase.
      - blocks bench figure pulse_overlap_ps at two divider phases, and its own row
-     - see the results table in the README
+     - fixed; pulse_in_hold 445, 459 and 306 ps at tt, ss and ff against 100 ps
    * - S2
      - With 3% overlap, a band retry can leave a band that reaches the target for one that does not, and the fastest
        band can step past the last code.

@@ -31,21 +31,43 @@ not built yet (see signoff/pending).
 
 ## Results
 
-Figures from the schematic (transistor cells with estimated wire loads, no layout) unless marked model. The
-limits are the specification's. "pending" rows are listed in signoff/pending with their reasons.
+Every figure comes from the schematic: transistor cells with estimated wire loads and no layout. None comes from the
+model or an extracted layout yet. The figures are those of `signoff run signoff/dryss.toml` as `.ci/run` runs it, on
+commit 491d870; "open" rows stand in signoff/pending with their reasons. The limits are the specification's.
 
-| row | limit | tt | ss | ff | run |
+| row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.359 | | 0.474 | `make tuning` |
-| range_high (GHz) | at least 1.2 | 1.862 | | 2.387 | `make tuning` |
-| band_overlap (%) | at least 3 | 15.0 | | 31.4 | `make tuning` |
-| pump_compliance (%) | at most 10 | 3.06 | 2.99 | | `make blocks` |
-| pulse_in_hold (ps, own row) | at least 100 | 445 | 459 | | `make blocks` |
-| lock_typical (ps) | at most 10 | 5.05 | | | `make loop` |
-| lock_frequency_typical (ppm) | at most 100 | 7.3 | | | `make loop` |
-| spur (dBc) | at most -35 | -26.5 | -55.9 | | `make loop` |
-| power (mW) | at most 20 | 6.97 | | | `make loop` |
-| lock time, bandwidth, peaking, jitter, duty, model agreement | | pending | pending | pending | model, jitter and duty benches not written yet |
+| range_low (GHz) | at most 0.6 | 0.359 | 0.290 | 0.474 | met |
+| range_high (GHz) | at least 1.2 | 1.863 | 1.502 | 2.388 | met |
+| band_overlap (%) | at least 3 | 15.0 | 0.72 | 31.4 | open (ss) |
+| pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
+| pulse_in_hold (ps, the project's own row) | at least 100 | 445 | 459 | 306 | met |
+| lock_typical (ps) | at most 10 | 17.0 | | | open |
+| lock_frequency_typical (ppm) | at most 100 | 26.6 | | | met |
+| lock (ps) | at most 10 | 17.0 | 808 | no run | open |
+| lock_frequency (ppm) | at most 100 | 26.6 | 5275 | no run | open (ss, ff) |
+| spur (dBc) | at most -35 | -50.8 | -51.4 | no run | open (ff) |
+| power (mW) | at most 20 | 6.93 | | | met |
+| lock time, bandwidth, peaking, model agreement | | | | | open: model not written |
+| jitter, duty cycle | | | | | open: benches not written |
+| logic and flow rows | | | | | open: logic not written |
+
+Other figures of the same runs:
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| dV/dphi at N = 24 / 12 (V/rad) | 0.52 / 0.65 | 0.51 / 0.63 | 0.57 / 0.68 | blocks |
+| pfd window W at N = 24 / 12 (ring periods) | 0.22 / 0.25 | 0.22 / 0.24 | 0.24 / 0.27 | blocks |
+| lock-point offset e0 (ps) | 106 | -33 | no run | loop |
+
+"no run": the ff loop bench stops at its second open-loop run, whose operating point needs ngspice's transient
+fallback (doc/notes/operating_point.md). The first whole-transistor run, before the second passes of the sscp, pfd and
+sspd, met lock_typical at 5.05 ps and lock_frequency_typical at 7.3 ppm with a spur of -26.5 dBc
+(doc/notes/loop_closure.md); the design as it stands misses lock_typical.
+
+The loop run at tt takes 40 minutes of CPU, against the plan's 20-minute budget (aim 10); see
+doc/notes/loop_cpu_time.md. Plots of the tt run: doc/plots/tuning_tt.png (bands at the window's edges) and
+doc/plots/lock_tt.png (the 20 ps step and VCTRL), made by `python3 -m dryss.plots` from the benches' folders.
 
 ## Using it
 

@@ -35,6 +35,7 @@ one's.
 | 5 | and pfd, helper_cp | 1.51 | 1.79 | -79.8 | 153 | 519 |
 | 5b | the same, bench mended | 0.009 | 0.008 | -83.5 | 18.4 | 606 |
 | 6 | every cell (first sscp and pfd) | 5.05 | 7.3 | -26.5 | -12.7 | 3067 |
+| 7 | every cell (second sscp, pfd and sspd) | 17.0 | 26.6 | -50.8 | not settled | 2382 |
 
 - Steps 3 to 5 lock, but their step was far from 20 ps. The bench read the held sample after the sspd's transfer gate
   had shared it with VS, and it turned a sample near the top of the tap's swing into time by the slope at the
@@ -45,3 +46,9 @@ one's.
   last 40 cycles, and it settled 12.7 ps away from where the step was placed, so the step it showed was -12.7 ps, not
   20 ps. We have not found the cause yet. The ring's period step between the sampler's two phases (spur.md) moves
   the edge against the sampling instant and is the first suspect.
+- Step 7 is the loop bench in `signoff run signoff/dryss.toml` from `.ci/run`, with the cascoded sscp, the second
+  pfd and the sspd's dummy sampler, and with VS, the hold and the dummy set by initial condition. The spur met its row
+  (-50.8 dBc), but the phase swung from +62 to -37 ps in the first 11 cycles and then drifted 0.7 ps a cycle to the end,
+  so lock_typical is missed (17.0 ps). At ss the same run slipped cycles (808 ps, 5275 ppm). We have not yet found
+  whether the faster sscp (its first pulse now delivers all of a step, against 62% before) or the new start state
+  causes it; it is the first thing to run next, one change at a time on the loop bench at tt.

@@ -33,3 +33,6 @@ loop_closure.md), on this 8-core machine with four other ngspice runs beside it:
 The divider (179 MOSFETs against its budget of 130) and the pfd (70) are the largest cells. The loop still runs whole
 in every corner's bench, and signoff's time-out for it is set to 100 minutes. The two-run replacement that the
 specification allows is not built yet, and the CPU budget stays on the pending list.
+
+The loop bench in the run of `.ci/run`, with nine benches sharing eight cores, took 2382 s (40 min) of CPU at tt and
+2333 s at ss.

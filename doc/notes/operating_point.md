@@ -11,10 +11,14 @@ and one open-loop run at ff started with VCTRL at 0.24 V instead of its initial 
   was still needed in the oscillator decks, where the sampler's nodes converge only as .nodeset.
 - Fix: the loop decks set the sampler's nodes by .ic at the tap's average and leave the transistor ring to start by
   itself, which it does within 2 ns. The oscillator decks force the ring's first node and guide the sampler's nodes
-  by .nodeset. With these, the operating point converged by gmin stepping in the loop deck at tt, ss and ff and in
-  six oscillator points at ss and ff (runs on copies of the benches' decks, operating point only).
+  by .nodeset. With these, the operating point converged by gmin stepping in one open-loop deck at each of tt, ss
+  and ff and in six oscillator points at ss and ff (runs on copies of the benches' decks, operating point only).
 - Guard: a loop deck whose log shows the transient fallback stops the bench with an error, since its result would
   not start from the stated VCTRL. Every deck also gets `optran 1 1 1 5n 200n 0` in its .spiceinit, so where an
   oscillator deck does fall back, the fallback runs 200 ns in 5 ns steps.
 - Seen in: `python3 -m dryss.bench loop --corner tt` and `--corner ff` (open-loop runs) and
   `python3 -m dryss.bench tuning --corner ss` (second coarse point), before the fix.
+- Still open: in the run of `.ci/run` on this design, the second open-loop run at ff (VCTRL after its first
+  correction) fell back again, and the guard stopped the ff loop bench. The ff rows of the loop stay on the pending
+  list. The next step is to try the other sets of initial conditions in a fixed order, checked by an operating point
+  alone, before each loop deck runs.
