@@ -54,7 +54,7 @@ and passes.
        tap, and W comes from replica ring stages at about T/4. The offset must stay under 60 ps.
      - blocks bench, lock-point offset and W; logic bench cases from both sides of the window
      - W is 0.22 T at N = 24 and 0.25 T at N = 12 between the window's labels, and the pfd's functional window
-       0.28 T (tt); the offset e0 is measured in the loop run (README)
+       0.28 T (tt); the offset e0 from the loop run is 106 ps at tt, over the 60 ps allowed, and -33 ps at ss: open
    * - R6
      - The slow pole decays in about 1 us, so a preset 0.4 mV off moves the 20 ps step response by 8.6 ps.
      - blocks model agreement, risks lock rows
