@@ -110,13 +110,9 @@ class Setup:
         return log
 
 
-def bit_sources(prefix, value, width, vdd, node_prefix=""):
-    """Static control bits, MSB first in the port order."""
-    lines = []
-    for bit in range(width):
-        level = vdd if (value >> bit) & 1 else 0.0
-        lines.append(f"v{prefix.lower()}{bit} {node_prefix}{prefix}{bit} 0 dc {level}")
-    return lines
+def bit_sources(prefix, value, width, vdd):
+    """Static control bits, one source a bit, named and driven least significant first."""
+    return [f"v{prefix}{bit} {prefix}{bit} 0 dc {vdd if (value >> bit) & 1 else 0.0}" for bit in range(width)]
 
 
 # KLU speeds the matrix work by about a seventh here. It breaks .noise, so noise decks must not take it.
@@ -533,7 +529,9 @@ def main(arguments=None):
         print(f"{name} = {value:.6g}")
     seconds = sum(spent for _, spent in setup.log)
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    print(f"analysis_seconds = {seconds:.1f}")
+    # Only the loop decks ask ngspice for its usage, so the other benches have no such figure.
+    if seconds:
+        print(f"analysis_seconds = {seconds:.1f}")
     return 0
 
 
