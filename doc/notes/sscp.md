@@ -157,3 +157,9 @@ current of their cascodes' design point, so LA and LB sit lower than KA and KB a
   1 ns each. An 8 / 1 um mirror was the slowest part. Shorter mirror devices (4 / 0.5 um) and M11 at 6 uA gave 0.995.
 - A 2 / 0.5 um source mirror left 0.14 V across M29 at tt and the source error rose to 1.8%. The 4 / 0.5 um mirror and a
   longer PCAS diode (0.42 / 2 um) put 0.19 to 0.27 V across it.
+- The blocks bench first measured the pump currents across the window by a DC sweep and then by one operating point
+  a point. Both found the cascoded cell's output at -0.84 to -1.16 uA for the same -1.01 uA point, because the
+  cascode bias nodes settle in more than one DC state. From the bias's power-up every transient settled at -1.01 uA
+  within 0.4% across the window, so the bench now averages settled transients (`make blocks`, pump_error_pct 3.06%
+  at tt, set by the helper pump). The cell itself is unchanged; which DC states are reachable in silicon is not
+  known yet.
