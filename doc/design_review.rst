@@ -114,3 +114,84 @@ and passes.
        required correction range is 42% to 58% at 1.2 GHz.
      - dcc unit bench at 42% and 58%; duty bench
      - dcc unit bench built; duty bench not built yet, listed
+
+The first whole-transistor loop was reviewed again from its netlists and waveforms (L1 to L10), and the plan as
+changed was read once more (C1 to C5). The status column gives the runs of the design as it stands.
+
+.. list-table:: Findings of the review of the first transistor loop
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1, C4
+     - An off band plate had no DC path, dipped below ground each cycle and charged through the switch's junction,
+       so the ring sped up by up to 5700 ppm over microseconds after every start and band change.
+     - blocks the lock rows, biases every band count
+     - 0.5 MOhm of res_xhigh_po from every switched plate to a mid-supply divider, drawn as four legs so that little
+       of the strip's parasitic sits on the plate.
+     - tuning bench, project row band_settle (at most 20 ppm)
+     - STATUS_L1
+   * - L2
+     - The loop bench turned the held error into time with the tap's slope, so its 20 ps step was about 0 ps.
+     - blocks model agreement, hides the lock figures' start
+     - The reference is placed with the held sample's own slope, from two short runs 20 ps apart, and the closed run
+       prints the step it saw.
+     - loop bench, project row step_applied (17 to 23 ps)
+     - STATUS_L2
+   * - L3
+     - At -40 C the dynamic nodes of the divider and pfd had no DC path, and the ff loop deck fell back to the
+       transient operating point.
+     - no loop figure at ff
+     - ``.option rshunt=1e12`` in the loop decks, and the sampler's isolated nodes guided by .nodeset instead of
+       forced by .ic.
+     - loop rows at ff
+     - STATUS_L3
+   * - L4, C3
+     - At TRIM 16 and M 4 the loop runs near 6.5 MHz with 2.3 dB of peaking at tt; the codes that meet the rows lie
+       where a trim step is ±8 to ±17%.
+     - bandwidth and peaking rows
+     - Halve the sscp's gm and let the trim rule choose M and TRIM together, TRIM 12 to 31, M capped by N.
+     - model's bandwidth and peaking rows; loop run at the rule's codes
+     - open: the loop still runs at TRIM 16 and M 4
+   * - L5, C2
+     - The sampler loads the tap, so the held slope is 0.38 V/rad at tt and 0.29 at ss and moves 25% with N.
+     - bandwidth rows over N
+     - Halve the hold capacitor and its dummy, measure the held slope at N = 12 and 24, and give the trim table a
+       factor for N.
+     - blocks bench
+     - open
+   * - L6
+     - Bands spanned 18 to 23% at ss and overlapped 0.72%, and band 0 had no margin for the drawn ring's wiring.
+     - band_overlap at ss, range_high after extraction
+     - More tuning-current range and a stronger band 0.
+     - band_overlap at every corner; fmax with doubled wire loads
+     - STATUS_L6
+   * - L7, C1
+     - The lock-point offset was read off lock, and the pfd's replica flip-flop sees SCLK's edge, not the tap's.
+     - risks the helper handover
+     - One matched starved stage in front of both flip-flops; e0 measured in lock at N = 12 and 24.
+     - e0 row, at most 60 ps
+     - STATUS_L7
+   * - L8
+     - DIV's retiming lands in the prescaler's unclean window at ss (estimate).
+     - risks the handover at ss
+     - Clock the prescaler from CK and print the retiming margin.
+     - retiming margin row, at least 100 ps
+     - open
+   * - L9
+     - The ring draws 0.8 mW against 3 mW planned, with no jitter figure.
+     - risks the jitter row
+     - Estimate the schematic ring's jitter at ss before drawing it.
+     - jitter bench
+     - open
+   * - L10, C5
+     - The loop run cost 52 to 54 minutes a corner.
+     - CI time on a 2-core machine
+     - With L1 and L2 mended, a closed run of 1 us.
+     - loop bench CPU time at every corner
+     - STATUS_L10

@@ -1,10 +1,12 @@
 """Command benches of Dryss: python3 -m dryss.bench loop|tuning|blocks."""
 
 import argparse
+import math
 import os
 import re
 import resource
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +18,7 @@ REFERENCE_HZ = 50e6
 WINDOW = (0.28, 0.72)  # tuning window as fractions of VDD
 PRESET_MID = 0.5
 STEP_PS = 20.0
-CLOSED_LOOP_S = 2.5e-6
+CLOSED_LOOP_S = 1.0e-6
 SETTLED_CYCLES = 40
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -83,13 +85,12 @@ class Setup:
         return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
     def ring_start(self, prefix, sample=None, loaded_oscillator=False):
-        """Initial conditions: a kick for the ring, and values for the sampler's isolated nodes.
+        """Initial conditions: a kick for the ring, and guesses for the sampler's isolated nodes.
 
-        With SCLK low at time zero the hold, dummy and VS capacitors sit between off switches. The operating point
-        converged at every corner only as follows: in the loop decks, the sampler's nodes as .ic at the tap's average
-        and the transistor ring left to leave its balanced point by itself (it does within 2 ns); in the oscillator
-        decks, the ring's first node forced low and the sampler's nodes as .nodeset. Otherwise ngspice fell back to
-        its transient operating point, which drops every initial condition."""
+        With SCLK low at time zero the hold, dummy and VS capacitors sit between off switches, so they are guided by
+        .nodeset, never forced: a forced value there made every stepping method fail in the core at -40 C. The
+        oscillator decks also force the ring's first node low; the core's ring leaves its balanced point by itself
+        within 2 ns."""
         lines = []
         if "vco" in self.behavioural:
             lines.append(f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0")
@@ -97,11 +98,12 @@ class Setup:
             lines.append(f".ic v({prefix}xvco.r1)=0")
         if "sspd" not in self.behavioural:
             level = sample if sample is not None else self.vdd / 2
-            card = ".nodeset" if loaded_oscillator else ".ic"
-            lines.append(f"{card} v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
+            lines.append(f".nodeset v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
         return "\n".join(lines)
 
     def simulate(self, name, body, initial_conditions=False):
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        print(f"{self.corner}: {name} started, {spent:.0f} s of CPU so far", file=sys.stderr, flush=True)
         log = spice.run(self.folder, name, body)
         if initial_conditions and "Transient op started" in log:
             raise BenchError(f"{name}: the operating point needed ngspice's transient fallback, which drops the initial "
@@ -117,6 +119,12 @@ def bit_sources(prefix, value, width, vdd):
 
 # KLU speeds the matrix work by about a seventh here. It breaks .noise, so noise decks must not take it.
 TRANSIENT_OPTIONS = ".option klu"
+
+
+# The dynamic nodes of the divider and pfd have no DC path, and at -40 C the core's operating point fails without one.
+# 1 TOhm was not enough at ff once VDC was forced. 100 GOhm on every node leaks 10 pA, which moves the held sample by
+# about 10 uV over a reference period.
+SHUNT_OPTION = ".option rshunt=1e11"
 
 
 def wrdata_block(path, vectors):
@@ -198,7 +206,25 @@ def tuning(setup):
     overlaps = [(top[band + 1] - bottom[band]) / bottom[band] * 100 for band in range(15)]
     spans = [(top[band] - bottom[band]) / ((top[band] + bottom[band]) / 2) * 100 for band in range(16)]
     return {"fmin_ghz": min(bottom) / 1e9, "fmax_ghz": max(top) / 1e9, "overlap_min_pct": min(overlaps),
-            "span_min_pct": min(spans)}
+            "span_min_pct": min(spans)} | band_settle(setup, fastest=top[7])
+
+
+def band_settle(setup, fastest, before=7, after=8, step_time=100e-9):
+    """Frequency change of the loaded ring between 0.2-0.4 us and 0.8-1.0 us after a band step that toggles every bit."""
+    vdd = setup.vdd
+    body = [line for line in oscillator_deck(setup) if not line.startswith(("vband", "vctrl "))]
+    body.append(f"vctrl vctrl 0 dc {PRESET_MID * vdd:.6f}")
+    for bit in range(4):
+        old, new = (vdd if (code >> bit) & 1 else 0.0 for code in (before, after))
+        body.append(f"vband{bit} band{bit} 0 pwl(0 {old} {step_time:.4e} {old} {step_time + 100e-12:.4e} {new})")
+    step = spice.maxstep(fastest)
+    body += [f".tran {step:.4e} {step_time + 1e-6:.4e} 0 {step:.4e}", ".control", "run"]
+    body += wrdata_block("settle.txt", ["v(ck)"]) + [".endc"]
+    setup.simulate("settle", "\n".join(body))
+    rising = edges(measure.read_wrdata(setup.folder / "settle.txt", ["time", "v(ck)"]), "v(ck)", vdd)
+    early, late = (measure.frequency(rising[(rising >= step_time + a) & (rising <= step_time + b)])
+                   for a, b in ((0.2e-6, 0.4e-6), (0.8e-6, 1.0e-6)))
+    return {"band_settle_ppm": abs(late - early) / late * 1e6}
 
 
 # CLOSED LOOP
@@ -222,8 +248,8 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
     body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
              "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
     body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
-             setup.ring_start("xdut.", vdc), TRANSIENT_OPTIONS, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-             ".control", "run", "rusage all"]
+             setup.ring_start("xdut.", vdc), TRANSIENT_OPTIONS, SHUNT_OPTION, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             ".control", *spice.run_in_parts(stop, 10 if closed else 1), "rusage all"]
     vectors = ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)", "i(vvdd)"]
     if "pfd" not in setup.behavioural:
         vectors += ["v(div)", "v(xdut.xpfd.refq)"]
@@ -298,17 +324,23 @@ def loop(setup, n_value):
     residual_ppm = (history[-1][1] - target) / target * 1e6
 
     # REFERENCE PLACED ON THE LOCK POINT, THEN STEPPED
-    # The sampling edge first goes onto the tap's crossing of VDC. A fourth open-loop run then reads the held error
-    # there, where the tap is straight, and turns it into time by the tap's slope.
+    # The held sample moves more slowly with phase than the tap, so its own slope comes from two short runs with the
+    # first sampling edge on the tap's crossing of VDC and 20 ps after it.
     delay = 15e-9 + crossing_lead(setup, table, vdc, target, start)
-    table = loop_deck(setup, n_value, band, vctrl, vdc, delay, stop, False, "open3")
-    delay -= held_error(setup, table, vdc, target, start)
-    delay += STEP_PS * 1e-12
+    short = delay + 2e-9
+    held = [held_sample(setup, loop_deck(setup, n_value, band, vctrl, vdc, delay + shift, short, False, f"place{index}"), start)
+            for index, shift in enumerate((0.0, STEP_PS * 1e-12))]
+    slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
+    if slope <= 0:
+        raise BenchError(f"the held sample falls as the reference moves later ({slope * 1e-12 * 1e3:.3f} mV/ps)")
+    lock_delay = delay - (held[0] - vdc) / slope
 
     # CLOSED LOOP
     stop = 15e-9 + CLOSED_LOOP_S
-    table = loop_deck(setup, n_value, band, vctrl, vdc, delay, stop, True, "closed")
+    table = loop_deck(setup, n_value, band, vctrl, vdc, lock_delay + STEP_PS * 1e-12, stop, True, "closed")
+    applied = (held_sample(setup, table, start) - vdc) / slope
     return figures(setup, table, target, stop) | {
+        "step_applied_ps": applied * 1e12, "held_slope_mv_per_ps": slope * 1e-12 * 1e3,
         "band": band, "kvco_mhz_per_v": kvco / 1e6, "vctrl_v": vctrl, "open_loop_residual_ppm": residual_ppm}
 
 
@@ -327,17 +359,9 @@ def crossing_lead(setup, table, vdc, target, start):
     return measure.phase_errors([first], crossings, 1 / target)[0]
 
 
-def held_error(setup, table, vdc, target, start):
-    """How late the first sample sits after the lock point, from the held voltage and the tap's slope."""
-    time, tap = table["time"], table["v(xdut.tap)"]
-    first = first_sampling_edge(setup, table, start)
-    # The hold node is read 10 ps after SCLK's crossing, after the switch opens and before the transfer gate shares it.
-    sample = np.interp(first + 10e-12, time, table[setup.held])
-    crossings = measure.crossings(time, tap, vdc, "rise")
-    nearest = crossings[np.argmin(abs(crossings - first))]
-    around = (time > nearest - 0.05 / target) & (time < nearest + 0.05 / target)
-    slope = np.polyfit(time[around], tap[around], 1)[0]
-    return (sample - vdc) / slope
+def held_sample(setup, table, start):
+    """The hold node 10 ps after the first sampling edge, once the switch opens and before the transfer gate shares it."""
+    return float(np.interp(first_sampling_edge(setup, table, start) + 10e-12, table["time"], table[setup.held]))
 
 
 def figures(setup, table, target, stop):
@@ -500,6 +524,31 @@ def blocks(setup):
     return found
 
 
+# VERDICT
+
+def verdict(found, corner_name, bench="loop"):
+    """Lines that hold a standalone run's figures to the specification's rows at that corner."""
+    limits = tomllib.loads((ROOT / "signoff/dryss.limits.toml").read_text())
+    lines, met = [], {}
+    for row in limits["spec"]:
+        owner, _, figure = row["figure"].partition(".")
+        if owner != bench or row.get("stretch") or corner_name not in row.get("corners", [corner_name]):
+            continue
+        value = found.get(figure)
+        bounds = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
+        if value is None:
+            lines.append(f"{row['name']:24s} not measured by this run ({bounds})")
+            continue
+        met[row["name"]] = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+        lines.append(f"{row['name']:24s} {value:10.4g} {row.get('unit', ''):4s} {bounds:14s} {'met' if met[row['name']] else 'MISSED'}")
+    if not {"lock", "lock_frequency"} <= met.keys():
+        lines.append(f"locked at {corner_name}: no, the lock rows were not measured")
+    else:
+        locked = met["lock"] and met["lock_frequency"]
+        lines.append(f"locked at {corner_name}: {'yes' if locked else 'no'}, by the rows lock and lock_frequency")
+    return lines
+
+
 # ENTRY
 
 def main(arguments=None):
@@ -527,6 +576,8 @@ def main(arguments=None):
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if options.corner and options.bench == "loop":
+        print("\n".join(verdict(found, options.corner)))
     seconds = sum(spent for _, spent in setup.log)
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     # Only the loop decks ask ngspice for its usage, so the other benches have no such figure.

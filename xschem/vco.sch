@@ -467,3 +467,85 @@ C {lab_pin.sym} 1870 -10 0 1 {name=l217 lab=DUMMY}
 C {lab_pin.sym} 1870 50 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} 1870 20 0 1 {name=l219 lab=VSS}
 T {matches buffer input on R1} 1910 -140 0 0 0.2 0.2 {}
+T {PLATE DC PATHS} 2360 50 0 0 0.2 0.2 {}
+T {0.25 MOhm from each switched plate to MID} 2360 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 180 0 0 {name=RP10 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 150 0 1 {name=lp0a lab=R1S0}
+C {lab_pin.sym} 2400 210 0 1 {name=lp0b lab=MID}
+C {lab_pin.sym} 2380 180 0 0 {name=lp0c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 300 0 0 {name=RP11 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 270 0 1 {name=lp1a lab=R1S1}
+C {lab_pin.sym} 2400 330 0 1 {name=lp1b lab=MID}
+C {lab_pin.sym} 2380 300 0 0 {name=lp1c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 420 0 0 {name=RP12 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 390 0 1 {name=lp2a lab=R1S2}
+C {lab_pin.sym} 2400 450 0 1 {name=lp2b lab=MID}
+C {lab_pin.sym} 2380 420 0 0 {name=lp2c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 540 0 0 {name=RP13 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 510 0 1 {name=lp3a lab=R1S3}
+C {lab_pin.sym} 2400 570 0 1 {name=lp3b lab=MID}
+C {lab_pin.sym} 2380 540 0 0 {name=lp3c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2550 180 0 0 {name=RP20 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2550 150 0 1 {name=lp4a lab=R2S0}
+C {lab_pin.sym} 2550 210 0 1 {name=lp4b lab=MID}
+C {lab_pin.sym} 2530 180 0 0 {name=lp4c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2550 300 0 0 {name=RP21 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2550 270 0 1 {name=lp5a lab=R2S1}
+C {lab_pin.sym} 2550 330 0 1 {name=lp5b lab=MID}
+C {lab_pin.sym} 2530 300 0 0 {name=lp5c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2550 420 0 0 {name=RP22 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2550 390 0 1 {name=lp6a lab=R2S2}
+C {lab_pin.sym} 2550 450 0 1 {name=lp6b lab=MID}
+C {lab_pin.sym} 2530 420 0 0 {name=lp6c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2550 540 0 0 {name=RP23 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2550 510 0 1 {name=lp7a lab=R2S3}
+C {lab_pin.sym} 2550 570 0 1 {name=lp7b lab=MID}
+C {lab_pin.sym} 2530 540 0 0 {name=lp7c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2700 180 0 0 {name=RP30 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 150 0 1 {name=lp8a lab=R3S0}
+C {lab_pin.sym} 2700 210 0 1 {name=lp8b lab=MID}
+C {lab_pin.sym} 2680 180 0 0 {name=lp8c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2700 300 0 0 {name=RP31 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 270 0 1 {name=lp9a lab=R3S1}
+C {lab_pin.sym} 2700 330 0 1 {name=lp9b lab=MID}
+C {lab_pin.sym} 2680 300 0 0 {name=lp9c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2700 420 0 0 {name=RP32 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 390 0 1 {name=lp10a lab=R3S2}
+C {lab_pin.sym} 2700 450 0 1 {name=lp10b lab=MID}
+C {lab_pin.sym} 2680 420 0 0 {name=lp10c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2700 540 0 0 {name=RP33 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 510 0 1 {name=lp11a lab=R3S3}
+C {lab_pin.sym} 2700 570 0 1 {name=lp11b lab=MID}
+C {lab_pin.sym} 2680 540 0 0 {name=lp11c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2850 180 0 0 {name=RPT0 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2850 150 0 1 {name=lp12a lab=TAPS0}
+C {lab_pin.sym} 2850 210 0 1 {name=lp12b lab=MID}
+C {lab_pin.sym} 2830 180 0 0 {name=lp12c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2850 300 0 0 {name=RPT1 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2850 270 0 1 {name=lp13a lab=TAPS1}
+C {lab_pin.sym} 2850 330 0 1 {name=lp13b lab=MID}
+C {lab_pin.sym} 2830 300 0 0 {name=lp13c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2850 420 0 0 {name=RPT2 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2850 390 0 1 {name=lp14a lab=TAPS2}
+C {lab_pin.sym} 2850 450 0 1 {name=lp14b lab=MID}
+C {lab_pin.sym} 2830 420 0 0 {name=lp14c lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 2850 540 0 0 {name=RPT3 W=0.35 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2850 510 0 1 {name=lp15a lab=TAPS3}
+C {lab_pin.sym} 2850 570 0 1 {name=lp15b lab=MID}
+C {lab_pin.sym} 2830 540 0 0 {name=lp15c lab=VSS}
+T {xhigh_po at minimum width, little parasitic on the plate} 2400 600 0 0 0.2 0.2 {}
+T {7 ns on 8 units, lossless at the ring's frequency} 2400 620 0 0 0.2 0.2 {}
+T {MID-SUPPLY} 3010 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3050 160 0 0 {name=RM1 W=1 L=30.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3050 130 0 1 {name=lp16a lab=VDD}
+C {lab_pin.sym} 3050 190 0 1 {name=lp16b lab=MID}
+C {lab_pin.sym} 3030 160 0 0 {name=lp16c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3050 280 0 0 {name=RM2 W=1 L=30.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3050 250 0 1 {name=lp17a lab=MID}
+C {lab_pin.sym} 3050 310 0 1 {name=lp17b lab=VSS}
+C {lab_pin.sym} 3030 280 0 0 {name=lp17c lab=VSS}
+T {10 kOhm each, holds MID with 12 plates on} 3090 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3050 440 0 0 {name=CMID model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3050 410 0 1 {name=lp18a lab=MID}
+C {lab_pin.sym} 3050 470 0 1 {name=lp18b lab=VSS}
+T {bypass for the plates' ripple} 3090 430 0 0 0.2 0.2 {}

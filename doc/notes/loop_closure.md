@@ -11,14 +11,17 @@ The behavioural stand-ins have the leaf cells' ports. The vco is a quadrature os
 
 ## How the loop run starts
 
-- The band is the one whose mid-window frequency lies nearest N x 50 MHz, found by sweeping the loaded vco.
-- Three open-loop runs of 45 ns (70 ns in the runs below) follow, with both pumps off and VCTRL and the C1 node set by initial condition.
-  The first is at the mid preset. Each next VCTRL moves by the frequency error over Kvco (the band's local slope
-  first, then the secant of the two runs), so VCTRL and C1 are corrected twice.
-- The reference edge is first moved onto the tap's crossing of VDC, and a fourth open-loop run reads the held error
-  there, where the tap is straight. The reference is then moved so that the first sample comes 20 ps late against
-  the point where the held sample equals VDC, which is the 20 ps phase step.
-- The closed loop runs 2.5 us with the helper pump disabled, as manual mode starts it.
+- The band is the one whose mid-window frequency lies nearest N x 50 MHz, found by a binary search over short runs of
+  the loaded vco, as the logic's band search does.
+- Three open-loop runs of 45 ns follow, with both pumps off and VCTRL and the C1 node set by initial condition. The
+  first is at the mid preset. Each next VCTRL moves by the frequency error over Kvco (the band's local slope first,
+  then the secant of the two runs), so VCTRL and C1 are corrected twice.
+- The reference edge is moved onto the tap's crossing of VDC as the last open-loop run saw it. Two short runs of about
+  18 ns then read the held sample with the reference there and 20 ps later, which gives the held sample's own slope
+  (3.5 mV/ps at tt, against the tap's 5.3). The lock point is where the held sample equals VDC, and the reference is
+  placed 20 ps after it.
+- The closed loop runs 1 us with the helper pump disabled, as manual mode starts it. The first held sample of that run,
+  over the held slope, is the step it saw (step_applied_ps).
 
 ## Runs
 

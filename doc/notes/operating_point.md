@@ -9,7 +9,7 @@ and one open-loop run at ff started with VCTRL at 0.24 V instead of its initial 
 - What made the operating point fail: nodes that float at time zero (with SCLK low the sampler's hold, dummy and VS
   capacitors sit between off switches), and forcing the ring's first node low in the whole core. Forcing that node
   was still needed in the oscillator decks, where the sampler's nodes converge only as .nodeset.
-- Fix: the loop decks set the sampler's nodes by .ic at the tap's average and leave the transistor ring to start by
+- First fix: the loop decks set the sampler's nodes by .ic at the tap's average and leave the transistor ring to start by
   itself, which it does within 2 ns. The oscillator decks force the ring's first node and guide the sampler's nodes
   by .nodeset. With these, the operating point converged by gmin stepping in one open-loop deck at each of tt, ss
   and ff and in six oscillator points at ss and ff (runs on copies of the benches' decks, operating point only).
@@ -18,7 +18,11 @@ and one open-loop run at ff started with VCTRL at 0.24 V instead of its initial 
   oscillator deck does fall back, the fallback runs 200 ns in 5 ns steps.
 - Seen in: `python3 -m dryss.bench loop --corner tt` and `--corner ff` (open-loop runs) and
   `python3 -m dryss.bench tuning --corner ss` (second coarse point), before the fix.
-- Still open: in the run of `.ci/run` on this design, the second open-loop run at ff (VCTRL after its first
-  correction) fell back again, and the guard stopped the ff loop bench. The ff rows of the loop stay on the pending
-  list. The next step is to try the other sets of initial conditions in a fixed order, checked by an operating point
-  alone, before each loop deck runs.
+- At ff the first open-loop run fell back as well, with `.option rshunt=1e12` already in the deck. We took copies of
+  that deck to their first time point. With the sampler's hold, dummy and VS nodes forced by .ic, every stepping
+  method failed, with or without KLU, with 100 gmin steps and with 1000 iterations. With those nodes guided by
+  .nodeset, or left out, source stepping converged. With them forced and `rshunt=1e9`, gmin stepping converged.
+  The .nodeset form converged by gmin stepping at tt and ss as well.
+- Second fix: we keep 1 TOhm, since 1 GOhm would leak about 1 nA from VCTRL and from the hold capacitor, and every
+  deck guides the sampler's nodes by .nodeset. The sampler tracks the tap for 10 ns before its first sample, so the
+  guess does not reach the loop.

@@ -1,6 +1,6 @@
 # vco
 
-Three-stage current-starved ring with a 4-bit MIM band bank on every ring node, a V-to-I converter from VCTRL, a restoring buffer CK and a non-restoring tap TAP. 44 MOSFETs, 16 MIM groups, one res_high_po.
+Three-stage current-starved ring with a 4-bit MIM band bank on every ring node, a V-to-I converter from VCTRL, a restoring buffer CK and a non-restoring tap TAP. 44 MOSFETs, 17 MIM groups, three res_high_po and 16 res_xhigh_po.
 
 ## Ports
 
@@ -13,7 +13,7 @@ Three-stage current-starved ring with a 4-bit MIM band bank on every ring node, 
 | CK | out | rail-to-rail clock, R1 through two inverters |
 | TAP | out | non-restoring starved copy of ring stage 1, driven from R3 |
 
-Internal nodes the loop bench may need: ring nodes `R1`, `R2`, `R3` (start with `.ic v(X.r1)=0`), starving gates `PB` and `NB`, V-to-I source `VR`, buffer midpoint `CKB`.
+Internal nodes the loop bench may need: ring nodes `R1`, `R2`, `R3` (start with `.ic v(X.r1)=0`), starving gates `PB` and `NB`, V-to-I source `VR`, buffer midpoint `CKB`, the plates' bias `MID`.
 
 ## Design
 
@@ -21,6 +21,7 @@ Internal nodes the loop bench may need: ring nodes `R1`, `R2`, `R3` (start with 
 - Bias. The pfet_01v8_lvt diode on PB (4 um, L = 0.35) sums a 40 uA floor mirrored from NBIAS and the tuning current. A 1:4 copy feeds every starving pfet. A second copy on an nfet diode (NB) feeds the starving nfets at 1:4.
 - V-to-I. An nfet_01v8_lvt (10 um, L = 0.5) with a res_high_po of 52 squares (about 18 kOhm) in its source sets the linear part. A long nfet_01v8 (1 um, L = 6) straight from VCTRL adds a square-law part in the upper half of the window. It offsets the ring's own compression (frequency goes roughly as the square root of the starving current near the band tops).
 - Bank. On R1, R2, R3 and TAP, 1, 2, 4 and 8 MIM units of 1.3 x 1.3 um, bottom plate on the node, each switched to VSS by an nfet of 0.42, 0.42, 0.6 and 1.0 um. The switches stay small because their drain capacitance, in series with the off MIM, is what code 0 still sees.
+- Plate DC paths. Every switched plate (R1S0 to TAPS3) has 0.25 MOhm of res_xhigh_po to MID, so an off plate swings about MID and never below ground. MID is a divider of two 10 kOhm res_high_po across VDD with a 50 fF MIM bypass. The strip is res_xhigh_po at its minimum width because the kit's model puts half of a strip's parasitic on each end, and res_high_po would need six times the area for the same resistance.
 - Loads. R1 carries the buffer's first inverter, R3 the tap stage, R2 a dummy inverter of the same size, so the three nodes see the same gate load. Each ring node and TAP carries a 3 fF wire load.
 - Buffer. First inverter at the ring inverter's size, second inverter pfet 4 um, nfet 2 um, L = 0.15, for the divider and the duty corrector.
 - Tap. Same four devices as a ring stage on the same PB and NB, with its own bank on the same BAND bits, so its edge follows the ring's in every band.
@@ -41,6 +42,9 @@ Internal nodes the loop bench may need: ring nodes `R1`, `R2`, `R3` (start with 
 | MV2 | 1 / 6 | square-law slope in the upper window |
 | MS*0..3 | 0.42, 0.42, 0.6, 1.0 / 0.15 | bank switches |
 | C*0..3 | 1.3 x 1.3, MF 1, 2, 4, 8 | bank units |
+| RP*0..3 | res_xhigh_po 0.35 / 34 | 0.25 MOhm plate DC path, about 7 ns on 8 units |
+| RM1, RM2 | res_high_po 1 / 30.5 | 10 kOhm each, MID holds near 0.7 V with 12 plates on |
+| CMID | cap_mim_m3_1 5 x 5 | bypass on MID |
 | MB1P / MB1N, MDP / MDN | 4 / 2, L = 0.15 | buffer input and dummy, balance R1 and R2 against the tap on R3 |
 | MB2P / MB2N | 4 / 2, L = 0.15 | CK driver |
 
@@ -113,6 +117,10 @@ From `make unit CELL=vco CORNER=ss` and `make unit CELL=vco CORNER=ff`.
 - The tuning current stopped rising above VCTRL = 1.1 V. A regular pfet diode put PB near 0.5 V, below the V-to-I source, so MV left saturation. We moved the diode, its copy and the starving pfets to pfet_01v8_lvt, which holds PB near 1 V.
 - With starving devices much wider than the current needed, 30% more current gave 4% more frequency. We sized the starving devices at 1:4 of the diode so they set the current.
 - Kvco deviated by -16 to +17% from the chord. The lvt V-to-I is convex at the bottom of the window and the ring compresses at the top. We widened MV and added the square-law device MV2, which brought it to -5.8 to +6.0%.
+- An off bank plate had no DC path. It started at 0 V, dipped below ground on every low swing of its node and charged through the switch's junction for microseconds, so the ring drifted after every start and every band change. After a band step from 7 to 8 at tt the loaded ring sped up by 630 ppm between the first 35 ns after the step and 0.8 to 1.0 us after it, and by 208 ppm between 0.2 to 0.4 us and 0.8 to 1.0 us. We gave every switched plate a resistor to MID (see Design).
+- A single 0.5 MOhm res_xhigh_po strip on each plate cut band 0 at the top of the window from 1.847 to 1.614 GHz at tt and from 1.487 to 1.268 GHz at ss, because the kit's model puts half of the strip's 2.2 fF of parasitic on the plate. Four legs of 17 um in series held band 0 at 1.783 and 1.425 GHz, but the kit's res_xhigh_po body is a voltage-dependent expression, and the 64 legs made a 40 ns run of the vco take 16.0 s of analysis against 2.65 s without them. One strip of 0.25 MOhm per plate gives 1.761 and 1.399 GHz in 6.3 s, and we kept it.
+
+The figures of the last two items come from a 40 ns run of the vco at the top of band 0 with a CK load and a tracking sampler on TAP, and from a 1.2 us run with a band step from 7 to 8 at 200 ns, at VCTRL = VDD/2, built beside the unit bench. They are not make targets. The tuning bench's band_settle figure covers the band step in every corner's run.
 
 ## Hazards for integration
 
