@@ -85,20 +85,22 @@ class Setup:
         return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
     def ring_start(self, prefix, sample=None, loaded_oscillator=False):
-        """Initial conditions: a kick for the ring, and guesses for the sampler's isolated nodes.
+        """Initial conditions: a kick for the ring, and values for the sampler's isolated nodes.
 
-        With SCLK low at time zero the hold, dummy and VS capacitors sit between off switches, so they are guided by
-        .nodeset, never forced: a forced value there made every stepping method fail in the core at -40 C. The
-        oscillator decks also force the ring's first node low; the core's ring leaves its balanced point by itself
-        within 2 ns."""
+        With SCLK low at time zero the hold, dummy and VS capacitors sit between off switches. Once the tap's average is
+        known they are forced to it, because VS keeps a quarter of its old value through the first transfer and a VS
+        left to leakage kicked the first pump pulse by about 40 ps. Before that they are only guided by .nodeset: with
+        VDC free and those nodes forced, the operating point failed at tt and ff. The oscillator decks also force the
+        ring's first node low; the core's ring leaves its balanced point by itself within 2 ns."""
         lines = []
         if "vco" in self.behavioural:
             lines.append(f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0")
         elif loaded_oscillator:
             lines.append(f".ic v({prefix}xvco.r1)=0")
         if "sspd" not in self.behavioural:
+            card = ".ic" if sample is not None and not loaded_oscillator else ".nodeset"
             level = sample if sample is not None else self.vdd / 2
-            lines.append(f".nodeset v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
+            lines.append(f"{card} v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
         return "\n".join(lines)
 
     def simulate(self, name, body, initial_conditions=False):

@@ -23,6 +23,13 @@ and one open-loop run at ff started with VCTRL at 0.24 V instead of its initial 
   method failed, with or without KLU, with 100 gmin steps and with 1000 iterations. With those nodes guided by
   .nodeset, or left out, source stepping converged. With them forced and `rshunt=1e9`, gmin stepping converged.
   The .nodeset form converged by gmin stepping at tt and ss as well.
-- Second fix: we keep 1 TOhm, since 1 GOhm would leak about 1 nA from VCTRL and from the hold capacitor, and every
-  deck guides the sampler's nodes by .nodeset. The sampler tracks the tap for 10 ns before its first sample, so the
-  guess does not reach the loop.
+- Second fix: every deck guided the sampler's nodes by .nodeset, and `.option rshunt=1e11` replaced 1e12, which
+  still failed at ff once VDC was forced. 100 GOhm leaks 10 pA from a 1 V node, which moves the held sample by about
+  10 uV over a reference period.
+- That fix cost the tt lock. Left to leakage, VS sat at 0.08 V at time zero against VDC at 0.66 V, and the first
+  transfer keeps about a quarter of VS's old value, so the first pump pulse kicked the loop by about 40 ps and the phase
+  swung from +10 to -42 and +85 ps before it settled (19.6 ps peak to peak over the last 40 cycles, in the loop bench
+  of `signoff run signoff/dryss.toml`).
+- Third fix: once a run knows the tap's average, the sampler's nodes are forced to it by .ic. Only the first open-loop
+  run, where VDC is not known yet, guides them by .nodeset. Copies of that run's decks converged by gmin stepping at
+  tt, ss and ff in this form, while forcing the sampler's nodes with VDC free fell back at tt and ff.

@@ -118,7 +118,7 @@ From `make unit CELL=vco CORNER=ss` and `make unit CELL=vco CORNER=ff`.
 - With starving devices much wider than the current needed, 30% more current gave 4% more frequency. We sized the starving devices at 1:4 of the diode so they set the current.
 - Kvco deviated by -16 to +17% from the chord. The lvt V-to-I is convex at the bottom of the window and the ring compresses at the top. We widened MV and added the square-law device MV2, which brought it to -5.8 to +6.0%.
 - An off bank plate had no DC path. It started at 0 V, dipped below ground on every low swing of its node and charged through the switch's junction for microseconds, so the ring drifted after every start and every band change. After a band step from 7 to 8 at tt the loaded ring sped up by 630 ppm between the first 35 ns after the step and 0.8 to 1.0 us after it, and by 208 ppm between 0.2 to 0.4 us and 0.8 to 1.0 us. We gave every switched plate a resistor to MID (see Design).
-- A single 0.5 MOhm res_xhigh_po strip on each plate cut band 0 at the top of the window from 1.847 to 1.614 GHz at tt and from 1.487 to 1.268 GHz at ss, because the kit's model puts half of the strip's 2.2 fF of parasitic on the plate. Four legs of 17 um in series held band 0 at 1.783 and 1.425 GHz, but the kit's res_xhigh_po body is a voltage-dependent expression, and the 64 legs made a 40 ns run of the vco take 16.0 s of analysis against 2.65 s without them. One strip of 0.25 MOhm per plate gives 1.761 and 1.399 GHz in 6.3 s, and we kept it.
+- A single 0.5 MOhm res_xhigh_po strip on each plate cut band 0 at the top of the window from 1.847 to 1.614 GHz at tt and from 1.487 to 1.268 GHz at ss, because the kit's model puts half of the strip's 2.2 fF of parasitic on the plate. Four legs of 17 um in series held band 0 at 1.783 and 1.425 GHz, but the kit's res_xhigh_po body is a voltage-dependent expression, and the 64 legs made a 40 ns run of the vco take 16.0 s of analysis against 2.65 s without them. One strip of 0.25 MOhm per plate gives 1.761 and 1.399 GHz in 6.3 s, and we kept it. With it the band step from 7 to 8 settles within the first 35 ns: the ring then moves 3 ppm at tt and 70 ppm at ss, and under 1 ppm between 0.2 to 0.4 us and 0.8 to 1.0 us.
 
 The figures of the last two items come from a 40 ns run of the vco at the top of band 0 with a CK load and a tracking sampler on TAP, and from a 1.2 us run with a band step from 7 to 8 at 200 ns, at VCTRL = VDD/2, built beside the unit bench. They are not make targets. The tuning bench's band_settle figure covers the band step in every corner's run.
 
