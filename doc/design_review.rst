@@ -24,14 +24,14 @@ and passes.
      - tt covers about 0.4 to 1.9 GHz, every band spans at least 28% inside the window, overlap aim 6% at tt and 4%
        at ss and ff.
      - tuning bench at tt, ss, ff; ``make range-sweep`` at the crossings
-     - range met at tt, ss and ff; overlap 15.0% at tt and 31.4% at ff but 0.72% at ss, listed as pending
+     - range met at tt, ss and ff; overlap 15.3% at tt and 29.5% at ff but 2.30% at ss, listed as pending
    * - R2
      - A restoring buffer feeding the sampler fixes the edge rate, so dV/dphi scales as 1/f and N = 12 trims to about
        5.9 MHz when N = 24 trims to 2.5 MHz.
      - blocks bandwidth rows
      - The sampler is fed by a non-restoring tap, a starved copy of a ring stage.
      - blocks bench, dV/dphi at N = 12 and 24
-     - 0.52 V/rad at N = 24 and 0.64 V/rad at N = 12 (tt); bandwidth rows wait for the model
+     - 0.53 V/rad at N = 24 and 0.63 V/rad at N = 12 (tt); bandwidth rows wait for the model
    * - R3
      - A delay-based pump pulse spreads about 2.3:1 from ff to ss, beyond the filter's 2.2:1 allowance.
      - blocks bandwidth_low at ff
@@ -53,15 +53,16 @@ and passes.
      - The pfd takes its reference from SCLK through a replica of the retiming flip-flop, which is clocked from the
        tap, and W comes from replica ring stages at about T/4. The offset must stay under 60 ps.
      - blocks bench, lock-point offset and W; logic bench cases from both sides of the window
-     - W is 0.22 T at N = 24 and 0.25 T at N = 12 between the window's labels, and the pfd's functional window
-       0.28 T (tt); the offset e0 from the loop run is 106 ps at tt, over the 60 ps allowed, and -33 ps at ss: open
+     - W is 0.21 T at N = 24 and 0.25 T at N = 12 between the window's labels, and the pfd's functional window
+       0.28 T (tt); the offset e0 in lock is 149, 162 and 124 ps at tt, ss and ff, over the 60 ps allowed: open
    * - R6
      - The slow pole decays in about 1 us, so a preset 0.4 mV off moves the 20 ps step response by 8.6 ps.
      - blocks model agreement, risks lock rows
      - The loop run corrects VCTRL and the C1 node twice from the open-loop frequency, then closes the loop with the
        step. Manual mode enters the locked state directly.
      - loop bench
-     - built; lock_frequency_typical met (26.6 ppm), lock_typical open at 17.0 ps in the last run (README)
+     - lock_typical (2.66 ps) and lock_frequency_typical (1.50 ppm) met; lock missed at ss (14.75 ps), where the
+       corrections leave 443 ppm
    * - R7
      - A band whose Kvco sags above mid window cannot reach a target 8.3% above its middle, and the search had no retry.
      - risks lock time
@@ -92,7 +93,7 @@ and passes.
      - PULSE is generated from SCLK, retimed on the tap's falling edge, and lasts M ring cycles, whatever the
        divider's phase.
      - blocks bench figure pulse_overlap_ps at two divider phases, and its own row
-     - fixed; pulse_in_hold 445, 459 and 306 ps at tt, ss and ff against 100 ps
+     - fixed; pulse_in_hold 351, 550 and 492 ps at tt, ss and ff against 100 ps
    * - S2
      - With 3% overlap, a band retry can leave a band that reaches the target for one that does not, and the fastest
        band can step past the last code.
@@ -135,14 +136,14 @@ changed was read once more (C1 to C5). The status column gives the runs of the d
      - 0.5 MOhm of res_xhigh_po from every switched plate to a mid-supply divider, drawn as four legs so that little
        of the strip's parasitic sits on the plate.
      - tuning bench, project row band_settle (at most 20 ppm)
-     - STATUS_L1
+     - fixed; band_settle 2.4, 6.5 and 0.7 ppm at tt, ss and ff
    * - L2
      - The loop bench turned the held error into time with the tap's slope, so its 20 ps step was about 0 ps.
      - blocks model agreement, hides the lock figures' start
      - The reference is placed with the held sample's own slope, from two short runs 20 ps apart, and the closed run
        prints the step it saw.
      - loop bench, project row step_applied (17 to 23 ps)
-     - STATUS_L2
+     - fixed; step_applied 18.3, 17.9 and 20.6 ps at tt, ss and ff
    * - L3
      - At -40 C the dynamic nodes of the divider and pfd had no DC path, and the ff loop deck fell back to the
        transient operating point.
@@ -150,7 +151,7 @@ changed was read once more (C1 to C5). The status column gives the runs of the d
      - ``.option rshunt=1e12`` in the loop decks, and the sampler's isolated nodes guided by .nodeset instead of
        forced by .ic.
      - loop rows at ff
-     - STATUS_L3
+     - fixed; every loop deck reaches its operating point at tt, ss and ff, and ff locks (3.46 ps)
    * - L4, C3
      - At TRIM 16 and M 4 the loop runs near 6.5 MHz with 2.3 dB of peaking at tt; the codes that meet the rows lie
        where a trim step is ±8 to ±17%.
@@ -170,13 +171,13 @@ changed was read once more (C1 to C5). The status column gives the runs of the d
      - band_overlap at ss, range_high after extraction
      - More tuning-current range and a stronger band 0.
      - band_overlap at every corner; fmax with doubled wire loads
-     - STATUS_L6
+     - open: band_overlap 2.30% at ss; band 0 reaches 1.410 GHz at ss with the plate paths; doubled wire loads not run
    * - L7, C1
      - The lock-point offset was read off lock, and the pfd's replica flip-flop sees SCLK's edge, not the tap's.
      - risks the helper handover
      - One matched starved stage in front of both flip-flops; e0 measured in lock at N = 12 and 24.
      - e0 row, at most 60 ps
-     - STATUS_L7
+     - open: e0 149, 162 and 124 ps at tt, ss and ff
    * - L8
      - DIV's retiming lands in the prescaler's unclean window at ss (estimate).
      - risks the handover at ss
@@ -194,4 +195,4 @@ changed was read once more (C1 to C5). The status column gives the runs of the d
      - CI time on a 2-core machine
      - With L1 and L2 mended, a closed run of 1 us.
      - loop bench CPU time at every corner
-     - STATUS_L10
+     - fixed; band_settle 2.4, 6.5 and 0.7 ppm at tt, ss and ff0

@@ -32,22 +32,26 @@ not built yet (see signoff/pending).
 ## Results
 
 Every figure comes from the schematic: transistor cells with estimated wire loads and no layout. None comes from the
-model or an extracted layout yet. The figures are those of `signoff run signoff/dryss.toml` as `.ci/run` runs it, on
-commit 491d870; "open" rows stand in signoff/pending with their reasons. The limits are the specification's.
+model or an extracted layout yet. The tuning and blocks figures come from `signoff run signoff/dryss.toml` in the work
+tree at commit 840f9f9, and the loop figures from `python3 -m dryss.bench loop --corner tt|ss|ff` (what `make loop`
+runs) at commit f589e47, with the same decks as signoff's loop bench. "open" rows stand in signoff/pending with their
+reasons. The limits are the specification's, and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.359 | 0.290 | 0.474 | met |
-| range_high (GHz) | at least 1.2 | 1.863 | 1.502 | 2.388 | met |
-| band_overlap (%) | at least 3 | 15.0 | 0.72 | 31.4 | open (ss) |
+| range_low (GHz) | at most 0.6 | 0.359 | 0.289 | 0.474 | met |
+| range_high (GHz) | at least 1.2 | 1.774 | 1.410 | 2.310 | met |
+| band_overlap (%) | at least 3 | 15.3 | 2.30 | 29.5 | open (ss) |
+| band_settle (ppm, project row) | at most 20 | 2.38 | 6.46 | 0.66 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, the project's own row) | at least 100 | 445 | 459 | 306 | met |
-| lock_typical (ps) | at most 10 | 17.0 | | | open |
-| lock_frequency_typical (ppm) | at most 100 | 26.6 | | | met |
-| lock (ps) | at most 10 | 17.0 | 808 | no run | open |
-| lock_frequency (ppm) | at most 100 | 26.6 | 5275 | no run | open (ss, ff) |
-| spur (dBc) | at most -35 | -50.8 | -51.4 | no run | open (ff) |
-| power (mW) | at most 20 | 6.93 | | | met |
+| pulse_in_hold (ps, project row) | at least 100 | 351 | 550 | 492 | met |
+| lock_typical (ps) | at most 10 | 2.66 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 1.50 | | | met |
+| lock (ps) | at most 10 | 2.66 | 14.75 | 3.46 | open (ss) |
+| lock_frequency (ppm) | at most 100 | 1.50 | 19.3 | 1.09 | met |
+| spur (dBc) | at most -35 | -59.0 | -51.7 | -64.3 | met |
+| step_applied (ps, project row) | 17 to 23 | 18.3 | 17.9 | 20.6 | met |
+| power (mW) | at most 20 | 7.03 | 5.87 | 8.13 | met (tt row) |
 | lock time, bandwidth, peaking, model agreement | | | | | open: model not written |
 | jitter, duty cycle | | | | | open: benches not written |
 | logic and flow rows | | | | | open: logic not written |
@@ -56,17 +60,19 @@ Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| dV/dphi at N = 24 / 12 (V/rad) | 0.52 / 0.65 | 0.51 / 0.63 | 0.57 / 0.68 | blocks |
-| pfd window W at N = 24 / 12 (ring periods) | 0.22 / 0.25 | 0.22 / 0.24 | 0.24 / 0.27 | blocks |
-| lock-point offset e0 (ps) | 106 | -33 | no run | loop |
+| dV/dphi at N = 24 / 12 (V/rad) | 0.53 / 0.63 | 0.49 / 0.62 | 0.58 / 0.68 | blocks |
+| pfd window W at N = 24 / 12 (ring periods) | 0.21 / 0.25 | 0.21 / 0.24 | 0.24 / 0.27 | blocks |
+| held sample's slope (mV/ps) | 3.45 | 3.08 | 3.85 | loop |
+| Kvco at the lock point (MHz/V) | 503 | 274 | 680 | loop |
+| open-loop residual before closing (ppm) | -20 | -443 | 22 | loop |
+| lock-point offset e0 (ps) | 149 | 162 | 124 | loop |
 
-"no run": the ff loop bench stops at its second open-loop run, whose operating point needs ngspice's transient
-fallback (doc/notes/operating_point.md). The first whole-transistor run, before the second passes of the sscp, pfd and
-sspd, met lock_typical at 5.05 ps and lock_frequency_typical at 7.3 ppm with a spur of -26.5 dBc
-(doc/notes/loop_closure.md); the design as it stands misses lock_typical.
+The loop runs at N = 24 with TRIM 16 and M 4 at every corner. At ss the two open-loop corrections leave the ring 443
+ppm slow, and the loop is still pulling that in over the last 40 cycles (doc/notes/loop_closure.md). e0 is over the
+plan's 60 ps at every corner, which the matched stage of the review's L7 is meant to mend.
 
-The loop run at tt takes 40 minutes of CPU, against the plan's 20-minute budget (aim 10); see
-doc/notes/loop_cpu_time.md. Plots of the tt run: doc/plots/tuning_tt.png (bands at the window's edges) and
+The loop run at tt takes 993 s (16.5 minutes) of CPU, within the plan's 20-minute budget but not its aim of 10; see
+doc/notes/loop_cpu_time.md. Plots of the tt runs: doc/plots/tuning_tt.png (bands at the window's edges) and
 doc/plots/lock_tt.png (the 20 ps step and VCTRL), made by `python3 -m dryss.plots` from the benches' folders.
 
 ## Using it
@@ -76,8 +82,10 @@ Set-up and the main job, on a machine with ngspice, xschem, signoff and the SKY1
     make loop
 
 It makes a Python venv (.venv) with the packages of requirements.txt, netlists the schematics, and runs the closed
-loop on transistors at `CORNER=tt` and `N=24`, printing lock, spur and power. A corner other than tt, ss and ff, or
-an N outside 12 to 24, is refused before anything runs.
+loop on transistors at `CORNER=tt` and `N=24`. It prints each stage as it starts and the closed run's simulated time
+every 100 ns, then its figures, then each of the specification's loop rows at that corner against its limit, and last
+whether the loop locked. A corner other than tt, ss and ff, or an N outside 12 to 24, is refused before anything
+runs.
 
 The tests, which CI runs through `.ci/run`:
 
@@ -88,7 +96,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | target | what it does |
 |---|---|
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
-| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco |
+| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco, and the settling after a band step |
 | `make blocks CORNER=tt` | pump compliance, dV/dphi, Tp/Tref and PULSE placement |
 | `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
@@ -106,7 +114,7 @@ yet and every part of the specification not built yet, each with its reason.
 | cell | ports | job |
 |---|---|---|
 | bias | VDD VSS EN NBIAS PBIAS | beta multiplier in res_high_po with start-up, 20 uA |
-| vco | VDD VSS NBIAS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP | starved three-stage ring, 4-bit MIM bank, V-to-I, restoring buffer CK, non-restoring tap |
+| vco | VDD VSS NBIAS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP | starved three-stage ring, 4-bit MIM bank with a DC path on every plate, V-to-I, restoring buffer CK, non-restoring tap |
 | divider | VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST DIV PULSE | /2/3 prescaler and counter, DIV retimed from the tap, PULSE of M ring cycles after each sampling edge |
 | pfd | VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN | PFD with reset delay, replica flip-flop on SCLK, window W from replica ring stages |
 | helper_cp | VDD VSS NBIAS EN UP DN VCTRL | helper pump, about 100 uA |

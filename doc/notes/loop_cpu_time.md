@@ -1,9 +1,31 @@
 # CPU time of the loop run
 
 The architecture budgets the transistor loop run at 20 minutes a corner on one core (aim 10), and the specification
-replaces it by two shorter runs where it would pass 30 minutes. Our first whole-transistor run passes 30 minutes.
+replaces it by two shorter runs where it would pass 30 minutes. Our first whole-transistor run passed 30 minutes. With
+the band plates' drift mended, the loop settles within 1 us, and the run now takes 16 to 18 minutes a corner.
 
-## Figures
+## The run as it stands
+
+From `python3 -m dryss.bench loop --corner tt|ss|ff` at commit f589e47, three runs side by side on this 8-core machine:
+
+| part | simulated | tt | ss | ff |
+|---|---|---|---|---|
+| band search and Kvco, vco with its loads | 8 short runs | 87 s | 86 s | 110 s |
+| three open-loop runs and two placement runs | 3 x 45 ns and 2 x 18 ns | 141 s | 133 s | 166 s |
+| closed loop | 1.015 us | 765 s | 717 s | 818 s |
+| whole command | | 993 s | 936 s | 1094 s |
+
+The benches of one `signoff run signoff/dryss.toml` in the work tree at commit 840f9f9 took, in CPU seconds:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 909 | 863 | 1204 |
+| blocks | 571 | 547 | 1320 |
+| loop (sampler nodes not yet forced, same decks otherwise) | 1027 | 974 | 1046 |
+
+Together that is about 141 minutes of CPU, under the 200 minutes that keep CI within its 120 on a 2-core machine.
+
+## The first run
 
 From `python3 -m dryss.bench loop --corner tt` with every cell on transistors (the run recorded in
 loop_closure.md), on this 8-core machine with four other ngspice runs beside it:
@@ -30,9 +52,9 @@ loop_closure.md), on this 8-core machine with four other ngspice runs beside it:
 | 3 | `.option bypass=1` (inverter chain) | no change, not kept |
 | 4 | open-loop runs 70 to 45 ns, band search as a binary search | about 4 min saved, kept |
 
-The divider (179 MOSFETs against its budget of 130) and the pfd (70) are the largest cells. The loop still runs whole
-in every corner's bench, and signoff's time-out for it is set to 100 minutes. The two-run replacement that the
-specification allows is not built yet, and the CPU budget stays on the pending list.
+The divider (179 MOSFETs against its budget of 130) and the pfd (70) are the largest cells. The loop runs whole in
+every corner's bench, and signoff's time-out for it is set to 100 minutes. The two-run replacement that the
+specification allows is not needed while the run stays under 30 minutes.
 
 The loop bench in the run of `.ci/run`, with nine benches sharing eight cores, took 2382 s (40 min) of CPU at tt and
 2333 s at ss.
