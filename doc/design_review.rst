@@ -133,8 +133,9 @@ changed was read once more (C1 to C5). The status column gives the runs of the d
      - An off band plate had no DC path, dipped below ground each cycle and charged through the switch's junction,
        so the ring sped up by up to 5700 ppm over microseconds after every start and band change.
      - blocks the lock rows, biases every band count
-     - 0.5 MOhm of res_xhigh_po from every switched plate to a mid-supply divider, drawn as four legs so that little
-       of the strip's parasitic sits on the plate.
+     - 0.25 MOhm of res_xhigh_po at minimum width from every switched plate to a mid-supply divider. The plan's 0.5
+       MOhm in one strip put too much of the strip's parasitic on the plate (band 0 lost 13%), and four legs cost
+       the vco six times its simulation time (vco note, Design failures met).
      - tuning bench, project row band_settle (at most 20 ppm)
      - fixed; band_settle 2.4, 6.5 and 0.7 ppm at tt, ss and ff
    * - L2

@@ -98,7 +98,7 @@ class Setup:
         elif loaded_oscillator:
             lines.append(f".ic v({prefix}xvco.r1)=0")
         if "sspd" not in self.behavioural:
-            card = ".ic" if sample is not None and not loaded_oscillator else ".nodeset"
+            card = ".ic" if sample is not None else ".nodeset"
             level = sample if sample is not None else self.vdd / 2
             lines.append(f"{card} v({prefix}xsspd.dummy_hold)={level:.6f} v({prefix}xsspd.hold)={level:.6f} v({prefix}vs)={level:.6f}")
         return "\n".join(lines)

@@ -23,7 +23,10 @@ The benches of one `signoff run signoff/dryss.toml` in the work tree at commit 8
 | blocks | 571 | 547 | 1320 |
 | loop (sampler nodes not yet forced, same decks otherwise) | 1027 | 974 | 1046 |
 
-Together that is about 141 minutes of CPU, under the 200 minutes that keep CI within its 120 on a 2-core machine.
+Together that is about 141 minutes of CPU. In the `.ci/run` on a clean clone of commit 72dd333, with nine benches on
+eight cores, they took 153 minutes together (loop 1110, 1052 and 1093 s at tt, ss and ff; tuning 972, 954 and 1340 s;
+blocks 588, 595 and 1468 s), and the run took 31 minutes. That is under the 200 minutes that keep CI within its 120
+on a 2-core machine.
 
 ## The first run
 
