@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had only the specification, the plan and the limits. They
 worked concrete cases by hand and from the kit's model files, with no circuit simulation. Each finding below was
 shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan
-added cases S1 to S4. The status column says what has been run; a finding stays open until its test or run exists
-and passes.
+added cases S1 to S4. The status column says what has been run, with figures on the schematic from the runs that
+the README's Results name; a finding stays open until its test or run exists and passes.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -117,7 +117,9 @@ and passes.
      - dcc unit bench built; duty bench not built yet, listed
 
 The first whole-transistor loop was reviewed again from its netlists and waveforms (L1 to L10), and the plan as
-changed was read once more (C1 to C5). The status column gives the runs of the design as it stands.
+changed was read once more (C1 to C5). The status column gives the figures of the design as it stands, all on the
+schematic, from the runs that the README's Results name (the tuning and blocks benches of `signoff run` at commit
+840f9f9, the loop bench at commit f589e47).
 
 .. list-table:: Findings of the review of the first transistor loop
    :header-rows: 1

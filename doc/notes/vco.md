@@ -54,24 +54,25 @@ Internal nodes the loop bench may need: ring nodes `R1`, `R2`, `R3` (start with 
 
 ## Figures at tt
 
-From `make unit CELL=vco CORNER=tt`.
+From `make unit CELL=vco CORNER=tt` on the schematic with the plate DC paths. The vco current now includes the MID
+divider (90 uA) and the plates' paths to it.
 
 | point | band | VCTRL (V) | f (GHz) | vco current (uA) | power (mW) | tap swing (V) | tap slope (V/ps) | tap lag (ps) | lag / period |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1.2 GHz | 2 | 0.846 | 1.201 | 442 | 0.80 | 1.67 | 0.0059 | -60 | -0.072 |
-| 0.6 GHz | 10 | 0.954 | 0.603 | 435 | 0.78 | 1.68 | 0.0031 | -69 | -0.042 |
-| band 0, low edge | 0 | 0.504 | 1.391 | 389 | 0.70 | 1.68 | 0.0063 | -53 | -0.074 |
-| band 0, high edge | 0 | 1.296 | 1.852 | 565 | 1.02 | 1.72 | 0.0103 | -66 | -0.121 |
-| band 15, low edge | 15 | 0.504 | 0.359 | 334 | 0.60 | 1.71 | 0.0018 | -62 | -0.022 |
-| band 15, high edge | 15 | 1.296 | 0.515 | 504 | 0.91 | 1.70 | 0.0028 | -76 | -0.039 |
+| near 1.2 GHz | 2 | 0.846 | 1.176 | 539 | 0.97 | 1.62 | 0.0055 | -63 | -0.074 |
+| 0.6 GHz | 10 | 0.954 | 0.603 | 538 | 0.97 | 1.65 | 0.0030 | -71 | -0.043 |
+| band 0, low edge | 0 | 0.504 | 1.340 | 481 | 0.87 | 1.60 | 0.0056 | -59 | -0.078 |
+| band 0, high edge | 0 | 1.296 | 1.756 | 654 | 1.18 | 1.66 | 0.0093 | -67 | -0.118 |
+| band 15, low edge | 15 | 0.504 | 0.359 | 443 | 0.80 | 1.71 | 0.0018 | -62 | -0.022 |
+| band 15, high edge | 15 | 1.296 | 0.515 | 613 | 1.10 | 1.70 | 0.0028 | -76 | -0.039 |
 
-- Kvco at 1.2 GHz (band 2, VCTRL 0.806 to 0.886 V): 543 MHz/V.
-- TAP rises 60 ps before CK at 1.2 GHz, because CK goes through two inverters after R1 and TAP through one starved stage from R3.
-- The tap slope per radian is 0.78 V/rad at 1.2 GHz and 0.81 V/rad at 0.6 GHz, so dV/dphi stays a fixed share of the swing.
+- Kvco at the first point (band 2, VCTRL 0.806 to 0.886 V): 506 MHz/V.
+- TAP rises about 63 ps before CK near 1.2 GHz, because CK goes through two inverters after R1 and TAP through one starved stage from R3.
+- The tap slope per radian is about 0.74 V/rad near 1.2 GHz and 0.79 V/rad at 0.6 GHz, so dV/dphi stays a fixed share of the swing.
 
 ## Band plan at tt
 
-From a 16-band sweep run at tt beside the unit bench, with the same loads and 10 VCTRL points across the window per band. It is not a make target. Span is against the band centre, overlap against the next lower band, Kvco deviation is the local slope over the middle 70% of the window (0.623 to 1.177 V) against the chord between those presets.
+From a 16-band sweep run at tt beside the unit bench, with the same loads and 10 VCTRL points across the window per band, on the vco before the plate DC paths. It is not a make target and was not run again. The tuning bench gives the bands of the vco as it stands at the window's edges (README, Results). Span is against the band centre, overlap against the next lower band, Kvco deviation is the local slope over the middle 70% of the window (0.623 to 1.177 V) against the chord between those presets.
 
 | band | f at 0.28 VDD (GHz) | f at 0.72 VDD (GHz) | span | overlap | chord (GHz/V) | Kvco deviation |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -92,24 +93,24 @@ From a 16-band sweep run at tt beside the unit bench, with the same loads and 10
 | 14 | 0.378 | 0.543 | 35.8% | 30.6% | 0.219 | -5.7 .. +4.3% |
 | 15 | 0.358 | 0.515 | 35.8% | | 0.208 | -5.6 .. +4.4% |
 
-The tt range is 0.36 to 1.85 GHz. The top is 3% short of 1.9 GHz.
+The tt range was 0.36 to 1.85 GHz. With the plate DC paths the tuning bench reads 0.359 to 1.774 GHz, 7% short of 1.9 GHz.
 
 ## Corners
 
-From `make unit CELL=vco CORNER=ss` and `make unit CELL=vco CORNER=ff`.
+From `make unit CELL=vco CORNER=tt|ss|ff` on the schematic with the plate DC paths.
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| band 2 at 0.47 VDD (GHz) | 1.201 | 1.015 | 1.494 |
-| Kvco there (MHz/V) | 543 | 318 | 872 |
-| power there (mW) | 0.80 | 0.67 | 1.00 |
-| band 0 at 0.72 VDD (GHz) | 1.852 | 1.492 | 2.353 |
+| band 2 at 0.47 VDD (GHz) | 1.176 | 0.980 | 1.482 |
+| Kvco there (MHz/V) | 506 | 292 | 819 |
+| power there (mW) | 0.97 | 0.80 | 1.23 |
+| band 0 at 0.72 VDD (GHz) | 1.756 | 1.396 | 2.269 |
 | band 15 at 0.28 VDD (GHz) | 0.359 | 0.288 | 0.466 |
-| band 10 at 0.53 VDD (GHz) | 0.603 | 0.460 | 0.830 |
-| tap swing at the 1.2 GHz point (V) | 1.67 | 1.54 | 1.72 |
-| tap lag at the 1.2 GHz point (ps) | -60 | -99 | -34 |
+| band 10 at 0.53 VDD (GHz) | 0.603 | 0.458 | 0.833 |
+| tap swing at the band 2 point (V) | 1.62 | 1.50 | 1.66 |
+| tap lag at the band 2 point (ps) | -63 | -102 | -38 |
 
-0.6 to 1.2 GHz stays inside the band edges at ss and ff. The band overlaps and Kvco linearity were not swept at ss and ff.
+0.6 to 1.2 GHz stays inside the band edges at ss and ff. The band overlaps and Kvco linearity were not swept here at ss and ff; the tuning bench gives the overlaps (README, Results).
 
 ## Design failures met
 
@@ -125,7 +126,7 @@ The figures of the last two items come from a 40 ns run of the vco at the top of
 ## Hazards for integration
 
 - Ring inverters are at L = 0.15, not twice the minimum. Band 0 needs the speed. Only the starving devices are long, so the flicker-noise estimate must use the drawn sizes.
-- Kvco at the 1.2 GHz point moves from 318 MHz/V at ss to 872 MHz/V at ff. The lvt threshold of MV and the square-law device MV2 both shift with the corner. The trim must span this.
-- TAP leads CK by 34 to 99 ps over the corners at the 1.2 GHz point.
+- Kvco at the band 2 point moves from 292 MHz/V at ss to 819 MHz/V at ff. The lvt threshold of MV and the square-law device MV2 both shift with the corner. The trim must span this.
+- TAP leads CK by 38 to 102 ps over the corners at the band 2 point.
 - NBIAS sees the gate of MFL, 8 / 1 um, twice the reference diode.
 - An extracted ring will run slower than these figures. The 3 fF wire loads are estimates.
