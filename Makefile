@@ -10,18 +10,18 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
 # Arguments are refused before anything runs.
-ifneq ($(filter loop tuning blocks unit,$(MAKECMDGOALS)),)
+ifneq ($(filter loop tuning blocks unit model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
 endif
 endif
-ifneq ($(filter loop,$(MAKECMDGOALS)),)
+ifneq ($(filter loop model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(N),12 13 14 15 16 17 18 19 20 21 22 23 24),)
 $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks tuning test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks tuning model logic cases trim-tables test pytest signoff clean
 
 all: netlists
 
@@ -55,6 +55,27 @@ tuning: setup netlists
 
 blocks: setup netlists
 	$(PYTHON) -m dryss.bench blocks --corner $(CORNER)
+	@echo "fitted parameters: build/blocks/$(CORNER)/parameters.json"
+
+# MODEL AND LOGIC
+# The model reads the corner's last blocks run, or else the committed parameter set of that corner.
+PARAMETERS ?= $(firstword $(wildcard build/blocks/$(CORNER)/parameters.json) tests/cases/parameters_$(CORNER).json)
+
+model: setup
+	$(PYTHON) -m dryss.model --n $(N) --parameters $(PARAMETERS)
+
+logic: setup
+	$(PYTHON) -m dryss.logic
+
+# The logic bench's plants, copied from the blocks runs at every corner.
+cases:
+	@for corner in tt ss ff; do \
+	  test -f build/blocks/$$corner/parameters.json || { echo "no build/blocks/$$corner/parameters.json: run make blocks CORNER=$$corner"; exit 1; }; \
+	  cp build/blocks/$$corner/parameters.json tests/cases/parameters_$$corner.json; done
+
+# The trim rule's tables in Python and SystemVerilog, from every corner's parameters.
+trim-tables: setup
+	$(PYTHON) -m dryss.trim --write-tables tests/cases/parameters_tt.json tests/cases/parameters_ss.json tests/cases/parameters_ff.json
 
 # TESTS
 pytest: setup

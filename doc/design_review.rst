@@ -31,21 +31,21 @@ the README's Results name; a finding stays open until its test or run exists and
      - blocks bandwidth rows
      - The sampler is fed by a non-restoring tap, a starved copy of a ring stage.
      - blocks bench, dV/dphi at N = 12 and 24
-     - 0.53 V/rad at N = 24 and 0.63 V/rad at N = 12 (tt); bandwidth rows wait for the model
+     - the held slope moves 0.41 to 0.51 V/rad from N = 24 to 12 at tt; bandwidth rows met at every corner (model)
    * - R3
      - A delay-based pump pulse spreads about 2.3:1 from ff to ss, beyond the filter's 2.2:1 allowance.
      - blocks bandwidth_low at ff
      - The sscp conducts for M ring cycles counted from the tap, so Tp/Tref = M/N.
      - blocks bench, Tp/Tref at N = 12 and 24
-     - PULSE lasts 4 ring cycles at N = 12 and 24 (tt); in the free-running blocks run a pulse whose sampling edge
-       falls near its retiming edge comes out one cycle short; bandwidth rows wait for the model
+     - PULSE lasts M ring cycles (5 at N = 12, 7 at N = 24 in the blocks run); in the free-running run a pulse whose
+       sampling edge falls near its retiming edge comes out one cycle short; bandwidth rows met (model)
    * - R4
      - The loop-gain budget was added in quadrature. Stacked, it reached x/÷1.76 against the filter's x/÷1.45.
      - risks bandwidth and peaking rows
      - gm x R is a resistor ratio, Kvco within ±8% of its chord over the middle 70%, trim rounding within ±4%,
        budget stacked to x/÷1.36.
      - bandwidth and peaking rows from the fitted model
-     - sscp gm resistor built; rows wait for the model
+     - bandwidth 2.15 to 2.66 MHz and peaking at most 0.83 dB over N and corners (model)
    * - R5
      - The lock window ignored the sampler's reference path and grew at ss, leaving 27 to 75 ps against an offset of
        110 to 256 ps.
@@ -53,22 +53,22 @@ the README's Results name; a finding stays open until its test or run exists and
      - The pfd takes its reference from SCLK through a replica of the retiming flip-flop, which is clocked from the
        tap, and W comes from replica ring stages at about T/4. The offset must stay under 60 ps.
      - blocks bench, lock-point offset and W; logic bench cases from both sides of the window
-     - W is 0.21 T at N = 24 and 0.25 T at N = 12 between the window's labels, and the pfd's functional window
-       0.28 T (tt); the offset e0 in lock is 149, 162 and 124 ps at tt, ss and ff, over the 60 ps allowed: open
+     - W is 0.21 T at N = 24 and 0.30 T at N = 12 (tt); e0 22 to 66 ps (L7), over 60 ps at ss, N = 12; the
+       logic bench acquires from 0.35, 1 and 8 ring periods on both sides with ss parameters
    * - R6
      - The slow pole decays in about 1 us, so a preset 0.4 mV off moves the 20 ps step response by 8.6 ps.
      - blocks model agreement, risks lock rows
      - The loop run corrects VCTRL and the C1 node twice from the open-loop frequency, then closes the loop with the
        step. Manual mode enters the locked state directly.
      - loop bench
-     - lock_typical (2.66 ps) and lock_frequency_typical (1.50 ppm) met; lock missed at ss (14.75 ps), where the
-       corrections leave 443 ppm
+     - lock met at tt, ss and ff (2.67, 6.75 and 2.68 ps), with the open-loop corrections repeated until the ring
+       is within 50 ppm (four runs at most); model agreement 25 to 55%, listed
    * - R7
      - A band whose Kvco sags above mid window cannot reach a target 8.3% above its middle, and the search had no retry.
      - risks lock time
      - After trim, a target outside the two trim counts steps the band and trims once more.
      - logic bench case at a band boundary
-     - not built yet (logic)
+     - logic bench cases band_boundary_retry and band_boundary_no_retry pass
    * - R8
      - At 1.71 V a ladder across VDD moves the mid preset 1.1% and the trim chord to 0.532 V.
      - risks lock time and bandwidth at ss and ff
@@ -101,13 +101,13 @@ the README's Results name; a finding stays open until its test or run exists and
      - Retry only when the target lies outside the full window extrapolated from the two trim counts, never past an
        end code, and hold the Kvco limit across the whole window.
      - logic bench case
-     - not built yet (logic), listed
+     - logic bench cases band_retry_end_code, far_band_reaches and far_band_no_band pass
    * - S3
      - After drift out of the band at hot and low supply, the logic waits in acquire for ever.
      - clock stays off frequency
      - Acquire times out after about 400 cycles and restarts from the band search, reporting the event in STATUS.
      - logic bench case
-     - not built yet (logic), listed
+     - logic bench case drift_out_of_band passes
    * - S4
      - A duty bench driven by a 50% clock passes with a corrector that corrects nothing.
      - spine duty rows
@@ -118,8 +118,8 @@ the README's Results name; a finding stays open until its test or run exists and
 
 The first whole-transistor loop was reviewed again from its netlists and waveforms (L1 to L10), and the plan as
 changed was read once more (C1 to C5). The status column gives the figures of the design as it stands, all on the
-schematic, from the runs that the README's Results name (the tuning and blocks benches of `signoff run` at commit
-840f9f9, the loop bench at commit f589e47).
+schematic or from the model fitted to it, from the runs that the README's Results name (the tuning, blocks and loop
+benches run by `python3 -m dryss.bench` at each corner on the committed design).
 
 .. list-table:: Findings of the review of the first transistor loop
    :header-rows: 1
@@ -139,54 +139,62 @@ schematic, from the runs that the README's Results name (the tuning and blocks b
        MOhm in one strip put too much of the strip's parasitic on the plate (band 0 lost 13%), and four legs cost
        the vco six times its simulation time (vco note, Design failures met).
      - tuning bench, project row band_settle (at most 20 ppm)
-     - fixed; band_settle 2.4, 6.5 and 0.7 ppm at tt, ss and ff
+     - fixed; band_settle 3.1, 7.5 and 0.6 ppm at tt, ss and ff
    * - L2
      - The loop bench turned the held error into time with the tap's slope, so its 20 ps step was about 0 ps.
      - blocks model agreement, hides the lock figures' start
      - The reference is placed with the held sample's own slope, from two short runs 20 ps apart, and the closed run
        prints the step it saw.
      - loop bench, project row step_applied (17 to 23 ps)
-     - fixed; step_applied 18.3, 17.9 and 20.6 ps at tt, ss and ff
+     - fixed; step_applied 19.2, 18.8 and 19.9 ps at tt, ss and ff
    * - L3
      - At -40 C the dynamic nodes of the divider and pfd had no DC path, and the ff loop deck fell back to the
        transient operating point.
      - no loop figure at ff
-     - ``.option rshunt=1e12`` in the loop decks, and the sampler's isolated nodes guided by .nodeset instead of
-       forced by .ic.
+     - ``.option rshunt=1e11`` in the loop decks, the sampler's isolated nodes forced once VDC is known, and the
+       ring's first node held high at time zero (operating_point note).
      - loop rows at ff
-     - fixed; every loop deck reaches its operating point at tt, ss and ff, and ff locks (3.46 ps)
+     - fixed; every loop deck reaches its operating point at tt, ss and ff, and ff locks (2.68 ps)
    * - L4, C3
      - At TRIM 16 and M 4 the loop runs near 6.5 MHz with 2.3 dB of peaking at tt; the codes that meet the rows lie
        where a trim step is ±8 to ±17%.
      - bandwidth and peaking rows
      - Halve the sscp's gm and let the trim rule choose M and TRIM together, TRIM 12 to 31, M capped by N.
      - model's bandwidth and peaking rows; loop run at the rule's codes
-     - open: the loop still runs at TRIM 16 and M 4
+     - fixed; R1 of the sscp doubled (5.25 uA/V at code 16, tt), and the rule of dryss/trim.py in the RTL and the
+       model; bandwidth 2.20 to 2.53, 2.15 to 2.33 and 2.26 to 2.66 MHz and peaking at most 0.67, 0.55 and 0.83 dB
+       at tt, ss and ff over N = 12 to 24 (model); the loop bench runs at the rule's codes
    * - L5, C2
      - The sampler loads the tap, so the held slope is 0.38 V/rad at tt and 0.29 at ss and moves 25% with N.
      - bandwidth rows over N
      - Halve the hold capacitor and its dummy, measure the held slope at N = 12 and 24, and give the trim table a
        factor for N.
      - blocks bench
-     - open
+     - hold and dummy capacitors halved (9.9 fF); held dV/dphi read late in the hold phase 0.41, 0.37 and 0.49
+       V/rad at N = 24 and 0.51, 0.44 and 0.52 at N = 12 (tt, ss, ff), a spread of about ±15% that the trim tables
+       absorb by centring TARGET on all three corners; over the plan's ±8%
    * - L6
      - Bands spanned 18 to 23% at ss and overlapped 0.72%, and band 0 had no margin for the drawn ring's wiring.
      - band_overlap at ss, range_high after extraction
      - More tuning-current range and a stronger band 0.
-     - band_overlap at every corner; fmax with doubled wire loads
-     - open: band_overlap 2.30% at ss; band 0 reaches 1.410 GHz at ss with the plate paths; doubled wire loads not run
+     - band_overlap at every corner; project row fmax_doubled_wires (at least 1.2 GHz)
+     - fixed; floor current 40 to 25 uA, 48 squares of degeneration and a stronger ring; band_overlap 41.8, 22.1
+       and 60.6% and band 0 with doubled wire loads 1.67, 1.35 and 2.16 GHz at tt, ss and ff; band 0's Kvco falls
+       11.5% under its chord near the window's top at ss (vco note)
    * - L7, C1
      - The lock-point offset was read off lock, and the pfd's replica flip-flop sees SCLK's edge, not the tap's.
      - risks the helper handover
      - One matched starved stage in front of both flip-flops; e0 measured in lock at N = 12 and 24.
-     - e0 row, at most 60 ps
-     - open: e0 149, 162 and 124 ps at tt, ss and ff
+     - project row lock_offset (at most 60 ps), blocks bench at N = 12 and 24
+     - stage built in the divider and the pfd; e0 at N = 24 and 12 is 34 and 48 ps at tt, 34 and 66 ps at ss, 22
+       and 43 ps at ff; ss at N = 12 misses and stays listed
    * - L8
      - DIV's retiming lands in the prescaler's unclean window at ss (estimate).
      - risks the handover at ss
      - Clock the prescaler from CK and print the retiming margin.
-     - retiming margin row, at least 100 ps
-     - open
+     - project row retiming_margin (at least 100 ps), blocks bench at N = 12 and 24
+     - fixed; the prescaler runs on CK, and the least margin is 138, 195 and 100 ps at tt, ss and ff, set by the
+       hold side; the operating point then needed the ring's first node forced high (operating_point note)
    * - L9
      - The ring draws 0.8 mW against 3 mW planned, with no jitter figure.
      - risks the jitter row
@@ -198,4 +206,4 @@ schematic, from the runs that the README's Results name (the tuning and blocks b
      - CI time on a 2-core machine
      - With L1 and L2 mended, a closed run of 1 us.
      - loop bench CPU time at every corner
-     - fixed; band_settle 2.4, 6.5 and 0.7 ppm at tt, ss and ff0
+     - fixed; a closed run of 1 us, and 1081, 1024 and 1153 s of CPU at tt, ss and ff (loop_cpu_time note)

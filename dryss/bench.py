@@ -1,6 +1,7 @@
 """Command benches of Dryss: python3 -m dryss.bench loop|tuning|blocks."""
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -11,14 +12,17 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+import scipy.optimize
 
-from . import corners, measure, spice
+from . import corners, logic, measure, model, spice, timing, trim
+from .parameters import PRESETS, WINDOW, Band, Parameters
 
 REFERENCE_HZ = 50e6
-WINDOW = (0.28, 0.72)  # tuning window as fractions of VDD
-PRESET_MID = 0.5
+PRESET_MID = PRESETS["mid"]
 STEP_PS = 20.0
 CLOSED_LOOP_S = 1.0e-6
+OPEN_LOOP_RUNS = 4
+OPEN_LOOP_PPM = 50
 SETTLED_CYCLES = 40
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -84,19 +88,26 @@ class Setup:
         """The sampler's hold capacitor, which VS follows only once a cycle through the transfer gate."""
         return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
-    def ring_start(self, prefix, sample=None, loaded_oscillator=False):
+    def ring_start(self, prefix, sample=None):
         """Initial conditions: a kick for the ring, and values for the sampler's isolated nodes.
 
         With SCLK low at time zero the hold, dummy and VS capacitors sit between off switches. Once the tap's average is
         known they are forced to it, because VS keeps a quarter of its old value through the first transfer and a VS
         left to leakage kicked the first pump pulse by about 40 ps. Before that they are only guided by .nodeset: with
-        VDC free and those nodes forced, the operating point failed at tt and ff. The oscillator decks also force the
-        ring's first node low; the core's ring leaves its balanced point by itself within 2 ns."""
+        VDC free and those nodes forced, the operating point failed at tt and ff.
+
+        The ring's first node is forced high at time zero. With the prescaler on CK, a ring left at its balanced point
+        or forced low put the prescaler's flip-flops in a state whose operating point failed every stepping method."""
         lines = []
         if "vco" in self.behavioural:
             lines.append(f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0")
-        elif loaded_oscillator:
-            lines.append(f".ic v({prefix}xvco.r1)=0")
+        else:
+            lines.append(f".ic v({prefix}xvco.r1)={self.vdd:.6f}")
+        # With the ring's first node held high the spine's far end sits at a rail at time zero, and the dcc's
+        # integrator started saturated and held the spine still for 0.7 us. Its averages start at mid-supply instead.
+        if prefix and "dcc" not in self.behavioural:
+            lines.append(f".ic v({prefix}xdcc.vc)={0.6 * self.vdd:.6f} v({prefix}xdcc.sense_avg)={self.vdd / 2:.6f} "
+                         f"v({prefix}xdcc.senseb_avg)={self.vdd / 2:.6f}")
         if "sspd" not in self.behavioural:
             card = ".ic" if sample is not None else ".nodeset"
             level = sample if sample is not None else self.vdd / 2
@@ -128,6 +139,12 @@ TRANSIENT_OPTIONS = ".option klu"
 # about 10 uV over a reference period.
 SHUNT_OPTION = ".option rshunt=1e11"
 
+# The oscillator decks carry the divider, whose prescaler runs on CK, and the pfd that biases its matched stage. Their
+# operating point failed every stepping method at tt with 100 GOhm, and the transient fallback took six times the run
+# itself. 1 GOhm, with the ring's first node forced high, converges at tt, ss and ff. Its leak moves the held sample
+# by under 1 mV in a hold phase, alike in both runs that give the held slope.
+OSCILLATOR_SHUNT_OPTION = ".option rshunt=1e9"
+
 
 def wrdata_block(path, vectors):
     return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(vectors)}"]
@@ -139,18 +156,22 @@ def edges(table, node, vdd, edge="rise"):
 
 # OSCILLATOR SWEEPS
 
-def oscillator_deck(setup, n_value=24):
-    """The vco with its real loads: divider, sampler tap (tracking) and dcc input."""
+def oscillator_deck(setup, n_value=24, m_value=4):
+    """The vco with its real loads: divider, sampler tap (tracking), dcc input, and the pfd that biases the divider's
+    matched stage."""
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}",
             "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco",
-            "xdivider vdd 0 ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst div pulse divider",
+            "xdivider vdd 0 ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst nstarve div pulse divider",
+            # The pfd and the disabled helper pump load DIV and SCLK as in the core.
+            "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin nstarve pfd",
+            "xhelper vdd 0 nbias helper_off up dn vctrl helper_cp", "vhelper_off helper_off 0 dc 0",
             "xsspd vdd 0 ref tap sclk vs vdc sspd", "vref ref 0 dc 0",
             "xdcc vdd 0 nbias ck en far farb dccout dcc", "vfar far 0 dc 0", "vfarb farb 0 dc {vdd}",
             "vrst rst 0 dc 0", "vctrl vctrl 0 dc 0.9"]
-    body += bit_sources("band", 0, 4, vdd) + bit_sources("n", n_value, 5, vdd) + bit_sources("m", 4, 3, vdd)
-    return body + [setup.ring_start("", loaded_oscillator=True), TRANSIENT_OPTIONS]
+    body += bit_sources("band", 0, 4, vdd) + bit_sources("n", n_value, 5, vdd) + bit_sources("m", m_value, 3, vdd)
+    return body + [setup.ring_start(""), TRANSIENT_OPTIONS, OSCILLATOR_SHUNT_OPTION]
 
 
 def oscillator_runs(setup, points, name):
@@ -175,7 +196,9 @@ def oscillator_runs(setup, points, name):
 def oscillator_frequencies(setup, points, name, timing=None):
     """Frequencies at (band, vctrl) points at 50 steps a cycle. Without a known (step, stop), a coarse run finds each
     frequency first."""
-    if timing:
+    if timing and isinstance(timing, list):
+        fine = [(band, vctrl, *each) for (band, vctrl), each in zip(points, timing)]
+    elif timing:
         fine = [(band, vctrl, *timing) for band, vctrl in points]
     else:
         coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for band, vctrl in points], f"{name}_coarse")
@@ -208,7 +231,24 @@ def tuning(setup):
     overlaps = [(top[band + 1] - bottom[band]) / bottom[band] * 100 for band in range(15)]
     spans = [(top[band] - bottom[band]) / ((top[band] + bottom[band]) / 2) * 100 for band in range(16)]
     return {"fmin_ghz": min(bottom) / 1e9, "fmax_ghz": max(top) / 1e9, "overlap_min_pct": min(overlaps),
-            "span_min_pct": min(spans)} | band_settle(setup, fastest=top[7])
+            "span_min_pct": min(spans)} | band_settle(setup, fastest=top[7]) | doubled_wires(setup, top[0])
+
+
+def doubled_wires(setup, fastest):
+    """Band 0 at the window's top with the vco's estimated wire loads doubled, a stand-in for the drawn ring's wiring."""
+    text = setup.netlist.read_text()
+    vco = re.search(r"(?ims)^\.subckt vco\b.*?^\.ends\b", text)
+    if not vco:
+        raise BenchError(f"{setup.netlist} has no vco subcircuit")
+    doubled, count = re.subn(r"(?im)^(CW\w*\s+\S+\s+\S+\s+)([\d.]+)f\b", lambda found: f"{found[1]}{2 * float(found[2]):g}f", vco[0])
+    if count < 4:
+        raise BenchError(f"found {count} wire-load capacitors in the vco, expected the ring's three and the tap's")
+    netlist = setup.folder / "cells_doubled_wires.spice"
+    netlist.write_text(text.replace(vco[0], doubled))
+    loaded = dataclasses.replace(setup, netlist=netlist)
+    top = WINDOW[1] * setup.vdd
+    found = oscillator_frequencies(loaded, [(0, top)], "doubled_wires", (spice.maxstep(fastest), 3e-9 + 16 / fastest))
+    return {"fmax_doubled_wires_ghz": found[0] / 1e9}
 
 
 def band_settle(setup, fastest, before=7, after=8, step_time=100e-9):
@@ -231,7 +271,7 @@ def band_settle(setup, fastest, before=7, after=8, step_time=100e-9):
 
 # CLOSED LOOP
 
-def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, name, m_value=4, trim=16):
+def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, name, m_value, trim_value):
     """The whole core at one set of codes, started from VCTRL and VDC, with the pumps on only when closed."""
     vdd = setup.vdd
     frequency = n_value * REFERENCE_HZ
@@ -246,13 +286,14 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
             "vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
             ("ven_sscp en_sscp 0 pwl(0 0 4n 0 4.1n {vdd})" if closed else "ven_sscp en_sscp 0 dc 0")]
     body += bit_sources("band", band, 4, vdd) + bit_sources("n", n_value, 5, vdd)
-    body += bit_sources("m", m_value, 3, vdd) + bit_sources("trim", trim, 5, vdd)
+    body += bit_sources("m", m_value, 3, vdd) + bit_sources("trim", trim_value, 5, vdd)
     body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
              "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
     body += [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.nc1)={vctrl:.6f}" + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
              setup.ring_start("xdut.", vdc), TRANSIENT_OPTIONS, SHUNT_OPTION, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
              ".control", *spice.run_in_parts(stop, 10 if closed else 1), "rusage all"]
-    vectors = ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)", "i(vvdd)"]
+    vectors = ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)", "i(vvdd)",
+               "v(xdut.pulse)"]
     if "pfd" not in setup.behavioural:
         vectors += ["v(div)", "v(xdut.xpfd.refq)"]
     body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
@@ -265,9 +306,9 @@ def open_loop_frequency(setup, table, start):
     return measure.frequency(rising[rising > start])
 
 
-def tap_average(table, start):
+def tap_average(table, start, prefix="xdut."):
     """Mean of the tap over whole ring cycles after start."""
-    time, tap = table["time"], table["v(xdut.tap)"]
+    time, tap = table["time"], table[f"v({prefix}tap)"]
     mid = (tap[time > start].max() + tap[time > start].min()) / 2
     rising = measure.crossings(time, tap, mid, "rise")
     rising = rising[rising > start]
@@ -299,22 +340,40 @@ def choose_band(setup, target, vdd):
     return best, (high - low) / 0.1, mids
 
 
+def trim_codes(setup, band, n_value, target):
+    """M and TRIM as the logic's trim sets them: 256-cycle counts of DIV at presets a and b, then the trim rule."""
+    vdd = setup.vdd
+    levels = [WINDOW[0] * vdd + PRESETS[name] * (WINDOW[1] - WINDOW[0]) * vdd for name in ("a", "b")]
+    step, stop = spice.maxstep(1.3 * target), 3e-9 + 16 / target
+    low, high = oscillator_frequencies(setup, [(band, level) for level in levels], "trim", (step, stop))
+    counts = [int(256 * frequency / (n_value * REFERENCE_HZ)) for frequency in (low, high)]
+    try:
+        m_value, trim_value = trim.trim_rule(counts[1] - counts[0], n_value)
+    except trim.TrimFailure as error:
+        raise BenchError(f"the trim fails at band {band}: counts {counts[0]} and {counts[1]} ({error})") from error
+    chord = (high - low) / (levels[1] - levels[0])
+    return m_value, trim_value, {"trim_delta": counts[1] - counts[0], "kvco_chord_mhz_per_v": chord / 1e6}
+
+
 def loop(setup, n_value):
     target = n_value * REFERENCE_HZ
     vdd = setup.vdd
     band, kvco, _ = choose_band(setup, target, vdd)
     if kvco <= 0:
         raise BenchError(f"the oscillator's gain at band {band} is {kvco / 1e6:.1f} MHz/V, not positive")
+    m_value, trim_value, trimmed = trim_codes(setup, band, n_value, target)
 
-    # OPEN LOOP, TWO CORRECTIONS
+    # OPEN LOOP
+    # Corrections by the secant go on until the ring is within 50 ppm, because the tail of a larger offset outlasts the
+    # closed run where Kvco sags near the window's top.
     start, stop = 10e-9, 45e-9
     vctrl, vdc, history = PRESET_MID * vdd, None, []
-    for attempt in range(3):
-        table = loop_deck(setup, n_value, band, vctrl, vdc, 15e-9, stop, False, f"open{attempt}")
+    for attempt in range(OPEN_LOOP_RUNS):
+        table = loop_deck(setup, n_value, band, vctrl, vdc, 15e-9, stop, False, f"open{attempt}", m_value, trim_value)
         frequency = open_loop_frequency(setup, table, start)
         history.append((vctrl, frequency))
         vdc = tap_average(table, start)
-        if attempt == 2:
+        if abs(frequency - target) / target < OPEN_LOOP_PPM * 1e-6 or attempt == OPEN_LOOP_RUNS - 1:
             break
         if len(history) > 1:
             (v0, f0), (v1, f1) = history[-2:]
@@ -328,42 +387,81 @@ def loop(setup, n_value):
     # REFERENCE PLACED ON THE LOCK POINT, THEN STEPPED
     # The held sample moves more slowly with phase than the tap, so its own slope comes from two short runs with the
     # first sampling edge on the tap's crossing of VDC and 20 ps after it.
+    # The same runs read the hold node again late in the hold phase, where it carries what VS gives the pump; that
+    # slope is the model's dV/dphi.
     delay = 15e-9 + crossing_lead(setup, table, vdc, target, start)
-    short = delay + 2e-9
-    held = [held_sample(setup, loop_deck(setup, n_value, band, vctrl, vdc, delay + shift, short, False, f"place{index}"), start)
-            for index, shift in enumerate((0.0, STEP_PS * 1e-12))]
+    late = 0.45 / REFERENCE_HZ
+    placed = [loop_deck(setup, n_value, band, vctrl, vdc, delay + shift, delay + late + 0.2e-9, False, f"place{index}",
+                        m_value, trim_value) for index, shift in enumerate((0.0, STEP_PS * 1e-12))]
+    held = [held_sample(setup, run, start) for run in placed]
     slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
+    settled = [held_sample(setup, run, start, after=late) for run in placed]
+    dvdphi = (settled[1] - settled[0]) / (STEP_PS * 1e-12) / (2 * np.pi * target)
     if slope <= 0:
         raise BenchError(f"the held sample falls as the reference moves later ({slope * 1e-12 * 1e3:.3f} mV/ps)")
     lock_delay = delay - (held[0] - vdc) / slope
 
     # CLOSED LOOP
     stop = 15e-9 + CLOSED_LOOP_S
-    table = loop_deck(setup, n_value, band, vctrl, vdc, lock_delay + STEP_PS * 1e-12, stop, True, "closed")
+    table = loop_deck(setup, n_value, band, vctrl, vdc, lock_delay + STEP_PS * 1e-12, stop, True, "closed", m_value, trim_value)
     applied = (held_sample(setup, table, start) - vdc) / slope
-    return figures(setup, table, target, stop) | {
-        "step_applied_ps": applied * 1e12, "held_slope_mv_per_ps": slope * 1e-12 * 1e3,
-        "band": band, "kvco_mhz_per_v": kvco / 1e6, "vctrl_v": vctrl, "open_loop_residual_ppm": residual_ppm}
+    found = figures(setup, table, target, stop)
+
+    # MODEL FROM THE SAME STEP AND RESIDUAL
+    # The model's terms are measured here again at the lock point: the sscp at this trim code around VDC, the filter,
+    # the held slope, the local Kvco and the delay from the sample to the pump.
+    gm, gains = sscp_codes(setup, vdc)
+    resistance, c1, c2 = filter_values(setup)
+    errors = sampled_errors(setup, table, target, stop)
+    sampled_loop = model.SampledLoop(
+        kpd=gm * gains[trim_value] * dvdphi * m_value / n_value, kvco_hz_per_v=kvco,
+        resistance=resistance, c1=c1, c2=c2, delay_s=pulse_delay(setup, table, stop) + 0.5 * m_value / target,
+        reference_hz=REFERENCE_HZ, ring_hz=target)
+    predicted = sampled_loop.step(applied, residual_ppm, len(errors))
+    np.savetxt(setup.folder / "model_phase_error_ps.txt", predicted * 1e12, fmt="%.4f")
+    found["step_error_pct"] = model.step_error_pct(predicted, errors, applied)
+    return found | {
+        "step_applied_ps": applied * 1e12, "held_slope_mv_per_ps": slope * 1e-12 * 1e3, "held_dvdphi_v_per_rad": dvdphi,
+        "band": band, "kvco_mhz_per_v": kvco / 1e6, "vctrl_v": vctrl, "open_loop_residual_ppm": residual_ppm,
+        "open_loop_runs": len(history), "m": m_value, "trim": trim_value} | trimmed
 
 
-def first_sampling_edge(setup, table, start):
+def sampled_errors(setup, table, target, stop):
+    """Phase error at every sampling edge of the closed run, output edge minus reference edge."""
+    rising = edges(table, "v(xdut.ck)", setup.vdd)
     sampling = edges(table, "v(xdut.sclk)", setup.vdd)
+    return measure.phase_errors(sampling[(sampling > 15e-9) & (sampling < stop - 1 / target)], rising, 1 / target)
+
+
+def pulse_delay(setup, table, stop):
+    """Median time from a sampling edge to the start of the pump's conduction in the closed run."""
+    sampling = edges(table, "v(xdut.sclk)", setup.vdd)
+    pulses = edges(table, "v(xdut.pulse)", setup.vdd)
+    delays = [pulses[pulses > edge][0] - edge for edge in sampling if edge > 15e-9 and len(pulses[pulses > edge])]
+    if not delays:
+        raise BenchError("the closed run shows no PULSE after a sampling edge")
+    return float(np.median(delays))
+
+
+def first_sampling_edge(setup, table, start, prefix="xdut."):
+    sampling = edges(table, f"v({prefix}sclk)", setup.vdd)
     sampling = sampling[sampling > start]
     if not len(sampling):
         raise BenchError("the open-loop run shows no sampling edge after start-up")
     return sampling[0]
 
 
-def crossing_lead(setup, table, vdc, target, start):
+def crossing_lead(setup, table, vdc, target, start, prefix="xdut."):
     """Time from the first sampling edge to the nearest rising crossing of VDC by the tap."""
-    first = first_sampling_edge(setup, table, start)
-    crossings = measure.crossings(table["time"], table["v(xdut.tap)"], vdc, "rise")
+    first = first_sampling_edge(setup, table, start, prefix)
+    crossings = measure.crossings(table["time"], table[f"v({prefix}tap)"], vdc, "rise")
     return measure.phase_errors([first], crossings, 1 / target)[0]
 
 
-def held_sample(setup, table, start):
+def held_sample(setup, table, start, prefix="xdut.", after=10e-12):
     """The hold node 10 ps after the first sampling edge, once the switch opens and before the transfer gate shares it."""
-    return float(np.interp(first_sampling_edge(setup, table, start) + 10e-12, table["time"], table[setup.held]))
+    held = setup.held if prefix == "xdut." else f"v({prefix}xsspd.hold)"
+    return float(np.interp(first_sampling_edge(setup, table, start, prefix) + after, table["time"], table[held]))
 
 
 def figures(setup, table, target, stop):
@@ -386,7 +484,7 @@ def figures(setup, table, target, stop):
         nearest = divided[np.clip(np.searchsorted(divided, refq), 0, len(divided) - 1)]
         offset = np.mod(nearest - refq + 0.5 / target, 1 / target) - 0.5 / target
         found["lock_offset_ps"] = float(np.mean(offset)) * 1e12
-    all_errors = measure.phase_errors(sampling[(sampling > 15e-9) & (sampling < stop - 1 / target)], rising, 1 / target)
+    all_errors = sampled_errors(setup, table, target, stop)
     np.savetxt(setup.folder / "phase_error_ps.txt", all_errors * 1e12, fmt="%.4f")
     return {
         "phase_pp_ps": measure.peak_to_peak(errors) * 1e12,
@@ -449,17 +547,16 @@ def sampling_deck(setup, n_value, band, vctrl, reset_release, name):
     frequency = n_value * REFERENCE_HZ
     step = spice.maxstep(frequency)
     half = 0.5 / REFERENCE_HZ
-    body = oscillator_deck(setup, n_value)
+    # PULSE runs at the longest conduction the trim rule allows at this N.
+    body = oscillator_deck(setup, n_value, trim.M_CAP[n_value])
     body = [line for line in body if not line.startswith(("vref ", "vrst ", "vctrl ", "vband"))]
     body += bit_sources("band", band, 4, vdd)
     body += [f"vctrl vctrl 0 dc {vctrl:.6f}",
              f"vrefsource refsource 0 pulse(0 {{vdd}} 15n 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
              "rref refsource ref 50", f"vrst rst 0 pwl(0 {{vdd}} {reset_release:.4e} {{vdd}} {reset_release + 1e-10:.4e} 0)",
-             # The pfd and the disabled helper pump load DIV and SCLK as in the core.
-             "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin pfd",
-             "xhelper vdd 0 nbias helper_off up dn vctrl helper_cp", "vhelper_off helper_off 0 dc 0",
-             f".tran {step:.4e} 120n 0 {step:.4e}", ".control", "run"]
-    vectors = ["v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)", "v(xpfd.win_source)", "v(xpfd.win_delayed)"]
+             f".tran {step:.4e} 90n 0 {step:.4e}", ".control", "run"]
+    vectors = ["v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)", "v(xpfd.win_source)", "v(xpfd.win_delayed)",
+               "v(xpfd.refq)", "v(xdivider.r)", "v(xdivider.tapi)"]
     body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
     setup.simulate(name, "\n".join(body))
     return measure.read_wrdata(setup.folder / f"{name}.txt", ["time"] + vectors)
@@ -475,20 +572,30 @@ def window_delay(setup, table, ring):
     return float(np.median(delays))
 
 
-def sampling(setup, n_value, mids):
-    """dV/dphi of the tap, the pump's conduction in ring cycles, and PULSE's margin to the tracking phase."""
+def sampling(setup, n_value, band, vctrl, lead):
+    """dV/dphi of the tap, the pump's conduction in ring cycles, PULSE's margin to the tracking phase, the lock-point
+    offset e0 and the margins of DIV's retiming flip-flop."""
     vdd = setup.vdd
     target = n_value * REFERENCE_HZ
-    band = min(mids, key=lambda code: abs(mids[code] - target))
-    margins, cycles, slopes, windows = [], [], [], []
+    margins, cycles, slopes, windows, delays, offsets, setups, holds = [], [], [], [], [], [], [], []
     for phase, release in enumerate((2e-9, 2e-9 + 0.37 * n_value / target)):
-        table = sampling_deck(setup, n_value, band, PRESET_MID * vdd, release, f"sampling_n{n_value}_{phase}")
+        table = sampling_deck(setup, n_value, band, vctrl, release, f"sampling_n{n_value}_{phase}")
         time = table["time"]
         ring = measure.frequency(edges(table, "v(ck)", vdd)[5:])
         windows.append(window_delay(setup, table, ring) * ring)
         settled = time > 15e-9
         tap = table["v(tap)"]
         middle = (tap[settled].max() + tap[settled].min()) / 2
+
+        # e0 as the loop would show it with the tap's average crossing where the sampler holds it in lock
+        sampling_edges = edges(table, "v(sclk)", vdd)
+        crossings = measure.crossings(time, tap, tap_average(table, 15e-9, ""), "rise")
+        offsets.append(timing.lock_offset(sampling_edges[sampling_edges > 15e-9], crossings, edges(table, "v(xpfd.refq)", vdd),
+                                          edges(table, "v(div)", vdd), 1 / ring, lead))
+        windows_r = timing.unclean_windows(time[settled], table["v(xdivider.r)"][settled], vdd)
+        margin = timing.retiming_margin(edges(table, "v(xdivider.tapi)", vdd), windows_r, 1 / ring)
+        setups.append(margin[0])
+        holds.append(margin[1])
         for crossing in measure.crossings(time, tap, middle, "rise")[-20:]:
             around = (time > crossing - 0.03 / ring) & (time < crossing + 0.03 / ring)
             slopes.append(np.polyfit(time[around], tap[around], 1)[0] / (2 * np.pi * ring))
@@ -504,25 +611,206 @@ def sampling(setup, n_value, mids):
             if not len(after) or not len(falls) or not len(ends):
                 continue
             margins += [rise - after[-1], falls[0] - ends[0]]
+            delays.append(rise - after[-1])
             cycles.append((ends[0] - rise) * ring)
     # The run is not locked, so a sampling edge can fall on the tap's falling edge that retimes it and one pulse comes
     # out a ring cycle short. The median is the width in lock; the shortest is printed beside it.
     return {f"dvdphi_n{n_value}_v_per_rad": float(np.mean(slopes)), f"pulse_cycles_n{n_value}": float(np.median(cycles)),
             f"pulse_cycles_min_n{n_value}": float(np.min(cycles)),
             f"tp_tref_n{n_value}": float(np.median(cycles)) / n_value, f"band_n{n_value}": band,
-            f"window_n{n_value}_periods": float(np.mean(windows))}, margins
+            f"window_n{n_value}_periods": float(np.mean(windows)), f"sample_delay_n{n_value}_s": float(np.median(delays)),
+            f"lock_offset_n{n_value}_ps": float(np.mean(offsets)) * 1e12,
+            f"retiming_setup_n{n_value}_ps": min(setups) * 1e12, f"retiming_hold_n{n_value}_ps": min(holds) * 1e12}, margins
+
+
+def held_slope(setup, n_value, band, vctrl):
+    """dV/dphi on the hold node, from the held sample with the reference on the tap's crossing and 20 ps after it."""
+    vdd = setup.vdd
+    half = 0.5 / REFERENCE_HZ
+    step = spice.maxstep(n_value * REFERENCE_HZ)
+
+    def run(delay, stop, name):
+        body = [line for line in oscillator_deck(setup, n_value) if not line.startswith(("vref ", "vctrl ", "vband", "vrst "))]
+        body += bit_sources("band", band, 4, vdd)
+        body += [f"vctrl vctrl 0 dc {vctrl:.6f}", "vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
+                 f"vrefsource refsource 0 pulse(0 {{vdd}} {delay:.6e} 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
+                 "rref refsource ref 50", f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "run"]
+        body += wrdata_block(f"{name}.txt", ["v(ck)", "v(tap)", "v(sclk)", "v(xsspd.hold)"]) + [".endc"]
+        setup.simulate(name, "\n".join(body))
+        return measure.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(ck)", "v(tap)", "v(sclk)", "v(xsspd.hold)"])
+
+    start = 10e-9
+    table = run(15e-9, 25e-9, f"held_n{n_value}_find")
+    ring = measure.frequency(edges(table, "v(ck)", vdd)[edges(table, "v(ck)", vdd) > start])
+    average = tap_average(table, start, "")
+    delay = 15e-9 + crossing_lead(setup, table, average, ring, start, "")
+    # The hold node is read late in the hold phase, where it has settled to what VS carries while the pump conducts,
+    # for the slope. The lock point is placed as the loop bench places it, from the hold node 10 ps after the sampling
+    # edge, before the transfer shares it with VS's unknown old value; the tap's crossing then leads the sampling edge
+    # by the lead returned.
+    late = 0.45 / REFERENCE_HZ
+    runs = [run(delay + shift, delay + late + 0.2e-9, f"held_n{n_value}_{index}") for index, shift in enumerate((0.0, STEP_PS * 1e-12))]
+    held = [held_sample(setup, table, start, "", late) for table in runs]
+    slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
+    early = [held_sample(setup, table, start, "") for table in runs]
+    lead = (early[0] - average) / ((early[1] - early[0]) / (STEP_PS * 1e-12))
+    return slope / (2 * np.pi * ring), ring, lead
+
+
+def sscp_codes(setup, vdc, swing=0.05, dwell=100e-9, start=300e-9):
+    """The sscp's output at every trim code, VS at VDC plus and minus swing: Gm at code 16 and each code's ratio to it."""
+    vdd = setup.vdd
+    body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd_ramp 0 en nbias pbias bias",
+            "vramp vdd_ramp 0 pwl(0 0 20n {vdd})", "vhigh high 0 dc {vdd}", f"vwindow window 0 dc {vdc:.6f}",
+            f"vplus plus 0 dc {vdc + swing:.6f}", f"vminus minus 0 dc {vdc - swing:.6f}", f"vcentre centre 0 dc {vdc:.6f}"]
+    # Each trim bit steps through the codes in turn, one dwell a code, with 1 ns edges.
+    for bit in range(5):
+        points = ["0 0"]
+        for code in range(32):
+            level = vdd if (code >> bit) & 1 else 0.0
+            begin = start + code * dwell
+            points.append(f"{begin:.4e} {points[-1].split()[1]}")
+            points.append(f"{begin + 1e-9:.4e} {level}")
+        body.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
+    for name, sample in (("sink", "plus"), ("source", "minus")):
+        body += [f"xsscp_{name} vdd 0 nbias {sample} centre high high trim4 trim3 trim2 trim1 trim0 out_{name} sscp",
+                 f"vmeter_{name} out_{name} window dc 0"]
+    body += [TRANSIENT_OPTIONS, f".tran 1n {start + 32 * dwell:.4e} 0 2n", ".control", "run"]
+    for code in range(32):
+        begin = start + code * dwell
+        for name in ("sink", "source"):
+            body.append(f"meas tran code{code}_{name} avg i(vmeter_{name}) from={begin + 0.6 * dwell:.4e} to={begin + dwell:.4e}")
+    body += [".endc"]
+    log = setup.simulate("sscp_codes", "\n".join(body))
+    difference = []
+    for code in range(32):
+        values = [re.search(rf"^code{code}_{name}\s*=\s*(\S+)", log, re.M) for name in ("sink", "source")]
+        if not all(values):
+            raise BenchError(f"the sscp code sweep did not print code {code}")
+        sink, source = (float(value[1]) for value in values)
+        difference.append(source - sink)
+    if abs(difference[16]) < 1e-9:
+        raise BenchError(f"the sscp gives {difference[16]:.3g} A at code 16")
+    gains = [value / difference[16] for value in difference]
+    return abs(difference[16]) / (2 * swing), gains
+
+
+def filter_values(setup):
+    """R, C1 and C2 of the loop filter at the corner, fitted to its impedance from 1 kHz to 1 GHz."""
+    vdd = setup.vdd
+    body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "xfilter vdd 0 vctrl preset psel1 psel0 loop_filter",
+            "vpreset preset 0 dc 0", "vpsel1 psel1 0 dc 0", "vpsel0 psel0 0 dc 0",
+            f"vmid mid 0 dc {vdd / 2:.6f}", "rhold vctrl mid 1e9", "iin 0 vctrl dc 0 ac 1",
+            ".control", "ac dec 10 1k 1g", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))"]
+    body += wrdata_block("filter.txt", ["zr", "zi"]) + [".endc"]
+    setup.simulate("filter", "\n".join(body))
+    table = measure.read_wrdata(setup.folder / "filter.txt", ["frequency", "zr", "zi"])
+    frequency, measured = table["frequency"], table["zr"] + 1j * table["zi"]
+    s = 2j * np.pi * frequency
+
+    def impedance(values):
+        r, c1, c2 = values[0] * 1e3, values[1] * 1e-12, values[2] * 1e-12
+        z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+        return 1 / (1 / z + 1 / 1e9)
+
+    def residual(values):
+        difference = np.log(impedance(values)) - np.log(measured)
+        return np.concatenate([difference.real, difference.imag])
+
+    fit = scipy.optimize.least_squares(residual, [8.0, 120.0, 2.0], bounds=([0.1, 1.0, 0.01], [100.0, 1000.0, 100.0]))
+    worst = float(np.max(np.abs(impedance(fit.x) / measured - 1)))
+    if worst > 0.05:
+        raise BenchError(f"the filter's impedance departs {worst * 100:.1f}% from R, C1 and C2 in series and shunt")
+    return fit.x[0] * 1e3, fit.x[1] * 1e-12, fit.x[2] * 1e-12
+
+
+def lock_level(band, presets, target):
+    """VCTRL at which the band's quadratic through its three measured points reaches the target, kept in the window."""
+    levels = [presets[name] for name in ("a", "mid", "b")]
+    curve = np.polyfit(levels, [band.f_a_hz, band.f_mid_hz, band.f_b_hz], 2)
+    low, high = levels[0] - (levels[1] - levels[0]) * 0.15 / 0.35, levels[2] + (levels[2] - levels[1]) * 0.15 / 0.35
+    grid = np.linspace(low, high, 2001)
+    return float(grid[np.argmin(abs(np.polyval(curve, grid) - target))])
+
+
+def band_guesses(setup, vctrl):
+    """Step and length of each band's run, from coarse runs of the two end bands only.
+
+    The period grows about linearly with the bank's code, so the others are interpolated; a guess 30% off still gives
+    35 to 65 steps a cycle and 12 to 21 cycles."""
+    ends = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for band in (0, 15)], "bands_coarse")
+    if min(len(rising) for rising in ends) < 4:
+        raise BenchError("an end band gave fewer than four edges at mid window")
+    fast, slow = (measure.frequency(rising[1:]) for rising in ends)
+    guesses = [1 / (1 / fast + (1 / slow - 1 / fast) * code / 15) for code in range(16)]
+    return [(spice.maxstep(guess), 3e-9 + 16 / guess) for guess in guesses]
 
 
 def blocks(setup):
     vdd = setup.vdd
-    mids = dict(zip(range(16), oscillator_frequencies(setup, [(band, PRESET_MID * vdd) for band in range(16)], "bands")))
-    found, margins = {}, []
+    presets = {name: WINDOW[0] * vdd + fraction * (WINDOW[1] - WINDOW[0]) * vdd for name, fraction in PRESETS.items()}
+    mids = dict(zip(range(16), oscillator_frequencies(setup, [(band, presets["mid"]) for band in range(16)], "bands",
+                                                      band_guesses(setup, presets["mid"]))))
+
+    # BANDS AT THE TRIM PRESETS
+    # The mid-window frequency sets each run's step and length, so these points need no coarse run.
+    points, timing = [], []
+    for band in range(16):
+        for name, scale in (("a", 0.8), ("b", 1.3)):
+            points.append((band, presets[name]))
+            timing.append((spice.maxstep(scale * mids[band]), 3e-9 + 16 / (scale * mids[band])))
+    edges_ab = oscillator_frequencies(setup, points, "presets", timing)
+    bands = [Band(code, edges_ab[2 * code], mids[code], edges_ab[2 * code + 1]) for code in range(16)]
+
+    # SAMPLER, DIVIDER AND PULSE
+    found, margins, delays, slopes = {}, [], {}, {}
+    # Each N runs at its band and the VCTRL that puts the ring on N times the reference, as in lock, because PULSE's
+    # margin to the tracking phase shrinks with the ring's period.
     for n_value in (24, 12):
-        figures_n, margins_n = sampling(setup, n_value, mids)
-        found |= figures_n
+        target = n_value * REFERENCE_HZ
+        band = min(mids, key=lambda code: abs(mids[code] - target))
+        vctrl = lock_level(bands[band], presets, target)
+        slopes[n_value], ring, lead = held_slope(setup, n_value, band, vctrl)
+        figures_n, margins_n = sampling(setup, n_value, band, vctrl, lead)
+        delays[n_value] = figures_n.pop(f"sample_delay_n{n_value}_s")
+        found |= figures_n | {f"vctrl_n{n_value}_v": vctrl, f"held_dvdphi_n{n_value}_v_per_rad": slopes[n_value],
+                              f"lock_lead_n{n_value}_ps": lead * 1e12}
         margins += margins_n
     found["pulse_margin_ps"] = measure.worst(margins, "min") * 1e12
-    found |= pump_compliance(setup, PRESET_MID * vdd)
+    found["lock_offset_max_ps"] = measure.worst([abs(found[f"lock_offset_n{n}_ps"]) for n in (12, 24)])
+    found["retiming_margin_ps"] = measure.worst([found[f"retiming_{side}_n{n}_ps"] for side in ("setup", "hold")
+                                                 for n in (12, 24)], "min")
+    found["sample_delay_ps"] = delays[24] * 1e12
+
+    # PUMPS AND FILTER
+    found |= pump_compliance(setup, presets["mid"])
+    gm, gains = sscp_codes(setup, presets["mid"])
+    r, c1, c2 = filter_values(setup)
+    found |= {"sscp_gm_ua_per_v": gm * 1e6, "sscp_code31_ratio": gains[31], "sscp_code12_ratio": gains[12],
+              "filter_r_kohm": r / 1e3, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12}
+
+    fitted = Parameters(
+        corner=setup.corner, vdd=vdd, bands=bands, sscp_gm_s=gm, sscp_code_gain=gains,
+        dvdphi_v_per_rad={"12": slopes[12], "24": slopes[24]}, filter_r_ohm=r, filter_c1_f=c1, filter_c2_f=c2,
+        sample_delay_s=delays[24], helper_current_a=(found["helper_up_ua"] + found["helper_down_ua"]) / 2 * 1e-6,
+        window_periods={"12": found["window_n12_periods"], "24": found["window_n24_periods"]},
+        lock_offset_s=(found["lock_offset_n12_ps"] + found["lock_offset_n24_ps"]) / 2 * 1e-12, source=f"blocks bench at {setup.corner}, schematic")
+    fitted.save(setup.folder / "parameters.json")
+
+    # MODEL AT EVERY N
+    swept = model.sweep(fitted)
+    for row in swept["rows"]:
+        print(f"N = {row['n']:2d}: band {row['band']:2d}, delta {row['delta']:3d}, M {row['m']}, TRIM {row['trim']:2d}, "
+              f"{row['bandwidth_hz'] / 1e6:.3f} MHz, {row['peaking_db']:.2f} dB", file=sys.stderr)
+    found |= {name: swept[name] for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db")}
+
+    # COLD START OF THE LOGIC AROUND THE MODEL
+    # A cold start that never locks has no lock time, so its figure is left out and its row fails as unmeasured.
+    for n_value in (12, 24):
+        try:
+            found[f"lock_time_n{n_value}_us"] = logic.cold_start(setup.folder / "parameters.json", n_value)
+        except logic.NoLock as error:
+            print(f"lock_time_n{n_value}_us not printed: the logic's cold start did not lock ({error})", file=sys.stderr)
     return found
 
 
@@ -573,7 +861,7 @@ def main(arguments=None):
         else:
             setup = Setup.from_environment(behavioural)
         found = {"loop": lambda: loop(setup, options.n), "tuning": lambda: tuning(setup), "blocks": lambda: blocks(setup)}[options.bench]()
-    except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError) as error:
+    except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError, logic.LogicRunError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

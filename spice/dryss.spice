@@ -9,8 +9,8 @@ xbias VDD VSS EN_BIAS NBIAS PBIAS bias
 xvco VDD VSS NBIAS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP vco
 
 * HELPER FREQUENCY LOOP
-xdivider VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST DIV PULSE divider
-xpfd VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN pfd
+xdivider VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST NSTARVE DIV PULSE divider
+xpfd VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN NSTARVE pfd
 xhelper VDD VSS NBIAS EN_HELPER UP DN VCTRL helper_cp
 
 * SUB-SAMPLING LOOP

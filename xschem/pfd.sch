@@ -18,8 +18,9 @@ C {ipin.sym} -600 -430 0 0 {name=p10 lab=NBIAS}
 C {opin.sym} -600 -400 0 0 {name=p11 lab=UP}
 C {opin.sym} -600 -370 0 0 {name=p12 lab=DN}
 C {opin.sym} -600 -340 0 0 {name=p13 lab=INWIN}
+C {opin.sym} -600 -310 0 0 {name=p14 lab=NSTARVE}
 T {REFERENCE REPLICA OF THE DIVIDER RETIMING FLIP-FLOP} -300 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -700 0 0 {name=MR1P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -200 -700 0 0 {name=MR1P W=0.7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -27,14 +28,14 @@ C {lab_pin.sym} -220 -700 0 0 {name=l1 lab=SCLK}
 C {lab_pin.sym} -180 -730 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -180 -670 0 1 {name=l3 lab=SB}
 C {lab_pin.sym} -180 -700 0 1 {name=l4 lab=VDD}
-T {tap buffer copy, pfet 1 / nfet 0.5} -130 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -590 0 0 {name=MR1N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {matched stage, as the divider's} -130 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -590 0 0 {name=MR1N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -220 -590 0 0 {name=l5 lab=SCLK}
 C {lab_pin.sym} -180 -620 0 1 {name=l6 lab=SB}
-C {lab_pin.sym} -180 -560 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} -180 -560 0 1 {name=l7 lab=sb_s}
 C {lab_pin.sym} -180 -590 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -480 0 0 {name=MR2P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -365,15 +366,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1380 570 0 0 {name=l158 lab=PB}
 C {lab_pin.sym} 1420 540 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 1420 600 0 1 {name=l160 lab=NB}
+C {lab_pin.sym} 1420 600 0 1 {name=l160 lab=NSTARVE}
 C {lab_pin.sym} 1420 570 0 1 {name=l161 lab=VDD}
 T {copy of the diode current} 1470 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 680 0 0 {name=MND W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1380 680 0 0 {name=l162 lab=NB}
-C {lab_pin.sym} 1420 650 0 1 {name=l163 lab=NB}
+C {lab_pin.sym} 1380 680 0 0 {name=l162 lab=NSTARVE}
+C {lab_pin.sym} 1420 650 0 1 {name=l163 lab=NSTARVE}
 C {lab_pin.sym} 1420 710 0 1 {name=l164 lab=VSS}
 C {lab_pin.sym} 1420 680 0 1 {name=l165 lab=VSS}
 T {nfet starving diode, as vco} 1470 670 0 0 0.2 0.2 {}
@@ -399,7 +400,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 -480 0 0 {name=MNSA W=6 L=0.3 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2180 -480 0 0 {name=l174 lab=NB}
+C {lab_pin.sym} 2180 -480 0 0 {name=l174 lab=NSTARVE}
 C {lab_pin.sym} 2220 -510 0 1 {name=l175 lab=NSA}
 C {lab_pin.sym} 2220 -450 0 1 {name=l176 lab=VSS}
 C {lab_pin.sym} 2220 -480 0 1 {name=l177 lab=VSS}
@@ -485,7 +486,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3000 -370 0 0 {name=MNSB W=6 L=0.3 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2980 -370 0 0 {name=l216 lab=NB}
+C {lab_pin.sym} 2980 -370 0 0 {name=l216 lab=NSTARVE}
 C {lab_pin.sym} 3020 -400 0 1 {name=l217 lab=NSB}
 C {lab_pin.sym} 3020 -340 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} 3020 -370 0 1 {name=l219 lab=VSS}
@@ -667,3 +668,31 @@ C {lab_pin.sym} 3780 840 0 0 {name=l302 lab=WINS}
 C {lab_pin.sym} 3820 810 0 1 {name=l303 lab=INWIN}
 C {lab_pin.sym} 3820 870 0 1 {name=l304 lab=VSS}
 C {lab_pin.sym} 3820 840 0 1 {name=l305 lab=VSS}
+T {MATCHED STAGE STARVING DEVICE, SI LOAD} 3940 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -640 0 0 {name=MRS W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3980 -640 0 0 {name=l306 lab=NSTARVE}
+C {lab_pin.sym} 4020 -670 0 1 {name=l307 lab=sb_s}
+C {lab_pin.sym} 4020 -610 0 1 {name=l308 lab=VSS}
+C {lab_pin.sym} 4020 -640 0 1 {name=l309 lab=VSS}
+T {as the divider's} 4130 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -510 0 0 {name=MRL1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3980 -510 0 0 {name=l310 lab=SI}
+C {lab_pin.sym} 4020 -540 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 4020 -480 0 1 {name=l312 lab=VDD}
+C {lab_pin.sym} 4020 -510 0 1 {name=l313 lab=VDD}
+T {gate load of the divider's flop clock} 4130 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -380 0 0 {name=MRL2 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3980 -380 0 0 {name=l314 lab=SI}
+C {lab_pin.sym} 4020 -410 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 4020 -350 0 1 {name=l316 lab=VSS}
+C {lab_pin.sym} 4020 -380 0 1 {name=l317 lab=VSS}
+T {and TAPF inverter on TAPI} 4130 -390 0 0 0.2 0.2 {}

@@ -124,11 +124,11 @@ C {lab_pin.sym} 520 270 0 1 {name=l46 lab=KB}
 C {lab_pin.sym} 520 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 520 300 0 1 {name=l48 lab=VSS}
 T {32 units take 6 uA plus signal} 600 292 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 420 0 0 {name=R1 L=407.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 420 0 0 {name=R1 L=815.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 390 0 1 {name=l49 lab=SA}
 C {lab_pin.sym} 500 450 0 1 {name=l50 lab=SB}
 C {lab_pin.sym} 480 420 0 0 {name=l51 lab=VSS}
-T {94 kOhm, filter resistor kind} 600 412 0 0 0.15 0.15 {}
+T {188 kOhm, filter resistor kind, half the first gm} 600 412 0 0 0.15 0.15 {}
 T {TRIM LEGS, 16 UNITS AT CODE 16} 1000 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -460 0 0 {name=M13 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

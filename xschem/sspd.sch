@@ -138,7 +138,7 @@ C {lab_pin.sym} 1020 -290 0 1 {name=l56 lab=HOLD}
 C {lab_pin.sym} 1020 -230 0 1 {name=l57 lab=TAP}
 C {lab_pin.sym} 1020 -260 0 1 {name=l58 lab=VDD}
 T {pfet for the high tap range} 1100 -268 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -160 0 0 {name=M15 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -160 0 0 {name=M15 W=0.8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 980 -160 0 0 {name=l59 lab=SCLK}
 C {lab_pin.sym} 1020 -190 0 1 {name=l60 lab=TAP}
 C {lab_pin.sym} 1020 -130 0 1 {name=l61 lab=TAP}
 C {lab_pin.sym} 1020 -160 0 1 {name=l62 lab=VSS}
-T {dummy sized to null net kick} 1100 -168 0 0 0.15 0.15 {}
+T {dummies sized to null the net kick with the 10 fF hold} 1100 -168 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=M16 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -172,10 +172,10 @@ C {lab_pin.sym} 980 140 0 0 {name=l71 lab=PH2B}
 C {lab_pin.sym} 1020 110 0 1 {name=l72 lab=HOLD}
 C {lab_pin.sym} 1020 170 0 1 {name=l73 lab=HOLD}
 C {lab_pin.sym} 1020 140 0 1 {name=l74 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 260 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 260 0 0 {name=C1 model=cap_mim_m3_1 W=2.08 L=2.08 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 230 0 1 {name=l75 lab=HOLD}
 C {lab_pin.sym} 1000 290 0 1 {name=l76 lab=VSS}
-T {hold capacitor, 20 fF} 1100 252 0 0 0.15 0.15 {}
+T {hold capacitor, 10 fF, half the sampler's time constant} 1100 252 0 0 0.15 0.15 {}
 T {TRANSFER TO VS} 1500 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -360 0 0 {name=M19 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,10 +195,10 @@ C {lab_pin.sym} 1520 -290 0 1 {name=l82 lab=VS}
 C {lab_pin.sym} 1520 -230 0 1 {name=l83 lab=HOLD}
 C {lab_pin.sym} 1520 -260 0 1 {name=l84 lab=VDD}
 T {complementary charge cancels} 1600 -268 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -140 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -140 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -170 0 1 {name=l85 lab=VS}
 C {lab_pin.sym} 1500 -110 0 1 {name=l86 lab=VSS}
-T {small so VS takes most of HOLD} 1600 -148 0 0 0.15 0.15 {}
+T {2.6 fF, halved with C1 so VS still takes most of HOLD} 1600 -148 0 0 0.15 0.15 {}
 T {TAP AVERAGE} 1500 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 80 0 0 {name=R1 L=67 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 50 0 1 {name=l87 lab=TAP}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 2020 -290 0 1 {name=l97 lab=TAP}
 C {lab_pin.sym} 2020 -260 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 2020 -230 0 1 {name=l99 lab=DUMMY_HOLD}
 T {copy of M14, opposite clock} 2100 -268 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -140 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -140 0 0 {name=C5 model=cap_mim_m3_1 W=2.08 L=2.08 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -170 0 1 {name=l100 lab=DUMMY_HOLD}
 C {lab_pin.sym} 2000 -110 0 1 {name=l101 lab=VSS}
-T {equal to the hold capacitor} 2100 -148 0 0 0.15 0.15 {}
+T {equal to the hold capacitor, 10 fF} 2100 -148 0 0 0.15 0.15 {}

@@ -25,7 +25,7 @@ C {lab_pin.sym} -280 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -280 -370 0 1 {name=l3 lab=PB}
 C {lab_pin.sym} -280 -400 0 1 {name=l4 lab=VDD}
 T {diode sums floor and tuning} -240 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -280 0 0 {name=MFL W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -300 -280 0 0 {name=MFL W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -320 -280 0 0 {name=l5 lab=NBIAS}
 C {lab_pin.sym} -280 -310 0 1 {name=l6 lab=PB}
 C {lab_pin.sym} -280 -250 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -280 -280 0 1 {name=l8 lab=VSS}
-T {floor of 40 uA keeps ring alive} -240 -320 0 0 0.2 0.2 {}
+T {floor of 25 uA keeps ring alive} -240 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 -280 0 0 {name=MV W=10 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,7 +52,7 @@ C {lab_pin.sym} 220 -310 0 1 {name=l14 lab=PB}
 C {lab_pin.sym} 220 -250 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -280 0 1 {name=l16 lab=VSS}
 T {square law offsets ring compression} 260 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -30 -160 0 0 {name=RV W=1 L=52 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -30 -160 0 0 {name=RV W=1 L=48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -30 -190 0 1 {name=l17 lab=VR}
 C {lab_pin.sym} -30 -130 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -50 -160 0 0 {name=l19 lab=VSS}
@@ -75,7 +75,7 @@ C {lab_pin.sym} -280 50 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} -280 20 0 1 {name=l27 lab=VSS}
 T {copy of the sum for nfet starving} -240 -40 0 0 0.2 0.2 {}
 T {RING STAGE 1} 510 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -400 0 0 {name=MPS1 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -400 0 0 {name=MPS1 W=24 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 530 -400 0 0 {name=l28 lab=PB}
 C {lab_pin.sym} 570 -430 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 570 -370 0 1 {name=l30 lab=PS1}
 C {lab_pin.sym} 570 -400 0 1 {name=l31 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -280 0 0 {name=MP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 550 -280 0 0 {name=MP1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 530 -280 0 0 {name=l32 lab=R3}
 C {lab_pin.sym} 570 -310 0 1 {name=l33 lab=PS1}
 C {lab_pin.sym} 570 -250 0 1 {name=l34 lab=R1}
 C {lab_pin.sym} 570 -280 0 1 {name=l35 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -160 0 0 {name=MN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 550 -160 0 0 {name=MN1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 530 -160 0 0 {name=l36 lab=R3}
 C {lab_pin.sym} 570 -190 0 1 {name=l37 lab=R1}
 C {lab_pin.sym} 570 -130 0 1 {name=l38 lab=NS1}
 C {lab_pin.sym} 570 -160 0 1 {name=l39 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -40 0 0 {name=MNS1 W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 550 -40 0 0 {name=MNS1 W=9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 750 -190 0 0 {name=l68 lab=R1}
 C {lab_pin.sym} 750 -130 0 0 {name=l69 lab=VSS}
 T {wire load} 770 -170 0 0 0.2 0.2 {}
 T {RING STAGE 2} 810 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -400 0 0 {name=MPS2 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -400 0 0 {name=MPS2 W=24 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 830 -400 0 0 {name=l70 lab=PB}
 C {lab_pin.sym} 870 -430 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 870 -370 0 1 {name=l72 lab=PS2}
 C {lab_pin.sym} 870 -400 0 1 {name=l73 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -280 0 0 {name=MP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 850 -280 0 0 {name=MP2 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 830 -280 0 0 {name=l74 lab=R1}
 C {lab_pin.sym} 870 -310 0 1 {name=l75 lab=PS2}
 C {lab_pin.sym} 870 -250 0 1 {name=l76 lab=R2}
 C {lab_pin.sym} 870 -280 0 1 {name=l77 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -160 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 850 -160 0 0 {name=MN2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 830 -160 0 0 {name=l78 lab=R1}
 C {lab_pin.sym} 870 -190 0 1 {name=l79 lab=R2}
 C {lab_pin.sym} 870 -130 0 1 {name=l80 lab=NS2}
 C {lab_pin.sym} 870 -160 0 1 {name=l81 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -40 0 0 {name=MNS2 W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 850 -40 0 0 {name=MNS2 W=9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 1050 -190 0 0 {name=l110 lab=R2}
 C {lab_pin.sym} 1050 -130 0 0 {name=l111 lab=VSS}
 T {wire load} 1070 -170 0 0 0.2 0.2 {}
 T {RING STAGE 3} 1110 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 -400 0 0 {name=MPS3 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 -400 0 0 {name=MPS3 W=24 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1130 -400 0 0 {name=l112 lab=PB}
 C {lab_pin.sym} 1170 -430 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 1170 -370 0 1 {name=l114 lab=PS3}
 C {lab_pin.sym} 1170 -400 0 1 {name=l115 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -280 0 0 {name=MP3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -280 0 0 {name=MP3 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1130 -280 0 0 {name=l116 lab=R2}
 C {lab_pin.sym} 1170 -310 0 1 {name=l117 lab=PS3}
 C {lab_pin.sym} 1170 -250 0 1 {name=l118 lab=R3}
 C {lab_pin.sym} 1170 -280 0 1 {name=l119 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 -160 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -160 0 0 {name=MN3 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 1130 -160 0 0 {name=l120 lab=R2}
 C {lab_pin.sym} 1170 -190 0 1 {name=l121 lab=R3}
 C {lab_pin.sym} 1170 -130 0 1 {name=l122 lab=NS3}
 C {lab_pin.sym} 1170 -160 0 1 {name=l123 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 -40 0 0 {name=MNS3 W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -40 0 0 {name=MNS3 W=9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1350 -190 0 0 {name=l152 lab=R3}
 C {lab_pin.sym} 1350 -130 0 0 {name=l153 lab=VSS}
 T {wire load} 1370 -170 0 0 0.2 0.2 {}
 T {TAP, STARVED COPY OF STAGE 1} 1410 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 -400 0 0 {name=MPST W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 -400 0 0 {name=MPST W=24 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 1430 -400 0 0 {name=l154 lab=PB}
 C {lab_pin.sym} 1470 -430 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 1470 -370 0 1 {name=l156 lab=PST}
 C {lab_pin.sym} 1470 -400 0 1 {name=l157 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -280 0 0 {name=MPT W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -280 0 0 {name=MPT W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 1430 -280 0 0 {name=l158 lab=R3}
 C {lab_pin.sym} 1470 -310 0 1 {name=l159 lab=PST}
 C {lab_pin.sym} 1470 -250 0 1 {name=l160 lab=TAP}
 C {lab_pin.sym} 1470 -280 0 1 {name=l161 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -160 0 0 {name=MNT W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -160 0 0 {name=MNT W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 1430 -160 0 0 {name=l162 lab=R3}
 C {lab_pin.sym} 1470 -190 0 1 {name=l163 lab=TAP}
 C {lab_pin.sym} 1470 -130 0 1 {name=l164 lab=NST}
 C {lab_pin.sym} 1470 -160 0 1 {name=l165 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -40 0 0 {name=MNST W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -40 0 0 {name=MNST W=9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -415,7 +415,7 @@ C {lab_pin.sym} 1650 -190 0 0 {name=l194 lab=TAP}
 C {lab_pin.sym} 1650 -130 0 0 {name=l195 lab=VSS}
 T {wire load} 1670 -170 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 1810 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 -400 0 0 {name=MB1P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -400 0 0 {name=MB1P W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -423,7 +423,7 @@ C {lab_pin.sym} 1830 -400 0 0 {name=l196 lab=R1}
 C {lab_pin.sym} 1870 -430 0 1 {name=l197 lab=VDD}
 C {lab_pin.sym} 1870 -370 0 1 {name=l198 lab=CKB}
 C {lab_pin.sym} 1870 -400 0 1 {name=l199 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1850 -280 0 0 {name=MB1N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1850 -280 0 0 {name=MB1N W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -450,7 +450,7 @@ C {lab_pin.sym} 2120 -250 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 2120 -280 0 1 {name=l211 lab=VSS}
 T {drives divider and duty corrector} 2160 -440 0 0 0.2 0.2 {}
 T {DUMMY LOAD ON R2} 1810 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 -100 0 0 {name=MDP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -100 0 0 {name=MDP W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 1830 -100 0 0 {name=l212 lab=R2}
 C {lab_pin.sym} 1870 -130 0 1 {name=l213 lab=VDD}
 C {lab_pin.sym} 1870 -70 0 1 {name=l214 lab=DUMMY}
 C {lab_pin.sym} 1870 -100 0 1 {name=l215 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1850 20 0 0 {name=MDN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1850 20 0 0 {name=MDN W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

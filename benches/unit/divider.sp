@@ -27,7 +27,18 @@ vm2 m2 0 {vdd*(int(mval/4) - 2*int(mval/8))}
 vm1 m1 0 {vdd*(int(mval/2) - 2*int(mval/4))}
 vm0 m0 0 {vdd*(mval - 2*int(mval/2))}
 
-xdut vdd vss ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst div pulse divider
+xdut vdd vss ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst nstarve div pulse divider
+
+* STARVING BIAS
+* NSTARVE comes from a pfd at the vco note's 1.2 GHz point (band 2, VCTRL 0.47 VDD), as in the core. The pfd and its
+* bias have their own supply, so the supply figures stay the divider's.
+vsupb vddb 0 {vdd}
+ib vddb nbias 20u
+xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+vctrl vctrl 0 {0.47*vdd}
+vbhi bhi 0 {vdd}
+vblo blo 0 0
+xpfd vddb vss sclk div vctrl blo blo bhi blo nbias up dn inwin nstarve pfd
 
 * LOADS
 * DIV goes to a pfd flip-flop clock and the logic, PULSE to the sscp switches

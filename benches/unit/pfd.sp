@@ -15,7 +15,7 @@ VHI bhi 0 {vdd}
 VLO blo 0 0
 
 * Zero error puts DIV's mid-crossing on REFQ's, one reference-path delay (tref_ps at tt) after SCLK's.
-.param tref=141p
+.param tref=230p
 
 * REFERENCE CLOCK, 50 MHZ, 50 OHM, 100 PS EDGES
 VS sclk0 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
@@ -41,18 +41,21 @@ VD div0 0 pwl(0 0
 RD div0 div 50
 
 * PFD AT 1.2 GHZ AND AT 0.6 GHZ, PUMP INPUT GATES AND 5 FF ON THE OUTPUTS
-X1 vdd vss sclk div vcf blo blo bhi blo nbias up1 dn1 inwin1 pfd
+X1 vdd vss sclk div vcf blo blo bhi blo nbias up1 dn1 inwin1 nstarve1 pfd
 XLupn1 vss up1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15
 XLupp1 vdd up1 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15
 XLdnn1 vss dn1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15
 XLdnp1 vdd dn1 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15
 CL1 inwin1 0 5f
-X2 vdd vss sclk div vcs bhi blo bhi blo nbias up2 dn2 inwin2 pfd
+X2 vdd vss sclk div vcs bhi blo bhi blo nbias up2 dn2 inwin2 nstarve2 pfd
 XLupn2 vss up2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15
 XLupp2 vdd up2 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15
 XLdnn2 vss dn2 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15
 XLdnp2 vdd dn2 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15
 CL2 inwin2 0 5f
+* The divider's matched-stage starving device on each NSTARVE
+XLst1 vss nstarve1 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.3
+XLst2 vss nstarve2 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.3
 
 * START WITH BOTH SIDES CLEAR
 .ic v(x1.dv_q)={vdd} v(x1.dnb)={vdd} v(x1.wins)=0 v(x2.dv_q)={vdd} v(x2.dnb)={vdd} v(x2.wins)=0

@@ -25,7 +25,7 @@ RPULSE pulses pulse 50
 VC vctrl 0 {vc}
 X1 vdd 0 nbias vs vdc pulse en trim4 trim3 trim2 trim1 trim0 vctrl sscp
 * Copy of R1 for Gm x R
-XRCOPY rcopy 0 0 sky130_fd_pr__res_high_po_1p41 L=407.6 mult=1
+XRCOPY rcopy 0 0 sky130_fd_pr__res_high_po_1p41 L=815.2 mult=1
 VRCOPY rcopy 0 0.1
 .csparam vddc={vdd}
 
@@ -34,7 +34,7 @@ set wr_singlescale
 echo "RESULTS"
 * DC SWEEPS AT CODE 16
 * Gm is the chord over +-150 mV. Linearity error is against that chord through the zero point,
-* in percent of the full-scale current. Current error is against 10 uA/V at +-150 mV.
+* in percent of the full-scale current. Current error is against 5 uA/V at +-150 mV.
 alterparam vcm=0.9
 alterparam vc=0.9
 reset
@@ -43,7 +43,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm0p9_vctrl0p9 = $&gm"
 set keep_gm = $&gm
@@ -58,7 +58,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm0p9_vctrl0p5 = $&gm"
 echo "linearity_error_pct_cm0p9_vctrl0p5 = $&lin"
@@ -72,7 +72,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm0p9_vctrl1p3 = $&gm"
 echo "linearity_error_pct_cm0p9_vctrl1p3 = $&lin"
@@ -86,7 +86,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm0p5_vctrl0p9 = $&gm"
 echo "linearity_error_pct_cm0p5_vctrl0p9 = $&lin"
@@ -100,7 +100,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm0p5_vctrl0p5 = $&gm"
 echo "linearity_error_pct_cm0p5_vctrl0p5 = $&lin"
@@ -114,7 +114,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm0p5_vctrl1p3 = $&gm"
 echo "linearity_error_pct_cm0p5_vctrl1p3 = $&lin"
@@ -128,7 +128,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm1p2_vctrl0p9 = $&gm"
 echo "linearity_error_pct_cm1p2_vctrl0p9 = $&lin"
@@ -142,7 +142,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm1p2_vctrl0p5 = $&gm"
 echo "linearity_error_pct_cm1p2_vctrl0p5 = $&lin"
@@ -156,7 +156,7 @@ let iout = i(vc)
 let gm = (iout[0] - iout[30]) / 0.3 * 1e6
 let lerr = abs(iout - iout[15] + gm * 1e-6 * v(vd)) / (gm * 1e-6 * 0.15) * 100
 let lin = vecmax(lerr)
-let ierr = max(abs(iout[0] - 1.5e-6), abs(iout[30] + 1.5e-6)) / 1.5e-6 * 100
+let ierr = max(abs(iout[0] - 0.75e-6), abs(iout[30] + 0.75e-6)) / 0.75e-6 * 100
 let off = iout[15] * 1e9
 echo "gm_uA_per_V_cm1p2_vctrl1p3 = $&gm"
 echo "linearity_error_pct_cm1p2_vctrl1p3 = $&lin"

@@ -38,7 +38,7 @@ XTAPN tap1 tap 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 p
 
 .control
 * POINTS
-* Window edges are 0.28 and 0.72 of vdd. The 1.2 GHz point sits in band 2, with two neighbours for Kvco, and the 0.6 GHz point in band 10.
+* Window edges are 0.28 and 0.72 of vdd. The 1.2 GHz point sits in band 2, with two neighbours for Kvco, and the 0.6 GHz point in band 12.
 let vddv = vddc
 let lo = 0.28 * vddv
 let hi = 0.72 * vddv
@@ -52,7 +52,7 @@ let vtable[3] = lo
 let vtable[4] = hi
 let vtable[5] = lo
 let vtable[6] = hi
-let vtable[7] = 0.53 * vddv
+let vtable[7] = 0.5 * vddv
 let ctable[0] = 2
 let ctable[1] = 2
 let ctable[2] = 2
@@ -60,7 +60,7 @@ let ctable[3] = 0
 let ctable[4] = 0
 let ctable[5] = 15
 let ctable[6] = 15
-let ctable[7] = 10
+let ctable[7] = 12
 let ftable = vector(8)
 * The slowest points get a longer run so that 12 periods fit at ss.
 let stoptable = 0 * vector(8) + 40e-9

@@ -20,7 +20,7 @@ btap TAP VSS v={v(VDD,VSS)/2+0.6*v(y)}
 .ends vco
 
 * Pulse of four ring cycles that starts 1 ns after each sampling edge.
-.subckt divider VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST DIV PULSE
+.subckt divider VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST NSTARVE DIV PULSE
 bdelay sd VSS v={v(SCLK,VSS)}
 rdelay sd sdd 1k
 cdelay sdd VSS 1p
@@ -28,8 +28,9 @@ bpulse PULSE VSS v={v(SCLK,VSS) > 0.9 && v(sdd,VSS) > 0.9 && v(sdd,VSS) < 1.7 ? 
 rdiv DIV VSS 1meg
 .ends divider
 
-.subckt pfd VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN
+.subckt pfd VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN NSTARVE
 rup UP VSS 1meg
+rstarve NSTARVE VSS 1meg
 rdn DN VSS 1meg
 rwin INWIN VDD 1meg
 .ends pfd

@@ -1,0 +1,295 @@
+import copy
+
+import cocotb
+
+from dryss import trim
+from harness import Bench, corner_parameters, hold, lock, scaled_bands
+
+CORNERS = ("tt", "ss", "ff")
+ACQUIRE_TIMEOUT = 400
+
+
+def case(name):
+    """Registers a coroutine as a cocotb test under the given name."""
+    def register(function):
+        function.__name__ = function.__qualname__ = name
+        test = cocotb.test(function)
+        globals()[name] = test
+        return test
+    return register
+
+
+# COLD START
+
+def cold_start_case(corner, n_value):
+    @case(f"cold_start_{corner}_n{n_value}")
+    async def cold_start(dut):
+        bench = Bench(dut, corner_parameters(corner))
+        lock_time = await lock(bench, n_value)
+        await hold(bench)
+        status = bench.status
+        assert not status.trim_fail and not status.timed_out, f"status {status}"
+        print(f"cold start {corner} N = {n_value}: lock time {lock_time:.2f} us, band {bench.outputs.band}, "
+              f"M {bench.outputs.m}, TRIM {bench.outputs.trim}")
+
+
+for corner_name in CORNERS:
+    for n in (12, 24):
+        cold_start_case(corner_name, n)
+
+
+# CALIBRATION FAILURES
+
+@case("no_band")
+async def no_band(dut):
+    # Every band three times too fast: N = 12 asks for 600 MHz and the slowest band sits above 1.1 GHz.
+    bench = Bench(dut, scaled_bands(corner_parameters("tt"), 3.0))
+    await bench.start()
+    await bench.write("DIVN", 12)
+    stopped = await bench.run(800, until=lambda b: b.status.no_band)
+    assert stopped, f"no NO_BAND, status {bench.status}"
+    await bench.run(200)
+    assert bench.status.state == "NO_BAND" and not bench.status.locked, f"did not stop: {bench.status}"
+    assert not bench.outputs.en_helper and not bench.outputs.en_sscp
+
+
+@case("trim_fail")
+async def trim_fail(dut):
+    # Bands flattened to 1% across the presets, so the trim's count difference is far below the codes' reach.
+    parameters = copy.deepcopy(corner_parameters("tt"))
+    for band in parameters.bands:
+        band.f_a_hz = band.f_mid_hz * 0.995
+        band.f_b_hz = band.f_mid_hz * 1.005
+    bench = Bench(dut, parameters)
+    await bench.start()
+    reached = await bench.run(1500, until=lambda b: b.status.state in ("MID", "ACQUIRE"))
+    assert reached, f"trim did not finish, status {bench.status}"
+    assert bench.status.trim_fail, f"no TRIM_FAIL, status {bench.status}"
+    trim_code = await bench.read("TRIM")
+    m_value = await bench.read("PULSE")
+    assert (m_value, trim_code) == (trim.DEFAULT_M, trim.DEFAULT_TRIM), \
+        f"codes M {m_value} TRIM {trim_code}, defaults {trim.DEFAULT_M} {trim.DEFAULT_TRIM}"
+
+
+# REGISTERS
+
+@case("bad_n")
+async def bad_n(dut):
+    bench = Bench(dut, corner_parameters("tt"))
+    await lock(bench, 24)
+    for refused in (11, 25, 0, 31):
+        await bench.write("DIVN", refused)
+        await bench.tick()
+        assert bench.status.bad_n, f"N = {refused} not refused, status {bench.status}"
+        assert bench.outputs.n == 24, f"N output {bench.outputs.n} after refusing {refused}"
+        assert bench.status.locked, f"a refused N restarted the sequence, status {bench.status}"
+    assert await bench.read("DIVN") == 24
+    await bench.write("DIVN", 12)
+    await bench.tick()
+    assert not bench.status.bad_n and bench.outputs.n == 12, f"N = 12 refused, status {bench.status}"
+
+
+@case("write_n_restarts")
+async def write_n_restarts(dut):
+    bench = Bench(dut, corner_parameters("tt"))
+    await lock(bench, 24)
+    await bench.write("DIVN", 18)
+    assert bench.status.state in ("BIAS", "SEARCH"), f"no restart, status {bench.status}"
+    assert bench.outputs.rst, "divider not reset on the restart"
+    relocked = await bench.run(3000, until=lambda b: b.status.locked)
+    assert relocked and bench.outputs.n == 18, f"no lock at N = 18, status {bench.status}"
+    await hold(bench, 128)
+    await bench.write("PULSE", 3)
+    assert bench.status.state in ("BIAS", "SEARCH"), f"a write of M did not restart, status {bench.status}"
+
+
+# BAND BOUNDARY
+
+@case("band_boundary_retry")
+async def band_boundary_retry(dut):
+    # Band 3 sags above its mid point and tops out near 1.14 GHz, while its mid count lies closer to 1.2 GHz
+    # than band 2's, so the search picks it and only the retry after its trim can reach the target.
+    parameters = copy.deepcopy(corner_parameters("tt"))
+    shapes = {2: (1.16e9, 1.32e9, 1.45e9), 3: (1.06e9, 1.12e9, 1.14e9)}
+    for code, (f_a, f_mid, f_b) in shapes.items():
+        band = parameters.bands[code]
+        band.f_a_hz, band.f_mid_hz, band.f_b_hz = f_a, f_mid, f_b
+    bench = Bench(dut, parameters)
+    await bench.start()
+    searched = await bench.run(800, until=lambda b: b.status.state == "TRIM_A")
+    await bench.tick()
+    assert searched and bench.outputs.band == 3, f"search chose band {bench.outputs.band}, expected 3"
+    await lock_after_start(bench)
+    assert bench.status.retried and bench.outputs.band == 2, \
+        f"band {bench.outputs.band}, status {bench.status}; expected a retry to band 2"
+    assert not bench.status.timed_out
+    await hold(bench)
+
+
+@case("band_boundary_no_retry")
+async def band_boundary_no_retry(dut):
+    # The target lies just above band 3's preset b but inside its window, so no retry is due.
+    parameters = copy.deepcopy(corner_parameters("tt"))
+    band = parameters.bands[3]
+    band.f_a_hz, band.f_mid_hz, band.f_b_hz = 1.02e9, 1.11e9, 1.19e9
+    parameters.bands[2].f_mid_hz = 1.32e9
+    bench = Bench(dut, parameters)
+    await bench.start()
+    await lock_after_start(bench)
+    assert not bench.status.retried and bench.outputs.band == 3, \
+        f"band {bench.outputs.band}, status {bench.status}; expected band 3 without a retry"
+    await hold(bench)
+
+
+@case("band_retry_end_code")
+async def band_retry_end_code(dut):
+    # The ss bank is slowed until band 0 tops out 6% under 1.2 GHz at the window's top, so the retry would step past
+    # code 0 and must not. Band 0 is first narrowed to 4% either side of its mid, because a band as wide as the vco's
+    # then has its mid more than 14% under the target and the search ends in NO_BAND before any retry.
+    parameters = copy.deepcopy(corner_parameters("ss"))
+    fastest = parameters.band(0)
+    fastest.f_a_hz = 0.96 * fastest.f_mid_hz
+    fastest.f_b_hz = 1.04 * fastest.f_mid_hz
+    top = fastest.f_b_hz + (fastest.f_b_hz - fastest.f_mid_hz) * 0.15 / 0.35
+    bench = Bench(dut, scaled_bands(parameters, 0.94 * 24 * parameters.reference_hz / top))
+    await bench.start()
+    released = await bench.run(1500, until=lambda b: b.status.state == "ACQUIRE")
+    assert released, f"no acquire, status {bench.status}"
+    assert bench.outputs.band == 0 and not bench.status.retried, f"band {bench.outputs.band}, status {bench.status}"
+    bands = set()
+    bench.on_cycle = lambda b: bands.add(b.outputs.band) if b.status.state not in ("BIAS", "SEARCH") else None
+    timed_out = await bench.run(2 * ACQUIRE_TIMEOUT, until=lambda b: b.status.timed_out)
+    assert timed_out and not bench.status.locked, f"status {bench.status}"
+    assert bands == {0}, f"bands {sorted(bands)} after the search"
+
+
+def far_band_parameters(spread):
+    """tt bands slowed so that band 15 sits 25% above 600 MHz at mid, with that band spread about its mid."""
+    parameters = copy.deepcopy(corner_parameters("tt"))
+    slowest = parameters.band(15)
+    slowest.f_a_hz = (1 - spread) * slowest.f_mid_hz
+    slowest.f_b_hz = (1 + spread) * slowest.f_mid_hz
+    return scaled_bands(parameters, 1.25 * 12 * parameters.reference_hz / slowest.f_mid_hz)
+
+
+@case("far_band_reaches")
+async def far_band_reaches(dut):
+    # Band 15's mid count of 80 lies beyond the 14% within which every band reaches, but the band spans 20% either
+    # side of its mid at the presets and reaches 600 MHz at 0.15 across the window, so the logic must lock on it.
+    bench = Bench(dut, far_band_parameters(0.20))
+    await lock(bench, 12)
+    assert bench.outputs.band == 15, f"band {bench.outputs.band}"
+    assert not bench.status.no_band and not bench.status.timed_out, f"status {bench.status}"
+    await hold(bench)
+
+
+@case("far_band_no_band")
+async def far_band_no_band(dut):
+    # The same band narrowed to 4% either side of its mid bottoms out 18% above 600 MHz, so the trim's window edges
+    # must end the sequence in NO_BAND.
+    bench = Bench(dut, far_band_parameters(0.04))
+    states = set()
+    bench.on_cycle = lambda b: states.add(b.status.state)
+    await bench.start()
+    await bench.write("DIVN", 12)
+    stopped = await bench.run(1500, until=lambda b: b.status.no_band)
+    assert stopped, f"no NO_BAND, status {bench.status}"
+    assert "TRIM_B" in states and "ACQUIRE" not in states, f"states {sorted(states)}"
+    await bench.run(200)
+    assert bench.status.state == "NO_BAND" and not bench.status.locked, f"did not stop: {bench.status}"
+    assert bench.outputs.band == 15 and not bench.outputs.en_helper and not bench.outputs.en_sscp
+
+
+async def lock_after_start(bench, cycles=3000):
+    locked = await bench.run(cycles, until=lambda b: b.status.locked)
+    assert locked, f"no lock, status {bench.status}, band {bench.outputs.band}"
+
+
+# ACQUISITION
+
+def acquisition_case(offset):
+    side = "late" if offset > 0 else "early"
+    @case(f"acquire_ss_n24_div_{side}_{abs(offset):g}")
+    async def acquire(dut):
+        bench = Bench(dut, corner_parameters("ss"))
+        started = []
+
+        def place(bench_now):
+            if not started and bench_now.outputs.en_helper and not bench_now.outputs.preset:
+                bench_now.plant.place_divider(bench_now.outputs, offset)
+                started.append(bench_now.cycle)
+
+        bench.on_cycle = place
+        await lock(bench, 24)
+        assert started, "acquire never started"
+        assert not bench.status.timed_out, f"acquire timed out, status {bench.status}"
+        assert bench.cycle - started[0] < ACQUIRE_TIMEOUT, f"acquire took {bench.cycle - started[0]} periods"
+        await hold(bench)
+
+
+# DIV at the start of acquire, in ring periods from its lock point: just outside the window (0.21 at ss), on the
+# adjacent edge, and a third of a divided period away.
+for periods in (0.35, -0.35, 1, -1, 8, -8):
+    acquisition_case(periods)
+
+
+# AFTER LOCK
+
+@case("drift_out_of_band")
+async def drift_out_of_band(dut):
+    bench = Bench(dut, corner_parameters("tt"))
+    await lock(bench, 24)
+    band_before = bench.outputs.band
+    # The ring slows over 4 us until its band's top lies 8% under the target, more than the band can make up.
+    top = bench.plant.frequency(band_before, bench.plant.parameters.vdd)
+    slowest = 0.92 * 24 * bench.plant.parameters.reference_hz / top
+    for step in range(200):
+        bench.plant.drift = 1.0 - (1.0 - slowest) * (step + 1) / 200
+        await bench.tick()
+    relocked = await bench.run(6000, until=lambda b: b.status.timed_out and b.status.locked)
+    assert relocked, f"no relock after drift, status {bench.status}"
+    assert bench.outputs.band < band_before, f"band {bench.outputs.band}, was {band_before}"
+    losses = await bench.read("LOSSES")
+    assert losses >= 1, f"LOSSES {losses}"
+    await hold(bench)
+
+
+@case("loss_of_lock_recovery")
+async def loss_of_lock_recovery(dut):
+    bench = Bench(dut, corner_parameters("tt"))
+    await lock(bench, 24)
+    await hold(bench, 64)
+    assert await bench.read("LOSSES") == 0
+    bench.plant.kick(0.25)
+    lost = await bench.run(200, until=lambda b: not b.status.locked)
+    assert lost, "a 0.25 V kick on VCTRL was not seen as loss of lock"
+    assert bench.outputs.en_helper or bench.status.state in ("ACQUIRE", "HANDOVER")
+    relocked = await bench.run(ACQUIRE_TIMEOUT, until=lambda b: b.status.locked)
+    assert relocked, f"no relock, status {bench.status}"
+    assert not bench.status.timed_out
+    losses = await bench.read("LOSSES")
+    assert losses == 1, f"LOSSES {losses}, expected 1"
+    await hold(bench)
+
+
+# MANUAL MODE
+
+@case("manual_mode")
+async def manual_mode(dut):
+    bench = Bench(dut, corner_parameters("tt"))
+    await bench.start()
+    await bench.run(20)
+    await bench.write("BAND", 9)
+    await bench.write("TRIM", 21)
+    await bench.write("PULSE", 7)
+    await bench.write("CTRL", 0b011)
+    await bench.tick()
+    status, outputs = bench.status, bench.outputs
+    assert status.state == "LOCKED", f"manual mode did not enter LOCKED directly, status {status}"
+    assert (outputs.band, outputs.trim, outputs.m) == (9, 21, 7), f"codes {outputs}"
+    assert not outputs.preset and not outputs.en_helper and outputs.en_sscp, f"outputs {outputs}"
+    # Band 9 tops out far under 1.2 GHz, so the watch must see loss of lock and turn the helper on.
+    lost = await bench.run(200, until=lambda b: b.outputs.en_helper)
+    assert lost, f"loss-of-lock watch silent in manual mode, status {bench.status}"
+    assert await bench.read("LOSSES") >= 1
+    assert bench.outputs.band == 9 and bench.status.state != "SEARCH"

@@ -8,8 +8,9 @@ duty-cycle corrector drives a tapered buffer into a 1 pF clock spine. The supply
 -40 to 125 C.
 
 Every analog block is a transistor-level xschem leaf schematic on the kit's devices (xschem/), and the level above
-them is hand-written SPICE (spice/dryss.spice). The control logic, the phase-domain model and the drawn oscillator are
-not built yet (see signoff/pending).
+them is hand-written SPICE (spice/dryss.spice). The control logic is synthesisable SystemVerilog (rtl/), and a
+phase-domain model in Python (dryss/model.py) gives the loop's bandwidth, peaking, step response and, with the RTL
+around it, the lock time. The drawn oscillator is not built yet (see signoff/pending).
 
 ```
                  +-----------+  VS, VDC  +---------+  ISS   +-------------+  VCTRL  +---------+  CK  +-----+    +-------+
@@ -31,49 +32,63 @@ not built yet (see signoff/pending).
 
 ## Results
 
-Every figure comes from the schematic: transistor cells with estimated wire loads and no layout. None comes from the
-model or an extracted layout yet. The tuning and blocks figures come from `signoff run signoff/dryss.toml` in the work
-tree at commit 840f9f9, and the loop figures from `python3 -m dryss.bench loop --corner tt|ss|ff` (what `make loop`
-runs) at commit f589e47, with the same decks as signoff's loop bench. "open" rows stand in signoff/pending with their
-reasons. The limits are the specification's, and the project's own rows are marked so.
+Every transistor figure comes from the schematic: transistor cells with estimated wire loads and no layout. Lock
+time, bandwidth and peaking come from the model fitted to the blocks bench at each corner. The tuning, blocks and
+loop figures come from `python3 -m dryss.bench tuning|blocks|loop --corner tt|ss|ff` (what `make tuning`, `make
+blocks` and `make loop` run, with the decks of signoff's benches) on the committed design, and the logic's from
+`python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the
+specification's, and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.359 | 0.289 | 0.474 | met |
-| range_high (GHz) | at least 1.2 | 1.774 | 1.410 | 2.310 | met |
-| band_overlap (%) | at least 3 | 15.3 | 2.30 | 29.5 | open (ss) |
-| band_settle (ppm, project row) | at most 20 | 2.38 | 6.46 | 0.66 | met |
+| range_low (GHz) | at most 0.6 | 0.363 | 0.312 | 0.463 | met |
+| range_high (GHz) | at least 1.2 | 1.834 | 1.473 | 2.383 | met |
+| band_overlap (%) | at least 3 | 41.8 | 22.1 | 60.6 | met |
+| band_settle (ppm, project row) | at most 20 | 3.12 | 7.46 | 0.62 | met |
+| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.671 | 1.345 | 2.165 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 351 | 550 | 492 | met |
-| lock_typical (ps) | at most 10 | 2.66 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 1.50 | | | met |
-| lock (ps) | at most 10 | 2.66 | 14.75 | 3.46 | open (ss) |
-| lock_frequency (ppm) | at most 100 | 1.50 | 19.3 | 1.09 | met |
-| spur (dBc) | at most -35 | -59.0 | -51.7 | -64.3 | met |
-| step_applied (ps, project row) | 17 to 23 | 18.3 | 17.9 | 20.6 | met |
-| power (mW) | at most 20 | 7.03 | 5.87 | 8.13 | met (tt row) |
-| lock time, bandwidth, peaking, model agreement | | | | | open: model not written |
+| pulse_in_hold (ps, project row) | at least 100 | 1029 | 870 | 434 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 48.4 | 66.1 | 42.5 | open (ss) |
+| retiming_margin (ps, project row) | at least 100 | 138 | 195 | 100.1 | met |
+| lock_time_n12 (us, model and RTL) | at most 40 | 20.87 | 23.25 | 21.49 | met |
+| lock_time_n24 (us, model and RTL) | at most 40 | 22.87 | 24.63 | 22.13 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.20 | 2.15 | 2.26 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.53 | 2.33 | 2.66 | met |
+| peaking (dB, model) | at most 1.5 | 0.67 | 0.55 | 0.83 | met |
+| lock_typical (ps) | at most 10 | 2.67 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.71 | | | met |
+| lock (ps) | at most 10 | 2.67 | 6.75 | 2.68 | met |
+| lock_frequency (ppm) | at most 100 | 0.71 | 0.17 | 1.56 | met |
+| spur (dBc) | at most -35 | -57.4 | -55.5 | -60.3 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.2 | 18.8 | 19.9 | met |
+| model_agreement (%) | at most 20 | 55.5 | 24.7 | 30.6 | open |
+| power (mW) | at most 20 | 7.23 | 6.52 | 8.33 | met (tt row) |
+| logic_failed, logic_passed | 0, at least 8 | 0 failed, 27 passed | | | met |
 | jitter, duty cycle | | | | | open: benches not written |
-| logic and flow rows | | | | | open: logic not written |
+| flow rows | | | | | open: flow not written |
 
 Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| dV/dphi at N = 24 / 12 (V/rad) | 0.53 / 0.63 | 0.49 / 0.62 | 0.58 / 0.68 | blocks |
-| pfd window W at N = 24 / 12 (ring periods) | 0.21 / 0.25 | 0.21 / 0.24 | 0.24 / 0.27 | blocks |
-| held sample's slope (mV/ps) | 3.45 | 3.08 | 3.85 | loop |
-| Kvco at the lock point (MHz/V) | 503 | 274 | 680 | loop |
-| open-loop residual before closing (ppm) | -20 | -443 | 22 | loop |
-| lock-point offset e0 (ps) | 149 | 162 | 124 | loop |
+| held dV/dphi at N = 24 / 12, late in the hold phase (V/rad) | 0.41 / 0.51 | 0.37 / 0.44 | 0.49 / 0.52 | blocks |
+| pfd window W at N = 24 / 12 (ring periods) | 0.21 / 0.30 | 0.22 / 0.29 | 0.27 / 0.30 | blocks |
+| sscp Gm at code 16 (uA/V) | 5.25 | 4.42 | 6.26 | blocks |
+| filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
+| codes of the loop run, M and TRIM, from the trim rule | 2, 23 | 3, 25 | 2, 18 | loop |
+| Kvco chord between presets a and b (MHz/V) | 803 | 519 | 981 | loop |
+| open-loop residual before closing (ppm) | 102 | -9.6 | -0.7 | loop |
+| e0 in lock at N = 24 (ps) | 30.8 | 29.5 | 25.8 | loop |
+| CPU time of the bench (s): tuning, blocks, loop | 1134, 767, 1081 | 996, 725, 1024 | 1772, 933, 1153 | all |
 
-The loop runs at N = 24 with TRIM 16 and M 4 at every corner. At ss the two open-loop corrections leave the ring 443
-ppm slow, and the loop is still pulling that in over the last 40 cycles (doc/notes/loop_closure.md). e0 is over the
-plan's 60 ps at every corner, which the matched stage of the review's L7 is meant to mend.
-
-The loop run at tt takes 993 s (16.5 minutes) of CPU, within the plan's 20-minute budget but not its aim of 10; see
-doc/notes/loop_cpu_time.md. Plots of the tt runs: doc/plots/tuning_tt.png (bands at the window's edges) and
-doc/plots/lock_tt.png (the 20 ps step and VCTRL), made by `python3 -m dryss.plots` from the benches' folders.
+- The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
+  reads at presets a and b. Its pulses last exactly M ring cycles in lock. In the blocks bench's free-running decks,
+  whose sampling edge stays near the pulse's retiming edge, the median pulse comes out one cycle short at tt and ss.
+- e0 at ss, N = 12 misses its project row by 6 ps (doc/notes/divider.md). The model's step response misses the
+  transistors' by 25 to 55% (doc/notes/model_agreement.md).
+- Plots: doc/plots/tuning_tt.png (bands at the window's edges) and doc/plots/lock_tt.png, lock_ss.png and
+  lock_ff.png (the step, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the
+  benches' folders.
 
 ## Using it
 
@@ -97,7 +112,11 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 |---|---|
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
 | `make tuning CORNER=ff` | every band at the window's edges on the loaded vco, and the settling after a band step |
-| `make blocks CORNER=tt` | pump compliance, dV/dphi, Tp/Tref and PULSE placement |
+| `make blocks CORNER=tt` | every block measured at a corner, the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
+| `make model N=12 CORNER=tt` | the model at one N from the corner's last blocks run, or else from tests/cases/: band, codes, bandwidth, peaking, lock time |
+| `make logic` | the logic bench, RTL under Icarus around the plant |
+| `make cases` | copies the three corners' fitted parameters into tests/cases/ |
+| `make trim-tables` | writes the trim rule's tables from tests/cases/ |
 | `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
 
@@ -127,17 +146,68 @@ yet and every part of the specification not built yet, each with its reason.
 The spine wire (200 Ohm and 1 pF in five sections) is in the top level, spice/dryss.spice. Each block has a note in
 doc/notes/ with its sizes, its unit-bench figures and the failures met while designing it.
 
+## Model and trim
+
+The phase-domain model (dryss/model.py) reads one corner's fitted parameters (dryss/parameters.py), which the blocks
+bench measures and writes. It models the loop in discrete time, one charge packet a reference period:
+
+| term | from |
+|---|---|
+| detector gain Gm x gain(TRIM) x dV/dphi(N) x M/N | the sscp at every trim code, and the held sample's slope at N = 12 and 24 |
+| filter R, C1, C2 | a fit to the loop filter's impedance |
+| Kvco | the local slope of the band's quadratic through three measured points |
+| delay | sampling edge to PULSE, plus half the conduction |
+
+The control logic chooses the band as its search does, counts the divided clock for 256 cycles at presets a and b,
+and picks M and TRIM together by one rule (dryss/trim.py), so that TRIM x M x delta lies nearest TARGET[N]. TRIM stays
+in 12 to 31 and M under 5, 6 or 7 by N, so the pump's conduction ends before the sampler tracks again. TARGET is the
+geometric centre of the loop gains that meet the bandwidth and peaking rows at tt, ss and ff together, from the
+model. `make trim-tables` writes the tables into dryss/trim.py and rtl/trim_table.svh from the committed parameter
+sets, and the RTL matches the Python rule at every N and count difference (a case of the logic bench).
+doc/notes/model.md has the equations.
+
+## Control logic
+
+The logic (rtl/) runs from the 50 MHz reference. After reset it starts the bias, searches the band, trims the gain,
+releases the presets with the helper pump on, hands over to the sampler after 32 cycles inside the pfd's window, and
+then watches 64-cycle counts for loss of lock. DIV is counted in its own domain by a Gray counter that a two-flop
+synchroniser brings to the reference. doc/notes/logic.md has the ports and the sequence.
+
+| address | register | bits | reset | access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 manual, 2 restart (reads 0) | enable 1, manual 0 | read, write |
+| 1 | DIVN | 4:0 N, 12 to 24 | 24 | read, write |
+| 2 | PULSE | 2:0 M, manual value; reads the M output | 4 | read, write |
+| 3 | BAND | 3:0 manual value; reads the BAND output | 0 | read, write |
+| 4 | TRIM | 4:0 manual value; reads the TRIM output | 16 | read, write |
+| 5 | STATUS | 3:0 state, 4 LOCKED, 5 NO_BAND, 6 TRIM_FAIL, 7 BAD_N, 8 RETRY, 9 ACQUIRE_TIMEOUT | | read |
+| 6 | COUNT | 11:0 last 64- or 256-cycle count | 0 | read |
+| 7 | LOSSES | 7:0 loss-of-lock events, saturating | 0 | read, a write clears |
+
+- N outside 12 to 24 is refused with BAD_N, and the old N is kept. A write of N or M restarts the sequence.
+- Acquisition times out after 400 cycles, sets ACQUIRE_TIMEOUT and searches the band again.
+- Manual mode takes BAND, TRIM and M from the registers and goes straight to the locked state, with the presets
+  released, the helper off and the loss-of-lock watch running. The transistor loop run starts as manual mode does.
+
+The logic bench (`make logic`, `python3 -m dryss.logic`) runs the RTL under Icarus with cocotb, around a
+large-signal plant (dryss/plant.py) stepped once a reference period from the parameter sets in tests/cases/. It
+prints each case and then `failed` and `passed`. A failing case stays in the list.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | the core's top level, and behavioural stand-ins used only while closing the loop |
-| dryss/ | bench scripts, measurement code, corner set-up, plots |
+| dryss/ | bench scripts, measurement code, corner set-up, plots, the model, the trim rule, the plant and the logic runner |
 | benches/unit/ | one unit bench per block |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| tests/ | pytest cases of the measurement code |
+| rtl/ | control logic in SystemVerilog, and the trim tables generated by dryss/trim.py |
+| tests/ | pytest cases of the measurement code, the model, the trim rule and the plant |
+| tests/logic/ | cocotb cases of the logic bench and the reset test |
+| tests/cases/ | the fitted parameter sets of tt, ss and ff that the logic bench runs on, written by `make cases` |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review table, notes, plots |
 
 Python packages: numpy, scipy, control, matplotlib, cocotb and pytest from PyPI (requirements.txt). ngspice 45,
-xschem and signoff come with the machine.
+xschem, Icarus Verilog 13 and signoff come with the machine.

@@ -6,7 +6,8 @@ The divider counts CK through a /2/3 TSPC prescaler and a 4-bit ripple counter, 
 and S = N0. A flip-flop clocked from the tap retimes its output to DIV. A separate 3-bit counter on the tap's falling
 edge makes PULSE, M ring cycles long, from each SCLK rising edge. Every flip-flop is a true single-phase (TSPC) cell.
 
-- CK input. One inverter (nfet 1 um, pfet 2 um) makes CKB, which clocks only the prescaler.
+- CK input. One inverter (nfet 1 um, pfet 2 um) makes CKB, and a second of the same size makes CKP, which clocks only
+  the prescaler. The prescaler thus moves on CK's rising edge (review L8), and CK keeps its load of one inverter.
 - Prescaler. PO = Q1 is a TSPC toggle whose first stage is NOR(PO, Q2), and Q2 = PO AND MC, registered. With MC low PO
   divides by 2. With MC high for one PO cycle that cycle divides by 3. PO is high for one CK period in either mode.
 - Swallow. MC = N0 AND R (gate MCB). R is high for exactly one PO cycle a period, so odd N adds one CK cycle.
@@ -19,8 +20,10 @@ edge makes PULSE, M ring cycles long, from each SCLK rising edge. Every flip-flo
   is still counted and the period is P PO cycles.
 - DIV source. R itself is high for one PO cycle, two CK cycles (three when it holds the swallow), once a period. So
   every tap phase samples it high at least once, and DIV never loses an edge.
-- DIV retiming. TAP drives one inverter (0.5/1 um) to TAPB, then 1/2 um inverters make TAPI (tap polarity) and TAPF.
-  The retiming flop samples R on TAPI rising, and an inverter drives DIV.
+- DIV retiming. TAP drives the matched starved stage to TAPB: pfet 0.7 um, nfet 2 um, and a starving nfet (1.5 / 0.3)
+  on NSTARVE, the pfd's starving gate. The pfd puts the same stage on SCLK in front of its replica flop, so both
+  flip-flops see alike falling edges on TAPB and SB and the stage's delay cancels in e0 (review L7, C1). Then 1/2 um
+  inverters make TAPI (tap polarity) and TAPF. The retiming flop samples R on TAPI rising, and an inverter drives DIV.
 - PULSE. All of it is clocked by TAPF rising, the tap's falling edge. While SCLK is low, SCLKB holds p0 to p2 at 111.
   The PULSE flop's first stage is NOR(SCLKB, DM, RST), so PULSE rises on the first tap falling edge after SCLK rises,
   half a ring cycle after the sampling instant in lock. The counter counts from that edge. DM = NOR(p_i AND M_i) goes
@@ -31,7 +34,7 @@ edge makes PULSE, M ring cycles long, from each SCLK rising edge. Every flip-flo
   PULSE flop holds PULSE low. The PULSE counter is not reset by RST, since SCLK low already holds it at 111. On
   release the count starts at 1 and the first DIV edge comes within N CK cycles.
 
-179 MOSFETs and two 2 fF wire loads.
+182 MOSFETs and two 2 fF wire loads.
 
 ## Ports
 
@@ -39,11 +42,12 @@ edge makes PULSE, M ring cycles long, from each SCLK rising edge. Every flip-flo
 |---|---|---|
 | VDD, VSS | supply | |
 | CK | input | restoring buffer output, rail to rail. Load: one 1/2 um inverter |
-| TAP | input | non-restoring ring tap. Load: one 0.5/1 um inverter |
+| TAP | input | non-restoring ring tap. Load: the matched stage's pfet 0.7 um and nfet 2 um |
 | SCLK | input | buffered reference, rising edge is the sampling instant. Load: one 0.5/1 um inverter |
 | N4 to N0 | input | divide ratio N, 12 to 24, static |
 | M2 to M0 | input | pulse length in ring cycles, 0 to 7, static |
 | RST | input | high holds the counters, DIV and PULSE low |
+| NSTARVE | input | starving gate of the matched stage, from the pfd's NSTARVE. Load: one 1.5 / 0.3 nfet gate |
 | DIV | output | one rising edge every N CK cycles, high for two CK cycles (three for odd N), static inverter output |
 | PULSE | output | sscp conduction window, M ring cycles, TSPC output stage (see hazards) |
 
@@ -54,7 +58,9 @@ All devices are nfet_01v8 or pfet_01v8 with L = 0.15 um.
 | device | W (um) | reason |
 |---|---|---|
 | CK inverter | 1 / 2 | CK load fixed by the oscillator buffer |
-| TAP first inverter | 0.5 / 1 | only load on the ring tap |
+| CKP inverter | 1 / 2 | prescaler clock of CK polarity |
+| matched stage | nfet 2, pfet 0.7 | low switching point on the tap's rise, as the pfd's |
+| matched stage starving nfet | 1.5 / 0.3 | one copy of the pfd's nfet diode current, as the pfd's |
 | TAPI, TAPF inverters | 1 / 2 | restore the slow tap edge, drive the clocks |
 | TSPC stage one, data pfets | 1 | two or three in series |
 | TSPC stage one, data nfets | 0.5 | light feedback load |
@@ -69,13 +75,14 @@ All devices are nfet_01v8 or pfet_01v8 with L = 0.15 um.
 
 ## Retiming flip-flop (for the pfd replica)
 
-DIV is launched by this circuit, clocked from TAP. The replica clocked by SCLK should copy it from the first inverter on.
+DIV is launched by this circuit, clocked from TAP. The pfd's replica, clocked by SCLK, copies it from the matched stage on.
 
 | stage | device | W (um) | drain | gate | source |
 |---|---|---|---|---|---|
-| tap buffer | pfet | 1 | TAPB | TAP | VDD |
-| | nfet | 0.5 | TAPB | TAP | VSS |
-| | pfet | 2 | TAPI | TAPB | VDD |
+| matched stage | pfet | 0.7 | TAPB | TAP | VDD |
+| | nfet | 2 | TAPB | TAP | tapb_s |
+| | nfet | 1.5, L 0.3 | tapb_s | NSTARVE | VSS |
+| TAPI inverter | pfet | 2 | TAPI | TAPB | VDD |
 | | nfet | 1 | TAPI | TAPB | VSS |
 | stage one | pfet | 1 | dv_a | R | VDD |
 | | pfet | 1 | dv_x | TAPI | dv_a |
@@ -96,50 +103,127 @@ is positive-edge on TAPI, so DIV follows R at the next tap rising edge.
 
 Unit bench: CK at 1.2 GHz through 50 Ohm with 30 ps edges, TAP a 0.3 to 1.5 V trapezoid with T/3 edges through 1 kOhm,
 TAP's rising mid-crossing 0.3 T after CK's, SCLK at 50 MHz with 100 ps edges on a TAP rising mid-crossing, DIV loaded
-with 5 fF and PULSE with 10 fF. Run by `make unit CELL=divider CORNER=tt` (and ss, ff).
+with 5 fF and PULSE with 10 fF. NSTARVE comes from a pfd at the vco note's 1.2 GHz point (band 2, VCTRL 0.47 VDD) on
+its own supply. Run by `python3 -m dryss.unit divider tt` (and ss, ff), which `make unit CELL=divider` runs.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | DIV period, N = 24 (CK periods) | 24.000 | 24.000 | 24.000 |
 | DIV period, N = 12 | 12.000 | 12.000 | 12.000 |
 | DIV period, N = 13 | 13.000 | 13.000 | 13.000 |
-| PULSE width, M = 4 (CK periods) | 3.996 | 4.001 | 3.994 |
-| PULSE width, M = 1 | 0.996 | 1.001 | 0.994 |
-| PULSE width, M = 7 | 6.996 | 7.001 | 6.994 |
-| SCLK rising to PULSE rising (ps) | 710 | 766 | 661 |
-| TAP rising mid-crossing to DIV rising (ps) | 221 | 273 | 179 |
-| supply current, N = 24, M = 4 (mA) | 0.232 | 0.221 | 0.247 |
-| supply current, N = 13, M = 7 (mA) | 0.263 | 0.249 | 0.284 |
+| PULSE width, M = 4 (CK periods) | 3.995 | 4.002 | 3.995 |
+| PULSE width, M = 1 | 0.995 | 1.001 | 0.995 |
+| PULSE width, M = 7 | 6.995 | 7.001 | 6.995 |
+| SCLK rising to PULSE rising (ps) | 771 | 843 | 706 |
+| TAP rising mid-crossing to DIV rising (ps) | 262 | 291 | 216 |
+| supply current, N = 24, M = 4 (mA) | 0.251 | 0.241 | 0.266 |
+| supply current, N = 13, M = 7 (mA) | 0.282 | 0.269 | 0.303 |
 
-Speed checks in the run folder with the same deck and fck changed: at tt and 1.9 GHz all three cases count right
-(24.000, 12.000, 13.000). PULSE is 4.008, 0.995 and 6.994 cycles, SCLK to PULSE 535 ps, supply 0.33 to 0.36 mA.
-At ss, 1.5 GHz also counts right (24.000, 12.000, 13.000). With RST held high at tt the supply is 0.29 mA, DIV stays below 15 mV and
-PULSE below 6 mV.
+The supply rises by about 20 uA against the first cut, the CKP inverter driving the prescaler's clock gates. Speed
+check in the run folder with the same deck and fck at 1.9 GHz (tt, build/timing/speed_s11, the same netlist): all three
+cases count right (24.000, 12.000, 13.000), PULSE is 4.008, 0.997 and 6.994 cycles, SCLK to PULSE 591 ps. The first
+cut also counted right at ss and 1.5 GHz, and with RST held high at tt it drew 0.29 mA with DIV below 15 mV and
+PULSE below 6 mV. Those checks were not run again.
 
-SCLK to PULSE is half a ring cycle (the tap's falling edge) plus the tap buffer and flop delay, so in ring cycles it
-is 0.85 at 1.2 GHz and 1.02 at 1.9 GHz (tt).
+SCLK to PULSE is half a ring cycle (the tap's falling edge) plus the stage, buffer and flop delay, so in ring cycles
+it is 0.93 at 1.2 GHz and 1.12 at 1.9 GHz (tt). The bench's TAP falls only to 0.3 V through 1 kOhm, so the stage's
+pfet pulls TAPB up more slowly here than on the ring's tap.
 
-## Retiming window
+## Matched stage, e0 and retiming margin
 
-A run-folder deck of the flop alone (the circuit above taken from the netlist, same TAP shape, tt, 1.2 GHz) steps its
-data input against TAP's rising 0.9 V crossing:
+Runs of `build/timing/run.py VARIANT CORNER N [aligned]`, a run-folder copy of the blocks bench's sampling deck (vco,
+sspd, divider, pfd, helper pump off, dcc) free-running for 120 ns. N = 24 runs at the closed loop's band and VCTRL,
+N = 12 at the band and VCTRL that the tuning bench's table puts at 0.6 GHz (1% to 3% off). "before" is the cut with the
+0.5/1 um tap inverter and the prescaler on CKB, "after" this one. The other cells are the work tree's netlists as they
+stood at 18:22 on the day of the runs, copied once so that both variants see the same vco and sspd. All figures come
+from the schematic.
 
-| data edge | captured up to | missed from | clock to DIV at the limit |
-|---|---|---|---|
-| rising | +150 ps | +160 ps | 256 ps (nominal 223 ps) |
-| falling | +70 ps | +75 ps | 462 ps (nominal 253 ps) |
+- e0 (dryss.timing.lock_offset) is DIV's delay from the tap's rising crossing of its average that launched it, less
+  REFQ's delay from SCLK's rising mid-crossing, wrapped to a ring period. That is DIV minus REFQ as the loop shows it
+  with the crossing on the sampling edge. In the closed loop runs the sampler holds the crossing -7, +5 and -2 ps from
+  SCLK's edge (tt, ss, ff), so we take it on the edge.
+- An aligned run moves the reference by the crossing's lead and the release by whole ring periods, so that DIV is
+  launched by the crossing at a sampling edge, as after the helper has acquired. Its e0 is the mean over the cycles
+  whose crossing lies within T/4 of the sampling edge.
+- The retiming margin (dryss.timing.retiming_margin) takes R's unclean window from leaving 10% of VDD to reaching 90%
+  (rising or falling) against TAPI's rising mid-crossings. "Setup" runs from the window's end to the TAPI edge that
+  retimes it, the margin of review L8. "Hold" runs from the TAPI edge ahead of the window to its start.
 
-A data edge between about +40 ps and +170 ps after TAP's rising mid-crossing is not sampled cleanly. The window sits
-after the crossing because the tap buffer delays the clock by about 150 ps.
+| figure | variant | tt 24 | ss 24 | ff 24 | tt 12 | ss 12 | ff 12 |
+|---|---|---|---|---|---|---|---|
+| e0, free run (ps) | before | 109 | 116 | 97 | 134 | 162 | 110 |
+| e0, free run (ps) | after | 41 | 44 | 37 | 43 | 57 | 44 |
+| e0, aligned run (ps) | before | 112 | 121 | 100 | 139 | 148 | 106 |
+| e0, aligned run (ps) | after | 40 | 45 | 38 | 49 | 42 | not run |
+| retiming setup margin (ps) | before | 51 | -35 | 126 | 462 | 360 | 545 |
+| retiming setup margin (ps) | after | 443 | 328 | 526 | 1230 | 1104 | 1364 |
+| retiming hold margin (ps) | before | 530 | 577 | 507 | 927 | 932 | 930 |
+| retiming hold margin (ps) | after | 139 | 211 | 107 | 161 | 208 | 112 |
+| W (ring periods) | before | 0.212 | 0.212 | 0.239 | 0.253 | 0.234 | 0.272 |
+| W (ring periods) | after | 0.214 | 0.212 | 0.242 | 0.254 | 0.234 | 0.273 |
+| PULSE margin to SCLK (ps) | before | 633 | 645 | 799 | 411 | 597 | 287 |
+| PULSE margin to SCLK (ps) | after | 686 | 717 | 647 | 473 | 684 | 460 |
+| tap dV/dphi (V/rad) | before | 0.620 | 0.625 | 0.657 | 0.708 | 0.635 | 0.752 |
+| tap dV/dphi (V/rad) | after | 0.596 | 0.608 | 0.649 | 0.695 | 0.625 | 0.732 |
 
-In the divider R moves a fixed delay after a CK falling edge. Sweeping TAP's phase in a run-folder copy of the unit
-bench (tt, 1.2 GHz, N = 24), DIV moves with TAP from 0 to 0.73 T, jumps one CK period earlier between 0.73 and 0.74 T
-(clock to DIV 305 ps at 0.74 T, 216 ps at 0.73 T), and is clean again by 0.8 T. So a TAP rising mid-crossing about
-0.74 T after CK's rising crossing (about 200 ps after CK's falling crossing) must be avoided at tt. Elsewhere DIV moves
-with TAP only. Because R is high for two CK cycles or more, the hazard is a one-cycle shift of DIV, never a lost
-edge. The window moves with the corner (about 1.5 times the logic delay at ss).
+- e0 is under the plan's 60 ps at every corner and both N, in free and aligned runs, 57 ps at worst (ss, N = 12, free
+  run). The aligned cycles move by about 0.3 ps per ps of the crossing's lead (from the sampler's and the pfd's own
+  activity at the edge). At ss, N = 12 the ring runs 3% fast and only one cycle is aligned. The ff, N = 12 aligned
+  run was left out for time.
+- The stage's delay cancels to within the slope effect. At tt, N = 24 the tap reaches TAPB in 115 ps and SCLK reaches
+  SB in 72 ps, and both falling edges take 116 and 127 ps from 20% to 80%. Before, the tap inverter made TAPB in
+  111 ps against 41 ps for SB, with edges of 73 and 35 ps.
+- The free runs of the before variant read 25 to 46 ps below the closed loop's 149, 162 and 124 ps at N = 24. The
+  loop's DIV sat six ring periods from REFQ (the helper never ran), which adds the period wander between the two
+  crossings (5.5 ps at tt), its tap averaged 0.66 V against 0.76 V here, and the sspd netlist differs. The loop's own
+  e0 with the matched stage is not measured yet.
+- With the prescaler on CKB the retiming edge fell inside R's window at ss, N = 24 (-35 ps), as review L8 estimated.
+  On CKP the setup margin is 328 ps or more. The hold side shrinks to 107 ps at ff, N = 24. R now starts to move
+  about 250 ps after CK's rising edge at tt (205 ps at ff), and TAPI rises about 90 ps after it, since the tap leads
+  CK by about 45 ps and the stage and one inverter follow.
+- PULSE moves with the tap's falling edge through the stage's 0.7 um pfet, about 45 ps later than before at tt,
+  N = 24. Its margin to SCLK stays 460 ps or more in these decks (M = 4).
+- The stage's 2 um nfet and 0.7 um pfet load the tap by about 1.2 um of gate more than the old inverter, which lowers
+  the tap's slope at its crossing by 1.1% to 4.0% (mean over the last 20 crossings, same decks; -4.0% at tt, N = 24).
+
+## e0 and retiming margin in the benches
+
+The blocks bench measures e0 (project row lock_offset, at most 60 ps) and the retiming margin (project row
+retiming_margin, at least 100 ps) with dryss.timing on its free-running decks, with the ring set to N x 50 MHz and
+the tap's crossing placed where the held sample equals the tap's average, as the loop bench places it. The loop
+bench reads e0 in lock at N = 24.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| e0, N = 24 / 12, blocks bench (ps) | 34.4 / 48.4 | 34.0 / 66.1 | 21.6 / 42.5 | `python3 -m dryss.bench blocks --corner tt,ss,ff` |
+| e0 in lock, N = 24 (ps) | 30.8 | 29.5 | 25.8 | `python3 -m dryss.bench loop --corner tt,ss,ff` |
+| retiming margin, setup / hold side, N = 24 (ps) | 451 / 138 | 344 / 202 | 508 / 118 | blocks bench |
+| retiming margin, setup / hold side, N = 12 (ps) | 1255 / 150 | 1164 / 195 | 1343 / 100 | blocks bench |
+
+- e0 at ss, N = 12 misses the row by 6 ps, and the ff hold side at N = 12 meets it by 0.1 ps. This is the first
+  attempt at the row (the matched stage). The free runs above read 57 ps there with the crossing at the sampling
+  edge; the blocks bench's lock point adds 9 ps. The next attempt is to trim the stage's pfet against its nfet at
+  N = 12, where the tap's edge is half as steep, and to widen the hold side at ff by one more inverter on TAPI.
 
 ## Design failures met
+
+- With the prescaler on CKB, R's window ended 35 ps after the retiming TAPI edge at ss, N = 24 (free run "before ss
+  24"), and only 51 ps before it at tt. The prescaler now runs on CKP, of CK's polarity.
+- e0 read 97 to 162 ps with the 0.5/1 um tap inverter and the replica's copy of it. The replica's inverter saw SCLK's
+  41 ps edge, the divider's the tap's slow one. Trials of the matched stage, all with the same stage on both sides
+  (run folders build/timing/s1 to s10, tt, N = 24):
+  - pfet 1 um, nfet 1 um, starving nfet at one diode current: e0 94 ps. The 1 um pfet holds TAPB up until the tap is
+    well past its average.
+  - A starving pfet on the pfd's PB as well (one or a half diode current): 63 to 79 ps, no better. What remains is the
+    tap's slope through the stage's switching point, not the threshold.
+  - pfet 0.42 um with L = 0.3 or 0.5: TAPB rose only to 1.40 V between tap edges, and at L = 0.5 the flop got no clock.
+  - nfet 4 um: e0 11 ps, but the tap's slope fell 6.4% from the extra gate. nfet 2 um with pfet 0.42 um gave e0 of 20
+    to 52 ps at every corner and both N, and lowered the slope by 1.2% to 2.1%.
+  - That stage lost every DIV and PULSE edge in the unit bench at 1.9 GHz (tt, run folder build/timing/speed): the
+    0.42 um pfet could not lift TAPB in the tap's short low phase. pfet 0.7 um counts there (24.000, 12.000, 13.000)
+    for e0 of 41 ps at tt, N = 24 against 36 ps. pfet 1 um with twice the starving current also counts but gave 57 ps.
+    We kept pfet 0.7 um.
+- A stage on the replica's side alone would have added its delay to e0 (review C1), so the stage sits on both sides.
 
 - A 5-bit ripple counter directly on CK divided by 25 and 26 at 1.9 GHz (tt). The ripple through five bits and the
   five-high pfet detect took 680 ps against a 526 ps period. We moved to the /2/3 prescaler, which gives the counter and
@@ -154,12 +238,17 @@ edge. The window moves with the corner (about 1.5 times the logic delay at ss).
 
 ## Hazards for integration
 
-- Device count is 179 against a budget of 130. The share is prescaler 30, counter 46, terminal count flop 25, DIV
-  retiming 11, tap and CK buffers 8, PULSE logic 59.
+- Device count is 182 against a budget of 130. The share is prescaler 30, counter 46, terminal count flop 25, DIV
+  retiming 11, tap and CK buffers with the matched stage 11, PULSE logic 59.
 - PULSE comes straight from a TSPC output stage. It floats while TAP is high and dips to 1.66 V (tt) at each tap
   falling edge while high. A static buffer costs four more devices.
-- Keep TAP's rising mid-crossing out of the window above (about 0.74 T after CK's rising crossing at tt, 1.2 GHz).
-  Clocking the prescaler from CK instead of CKB would move that window by half a period if the oscillator lands there.
+- The retiming edge sits between R's windows by the ring's own geometry (the tap leads CK by a fixed share of the
+  period). A change of the vco's tap or buffer, or of R's load, moves it. The hold side is the nearer one, 107 ps at
+  ff, N = 24.
+- PULSE rises about 45 ps later than on the first cut (tt, N = 24). The end of conduction against the sampler's
+  tracking (review C3, N = 16 and M = 7 the tightest) was not measured again.
+- NSTARVE is the pfd's diode node, a DC net. A divider without the pfd beside it needs the same bias for its matched
+  stage, or TAPB falls at a different rate and e0 moves.
 - The presets of c1 (while c0 is low) and of p0 (while TAPF is low) fight a 0.7 um precharge pfet. The supply rises
   to 0.29 mA while RST is high. In normal running the c1 fight lasts one PO cycle a period, and the p0 fight half of
   each ring cycle while SCLK is low. Both are inside the supply figures above.
@@ -167,9 +256,11 @@ edge. The window moves with the corner (about 1.5 times the logic delay at ss).
   is still high. The bench skips the first DIV edge.
 - In lock SCLK rises half a ring cycle before the tap's falling edge that samples it. Away from lock, SCLK can land on
   that edge and PULSE can be one cycle short for that sample.
-- Internal nodes: PO, Q2, c0 to c3 (counter, complemented count), R, p0 to p2, DM, TAPI, TAPF, dv_q.
+- Internal nodes: CKP, PO, Q2, c0 to c3 (counter, complemented count), R, p0 to p2, DM, TAPB, tapb_s, TAPI, TAPF, dv_q.
 
 ## Not done
 
 - Only the three N and M cases above are in the unit bench. N from 14 to 23 and M of 2, 3, 5, 6 were not run.
-- The retiming window was measured at tt and 1.2 GHz only.
+- e0 and the retiming margins were measured at 0.6 and 1.2 GHz only, and not in the closed loop.
+- The flip-flop's own setup and hold window was measured only on the first cut (0.5/1 um tap inverter, tt), where a
+  data edge from 110 ps before to 20 ps after TAPI's rising edge was not sampled cleanly.

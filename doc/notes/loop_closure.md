@@ -13,15 +13,20 @@ The behavioural stand-ins have the leaf cells' ports. The vco is a quadrature os
 
 - The band is the one whose mid-window frequency lies nearest N x 50 MHz, found by a binary search over short runs of
   the loaded vco, as the logic's band search does.
-- Three open-loop runs of 45 ns follow, with both pumps off and VCTRL and the C1 node set by initial condition. The
-  first is at the mid preset. Each next VCTRL moves by the frequency error over Kvco (the band's local slope first,
-  then the secant of the two runs), so VCTRL and C1 are corrected twice.
-- The reference edge is moved onto the tap's crossing of VDC as the last open-loop run saw it. Two short runs of about
-  18 ns then read the held sample with the reference there and 20 ps later, which gives the held sample's own slope
-  (3.5 mV/ps at tt, against the tap's 5.3). The lock point is where the held sample equals VDC, and the reference is
-  placed 20 ps after it.
+- Two runs of the loaded vco at presets a and b give the 256-cycle counts that the logic's trim would read, and the
+  trim rule (dryss/trim.py) turns their difference into M and TRIM. The loop runs at those codes.
+- Open-loop runs of 45 ns follow, with both pumps off and VCTRL and the C1 node set by initial condition. The first
+  is at the mid preset. Each next VCTRL moves by the frequency error over Kvco (the band's local slope first, then the
+  secant of the last two runs), until the ring is within 50 ppm of N x 50 MHz or four runs are done.
+- The reference edge is moved onto the tap's crossing of VDC as the last open-loop run saw it. Two runs of about 24 ns
+  then read the held sample with the reference there and 20 ps later, 10 ps after the sampling edge, which gives the
+  held sample's own slope. The lock point is where the held sample equals VDC, and the reference is placed 20 ps after
+  it. The same runs read the hold node again late in the hold phase, which gives the model's dV/dphi.
 - The closed loop runs 1 us with the helper pump disabled, as manual mode starts it. The first held sample of that run,
   over the held slope, is the step it saw (step_applied_ps).
+- The model then runs from the same step and open-loop residual (doc/notes/model_agreement.md).
+- The ring's first node is forced high at time zero in every deck. With the prescaler on CK, a ring left at its
+  balanced point failed the operating point at tt.
 
 ## Runs
 
@@ -70,18 +75,44 @@ one's up to step 7, and from step 8 on the first held sample of the closed run o
 
 ## Other corners
 
-The same bench at ss and ff, at commit f589e47, in the form of step 10:
+The same bench at ss and ff, in the form of step 10, at commit f589e47:
 
 | corner | phase_pp_ps | frequency_error_ppm | spur_dbc | step_applied_ps | open-loop residual (ppm) | CPU (s) |
 |---|---|---|---|---|---|---|
 | ss | 14.75 | 19.3 | -51.7 | 17.9 | -443 | 936 |
 | ff | 3.46 | 1.09 | -64.3 | 20.6 | 22 | 1094 |
 
-- At ss the lock row is missed. The band's Kvco falls from about 274 MHz/V near VCTRL = 1.14 V toward the window's top,
-  so the secant correction leaves the ring 443 ppm slow. The phase rises from 49 to 104 ps over 14 cycles as the loop
-  takes out the step and that offset, then falls slowly to 90 ps as C1 charges, 14.75 ps over the last 40 cycles.
-- Attempts at the ss lock row so far: the first whole-transistor run (808 ps, cycles slipped), the form of step 8
-  (9.87 ps, 10.7 ppm, residual -13 ppm, VCTRL 0.94 V), the form of step 9 (15.8 ps) and this run (14.75 ps). With the
-  0.25 MOhm plates band 1 at ss sits lower, so the run picks VCTRL 1.16 V, near the window's top (1.23 V), where Kvco
-  sags. The next attempt is to repeat the open-loop correction until the residual is under 50 ppm, then the sscp gain
-  and trim rule of the review's L4, which set how fast C1 takes an offset out.
+At ss the band's Kvco fell toward the window's top, so the secant correction left the ring 443 ppm slow, and the
+loop was still pulling that in over the last 40 cycles.
+
+## Lock at ss, attempts
+
+| attempt | what changed | ss phase_pp_ps | run |
+|---|---|---|---|
+| 1 | the first whole-transistor run | 808 (cycles slipped) | first CI run |
+| 2 | plate DC paths, step placed by the held slope (form of step 8) | 9.87 | `python3 -m dryss.bench loop --corner ss` |
+| 3 | 0.25 MOhm plates and the sampler nodes by .nodeset (form of step 9) | 15.8 | same |
+| 4 | sampler nodes forced once VDC is known (step 10) | 14.75 | same, commit f589e47 |
+| 5 | open-loop corrections repeated to 50 ppm (four runs), codes M = 5, TRIM = 27 | 12.56 | scratch work tree of 0bc8c7a |
+| 6 | halved sscp gm and hold capacitor, trim rule's codes (M = 5, TRIM = 31) | 5.03 | same |
+| 7 | every repair in place, M = 3, TRIM = 25 | 6.75 | `python3 -m dryss.bench loop --corner ss` on the committed design |
+
+The lock row is met at ss since attempt 6. What it needed was loop gain at ss: the first sampler lost half of the
+tap's slope there (held dV/dphi about 0.19 V/rad against 0.34 at tt), and the codes did not follow Kvco.
+
+## The loop with every repair
+
+`python3 -m dryss.bench loop --corner tt|ss|ff` on the committed design:
+
+| corner | phase_pp_ps | frequency_error_ppm | spur_dbc | power_mw | step_applied_ps | M, TRIM | e0 in lock (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.67 | 0.71 | -57.4 | 7.23 | 19.2 | 2, 23 | 30.8 | 1081 |
+| ss | 6.75 | 0.17 | -55.5 | 6.52 | 18.8 | 3, 25 | 29.5 | 1024 |
+| ff | 2.68 | 1.56 | -60.3 | 8.33 | 19.9 | 2, 18 | 25.8 | 1153 |
+
+- Before the dcc's integrator was started balanced (operating_point.md), the same decks missed the lock at tt (30.3
+  ps) and ff (22.0 ps): the spine stayed still for 0.7 us and started in the middle of the closed run, which moved the
+  ring. A scratch run at tt with M = 4 and TRIM = 12 missed as well (19.1 ps); with the dcc started balanced it
+  locked (5.61 ps).
+- The lock-transient plots (doc/plots/lock_tt.png, lock_ss.png, lock_ff.png) show the transistors' step against the
+  model's.

@@ -61,3 +61,24 @@ specification allows is not needed while the run stays under 30 minutes.
 
 The loop bench in the run of `.ci/run`, with nine benches sharing eight cores, took 2382 s (40 min) of CPU at tt and
 2333 s at ss.
+
+## With the repairs of the review's L4 to L8
+
+From `python3 -m dryss.bench tuning|blocks|loop --corner tt|ss|ff` on the committed design, up to seven runs side by
+side on this 8-core machine, in CPU seconds:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 1134 | 996 | 1772 |
+| blocks | 767 | 725 | 933 |
+| loop | 1081 | 1024 | 1153 |
+
+- The loop run gained the trim counts, up to two more open-loop runs, longer placement runs and the model's own
+  measurements (the sscp at every code and the filter's impedance, a few seconds), and stays near 18 minutes.
+- The blocks bench gained the bands at presets a and b and the held slope, but its decks now reach their operating
+  point by gmin stepping (operating_point.md) instead of the transient fallback, which the pfd in its sampling decks
+  had cost it before.
+- The tuning bench at ff takes 30 minutes, most of it the 1.1 us band-settle run at 2.4 GHz.
+- Together the nine benches take about 160 minutes, and the logic bench under a minute. The fault on the sscp's trim
+  legs reruns the blocks bench at three corners, about 40 minutes more, which brings CI to about 200. The fault on a
+  band bit would rerun the tuning bench, about 65 minutes, and runs only in a release run.

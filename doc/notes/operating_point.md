@@ -33,3 +33,20 @@ and one open-loop run at ff started with VCTRL at 0.24 V instead of its initial 
 - Third fix: once a run knows the tap's average, the sampler's nodes are forced to it by .ic. Only the first open-loop
   run, where VDC is not known yet, guides them by .nodeset. Copies of that run's decks converged by gmin stepping at
   tt, ss and ff in this form, while forcing the sampler's nodes with VDC free fell back at tt and ff.
+
+## Prescaler on CK
+
+- Symptom: with the divider's prescaler moved from CKB to CK (review finding L8) and the pfd added to the oscillator
+  decks to bias the divider's matched stage, every stepping method failed in the oscillator decks at tt and ss, and in
+  the loop's first open-loop run at tt. The transient fallback then took 50 to 90 s a run, six times the run itself,
+  and the loop bench stopped on its guard.
+- Cause: the operating point is solved with the ring held by its initial condition. Held low, or left at its
+  balanced point in the core, CK sits where the prescaler's flip-flops have no single solution that stepping finds.
+- Fix: every deck forces the ring's first node high at time zero. The loop decks keep 100 GOhm on every node, and the
+  oscillator decks take 1 GOhm, the value with which copies of their decks converged at tt, ss and ff. Copies of the
+  loop's open-loop deck converged at tt, ss and ff with the ring held high (by gmin or source stepping).
+- Side effect: with CK held at a rail at time zero, the spine's far end and its complement sit at the rails, the dcc's
+  integrator started saturated, and the spine stayed still for the first 0.7 us of the closed run, which read 4.1 mW
+  at tt against 7.0 mW before. The loop decks now start the dcc's VC at 0.6 VDD and its two averages at VDD / 2.
+- Seen in: copies of the tuning and blocks benches' first decks and of the loop's open0 deck at tt, ss and ff, and
+  `python3 -m dryss.bench loop --corner tt|ss|ff`.

@@ -129,6 +129,21 @@ between 0.9 and 1.2 V, where M5 and M6 come close to the edge of saturation and 
 Code 31 gives 1.909 times code 16 against 1.9375, and code 8 gives 0.506. At code 31 the legs carry nearly twice the
 current of their cascodes' design point, so LA and LB sit lower than KA and KB and the legs lose about 1.5%.
 
+## Gm halved
+
+R1 is now 815.2 um long (188 kOhm at tt), twice the first cut's, so Gm is halved and Gm x R stays a ratio of two
+res_high_po_1p41 resistors. With the first Gm the codes that met the bandwidth rows lay between 3 and 11, where a
+binary step is 8 to 17%. The figures above are of the first cut. `make unit CELL=sscp CORNER=tt|ss|ff` on the halved
+cell gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Gm, common mode 0.9 V, VCTRL 0.9 V, uA/V | 5.20 | 4.38 | 6.18 |
+| sscp_window_error_pct, worst of the two | 0.58 | 0.72 | 0.68 |
+
+The blocks bench measures the output at every code around VDC (5.25, 4.42 and 6.26 uA/V at code 16). Code 31 gives
+1.884 times code 16 and code 12 gives 0.748 at tt, and the model uses those measured ratios.
+
 ## Hazards
 
 - The core rings. The current overshoots its settled value by 36% at tt after a small step and settles within about
