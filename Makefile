@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
 # Arguments are refused before anything runs.
-ifneq ($(filter loop tuning blocks unit model,$(MAKECMDGOALS)),)
+ifneq ($(filter loop tuning settle blocks unit model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
 endif
@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks tuning model logic cases trim-tables test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks tuning settle model logic cases trim-tables test pytest signoff clean
 
 all: netlists
 
@@ -52,6 +52,9 @@ loop: setup netlists
 
 tuning: setup netlists
 	$(PYTHON) -m dryss.bench tuning --corner $(CORNER)
+
+settle: setup netlists
+	$(PYTHON) -m dryss.bench settle --corner $(CORNER)
 
 blocks: setup netlists
 	$(PYTHON) -m dryss.bench blocks --corner $(CORNER)

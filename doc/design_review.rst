@@ -45,7 +45,7 @@ the README's Results name; a finding stays open until its test or run exists and
      - gm x R is a resistor ratio, Kvco within ±8% of its chord over the middle 70%, trim rounding within ±4%,
        budget stacked to x/÷1.36.
      - bandwidth and peaking rows from the fitted model
-     - bandwidth 2.15 to 2.66 MHz and peaking at most 0.83 dB over N and corners (model)
+     - bandwidth 2.18 to 2.66 MHz and peaking at most 0.83 dB over N and corners (model)
    * - R5
      - The lock window ignored the sampler's reference path and grew at ss, leaving 27 to 75 ps against an offset of
        110 to 256 ps.
@@ -53,7 +53,7 @@ the README's Results name; a finding stays open until its test or run exists and
      - The pfd takes its reference from SCLK through a replica of the retiming flip-flop, which is clocked from the
        tap, and W comes from replica ring stages at about T/4. The offset must stay under 60 ps.
      - blocks bench, lock-point offset and W; logic bench cases from both sides of the window
-     - W is 0.21 T at N = 24 and 0.30 T at N = 12 (tt); e0 22 to 66 ps (L7), over 60 ps at ss, N = 12; the
+     - W is 0.21 T at N = 24 and 0.30 T at N = 12 (tt); e0 17 to 54 ps (L7) over N = 12 and 24 and the corners; the
        logic bench acquires from 0.35, 1 and 8 ring periods on both sides with ss parameters
    * - R6
      - The slow pole decays in about 1 us, so a preset 0.4 mV off moves the 20 ps step response by 8.6 ps.
@@ -61,8 +61,8 @@ the README's Results name; a finding stays open until its test or run exists and
      - The loop run corrects VCTRL and the C1 node twice from the open-loop frequency, then closes the loop with the
        step. Manual mode enters the locked state directly.
      - loop bench
-     - lock met at tt, ss and ff (2.67, 6.75 and 2.68 ps), with the open-loop corrections repeated until the ring
-       is within 50 ppm (four runs at most); model agreement 25 to 55%, listed
+     - lock met at tt, ss and ff (2.66, 6.05 and 2.87 ps), with the open-loop corrections repeated until the ring
+       is within 50 ppm (four runs at most); model agreement 25 to 30%, listed
    * - R7
      - A band whose Kvco sags above mid window cannot reach a target 8.3% above its middle, and the search had no retry.
      - risks lock time
@@ -138,15 +138,15 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - 0.25 MOhm of res_xhigh_po at minimum width from every switched plate to a mid-supply divider. The plan's 0.5
        MOhm in one strip put too much of the strip's parasitic on the plate (band 0 lost 13%), and four legs cost
        the vco six times its simulation time (vco note, Design failures met).
-     - tuning bench, project row band_settle (at most 20 ppm)
-     - fixed; band_settle 3.1, 7.5 and 0.6 ppm at tt, ss and ff
+     - settle bench, project row band_settle (at most 20 ppm)
+     - fixed; band_settle 3.1, 7.4 and 0.7 ppm at tt, ss and ff
    * - L2
      - The loop bench turned the held error into time with the tap's slope, so its 20 ps step was about 0 ps.
      - blocks model agreement, hides the lock figures' start
      - The reference is placed with the held sample's own slope, from two short runs 20 ps apart, and the closed run
        prints the step it saw.
      - loop bench, project row step_applied (17 to 23 ps)
-     - fixed; step_applied 19.2, 18.8 and 19.9 ps at tt, ss and ff
+     - fixed; step_applied 19.3, 18.4 and 19.9 ps at tt, ss and ff
    * - L3
      - At -40 C the dynamic nodes of the divider and pfd had no DC path, and the ff loop deck fell back to the
        transient operating point.
@@ -154,7 +154,7 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - ``.option rshunt=1e11`` in the loop decks, the sampler's isolated nodes forced once VDC is known, and the
        ring's first node held high at time zero (operating_point note).
      - loop rows at ff
-     - fixed; every loop deck reaches its operating point at tt, ss and ff, and ff locks (2.68 ps)
+     - fixed; every loop deck reaches its operating point at tt, ss and ff, and ff locks (2.87 ps)
    * - L4, C3
      - At TRIM 16 and M 4 the loop runs near 6.5 MHz with 2.3 dB of peaking at tt; the codes that meet the rows lie
        where a trim step is ±8 to ±17%.
@@ -162,7 +162,7 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - Halve the sscp's gm and let the trim rule choose M and TRIM together, TRIM 12 to 31, M capped by N.
      - model's bandwidth and peaking rows; loop run at the rule's codes
      - fixed; R1 of the sscp doubled (5.25 uA/V at code 16, tt), and the rule of dryss/trim.py in the RTL and the
-       model; bandwidth 2.20 to 2.53, 2.15 to 2.33 and 2.26 to 2.66 MHz and peaking at most 0.67, 0.55 and 0.83 dB
+       model; bandwidth 2.18 to 2.52, 2.21 to 2.31 and 2.27 to 2.66 MHz and peaking at most 0.67, 0.54 and 0.83 dB
        at tt, ss and ff over N = 12 to 24 (model); the loop bench runs at the rule's codes
    * - L5, C2
      - The sampler loads the tap, so the held slope is 0.38 V/rad at tt and 0.29 at ss and moves 25% with N.
@@ -186,14 +186,14 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - risks the helper handover
      - One matched starved stage in front of both flip-flops; e0 measured in lock at N = 12 and 24.
      - project row lock_offset (at most 60 ps), blocks bench at N = 12 and 24
-     - stage built in the divider and the pfd; e0 at N = 24 and 12 is 34 and 48 ps at tt, 34 and 66 ps at ss, 22
-       and 43 ps at ff; ss at N = 12 misses and stays listed
+     - fixed; stage built in the divider and the pfd, its nfet 2.5 um in the second attempt; e0 at N = 24 and 12 is
+       29 and 40 ps at tt, 29 and 54 ps at ss, 17 and 32 ps at ff (divider note)
    * - L8
      - DIV's retiming lands in the prescaler's unclean window at ss (estimate).
      - risks the handover at ss
      - Clock the prescaler from CK and print the retiming margin.
      - project row retiming_margin (at least 100 ps), blocks bench at N = 12 and 24
-     - fixed; the prescaler runs on CK, and the least margin is 138, 195 and 100 ps at tt, ss and ff, set by the
+     - fixed; the prescaler runs on CK, and the least margin is 133, 195 and 100.2 ps at tt, ss and ff, set by the
        hold side; the operating point then needed the ring's first node forced high (operating_point note)
    * - L9
      - The ring draws 0.8 mW against 3 mW planned, with no jitter figure.
@@ -206,4 +206,6 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - CI time on a 2-core machine
      - With L1 and L2 mended, a closed run of 1 us.
      - loop bench CPU time at every corner
-     - fixed; a closed run of 1 us, and 1081, 1024 and 1153 s of CPU at tt, ss and ff (loop_cpu_time note)
+     - fixed; a closed run of 1 us, and 1008, 999 and 1113 s of CPU at tt, ss and ff; the band step in its own
+       bench and the tuning bench's coarse runs cut to the end bands, so the benches and the two faults that rerun
+       them take about 207 minutes of CPU together (loop_cpu_time note)

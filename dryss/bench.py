@@ -220,7 +220,8 @@ def tuning(setup):
     vdd = setup.vdd
     low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
     points = [(band, vctrl) for band in range(16) for vctrl in (low, high)]
-    found = oscillator_frequencies(setup, points, "tuning")
+    guesses = band_guesses(setup, (low, high), "tuning_coarse")
+    found = oscillator_frequencies(setup, points, "tuning", [guesses[vctrl][band] for band, vctrl in points])
     bottom, top = found[0::2], found[1::2]
     with open(setup.folder / "tuning.csv", "w") as table:
         table.write("band,f_low_ghz,f_high_ghz\n")
@@ -231,10 +232,16 @@ def tuning(setup):
     overlaps = [(top[band + 1] - bottom[band]) / bottom[band] * 100 for band in range(15)]
     spans = [(top[band] - bottom[band]) / ((top[band] + bottom[band]) / 2) * 100 for band in range(16)]
     return {"fmin_ghz": min(bottom) / 1e9, "fmax_ghz": max(top) / 1e9, "overlap_min_pct": min(overlaps),
-            "span_min_pct": min(spans)} | band_settle(setup, fastest=top[7]) | doubled_wires(setup, top[0])
+            "span_min_pct": min(spans)}
 
 
-def doubled_wires(setup, fastest):
+def settle(setup):
+    """The band step's settling and band 0 with doubled wire loads, apart from the tuning curves so that a fault on the
+    bands reruns only those."""
+    return band_settle(setup) | doubled_wires(setup)
+
+
+def doubled_wires(setup):
     """Band 0 at the window's top with the vco's estimated wire loads doubled, a stand-in for the drawn ring's wiring."""
     text = setup.netlist.read_text()
     vco = re.search(r"(?ims)^\.subckt vco\b.*?^\.ends\b", text)
@@ -246,16 +253,24 @@ def doubled_wires(setup, fastest):
     netlist = setup.folder / "cells_doubled_wires.spice"
     netlist.write_text(text.replace(vco[0], doubled))
     loaded = dataclasses.replace(setup, netlist=netlist)
-    top = WINDOW[1] * setup.vdd
-    found = oscillator_frequencies(loaded, [(0, top)], "doubled_wires", (spice.maxstep(fastest), 3e-9 + 16 / fastest))
+    found = oscillator_frequencies(loaded, [(0, WINDOW[1] * setup.vdd)], "doubled_wires")
     return {"fmax_doubled_wires_ghz": found[0] / 1e9}
 
 
-def band_settle(setup, fastest, before=7, after=8, step_time=100e-9):
-    """Frequency change of the loaded ring between 0.2-0.4 us and 0.8-1.0 us after a band step that toggles every bit."""
+def band_settle(setup, before=7, after=8, step_time=100e-9):
+    """Frequency change of the loaded ring between 0.2-0.4 us and 0.8-1.0 us after a band step that toggles every bit.
+
+    The step follows 100 ns of the old band. With 20 ns the figure read 8.6 ppm at tt against 3.1, its windows then
+    80 ns nearer the run's start."""
     vdd = setup.vdd
+    vctrl = PRESET_MID * vdd
+    # The old band is the faster one, so its coarse frequency sets the step.
+    coarse = oscillator_runs(setup, [(before, vctrl, 30e-12, 20e-9)], "settle_coarse")[0]
+    if len(coarse) < 4:
+        raise BenchError(f"the oscillator gave {len(coarse)} edges at band {before}, VCTRL {vctrl:.3f} V")
+    fastest = measure.frequency(coarse[1:])
     body = [line for line in oscillator_deck(setup) if not line.startswith(("vband", "vctrl "))]
-    body.append(f"vctrl vctrl 0 dc {PRESET_MID * vdd:.6f}")
+    body.append(f"vctrl vctrl 0 dc {vctrl:.6f}")
     for bit in range(4):
         old, new = (vdd if (code >> bit) & 1 else 0.0 for code in (before, after))
         body.append(f"vband{bit} band{bit} 0 pwl(0 {old} {step_time:.4e} {old} {step_time + 100e-12:.4e} {new})")
@@ -733,24 +748,27 @@ def lock_level(band, presets, target):
     return float(grid[np.argmin(abs(np.polyval(curve, grid) - target))])
 
 
-def band_guesses(setup, vctrl):
-    """Step and length of each band's run, from coarse runs of the two end bands only.
+def band_guesses(setup, levels, name):
+    """Step and length of each band's run at each VCTRL level, from coarse runs of the two end bands only.
 
     The period grows about linearly with the bank's code, so the others are interpolated; a guess 30% off still gives
     35 to 65 steps a cycle and 12 to 21 cycles."""
-    ends = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for band in (0, 15)], "bands_coarse")
-    if min(len(rising) for rising in ends) < 4:
-        raise BenchError("an end band gave fewer than four edges at mid window")
-    fast, slow = (measure.frequency(rising[1:]) for rising in ends)
-    guesses = [1 / (1 / fast + (1 / slow - 1 / fast) * code / 15) for code in range(16)]
-    return [(spice.maxstep(guess), 3e-9 + 16 / guess) for guess in guesses]
+    ends = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for vctrl in levels for band in (0, 15)], name)
+    guesses = {}
+    for index, vctrl in enumerate(levels):
+        if min(len(rising) for rising in ends[2 * index:2 * index + 2]) < 4:
+            raise BenchError(f"an end band gave fewer than four edges at VCTRL {vctrl:.3f} V")
+        fast, slow = (measure.frequency(rising[1:]) for rising in ends[2 * index:2 * index + 2])
+        periods = [1 / fast + (1 / slow - 1 / fast) * code / 15 for code in range(16)]
+        guesses[vctrl] = [(spice.maxstep(1 / period), 3e-9 + 16 * period) for period in periods]
+    return guesses
 
 
 def blocks(setup):
     vdd = setup.vdd
     presets = {name: WINDOW[0] * vdd + fraction * (WINDOW[1] - WINDOW[0]) * vdd for name, fraction in PRESETS.items()}
     mids = dict(zip(range(16), oscillator_frequencies(setup, [(band, presets["mid"]) for band in range(16)], "bands",
-                                                      band_guesses(setup, presets["mid"]))))
+                                                      band_guesses(setup, [presets["mid"]], "bands_coarse")[presets["mid"]])))
 
     # BANDS AT THE TRIM PRESETS
     # The mid-window frequency sets each run's step and length, so these points need no coarse run.
@@ -843,7 +861,7 @@ def verdict(found, corner_name, bench="loop"):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dryss.bench")
-    parser.add_argument("bench", choices=["loop", "tuning", "blocks"])
+    parser.add_argument("bench", choices=["loop", "tuning", "settle", "blocks"])
     parser.add_argument("--n", type=int, default=24)
     parser.add_argument("--behavioural", default="", help="cells to run as behavioural stand-ins, with commas, or all")
     parser.add_argument("--corner", help="run outside signoff at this corner of the specification")
@@ -860,7 +878,8 @@ def main(arguments=None):
             setup = Setup.standalone(options.bench, options.corner, behavioural)
         else:
             setup = Setup.from_environment(behavioural)
-        found = {"loop": lambda: loop(setup, options.n), "tuning": lambda: tuning(setup), "blocks": lambda: blocks(setup)}[options.bench]()
+        found = {"loop": lambda: loop(setup, options.n), "tuning": lambda: tuning(setup), "settle": lambda: settle(setup),
+                 "blocks": lambda: blocks(setup)}[options.bench]()
     except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError, logic.LogicRunError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -25,19 +25,19 @@ endfunction
 
 function logic [15:0] trim_target(input logic [4:0] n);
   case (n)
-    5'd12: trim_target = 16'd3911;
-    5'd13: trim_target = 16'd3931;
-    5'd14: trim_target = 16'd3985;
-    5'd15: trim_target = 16'd4092;
-    5'd16: trim_target = 16'd4132;
-    5'd17: trim_target = 16'd4164;
-    5'd18: trim_target = 16'd4247;
-    5'd19: trim_target = 16'd4305;
-    5'd20: trim_target = 16'd4274;
-    5'd21: trim_target = 16'd4358;
-    5'd22: trim_target = 16'd4354;
-    5'd23: trim_target = 16'd4476;
-    5'd24: trim_target = 16'd4403;
+    5'd12: trim_target = 16'd3931;
+    5'd13: trim_target = 16'd3952;
+    5'd14: trim_target = 16'd4008;
+    5'd15: trim_target = 16'd4117;
+    5'd16: trim_target = 16'd4159;
+    5'd17: trim_target = 16'd4192;
+    5'd18: trim_target = 16'd4266;
+    5'd19: trim_target = 16'd4321;
+    5'd20: trim_target = 16'd4298;
+    5'd21: trim_target = 16'd4384;
+    5'd22: trim_target = 16'd4382;
+    5'd23: trim_target = 16'd4508;
+    5'd24: trim_target = 16'd4435;
     default: trim_target = 16'd0;
   endcase
 endfunction

@@ -29,7 +29,7 @@ C {lab_pin.sym} -180 -730 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -180 -670 0 1 {name=l3 lab=SB}
 C {lab_pin.sym} -180 -700 0 1 {name=l4 lab=VDD}
 T {matched stage, as the divider's} -130 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -590 0 0 {name=MR1N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 -590 0 0 {name=MR1N W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -15,7 +15,7 @@ VHI bhi 0 {vdd}
 VLO blo 0 0
 
 * Zero error puts DIV's mid-crossing on REFQ's, one reference-path delay (tref_ps at tt) after SCLK's.
-.param tref=230p
+.param tref=241p
 
 * REFERENCE CLOCK, 50 MHZ, 50 OHM, 100 PS EDGES
 VS sclk0 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)

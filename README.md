@@ -32,37 +32,37 @@ around it, the lock time. The drawn oscillator is not built yet (see signoff/pen
 
 ## Results
 
-Every transistor figure comes from the schematic: transistor cells with estimated wire loads and no layout. Lock
-time, bandwidth and peaking come from the model fitted to the blocks bench at each corner. The tuning, blocks and
-loop figures come from `python3 -m dryss.bench tuning|blocks|loop --corner tt|ss|ff` (what `make tuning`, `make
-blocks` and `make loop` run, with the decks of signoff's benches) on the committed design, and the logic's from
-`python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the
+Every transistor figure comes from the schematic: transistor cells with estimated wire loads and no layout. Lock time,
+bandwidth and peaking come from the model fitted to the blocks bench at each corner. The tuning, settle, blocks and
+loop figures come from `python3 -m dryss.bench tuning|settle|blocks|loop --corner tt|ss|ff` (what `make tuning`, `make
+settle`, `make blocks` and `make loop` run, with the decks of signoff's benches) on the committed design, and the
+logic's from `python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the
 specification's, and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 0.6 | 0.363 | 0.312 | 0.463 | met |
-| range_high (GHz) | at least 1.2 | 1.834 | 1.473 | 2.383 | met |
+| range_high (GHz) | at least 1.2 | 1.835 | 1.473 | 2.384 | met |
 | band_overlap (%) | at least 3 | 41.8 | 22.1 | 60.6 | met |
-| band_settle (ppm, project row) | at most 20 | 3.12 | 7.46 | 0.62 | met |
-| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.671 | 1.345 | 2.165 | met |
+| band_settle (ppm, project row) | at most 20 | 3.06 | 7.39 | 0.69 | met |
+| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.671 | 1.345 | 2.164 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 1029 | 870 | 434 | met |
-| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 48.4 | 66.1 | 42.5 | open (ss) |
-| retiming_margin (ps, project row) | at least 100 | 138 | 195 | 100.1 | met |
-| lock_time_n12 (us, model and RTL) | at most 40 | 20.87 | 23.25 | 21.49 | met |
-| lock_time_n24 (us, model and RTL) | at most 40 | 22.87 | 24.63 | 22.13 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.20 | 2.15 | 2.26 | met |
-| bandwidth_high (MHz, model) | at most 4 | 2.53 | 2.33 | 2.66 | met |
-| peaking (dB, model) | at most 1.5 | 0.67 | 0.55 | 0.83 | met |
-| lock_typical (ps) | at most 10 | 2.67 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 0.71 | | | met |
-| lock (ps) | at most 10 | 2.67 | 6.75 | 2.68 | met |
-| lock_frequency (ppm) | at most 100 | 0.71 | 0.17 | 1.56 | met |
-| spur (dBc) | at most -35 | -57.4 | -55.5 | -60.3 | met |
-| step_applied (ps, project row) | 17 to 23 | 19.2 | 18.8 | 19.9 | met |
-| model_agreement (%) | at most 20 | 55.5 | 24.7 | 30.6 | open |
-| power (mW) | at most 20 | 7.23 | 6.52 | 8.33 | met (tt row) |
+| pulse_in_hold (ps, project row) | at least 100 | 1033 | 872 | 439 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 40.3 | 53.6 | 31.8 | met |
+| retiming_margin (ps, project row) | at least 100 | 133 | 195 | 100.2 | met |
+| lock_time_n12 (us, model and RTL) | at most 40 | 20.99 | 23.29 | 21.47 | met |
+| lock_time_n24 (us, model and RTL) | at most 40 | 22.79 | 24.55 | 22.05 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.18 | 2.21 | 2.27 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.52 | 2.31 | 2.66 | met |
+| peaking (dB, model) | at most 1.5 | 0.67 | 0.54 | 0.83 | met |
+| lock_typical (ps) | at most 10 | 2.66 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.90 | | | met |
+| lock (ps) | at most 10 | 2.66 | 6.05 | 2.87 | met |
+| lock_frequency (ppm) | at most 100 | 0.90 | 0.16 | 1.83 | met |
+| spur (dBc) | at most -35 | -58.1 | -55.4 | -60.5 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.3 | 18.4 | 19.9 | met |
+| model_agreement (%) | at most 20 | 29.5 | 24.7 | 28.1 | open |
+| power (mW) | at most 20 | 7.23 | 6.53 | 8.33 | met (tt row) |
 | logic_failed, logic_passed | 0, at least 8 | 0 failed, 27 passed | | | met |
 | jitter, duty cycle | | | | | open: benches not written |
 | flow rows | | | | | open: flow not written |
@@ -71,21 +71,26 @@ Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| held dV/dphi at N = 24 / 12, late in the hold phase (V/rad) | 0.41 / 0.51 | 0.37 / 0.44 | 0.49 / 0.52 | blocks |
+| held dV/dphi at N = 24 / 12, late in the hold phase (V/rad) | 0.41 / 0.51 | 0.36 / 0.44 | 0.49 / 0.52 | blocks |
 | pfd window W at N = 24 / 12 (ring periods) | 0.21 / 0.30 | 0.22 / 0.29 | 0.27 / 0.30 | blocks |
 | sscp Gm at code 16 (uA/V) | 5.25 | 4.42 | 6.26 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
 | codes of the loop run, M and TRIM, from the trim rule | 2, 23 | 3, 25 | 2, 18 | loop |
 | Kvco chord between presets a and b (MHz/V) | 803 | 519 | 981 | loop |
-| open-loop residual before closing (ppm) | 102 | -9.6 | -0.7 | loop |
-| e0 in lock at N = 24 (ps) | 30.8 | 29.5 | 25.8 | loop |
-| CPU time of the bench (s): tuning, blocks, loop | 1134, 767, 1081 | 996, 725, 1024 | 1772, 933, 1153 | all |
+| open-loop residual before closing (ppm) | -46.7 | -9.6 | -14.4 | loop |
+| e0 in lock at N = 24 (ps) | 27.7 | 23.6 | 21.5 | loop |
+| CPU time of the bench (s): tuning, settle, blocks, loop | 385, 550, 772, 1008 | 356, 446, 742, 999 | 549, 727, 979, 1113 | all |
 
 - The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
   reads at presets a and b. Its pulses last exactly M ring cycles in lock. In the blocks bench's free-running decks,
   whose sampling edge stays near the pulse's retiming edge, the median pulse comes out one cycle short at tt and ss.
-- e0 at ss, N = 12 misses its project row by 6 ps (doc/notes/divider.md). The model's step response misses the
-  transistors' by 25 to 55% (doc/notes/model_agreement.md).
+- e0 meets its project row at every corner with the matched stage's nfet at 2.5 um, the second attempt
+  (doc/notes/divider.md). The model's step response misses the transistors' by 25 to 30% (doc/notes/model_agreement.md).
+- The blocks benches ran on the trim tables of the first attempt's parameters. The tables were then written again from
+  their parameters (`make cases trim-tables`), and the model's bandwidth, peaking and lock-time figures above come
+  from the blocks bench's model and cold-start steps run again on the same fitted parameters with the new tables. Only
+  ss moved (bandwidth_low 2.12 to 2.21 MHz, peaking 0.55 to 0.54 dB).
+- CPU times are from runs with up to ten ngspice runs side by side on this 8-core machine.
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges) and doc/plots/lock_tt.png, lock_ss.png and
   lock_ff.png (the step, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the
   benches' folders.
@@ -111,7 +116,8 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | target | what it does |
 |---|---|
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
-| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco, and the settling after a band step |
+| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco |
+| `make settle CORNER=ff` | the ring's settling after a band step, and band 0 with the vco's wire loads doubled |
 | `make blocks CORNER=tt` | every block measured at a corner, the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
 | `make model N=12 CORNER=tt` | the model at one N from the corner's last blocks run, or else from tests/cases/: band, codes, bandwidth, peaking, lock time |
 | `make logic` | the logic bench, RTL under Icarus around the plant |

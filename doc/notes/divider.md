@@ -20,7 +20,7 @@ edge makes PULSE, M ring cycles long, from each SCLK rising edge. Every flip-flo
   is still counted and the period is P PO cycles.
 - DIV source. R itself is high for one PO cycle, two CK cycles (three when it holds the swallow), once a period. So
   every tap phase samples it high at least once, and DIV never loses an edge.
-- DIV retiming. TAP drives the matched starved stage to TAPB: pfet 0.7 um, nfet 2 um, and a starving nfet (1.5 / 0.3)
+- DIV retiming. TAP drives the matched starved stage to TAPB: pfet 0.7 um, nfet 2.5 um, and a starving nfet (1.5 / 0.3)
   on NSTARVE, the pfd's starving gate. The pfd puts the same stage on SCLK in front of its replica flop, so both
   flip-flops see alike falling edges on TAPB and SB and the stage's delay cancels in e0 (review L7, C1). Then 1/2 um
   inverters make TAPI (tap polarity) and TAPF. The retiming flop samples R on TAPI rising, and an inverter drives DIV.
@@ -42,7 +42,7 @@ edge makes PULSE, M ring cycles long, from each SCLK rising edge. Every flip-flo
 |---|---|---|
 | VDD, VSS | supply | |
 | CK | input | restoring buffer output, rail to rail. Load: one 1/2 um inverter |
-| TAP | input | non-restoring ring tap. Load: the matched stage's pfet 0.7 um and nfet 2 um |
+| TAP | input | non-restoring ring tap. Load: the matched stage's pfet 0.7 um and nfet 2.5 um |
 | SCLK | input | buffered reference, rising edge is the sampling instant. Load: one 0.5/1 um inverter |
 | N4 to N0 | input | divide ratio N, 12 to 24, static |
 | M2 to M0 | input | pulse length in ring cycles, 0 to 7, static |
@@ -59,7 +59,7 @@ All devices are nfet_01v8 or pfet_01v8 with L = 0.15 um.
 |---|---|---|
 | CK inverter | 1 / 2 | CK load fixed by the oscillator buffer |
 | CKP inverter | 1 / 2 | prescaler clock of CK polarity |
-| matched stage | nfet 2, pfet 0.7 | low switching point on the tap's rise, as the pfd's |
+| matched stage | nfet 2.5, pfet 0.7 | low switching point on the tap's slow rise at N = 12, as the pfd's |
 | matched stage starving nfet | 1.5 / 0.3 | one copy of the pfd's nfet diode current, as the pfd's |
 | TAPI, TAPF inverters | 1 / 2 | restore the slow tap edge, drive the clocks |
 | TSPC stage one, data pfets | 1 | two or three in series |
@@ -80,7 +80,7 @@ DIV is launched by this circuit, clocked from TAP. The pfd's replica, clocked by
 | stage | device | W (um) | drain | gate | source |
 |---|---|---|---|---|---|
 | matched stage | pfet | 0.7 | TAPB | TAP | VDD |
-| | nfet | 2 | TAPB | TAP | tapb_s |
+| | nfet | 2.5 | TAPB | TAP | tapb_s |
 | | nfet | 1.5, L 0.3 | tapb_s | NSTARVE | VSS |
 | TAPI inverter | pfet | 2 | TAPI | TAPB | VDD |
 | | nfet | 1 | TAPI | TAPB | VSS |
@@ -111,17 +111,18 @@ its own supply. Run by `python3 -m dryss.unit divider tt` (and ss, ff), which `m
 | DIV period, N = 24 (CK periods) | 24.000 | 24.000 | 24.000 |
 | DIV period, N = 12 | 12.000 | 12.000 | 12.000 |
 | DIV period, N = 13 | 13.000 | 13.000 | 13.000 |
-| PULSE width, M = 4 (CK periods) | 3.995 | 4.002 | 3.995 |
-| PULSE width, M = 1 | 0.995 | 1.001 | 0.995 |
-| PULSE width, M = 7 | 6.995 | 7.001 | 6.995 |
-| SCLK rising to PULSE rising (ps) | 771 | 843 | 706 |
-| TAP rising mid-crossing to DIV rising (ps) | 262 | 291 | 216 |
-| supply current, N = 24, M = 4 (mA) | 0.251 | 0.241 | 0.266 |
-| supply current, N = 13, M = 7 (mA) | 0.282 | 0.269 | 0.303 |
+| PULSE width, M = 4 (CK periods) | 3.996 | 4.001 | 3.995 |
+| PULSE width, M = 1 | 0.996 | 1.001 | 0.995 |
+| PULSE width, M = 7 | 6.996 | 7.001 | 6.995 |
+| SCLK rising to PULSE rising (ps) | 782 | 857 | 715 |
+| TAP rising mid-crossing to DIV rising (ps) | 266 | 292 | 220 |
+| supply current, N = 24, M = 4 (mA) | 0.252 | 0.242 | 0.268 |
+| supply current, N = 13, M = 7 (mA) | 0.283 | 0.270 | 0.305 |
 
 The supply rises by about 20 uA against the first cut, the CKP inverter driving the prescaler's clock gates. Speed
-check in the run folder with the same deck and fck at 1.9 GHz (tt, build/timing/speed_s11, the same netlist): all three
-cases count right (24.000, 12.000, 13.000), PULSE is 4.008, 0.997 and 6.994 cycles, SCLK to PULSE 591 ps. The first
+check in the run folder with the same deck and fck at 1.9 GHz (tt, build/timing/speed_s11, with the stage's first
+2 um nfet): all three cases count right (24.000, 12.000, 13.000), PULSE is 4.008, 0.997 and 6.994 cycles, SCLK to
+PULSE 591 ps. The check with the 2.5 um nfet is under Attempts on the row. The first
 cut also counted right at ss and 1.5 GHz, and with RST held high at tt it drew 0.29 mA with DIV below 15 mV and
 PULSE below 6 mV. Those checks were not run again.
 
@@ -195,15 +196,36 @@ bench reads e0 in lock at N = 24.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| e0, N = 24 / 12, blocks bench (ps) | 34.4 / 48.4 | 34.0 / 66.1 | 21.6 / 42.5 | `python3 -m dryss.bench blocks --corner tt,ss,ff` |
-| e0 in lock, N = 24 (ps) | 30.8 | 29.5 | 25.8 | `python3 -m dryss.bench loop --corner tt,ss,ff` |
-| retiming margin, setup / hold side, N = 24 (ps) | 451 / 138 | 344 / 202 | 508 / 118 | blocks bench |
-| retiming margin, setup / hold side, N = 12 (ps) | 1255 / 150 | 1164 / 195 | 1343 / 100 | blocks bench |
+| e0, N = 24 / 12, blocks bench (ps) | 29.0 / 40.3 | 28.5 / 53.6 | 16.8 / 31.8 | `python3 -m dryss.bench blocks --corner tt,ss,ff` |
+| e0 in lock, N = 24 (ps) | 27.7 | 23.6 | 21.5 | `python3 -m dryss.bench loop --corner tt,ss,ff` |
+| retiming margin, setup / hold side, N = 24 (ps) | 454 / 133 | 347 / 199 | 512 / 115 | blocks bench |
+| retiming margin, setup / hold side, N = 12 (ps) | 1256 / 150 | 1164 / 195 | 1348 / 100.2 | blocks bench |
 
-- e0 at ss, N = 12 misses the row by 6 ps, and the ff hold side at N = 12 meets it by 0.1 ps. This is the first
-  attempt at the row (the matched stage). The free runs above read 57 ps there with the crossing at the sampling
-  edge; the blocks bench's lock point adds 9 ps. The next attempt is to trim the stage's pfet against its nfet at
-  N = 12, where the tap's edge is half as steep, and to widen the hold side at ff by one more inverter on TAPI.
+The row is met at every corner with the stage's nfet at 2.5 um (attempt 2). The ff hold side at N = 12 meets its
+row by 0.2 ps, as it did with the 2 um nfet.
+
+### Attempts on the row
+
+| attempt | change (both matched stages) | e0 at ss, N = 12 (ps) | least retiming margin (ps) | run |
+|---|---|---|---|---|
+| 1 | the matched stage, nfet 2 um | 66.1 | 100.1 (ff, N = 12, hold) | blocks bench at tt, ss, ff |
+| 2 | nfet 2.5 um | 53.6 | 100.2 (ff, N = 12, hold) | blocks bench at tt, ss, ff |
+| trial | nfet 3 um | 46.9 | 99 (ff, N = 12, hold) | run-folder copy, see below |
+
+- At N = 12 the tap rises half as steeply as at 24, so it spends longer between its average and the stage's switching
+  point. A wider nfet lowers that point, which moves the tap's side earlier than SCLK's sharp side.
+- The trials ran the blocks bench's own held-slope and sampling functions (dryss/bench.py) from a scratch script outside the
+  tree, at the band and VCTRL that the committed tests/cases parameters give for N x 50 MHz, with only the two
+  stages' widths changed in a copy of the netlists. The baseline reproduced the blocks bench's 66.1 ps exactly.
+- nfet 3 um gave e0 of 46.9, 24.5 and 12.9 ps (ss N = 12, ss N = 24, ff N = 24) and 31.9 and 25.7 ps at tt and ff,
+  N = 12, but the ff hold side at N = 12 fell to 99 ps, under its row. The tap's held slope fell 1.1% at ss, N = 12
+  (0.5% for 2.5 um). We kept 2.5 um.
+- The wider nfet did not open the ff hold side, against our expectation: it moved by 0.1 ps for 2.5 um and lost 1 ps
+  for 3 um. Widening that side by delaying R, or moving TAPI earlier by other means, is the next step if a crossing
+  of the specification's ranges takes it under 100 ps.
+- The divider's unit bench at tt, ss and ff (Results above) and the 1.9 GHz speed check (tt, the deck of
+  build/timing/speed_s11 run outside the tree on the new netlists) still count right: 24.000, 12.001
+  and 13.000 periods, PULSE 4.007, 0.996 and 6.993 cycles, SCLK to PULSE 601 ps.
 
 ## Design failures met
 

@@ -95,20 +95,21 @@ loop was still pulling that in over the last 40 cycles.
 | 4 | sampler nodes forced once VDC is known (step 10) | 14.75 | same, commit f589e47 |
 | 5 | open-loop corrections repeated to 50 ppm (four runs), codes M = 5, TRIM = 27 | 12.56 | scratch work tree of 0bc8c7a |
 | 6 | halved sscp gm and hold capacitor, trim rule's codes (M = 5, TRIM = 31) | 5.03 | same |
-| 7 | every repair in place, M = 3, TRIM = 25 | 6.75 | `python3 -m dryss.bench loop --corner ss` on the committed design |
+| 7 | every repair in place, M = 3, TRIM = 25 | 6.75 | `python3 -m dryss.bench loop --corner ss` with the matched stage's first 2 um nfet |
 
 The lock row is met at ss since attempt 6. What it needed was loop gain at ss: the first sampler lost half of the
 tap's slope there (held dV/dphi about 0.19 V/rad against 0.34 at tt), and the codes did not follow Kvco.
 
 ## The loop with every repair
 
-`python3 -m dryss.bench loop --corner tt|ss|ff` on the committed design:
+`python3 -m dryss.bench loop --corner tt|ss|ff` on the committed design, with the matched stage's nfet at 2.5 um
+(divider note) and the trim tables written again from the blocks benches of that design:
 
 | corner | phase_pp_ps | frequency_error_ppm | spur_dbc | power_mw | step_applied_ps | M, TRIM | e0 in lock (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.67 | 0.71 | -57.4 | 7.23 | 19.2 | 2, 23 | 30.8 | 1081 |
-| ss | 6.75 | 0.17 | -55.5 | 6.52 | 18.8 | 3, 25 | 29.5 | 1024 |
-| ff | 2.68 | 1.56 | -60.3 | 8.33 | 19.9 | 2, 18 | 25.8 | 1153 |
+| tt | 2.66 | 0.90 | -58.1 | 7.23 | 19.3 | 2, 23 | 27.7 | 1008 |
+| ss | 6.05 | 0.16 | -55.4 | 6.53 | 18.4 | 3, 25 | 23.6 | 999 |
+| ff | 2.87 | 1.83 | -60.5 | 8.33 | 19.9 | 2, 18 | 21.5 | 1113 |
 
 - Before the dcc's integrator was started balanced (operating_point.md), the same decks missed the lock at tt (30.3
   ps) and ff (22.0 ps): the spine stayed still for 0.7 us and started in the middle of the closed run, which moved the

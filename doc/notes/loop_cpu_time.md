@@ -82,3 +82,30 @@ side on this 8-core machine, in CPU seconds:
 - Together the nine benches take about 160 minutes, and the logic bench under a minute. The fault on the sscp's trim
   legs reruns the blocks bench at three corners, about 40 minutes more, which brings CI to about 200. The fault on a
   band bit would rerun the tuning bench, about 65 minutes, and runs only in a release run.
+
+## Tuning split from the band step, and the band-bit fault in CI
+
+- The band step and the doubled wire loads moved to their own bench, `settle` (`make settle`). The fault on a band
+  bit reruns only the tuning bench now, so it runs in every CI run.
+- The tuning bench no longer runs a coarse run for every point. It runs the end bands (0 and 15) at each edge of the
+  window and takes each band's step and length from the period interpolated between them, as the blocks bench
+  already did at mid window. Its figures moved by 0.1% or less (range_high 1.834 to 1.835 GHz at tt).
+- The band-step run now takes its step from band 7's own coarse frequency at mid window (50 steps a cycle there)
+  instead of from band 7 at the window's top. With the step 20 ns into the run instead of 100 ns it read 8.6, 18.4
+  and 2.7 ppm at tt, ss and ff against 3.1, 7.5 and 0.6, its windows then 80 ns nearer the run's start, so the step
+  stays at 100 ns.
+- Run at 25 steps a cycle of band 7's top (about 34 a cycle at its own frequency) as a scratch copy of the deck, the
+  tt figure read 2.1 ppm against 3.1 at 50. We kept 50 steps a cycle, the rule here for frequency runs.
+
+From `python3 -m dryss.bench tuning|settle|blocks|loop --corner tt|ss|ff` on the committed design, with up to ten
+ngspice runs side by side on this 8-core machine, in CPU seconds:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 385 | 356 | 549 |
+| settle | 550 | 446 | 727 |
+| blocks | 772 | 742 | 979 |
+| loop | 1008 | 999 | 1113 |
+
+Together that is 143 minutes. The two faults that rerun benches add the blocks bench (42 minutes) and the tuning bench
+(22 minutes) at three corners, 207 minutes in all, at the 200-minute aim.

@@ -38,6 +38,10 @@ The model then starts from the step that the closed run saw (step_applied_ps) an
 - The transfer pole of attempt 2 is a real part of the detector, but it takes only 1.5 to 2.9 points off. It is not in
   the model yet, because its share would need a measurement in the blocks bench.
 
-The row stays on signoff/pending with the figures of attempt 3. The next attempt is to measure the sscp's charge per
+With the matched stage's nfet at 2.5 um (divider note, a change for the lock_offset row and not an attempt on this
+one) the same bench gave 29.5%, 24.7% and 28.1% at tt, ss and ff. Its tt run closed from an open-loop residual of
+-47 ppm against +102 ppm in attempt 3, at the same codes.
+
+The row stays on signoff/pending with the latest figures. The next attempt is to measure the sscp's charge per
 pulse at each M (1 to 7) in the blocks bench, with VS stepped as the sampler's transfer steps it, and to give the
 model that charge in place of Gm x M ring periods.

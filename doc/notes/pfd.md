@@ -15,7 +15,7 @@ Phase-frequency detector with a reference replica of the divider's retiming flip
 
 ## Design
 
-- Matched stage. SCLK drives the same starved stage as the divider's TAP (pfet 0.7, nfet 2, starving nfet 1.5 / 0.3 on NSTARVE) to SB, so the replica and the retiming flip-flop see alike edges and the stage's delay cancels (review L7, C1). Only the falling output edge, the one that clocks both flip-flops, is starved. Both stages hang on the same NSTARVE, the nfet diode of this cell's V-to-I copy, so they carry the same current at every VCTRL and band.
+- Matched stage. SCLK drives the same starved stage as the divider's TAP (pfet 0.7, nfet 2.5, starving nfet 1.5 / 0.3 on NSTARVE) to SB, so the replica and the retiming flip-flop see alike edges and the stage's delay cancels (review L7, C1). Only the falling output edge, the one that clocks both flip-flops, is starved. Both stages hang on the same NSTARVE, the nfet diode of this cell's V-to-I copy, so they carry the same current at every VCTRL and band.
 - Reference replica. SB drives a copy of the divider's TAPI inverter (pfet 2 / nfet 1 to SI), stage two and three of its TSPC flop (dv_y, dv_c, dv_q) and its output inverter (pfet 2 / nfet 1) with the same 2 fF wire load, so REFQ has DIV's clock-to-output delay. SI also carries two dummy gates (pfet 2, nfet 1.5, drains on their own rails) for the divider flop's stage-one clock devices and its TAPF inverter, which TAPI drives and SI otherwise would not. Its data is fixed high, so the devices that only pass data are left out. A flop gives one rising edge per two clock edges, so RST pulls dv_y low (MRC) and REFQ falls. dv_y stays low until SCLK falls, so the clear holds after RST ends.
 - Edge state. UPB is REFQ inverted, pulled low through REFQ in series with dv_y and pulled high by MU3 once dv_y falls. The divider cell is the first cut's (armed node DNA, dynamic node DNB). Both sides then clear two gates after RST, so UP and DN tails match.
 - REFQ and DIV see the same gates: a 0.42 um pfet, a 1 um nfet to their edge node and a 1 um nfet in the window stack.
@@ -31,7 +31,7 @@ Internal nodes for .ic: x.dv_q high (replica clear), x.dnb high (divider cell cl
 
 | device | W / L (um) | reason |
 |---|---|---|
-| MR1P / MR1N | 0.7 / 2, L 0.15 | matched stage, as the divider's |
+| MR1P / MR1N | 0.7 / 2.5, L 0.15 | matched stage, as the divider's |
 | MRS | 1.5 / 0.3 | matched stage's starving nfet, as the divider's |
 | MR2P / MR2N | 2 / 1, L 0.15 | TAPI inverter of the divider |
 | MRL1 / MRL2 | 2 / 1.5, L 0.15 | dummy gates on SI for the divider's TAPI load |
@@ -70,27 +70,27 @@ From `make unit CELL=pfd CORNER=tt`, with the matched stage. Error e is DIV's ed
 | e (ps) | -600 | -400 | -150 | 0 | +150 | +400 | +600 |
 |---|---|---|---|---|---|---|---|
 | UP (ps) | 108 | 108 | 0.05 | 0.06 | 0.06 | 256 | 457 |
-| DN (ps) | 471 | 265 | 0.03 | 0.03 | 0.03 | 103 | 102 |
+| DN (ps) | 471 | 263 | 0.03 | 0.03 | 0.03 | 103 | 102 |
 | INWIN | 0 | 0 | 1 | 1 | 1 | 0 | 0 |
 
-The net is 363 and 157 ps at -600 and -400 and 153 and 355 ps at +400 and +600, so it follows |e| - 241 ps on both sides.
+The net is 363 and 155 ps at -600 and -400 and 153 and 355 ps at +400 and +600, so it follows |e| - 241 ps on both sides.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| SCLK to REFQ, mid-crossings (ps) | 230 | 262 | 198 |
-| W at 1.2 GHz point (ps) | 181 | 215 | 148 |
+| SCLK to REFQ, mid-crossings (ps) | 241 | 272 | 207 |
+| W at 1.2 GHz point (ps) | 182 | 215 | 148 |
 | W / T there | 0.218 | 0.218 | 0.221 |
-| functional window at 1.2 GHz point (ps) | 241 | 290 | 189 |
-| functional window / T there | 0.290 | 0.294 | 0.282 |
-| W at 0.6 GHz point (ps) | 419 | 535 | 313 |
+| functional window at 1.2 GHz point (ps) | 241 | 290 | 188 |
+| functional window / T there | 0.289 | 0.294 | 0.281 |
+| W at 0.6 GHz point (ps) | 419 | 534 | 313 |
 | W / T there | 0.253 | 0.246 | 0.260 |
-| functional window at 0.6 GHz point (ps) | 480 | not measured | 344 |
-| functional window / T there | 0.289 | | 0.286 |
+| functional window at 0.6 GHz point (ps) | 481 | not measured | 345 |
+| functional window / T there | 0.290 | | 0.286 |
 | reset pulse (ps) | 125 | 160 | 98 |
 | INWIN at -600 .. +600 | 0 0 1 1 1 0 0 | 0 0 1 1 1 0 0 | 0 0 1 1 0 0 0 |
 
-SCLK to REFQ was 141, 181 and 113 ps before the matched stage. W, the windows and the reset pulse moved by 2 ps or less.
-T is from the vco note (1.201, 1.015, 1.494 GHz at band 2 and 0.47 VDD, 0.603, 0.460, 0.830 GHz at band 10 and 0.53 VDD). The ss and ff columns are from `make unit CELL=pfd CORNER=ss` and `CORNER=ff`. The bench keeps tt's aligned position (tref = 230 ps), so at ss DIV sits 32 ps early and at ff 32 ps late. At ff, +150 ps is then +182 ps, past the INWIN threshold there, and both outputs carry about 60 ps of equal overlap. At ss the 0.6 GHz window is longer than 600 ps, so +-600 ps does not measure it.
+SCLK to REFQ was 141, 181 and 113 ps before the matched stage, and 230, 262 and 198 ps with its first nfet of 2 um. The 2.5 um nfet moved REFQ 10 ps later at tt. No run separated the cause; the likely one is the wider nfet's drain on SB, whose fall the starving device sets. W, the windows and the reset pulse moved by 2 ps or less.
+T is from the vco note (1.201, 1.015, 1.494 GHz at band 2 and 0.47 VDD, 0.603, 0.460, 0.830 GHz at band 10 and 0.53 VDD). The ss and ff columns are from `make unit CELL=pfd CORNER=ss` and `CORNER=ff`. The bench keeps tt's aligned position (tref = 241 ps), so at ss DIV sits 31 ps early and at ff 34 ps late. At ff, +150 ps is then +184 ps, past the INWIN threshold there, and both outputs carry about 62 ps of equal overlap. At ss the 0.6 GHz window is longer than 600 ps, so +-600 ps does not measure it.
 
 On the first cut (tap inverter copy, no SI load) a run-folder deck drove the replica and a transistor copy of the divider's flop from the same SCLK, both starting clear. REFQ rose 2.7 ps before DIV at tt, 1.2 ps after at ss and 5.2 ps before at ff. With the matched stage, e0 against the divider's own tap is in the divider note (section Matched stage, e0 and retiming margin).
 

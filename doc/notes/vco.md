@@ -144,7 +144,7 @@ same bench with the plate DC paths, are in brackets.
 
 - The bands at ss spanned only 17 to 23% of their centres, and band 0 overlapped band 1 by 2.30% (review finding L6). The floor (about 43 uA) was close to the tuning current at the window's top (33 uA at ss), and 36 squares of degeneration alone moved band 0's top at ss by 3.3% because the ring compresses there. We cut the floor to 25 uA and the degeneration to 48 squares, and widened the ring's inverters and starving devices by half so that band 0 stays above 1.2 GHz at ss with doubled wire loads. band_overlap.md gives the attempts and their runs.
 
-The figures of the last two items come from a 40 ns run of the vco at the top of band 0 with a CK load and a tracking sampler on TAP, and from a 1.2 us run with a band step from 7 to 8 at 200 ns, at VCTRL = VDD/2, built beside the unit bench. They are not make targets. The tuning bench's band_settle figure covers the band step in every corner's run.
+The figures of the last two items come from a 40 ns run of the vco at the top of band 0 with a CK load and a tracking sampler on TAP, and from a 1.2 us run with a band step from 7 to 8 at 200 ns, at VCTRL = VDD/2, built beside the unit bench. They are not make targets. The settle bench's band_settle figure covers the band step in every corner's run.
 
 ## Hazards for integration
 
