@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks tuning settle model logic cases trim-tables test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks tuning settle jitter model logic cases trim-tables test pytest signoff clean
 
 all: netlists
 
@@ -55,6 +55,11 @@ tuning: setup netlists
 
 settle: setup netlists
 	$(PYTHON) -m dryss.bench settle --corner $(CORNER)
+
+# The jitter row is judged at ss, so the estimate runs there.
+jitter: setup netlists
+	$(PYTHON) -m dryss.bench jitter --corner ss
+	$(PYTHON) -m dryss.plots phase-noise build/jitter/ss ss
 
 blocks: setup netlists
 	$(PYTHON) -m dryss.bench blocks --corner $(CORNER)

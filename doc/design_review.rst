@@ -200,12 +200,13 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - risks the jitter row
      - Estimate the schematic ring's jitter at ss before drawing it.
      - jitter bench
-     - open
+     - open; the bench is built (jitter note) and gives 32.7 ps at ss on the schematic, model estimate, 94% of it
+       from the bias chain's noise through the starving mirrors; the ring's own devices give -88.5 dBc/Hz at 1 MHz
    * - L10, C5
      - The loop run cost 52 to 54 minutes a corner.
      - CI time on a 2-core machine
      - With L1 and L2 mended, a closed run of 1 us.
      - loop bench CPU time at every corner
      - fixed; a closed run of 1 us, and 1008, 999 and 1113 s of CPU at tt, ss and ff; the band step in its own
-       bench and the tuning bench's coarse runs cut to the end bands, so the benches and the two faults that rerun
-       them take about 207 minutes of CPU together (loop_cpu_time note)
+       bench and the tuning bench's coarse runs cut to the end bands; in CI the benches and the two faults that
+       rerun them took 179 minutes of CPU together, and the jitter bench adds about 6 (loop_cpu_time note)

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import scipy.optimize
 
-from . import corners, logic, measure, model, spice, timing, trim
+from . import corners, jitter, logic, measure, model, spice, timing, trim
 from .parameters import PRESETS, WINDOW, Band, Parameters
 
 REFERENCE_HZ = 50e6
@@ -832,6 +832,19 @@ def blocks(setup):
     return found
 
 
+# JITTER
+
+def jitter_estimate(setup):
+    """The jitter row is the specification's at the slow corner only, so other corners print no estimate."""
+    if setup.corner != jitter.CORNER:
+        print(f"{setup.corner}: no jitter estimate, its row is judged at {jitter.CORNER} only", file=sys.stderr)
+        return {}
+    temperature = float(os.environ.get("SIGNOFF_TEMP", corners.corner(setup.corner)["temp"]))
+    found, frequencies, sources = jitter.estimate(setup, ROOT / "tests" / "cases" / f"parameters_{setup.corner}.json", temperature)
+    jitter.write_spectra(setup.folder / "phase_noise.csv", frequencies, sources)
+    return found
+
+
 # VERDICT
 
 def verdict(found, corner_name, bench="loop"):
@@ -861,7 +874,7 @@ def verdict(found, corner_name, bench="loop"):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dryss.bench")
-    parser.add_argument("bench", choices=["loop", "tuning", "settle", "blocks"])
+    parser.add_argument("bench", choices=["loop", "tuning", "settle", "blocks", "jitter"])
     parser.add_argument("--n", type=int, default=24)
     parser.add_argument("--behavioural", default="", help="cells to run as behavioural stand-ins, with commas, or all")
     parser.add_argument("--corner", help="run outside signoff at this corner of the specification")
@@ -879,8 +892,9 @@ def main(arguments=None):
         else:
             setup = Setup.from_environment(behavioural)
         found = {"loop": lambda: loop(setup, options.n), "tuning": lambda: tuning(setup), "settle": lambda: settle(setup),
-                 "blocks": lambda: blocks(setup)}[options.bench]()
-    except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError, logic.LogicRunError) as error:
+                 "blocks": lambda: blocks(setup), "jitter": lambda: jitter_estimate(setup)}[options.bench]()
+    except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError, logic.LogicRunError,
+            jitter.JitterError, model.ModelError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

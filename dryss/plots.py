@@ -1,5 +1,6 @@
 """Plots for the README: python3 -m dryss.plots TUNING_FOLDER LOOP_FOLDER LABEL, from the folders that the tuning
-and loop benches write (build/tuning/tt and build/loop/tt from make, or signoff's own)."""
+and loop benches write (build/tuning/tt and build/loop/tt from make, or signoff's own), and python3 -m dryss.plots
+phase-noise JITTER_FOLDER LABEL from the jitter bench's folder."""
 
 import sys
 from pathlib import Path
@@ -44,9 +45,29 @@ def lock(folder, corner):
     figure.savefig(OUT / f"lock_{corner}.png")
 
 
+def phase_noise(folder, corner):
+    table = np.genfromtxt(Path(folder) / "phase_noise.csv", delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    names = [name for name in table.dtype.names if name != "frequency_hz"]
+    for name in names:
+        axes.semilogx(table["frequency_hz"], table[name], lw=1, label=name.removesuffix("_dbc_hz"))
+    total = 10 * np.log10(np.sum([10 ** (table[name] / 10) for name in names], axis=0))
+    axes.semilogx(table["frequency_hz"], total, "k--", lw=1, label="total")
+    axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", ylim=(max(total.min() - 60, -200), total.max() + 10),
+             title=f"phase noise in lock by source, {corner}, model estimate")
+    axes.legend(fontsize=6, ncol=2)
+    axes.title.set_fontsize(9)
+    figure.tight_layout()
+    figure.savefig(OUT / f"phase_noise_{corner}.png")
+
+
 def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "phase-noise":
+        OUT.mkdir(parents=True, exist_ok=True)
+        phase_noise(arguments[1], arguments[2])
+        return 0
     if len(arguments) != 3:
-        print("usage: python3 -m dryss.plots TUNING_FOLDER LOOP_FOLDER CORNER", file=sys.stderr)
+        print("usage: python3 -m dryss.plots TUNING_FOLDER LOOP_FOLDER CORNER, or phase-noise JITTER_FOLDER CORNER", file=sys.stderr)
         return 2
     tuning_folder, loop_folder, corner = arguments
     OUT.mkdir(parents=True, exist_ok=True)

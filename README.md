@@ -64,7 +64,8 @@ specification's, and the project's own rows are marked so.
 | model_agreement (%) | at most 20 | 29.5 | 24.7 | 28.1 | open |
 | power (mW) | at most 20 | 7.23 | 6.53 | 8.33 | met (tt row) |
 | logic_failed, logic_passed | 0, at least 8 | 0 failed, 27 passed | | | met |
-| jitter, duty cycle | | | | | open: benches not written |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 32.7 | | open |
+| duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
 
 Other figures of the same runs:
@@ -93,7 +94,11 @@ Other figures of the same runs:
 - CPU times are from runs with up to ten ngspice runs side by side on this 8-core machine.
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges) and doc/plots/lock_tt.png, lock_ss.png and
   lock_ff.png (the step, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the
-  benches' folders.
+  benches' folders, and doc/plots/phase_noise_ss.png (phase noise in lock by source, model estimate) from the jitter
+  bench's, by `make jitter`.
+- Jitter is a model estimate from .noise and the impulse sensitivity function, on the schematic, from `python3 -m
+  dryss.bench jitter --corner ss` (doc/notes/jitter.md). The bias chain feeding the ring's starving mirrors gives 94%
+  of it, and the ring's own devices 7.6 ps alone.
 
 ## Using it
 
@@ -118,6 +123,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
 | `make tuning CORNER=ff` | every band at the window's edges on the loaded vco |
 | `make settle CORNER=ff` | the ring's settling after a band step, and band 0 with the vco's wire loads doubled |
+| `make jitter` | the jitter estimate at ss from .noise and the ISF, and the plot of phase noise by source |
 | `make blocks CORNER=tt` | every block measured at a corner, the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
 | `make model N=12 CORNER=tt` | the model at one N from the corner's last blocks run, or else from tests/cases/: band, codes, bandwidth, peaking, lock time |
 | `make logic` | the logic bench, RTL under Icarus around the plant |

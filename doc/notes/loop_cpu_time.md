@@ -109,3 +109,19 @@ ngspice runs side by side on this 8-core machine, in CPU seconds:
 
 Together that is 143 minutes. The two faults that rerun benches add the blocks bench (42 minutes) and the tuning bench
 (22 minutes) at three corners, 207 minutes in all, at the 200-minute aim.
+
+In the `.ci/run` on a clean clone of commit 2f9188d (this design, before the jitter bench), the benches took in CPU
+seconds:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 309 | 302 | 459 |
+| settle | 439 | 356 | 591 |
+| blocks | 700 | 671 | 850 |
+| loop | 1003 | 986 | 1082 |
+| tuning under the band-bit fault | 291 | 275 | 409 |
+| blocks under the trim-mirror fault | 633 | 603 | 762 |
+
+That is 179 minutes together, with the logic bench under a minute more. The spec group took 24 minutes and the faults
+23 on this 8-core machine, and the whole run 51 minutes. The jitter bench adds about 6 minutes at ss alone
+(jitter note).

@@ -1,0 +1,88 @@
+# jitter
+
+The specification's jitter row is a model estimate from .noise and the impulse sensitivity function (ISF), at 1.2 GHz
+at the slow corner, integrated from 10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so every figure here is an estimate and is labelled so.
+
+## Method
+
+The `jitter` bench (dryss/jitter.py, `make jitter`, `python3 -m dryss.bench jitter --corner ss`) works at N = 24 on
+the band and VCTRL that the model puts at 1.2 GHz, with the loop's codes from the trim rule. The loop's transfer comes
+from the fitted parameters of the ss blocks bench that the project commits (tests/cases/parameters_ss.json, `make
+cases`), as the logic bench's plants do. At tt and ff the bench prints no estimate, since the row is judged at ss only.
+
+- Ring sensitivity. One pair of transients at 200 steps a cycle takes 20 kicks of 2 fC (10 ps wide) on each ring
+  node R1, R2 and R3 and on TAP, the nodes taking turns three cycles apart, and each node's kicks stepping through
+  the cycle. The second run takes the kicks with the opposite sign, so the difference of the two is twice the linear
+  response. The ring's phase shift two cycles after a kick over its charge is the ISF Gamma in rad/C. The deck holds
+  the vco with what loads it: the sampler and the pfd (held still, REF and DIV low), the dcc, and the divider's two
+  input stages as kit devices.
+- Tap sensitivity. TAP is not in the ring, so its kicks do not move the ring. For TAP we take the shift of its next
+  rising crossing at its mid-level per charge, h in s/C, which the sampler reads once a reference period.
+- Device noise. At 24 phases of one cycle of the same run, a DC deck of the vco holds R1, R2, R3 and TAP at their
+  voltages there, each through a noiseless 1 Ohm probe (`noisy=0`), and holds the starving gates PB and NB with ideal
+  sources. `.noise` at each probe gives the short-circuit noise current into that node, S(f), from 1 kHz to 1 GHz.
+  Its level at 100 MHz is taken as white (W), and the rest of the spectrum at each offset as its slow part.
+- Ring phase noise, per node: S_phi(f) = (<Gamma^2 W> + <Gamma sqrt(S(f) - W)>^2) / (2 pi f)^2, averages over the
+  cycle. White noise folds from every harmonic of the ISF and takes the mean square. The slow part moves alike over
+  the cycle and takes the square of the mean, which counts the nfet's and pfet's flicker as fully correlated within a
+  node, an upper bound.
+- Bias chain. The reference, the floor mirror, the V-to-I and the PB diode, from `.noise` at PB referred to VCTRL,
+  then S_phi = Kvco^2 S_v / f^2 with the model's local Kvco. The NB diode and its mirror are left out: their noise does
+  not reach PB, and NB's output would count PB's share twice.
+- In-band sources. The sampler's kT/C is the integrated noise on the hold node while it tracks a quiet tap, over the
+  held slope dV/dphi at N = 24. The sscp's output current noise while conducting is gated by the duty M/N (white
+  times M/N, slow part times (M/N)^2) and referred to phase by the model's Kpd. The filter resistor's 4kTR reaches
+  VCTRL through the C1/C2 divider. The reference buffer (REF to A to SCLK and SCLKB in the sampler) is kicked on each
+  node after REF edges driven through 50 Ohm with 200 ps edges, and SCLK's rising crossing gives h for each node as
+  for the tap.
+- Loop. The ring, bias and filter terms pass through 1 - H, the tap, sampler, sscp and reference buffer terms through
+  H, with H the model's closed loop from the reference phase to the ring's (dryss/model.py, SampledLoop). The offsets
+  end at 25 MHz, half the reference, where the sampled loop's transfer ends too.
+- Not in the estimate: the dcc and spine (budgeted 1 ps, not a source group of the bench), the helper pump (off in
+  lock), and correlation of the bias chain's noise between stages beyond what PB carries.
+
+## Known-answer check
+
+tests/test_jitter.py runs in pytest.
+
+- A noiseless 1 Ohm probe reads 4kT/R of a 10 kOhm resistor at 27 C to 1%.
+- A plain ring of three kit inverters (pfet 2 um, nfet 1 um, 20 fF a node, 1.659 GHz at tt) gets its ISF on R1 from
+  20 kicks of each sign as above. A seeded noise current into R1 (independent Gaussian samples every 10 ps, 3.2 uA
+  rms, linear between them) then walks its edges against a quiet run. Over 300 cycles the variance of the walk's
+  steps came out 1.07 times the prediction at one cycle and 1.00 times at five (1.45 at ten, from 30 blocks). A
+  factor of 2 in the noise would read 0.5 or 2, and one of 2 pi in the phase 0.025 or 39. The test holds the ratio
+  between 0.7 and 1.4 at one and five cycles.
+- The check runs the same functions as the bench (kick_times, kick_source, ring_isf, ring_phase_noise).
+
+## First estimate at ss
+
+From `python3 -m dryss.bench jitter --corner ss` on the schematic (estimated wire loads, no layout), band 0 at VCTRL
+0.705 V, M = 3 and TRIM = 24, the ring at 1.1998 GHz. A model estimate from .noise and the ISF.
+
+| source group | alone (ps rms) | share of the variance |
+|---|---|---|
+| bias chain (reference, floor mirror, V-to-I, PB diode) | 31.8 | 94.4% |
+| ring devices (R1, R2, R3) | 7.56 | 5.35% |
+| filter resistor | 1.10 | 0.11% |
+| sscp | 0.99 | 0.09% |
+| tap | 0.69 | 0.04% |
+| sampler kT/C (555 uV rms on the hold node) | 0.07 | under 0.01% |
+| reference buffer | 0.06 | under 0.01% |
+| total, 10 kHz to 25 MHz | 32.7 | |
+
+- The free-running ring's own devices give -88.5 dBc/Hz at 1 MHz, and with the bias chain -75.8 dBc/Hz, against the
+  plan's -96. The estimate misses the row's 12 ps and the plan's 4 ps for the oscillator by far.
+- The bias chain's noise, referred to VCTRL, is 386 nV/rtHz at 1 MHz and 264 nV/rtHz at 10 MHz. Band 0 sits near the
+  bottom of its window at ss (0.705 V), where the V-to-I carries little of PB's current, so the floor mirror and the PB
+  diode set the ring's current, and the 1:6 starving mirrors copy their noise into every stage. The ring's Kvco there
+  is 576 MHz/V.
+- Most of the variance lies between 100 kHz and 3 MHz (doc/plots/phase_noise_ss.png), inside the loop's 2.2 MHz, where
+  1 - H still passes the bias chain's steep spectrum.
+- The ring's ISF has an rms of 2.6e13 rad/C on each node, and the three nodes' ISFs are copies a third of a cycle
+  apart, as a three-stage ring should give.
+- CPU: 370 s at ss, most of it the two kicked runs of the vco with its loads (about 170 s each).
+
+The row stays on signoff/pending with this figure. No attempt on it has been made yet: the design review's L9 and
+the plan ask for the ring's power or length to be raised before drawing, and the first figure says the bias chain
+comes first, with quieter and larger mirror devices, a lower mirror ratio or degeneration in the starving mirrors.
