@@ -83,6 +83,45 @@ From `python3 -m dryss.bench jitter --corner ss` on the schematic (estimated wir
   apart, as a three-stage ring should give.
 - CPU: 370 s at ss, most of it the two kicked runs of the vco with its loads (about 170 s each).
 
-The row stays on signoff/pending with this figure. No attempt on it has been made yet: the design review's L9 and
-the plan ask for the ring's power or length to be raised before drawing, and the first figure says the bias chain
-comes first, with quieter and larger mirror devices, a lower mirror ratio or degeneration in the starving mirrors.
+The row stays on signoff/pending with this figure. No attempt on it has been made yet.
+
+## Where the bias chain's noise comes from
+
+Scratch copies of the bias-chain deck (build/explore, outside the make targets) at the same bias point, with one
+part at a time made noiseless. At that point PB carries 36.0 uA: 26.2 uA from the floor mirror MFL, 9.3 uA from the
+V-to-I and 0.5 uA from the square-law device.
+
+| deck | noise at PB, 10 kHz / 100 kHz / 1 MHz / 10 MHz (nV/rtHz) | bias group alone (ps) |
+|---|---|---|
+| as built | 467 / 183 / 85.2 / 57.9 | 31.8 |
+| NBIAS from an ideal source (no bias cell noise) | 218 / 84.7 / 37.5 / 24.2 | 14.0 |
+| and MFL an ideal current source | 86.0 / 33.0 / 16.1 / 12.3 | 6.1 |
+| and the V-to-I an ideal current source | 85.9 / 32.6 / 15.2 / 11.0 | |
+
+- At 1 MHz the bias cell's noise, reaching the floor through MFL's gate, is 81% of PB's noise power, MFL's own 16%,
+  the V-to-I under 1%, and the PB diode and the rest 3%.
+- Making MPD and MPN 16 times larger at the same W/L, or MFL, or MV, moved the bias group by under 12% either way, so
+  device area is not the lever.
+- An RC low-pass on MFL's gate inside the vco would take out the bias cell's share above its corner: from the spectra
+  above, a corner at 20 kHz leaves 14.2 ps and one at 100 kHz 15.9 ps. Its time constant (8 us at 20 kHz) would hold
+  the floor off its value through the first band counts after power-up unless it is bypassed at start.
+- MFL's own noise then dominates. A resistor in its place would be quieter (about 0.7 pA/rtHz white and no flicker
+  for 26 uA) but ties the floor to VDD minus PB's Vsg, so supply noise would reach the ring's current at 1/R.
+
+- Two more copies of the deck, with MFL's gate on an ideal source (a filtered reference) and 20 kOhm of res_high_po
+  under its source, gave 6.6 ps for the bias group at the same PB current (36.0 uA). With the PB and NB diodes, MFL
+  and the V-to-I three times wider, so that the starving mirrors run at 1:2 instead of 1:6 and PB carries 106 uA, and
+  6.7 kOhm under MFL, it gave 4.1 ps. The wider chain alone, with MFL's gate still on NBIAS, gave 31.9 ps: the bias
+  cell's noise scales with the floor's current.
+- So the floor wants a degenerated device whose gate comes from a local reference through a low-pass of 20 kHz or
+  less (from the spectra above, a 100 kHz corner leaves about 7.5 ps of the bias cell's noise, 20 kHz about 2.4 ps).
+  A corner that low holds the floor off its value for tens of microseconds after power-up, so the filter needs a
+  bypass while the logic is in reset, and the vco has no pin for it yet.
+- A scratch build of that floor with real devices (a 1:15 degenerated nfet reference fed from NBIAS through a pfet
+  mirror, res_xhigh_po in series to MFL's gate and a 30 x 20 um nfet as its capacitor, about 5 pF, with the 1:2
+  mirrors) gave 28.0, 23.0 and 13.9 ps for 0.5, 2 and 8 MOhm of filter resistor. The filter resistor's own noise
+  above the corner falls only as sqrt(R) C, so the filter needs a larger capacitor as well.
+
+These are estimates on copies of one deck, not attempts on the row. The first attempt will build that floor and its
+filter with a start-up bypass, and run the starving mirrors at 1:2 (about 0.25 mW more), then raise the ring's own
+power for its 7.6 ps, as the plan asks before drawing.

@@ -125,3 +125,9 @@ seconds:
 That is 179 minutes together, with the logic bench under a minute more. The spec group took 24 minutes and the faults
 23 on this 8-core machine, and the whole run 51 minutes. The jitter bench adds about 6 minutes at ss alone
 (jitter note).
+
+In the `.ci/run` on a clean clone of commit 8f3a4fe, which adds the jitter bench, it took 480 s at ss, and the ten
+benches with the two faults' reruns took 200 minutes of CPU together (tuning 403, 402 and 552 s; settle 440, 344 and
+605 s; blocks 782, 755 and 932 s; loop 1132, 986 and 1075 s; the faults 307, 292 and 421 s and 652, 626 and 793 s).
+The run took 51 minutes. Against the run before, the same benches took between 3% less and 33% more CPU, the most
+for the tuning bench, with one more ngspice run beside them. The benches' CPU now sits at the 200-minute aim.
