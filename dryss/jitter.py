@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 
 import numpy as np
@@ -216,28 +217,38 @@ def bias_points(table, ring_edges, period, vdd, phases=NOISE_PHASES, before=6e-9
 
 def forced_ring_noise(setup, band, vctrl, points):
     """Short-circuit noise current into each ring node and the tap at each bias point, with PB and NB held by ideal
-    sources so that the bias chain's own noise is left to its own deck. Each node is held through a noiseless 1 Ohm
-    probe, so the probe's noise voltage reads the current. The default solver serves, since KLU breaks .noise."""
-    from .bench import bit_sources, wrdata_block
+    sources so that the bias chain's own noise is left to its own deck."""
+    from .bench import bit_sources
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f}"]
-    body += bit_sources("band", band, 4, vdd)
-    first = points[0]
-    for node, net in KICKED.items():
-        body += [f"rprobe_{node} {net} {node}_held 1 noisy=0", f"vheld_{node} {node}_held 0 dc {first[node]:.6f} ac 1"]
-    body += [f"vheld_pb xvco.pb 0 dc {first['pb']:.6f}", f"vheld_nb xvco.nb 0 dc {first['nb']:.6f}", ".control"]
-    for index, point in enumerate(points):
-        body += [f"alter vheld_{node} dc = {point[node]:.6f}" for node in (*KICKED, "pb", "nb")]
-        for node, net in KICKED.items():
+    body += bit_sources("band", band, 4, vdd) + held_probes(KICKED, points[0])
+    body += [f"vheld_pb xvco.pb 0 dc {points[0]['pb']:.6f}", f"vheld_nb xvco.nb 0 dc {points[0]['nb']:.6f}"]
+    return held_noise(setup, "ring_noise", body, KICKED, points, {name: f"vheld_{name}" for name in (*KICKED, "pb", "nb")})
+
+
+def held_probes(nodes, levels):
+    """Each node held at its level through a noiseless 1 Ohm probe, whose noise voltage then reads the current."""
+    return [line for node, net in nodes.items()
+            for line in (f"rprobe_{node} {net} {node}_held 1 noisy=0", f"vheld_{node} {node}_held 0 dc {levels[node]:.6f} ac 1")]
+
+
+def held_noise(setup, name, body, nodes, levels, sources):
+    """Noise current into each held node (A^2/Hz by frequency) at each set of levels, the sources set to them in turn.
+    The default solver serves, since KLU breaks .noise."""
+    from .bench import wrdata_block
+    body = body + [".control"]
+    for index, level in enumerate(levels):
+        body += [f"alter {source} dc = {level[key]:.6f}" for key, source in sources.items()]
+        for node, net in nodes.items():
             body += [f"noise v({net}, {node}_held) vheld_{node} dec 10 1e3 1e9", "setplot noise1"]
-            body += wrdata_block(f"noise_{index}_{node}.txt", ["onoise_spectrum"]) + ["destroy all"]
-    body += [".endc"]
-    setup.simulate("ring_noise", "\n".join(body))
-    spectra = {node: [] for node in KICKED}
-    for index in range(len(points)):
-        for node in KICKED:
-            table = measure.read_wrdata(setup.folder / f"noise_{index}_{node}.txt", ["frequency", "onoise_spectrum"])
+            body += wrdata_block(f"{name}_{index}_{node}.txt", ["onoise_spectrum"]) + ["destroy all"]
+    body.append(".endc")
+    setup.simulate(name, "\n".join(body))
+    spectra = {node: [] for node in nodes}
+    for index in range(len(levels)):
+        for node in nodes:
+            table = measure.read_wrdata(setup.folder / f"{name}_{index}_{node}.txt", ["frequency", "onoise_spectrum"])
             spectra[node].append((table["frequency"], table["onoise_spectrum"] ** 2))
     return spectra
 
@@ -255,17 +266,13 @@ def bias_chain_noise(setup, band, vctrl, point):
     """Noise of the bias chain (reference, floor mirror, V-to-I and PB diode) referred to VCTRL, V^2/Hz, read at PB
     with the ring held at one bias point. The NB diode and its mirror are left out: their noise is not seen at PB, and
     adding NB's output would count PB's share twice."""
-    from .bench import bit_sources, wrdata_block
+    from .bench import bit_sources
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f} ac 1"]
     body += bit_sources("band", band, 4, vdd)
     body += [f"vheld_{node} {net} 0 dc {point[node]:.6f}" for node, net in KICKED.items()]
-    body += [".control", "noise v(xvco.pb) vctrl dec 10 1e3 1e9", "setplot noise1"]
-    body += wrdata_block("bias_noise.txt", ["inoise_spectrum"]) + [".endc"]
-    setup.simulate("bias_noise", "\n".join(body))
-    table = measure.read_wrdata(setup.folder / "bias_noise.txt", ["frequency", "inoise_spectrum"])
-    return table["frequency"], table["inoise_spectrum"] ** 2
+    return noise_spectrum(setup, "bias_noise", body, "noise v(xvco.pb) vctrl dec 10 1e3 1e9", "inoise_spectrum")
 
 
 def sampler_noise(setup, tap_level):
@@ -279,22 +286,26 @@ def sampler_noise(setup, tap_level):
 
 def sscp_noise(setup, vctrl, level, trim_code):
     """Output current noise of the conducting sscp into VCTRL held through a noiseless probe, A^2/Hz, with VS on VDC."""
-    from .bench import bit_sources, wrdata_block
+    from .bench import bit_sources
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xsscp vdd 0 nbias vs vdc pulse en trim4 trim3 trim2 trim1 trim0 vctrl sscp",
             f"vvs vs 0 dc {level:.6f}", f"vvdc vdc 0 dc {level:.6f}", "vpulse pulse 0 dc {vdd}",
             "rprobe vctrl vctrl_held 1 noisy=0", f"vheld vctrl_held 0 dc {vctrl:.6f} ac 1"]
     body += bit_sources("trim", trim_code, 5, vdd)
-    body += [".control", "noise v(vctrl, vctrl_held) vheld dec 10 1e3 1e9", "setplot noise1"]
-    body += wrdata_block("sscp_noise.txt", ["onoise_spectrum"]) + [".endc"]
-    setup.simulate("sscp_noise", "\n".join(body))
-    table = measure.read_wrdata(setup.folder / "sscp_noise.txt", ["frequency", "onoise_spectrum"])
-    return table["frequency"], table["onoise_spectrum"] ** 2
+    return noise_spectrum(setup, "sscp_noise", body, "noise v(vctrl, vctrl_held) vheld dec 10 1e3 1e9", "onoise_spectrum")
+
+
+def noise_spectrum(setup, name, body, analysis, vector):
+    """One .noise analysis of a deck, and the squared spectrum it gives (V^2/Hz, or A^2/Hz through a 1 Ohm probe)."""
+    from .bench import wrdata_block
+    body = body + [".control", analysis, "setplot noise1"] + wrdata_block(f"{name}.txt", [vector]) + [".endc"]
+    setup.simulate(name, "\n".join(body))
+    table = measure.read_wrdata(setup.folder / f"{name}.txt", ["frequency", vector])
+    return table["frequency"], table[vector] ** 2
 
 
 def measure_line(log, name):
-    import re
     found = re.findall(rf"^{name} = (\S+)", log, re.M)
     if not found:
         raise JitterError(f"the log has no line {name}")
@@ -425,27 +436,12 @@ def buffer_runs(setup, tap_level, kicks=KICKS):
 
 def buffer_noise(setup, tap_level, table, times):
     """Short-circuit noise current into each buffer node at the given instants of a REF edge, A^2/Hz by frequency."""
-    from .bench import wrdata_block
     levels = [{node: float(np.interp(time, table["time"], table[f"v({net})"])) for node, net in BUFFER_NODES.items()}
               | {"ref": float(np.interp(time, table["time"], table["v(ref)"]))} for time in times]
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "xsspd vdd 0 ref tap sclk vs vdc sspd",
-            f"vref ref 0 dc {levels[0]['ref']:.6f}", f"vtap tap 0 dc {tap_level:.6f}"]
-    for node, net in BUFFER_NODES.items():
-        body += [f"rprobe_{node} {net} {node}_held 1 noisy=0", f"vheld_{node} {node}_held 0 dc {levels[0][node]:.6f} ac 1"]
-    body.append(".control")
-    for index, level in enumerate(levels):
-        body += [f"alter vref dc = {level['ref']:.6f}"] + [f"alter vheld_{node} dc = {level[node]:.6f}" for node in BUFFER_NODES]
-        for node, net in BUFFER_NODES.items():
-            body += [f"noise v({net}, {node}_held) vheld_{node} dec 10 1e3 1e9", "setplot noise1"]
-            body += wrdata_block(f"buffer_noise_{index}_{node}.txt", ["onoise_spectrum"]) + ["destroy all"]
-    body.append(".endc")
-    setup.simulate("buffer_noise", "\n".join(body))
-    spectra = {node: [] for node in BUFFER_NODES}
-    for index in range(len(levels)):
-        for node in BUFFER_NODES:
-            found = measure.read_wrdata(setup.folder / f"buffer_noise_{index}_{node}.txt", ["frequency", "onoise_spectrum"])
-            spectra[node].append((found["frequency"], found["onoise_spectrum"] ** 2))
-    return spectra
+            f"vref ref 0 dc {levels[0]['ref']:.6f}", f"vtap tap 0 dc {tap_level:.6f}"] + held_probes(BUFFER_NODES, levels[0])
+    sources = {node: f"vheld_{node}" for node in BUFFER_NODES} | {"ref": "vref"}
+    return held_noise(setup, "buffer_noise", body, BUFFER_NODES, levels, sources)
 
 
 def reference_buffer_time_noise(setup, tap_level, reference_hz, frequencies):
