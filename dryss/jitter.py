@@ -254,7 +254,7 @@ def held_noise(setup, name, body, nodes, levels, sources):
 
 
 def read_at(frequencies, spectrum, frequency):
-    return float(np.exp(np.interp(np.log(frequency), np.log(frequencies), np.log(spectrum))))
+    return float(spectrum_on(np.array([frequency]), frequencies, spectrum)[0])
 
 
 def spectrum_on(frequencies, table_frequencies, spectrum):

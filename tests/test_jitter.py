@@ -6,7 +6,6 @@ import pytest
 
 from dryss import corners, jitter, measure, spice
 
-BOLTZMANN = 1.380649e-23
 VDD = 1.8
 
 # A plain three-stage ring of kit inverters with 20 fF on each node, about 1.66 GHz at tt.
@@ -80,7 +79,7 @@ def test_probe_reads_a_resistor(tmp_path):
             "wrdata probe.txt onoise_spectrum", ".endc"]
     spice.run(tmp_path, "probe", "\n".join(body))
     table = measure.read_wrdata(tmp_path / "probe.txt", ["frequency", "onoise_spectrum"])
-    assert np.allclose(table["onoise_spectrum"] ** 2, 4 * BOLTZMANN * 300.15 / 1e4, rtol=0.01)
+    assert np.allclose(table["onoise_spectrum"] ** 2, 4 * jitter.BOLTZMANN * 300.15 / 1e4, rtol=0.01)
 
 
 @needs_ngspice
