@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
 # Arguments are refused before anything runs.
-ifneq ($(filter loop tuning settle blocks unit model,$(MAKECMDGOALS)),)
+ifneq ($(filter loop tuning settle blocks sampling unit model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
 endif
@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks tuning settle jitter model logic cases trim-tables test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks sampling tuning settle jitter model logic cases trim-tables test pytest signoff clean
 
 all: netlists
 
@@ -65,6 +65,9 @@ blocks: setup netlists
 	$(PYTHON) -m dryss.bench blocks --corner $(CORNER)
 	@echo "fitted parameters: build/blocks/$(CORNER)/parameters.json"
 
+sampling: setup netlists
+	$(PYTHON) -m dryss.bench sampling --corner $(CORNER)
+
 # MODEL AND LOGIC
 # The model reads the corner's last blocks run, or else the committed parameter set of that corner.
 PARAMETERS ?= $(firstword $(wildcard build/blocks/$(CORNER)/parameters.json) tests/cases/parameters_$(CORNER).json)
@@ -75,15 +78,18 @@ model: setup
 logic: setup
 	$(PYTHON) -m dryss.logic
 
-# The logic bench's plants, copied from the blocks runs at every corner.
+# The logic bench's plants, copied from the blocks runs at every corner to tests/cases/parameters_CORNER.json, and
+# the jitter bench's open-loop source spectra at ss, copied to tests/cases/jitter_sources_ss.csv for make model.
 cases:
+	@test -f build/jitter/ss/jitter_sources.csv || { echo "no build/jitter/ss/jitter_sources.csv: run make jitter"; exit 1; }
 	@for corner in tt ss ff; do \
 	  test -f build/blocks/$$corner/parameters.json || { echo "no build/blocks/$$corner/parameters.json: run make blocks CORNER=$$corner"; exit 1; }; \
 	  cp build/blocks/$$corner/parameters.json tests/cases/parameters_$$corner.json; done
+	@cp build/jitter/ss/jitter_sources.csv tests/cases/jitter_sources_ss.csv
 
 # The trim rule's tables in Python and SystemVerilog, from every corner's parameters.
 trim-tables: setup
-	$(PYTHON) -m dryss.trim --write-tables tests/cases/parameters_tt.json tests/cases/parameters_ss.json tests/cases/parameters_ff.json
+	$(PYTHON) -m dryss.trim_tables --write-tables tests/cases/parameters_tt.json tests/cases/parameters_ss.json tests/cases/parameters_ff.json
 
 # TESTS
 pytest: setup

@@ -1,11 +1,14 @@
 import math
+import os
 import re
 import sys
 
 import numpy as np
 
-from . import measure, model
+from . import corners, measure, model
+from .decks import OSCILLATOR_SHUNT_OPTION, ROOT, TRANSIENT_OPTIONS, bit_sources, wrdata_block
 from .parameters import Parameters
+from .phase_noise import GROUPS, PASSES, combine, through_loop, write_sources
 
 BOLTZMANN = 1.380649e-23
 CORNER = "ss"
@@ -20,7 +23,7 @@ NOISE_PHASES = 24  # bias points of the cycle for .noise
 WHITE_HZ = 1e8  # where each noise spectrum is read for its white level
 OFFSET_LOW_HZ, OFFSET_HIGH_HZ = 1e4, 25e6
 RING_NODES = ("r1", "r2", "r3")
-GROUPS = ("ring", "tap", "bias", "sampler", "sscp", "filter", "reference")
+SOURCES_COMMAND = "python3 -m dryss.bench jitter --corner ss"
 
 
 class JitterError(ValueError):
@@ -107,26 +110,6 @@ def crossing_time_noise(sensitivity, white, rest, period, reference_hz, frequenc
 
 # LOOP
 
-def transfers(loop, frequencies):
-    """H (reference to ring phase) and 1 - H (ring's own phase to output) on the model's sampled loop."""
-    response = loop.response(frequencies)
-    return np.abs(response) ** 2, np.abs(1 - response) ** 2
-
-
-def integrate(frequencies, spectrum):
-    return float(np.trapezoid(spectrum, frequencies))
-
-
-def combine(sources, frequencies, ring_hz):
-    """rms jitter in ps and each group's share, from output phase spectra in ring rad^2/Hz."""
-    variances = {name: integrate(frequencies, spectrum) for name, spectrum in sources.items()}
-    total = sum(variances.values())
-    if not total > 0:
-        raise JitterError("the integrated phase noise is not positive")
-    rms_ps = math.sqrt(total) / (2 * math.pi * ring_hz) * 1e12
-    return rms_ps, {name: variance / total for name, variance in variances.items()}
-
-
 def loop_for(parameters_path):
     parameters = Parameters.load(parameters_path)
     codes = model.loop_at(parameters, N_VALUE)
@@ -153,7 +136,6 @@ def write_spectra(path, frequencies, sources):
 def ring_deck(setup, band, vctrl):
     """The vco with what loads its ring, CK and TAP: the sampler and the pfd held still with REF and DIV low, the
     dcc, and the divider's two input stages as kit devices (the counters behind them load nothing that the ring sees)."""
-    from .bench import bit_sources
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco",
@@ -188,7 +170,6 @@ KICKED = {"r1": "xvco.r1", "r2": "xvco.r2", "r3": "xvco.r3", "tap": "tap"}
 
 def kicked_runs(setup, band, vctrl, guess_hz):
     """Two transients with kicks of opposite sign taking turns on the ring nodes and the tap, at 200 steps a cycle."""
-    from .bench import TRANSIENT_OPTIONS, OSCILLATOR_SHUNT_OPTION, wrdata_block
     period = 1 / guess_hz
     plan = kick_times(6e-9, period, list(KICKED))
     stop = plan[-1][1] + (SPACING + 1) * period
@@ -218,7 +199,6 @@ def bias_points(table, ring_edges, period, vdd, phases=NOISE_PHASES, before=6e-9
 def forced_ring_noise(setup, band, vctrl, points):
     """Short-circuit noise current into each ring node and the tap at each bias point, with PB and NB held by ideal
     sources so that the bias chain's own noise is left to its own deck."""
-    from .bench import bit_sources
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f}"]
@@ -236,7 +216,6 @@ def held_probes(nodes, levels):
 def held_noise(setup, name, body, nodes, levels, sources):
     """Noise current into each held node (A^2/Hz by frequency) at each set of levels, the sources set to them in turn.
     The default solver serves, since KLU breaks .noise."""
-    from .bench import wrdata_block
     body = body + [".control"]
     for index, level in enumerate(levels):
         body += [f"alter {source} dc = {level[key]:.6f}" for key, source in sources.items()]
@@ -266,7 +245,6 @@ def bias_chain_noise(setup, band, vctrl, point):
     """Noise of the bias chain (reference, floor mirror, V-to-I and PB diode) referred to VCTRL, V^2/Hz, read at PB
     with the ring held at one bias point. The NB diode and its mirror are left out: their noise is not seen at PB, and
     adding NB's output would count PB's share twice."""
-    from .bench import bit_sources
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f} ac 1"]
@@ -286,7 +264,6 @@ def sampler_noise(setup, tap_level):
 
 def sscp_noise(setup, vctrl, level, trim_code):
     """Output current noise of the conducting sscp into VCTRL held through a noiseless probe, A^2/Hz, with VS on VDC."""
-    from .bench import bit_sources
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xsscp vdd 0 nbias vs vdc pulse en trim4 trim3 trim2 trim1 trim0 vctrl sscp",
@@ -298,7 +275,6 @@ def sscp_noise(setup, vctrl, level, trim_code):
 
 def noise_spectrum(setup, name, body, analysis, vector):
     """One .noise analysis of a deck, and the squared spectrum it gives (V^2/Hz, or A^2/Hz through a 1 Ohm probe)."""
-    from .bench import wrdata_block
     body = body + [".control", analysis, "setplot noise1"] + wrdata_block(f"{name}.txt", [vector]) + [".endc"]
     setup.simulate(name, "\n".join(body))
     table = measure.read_wrdata(setup.folder / f"{name}.txt", ["frequency", vector])
@@ -316,7 +292,9 @@ def measure_line(log, name):
 
 def estimate(setup, parameters_path, temperature_c):
     """rms jitter from 10 kHz to 25 MHz at 1.2 GHz and N = 24, a model estimate from .noise and the impulse
-    sensitivity function, with the loop's transfer from the fitted parameters at parameters_path."""
+    sensitivity function, with the loop's transfer from the fitted parameters at parameters_path.
+
+    Returns the figures, the offsets, each group's output phase noise in lock, and each group's open-loop spectrum."""
     vdd = setup.vdd
     kelvin = temperature_c + 273.15
     parameters, codes, loop = loop_for(parameters_path)
@@ -384,10 +362,9 @@ def estimate(setup, parameters_path, temperature_c):
     reference = reference_buffer_time_noise(setup, tap_level, parameters.reference_hz, frequencies) * (2 * math.pi * ring_hz) ** 2
 
     # THROUGH THE LOOP
-    low_pass, high_pass = transfers(loop, frequencies)
-    sources = {"ring": ring * high_pass, "tap": tap_phase * low_pass, "bias": bias * high_pass,
-               "sampler": sampler * low_pass, "sscp": sscp * low_pass, "filter": resistor * high_pass,
-               "reference": reference * low_pass}
+    open_loop = {"ring": ring, "tap": tap_phase, "bias": bias, "sampler": sampler, "sscp": sscp, "filter": resistor,
+                 "reference": reference}
+    sources = through_loop(open_loop, PASSES, loop, frequencies)
     rms_ps, shares = combine(sources, frequencies, ring_hz)
     found = {"rms_ps": rms_ps, "ring_hz": ring_hz, "band": band, "vctrl_v": vctrl,
              "ring_isf_rms": float(np.mean([np.sqrt(np.mean(gammas[node] ** 2)) for node in RING_NODES])),
@@ -396,7 +373,7 @@ def estimate(setup, parameters_path, temperature_c):
              "vco_free_dbc_1mhz": 10 * math.log10(float(np.interp(1e6, frequencies, ring + bias)) / 2)}
     found |= {f"share_{name}_pct": share * 100 for name, share in shares.items()}
     found |= {f"alone_{name}_ps": math.sqrt(share) * rms_ps for name, share in shares.items()}
-    return found, frequencies, sources
+    return found, frequencies, sources, open_loop
 
 
 # REFERENCE BUFFER
@@ -410,8 +387,6 @@ BUFFER_STEP = 2e-12
 def buffer_runs(setup, tap_level, kicks=KICKS):
     """SCLK's rising crossing against kicks of both signs on the sampler's clock buffer, one kick after each REF edge,
     with REF driven through 50 Ohm with 200 ps edges as in the loop decks. The nodes take turns."""
-    from .bench import wrdata_block
-    vdd = setup.vdd
     plan = []
     for index in range(kicks * len(BUFFER_NODES)):
         node = list(BUFFER_NODES)[index % len(BUFFER_NODES)]
@@ -474,3 +449,18 @@ def reference_buffer_time_noise(setup, tap_level, reference_hz, frequencies):
         slow = (width * np.mean(sensitivity[:, None] * np.sqrt(rest), axis=0)) ** 2
         total += 2 * variance / reference_hz + slow
     return total
+
+
+# BENCH
+
+def run(setup):
+    """The jitter row is the specification's at the slow corner only, so other corners print no estimate."""
+    if setup.corner != CORNER:
+        print(f"{setup.corner}: no jitter estimate, its row is judged at {CORNER} only", file=sys.stderr)
+        return {}
+    temperature = float(os.environ.get("SIGNOFF_TEMP", corners.corner(setup.corner)["temp"]))
+    parameters_path = ROOT / "tests" / "cases" / f"parameters_{setup.corner}.json"
+    found, frequencies, sources, open_loop = estimate(setup, parameters_path, temperature)
+    write_spectra(setup.folder / "phase_noise.csv", frequencies, sources)
+    write_sources(setup.folder / "jitter_sources.csv", frequencies, open_loop, found["ring_hz"], SOURCES_COMMAND)
+    return found

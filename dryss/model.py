@@ -11,14 +11,12 @@ from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
 from . import trim
-from .parameters import PRESETS, WINDOW, ParameterError, Parameters
+from .phase_noise import PhaseNoiseError, loop_jitter, read_sources
+from .parameters import N_VALUES, PRESETS, SEARCH_CYCLES, TRIM_CYCLES, WINDOW, ParameterError, Parameters
 
-N_VALUES = range(12, 25)
 BANDWIDTH_MIN_HZ = 1.5e6
 BANDWIDTH_MAX_HZ = 4.0e6
 PEAKING_MAX_DB = 1.5
-SEARCH_CYCLES = 64  # band search count
-TRIM_CYCLES = 256  # trim count
 DEFAULT_PARAMETERS = Path(__file__).resolve().parent.parent / "build" / "blocks" / "tt" / "parameters.json"
 
 
@@ -29,7 +27,13 @@ class ModelError(ValueError):
 # DETECTOR
 
 def detector_gain(parameters, n_value, m_value, trim_code):
-    """Kpd = Gm x gain(TRIM) x dV/dphi(N) x M/N, in A per radian of ring phase (average over a reference period)."""
+    """Kpd in A per radian of ring phase (average over a reference period), from the charge per pulse measured end to
+    end at N = 12 and 24, scaled by M and by the trim's output ratio."""
+    return parameters.detector_unit(n_value) * parameters.sscp_code_gain[trim_code] * m_value
+
+
+def product_gain(parameters, n_value, m_value, trim_code):
+    """The cross-check Gm x gain(TRIM) x dV/dphi(N) x M/N, with the hold node's slope at the sampling instant."""
     gain = parameters.sscp_gm_s * parameters.sscp_code_gain[trim_code]
     return gain * parameters.dvdphi(n_value) * m_value / n_value
 
@@ -87,10 +91,12 @@ class SampledLoop:
     """The loop as a discrete-time system sampled at the reference edges.
 
     State x = [VCTRL, C1 node, ring phase] in deviations from lock (with C2 = 0 the VCTRL node drops out). Between
-    samples the filter and the ring phase evolve exactly (x' = A x). At each sample the pump delivers the charge
-    Q = Kpd x Tref x (phi_ref - phi_ring) as one packet, delay_s after the sample. The transfer used for bandwidth
-    and peaking is the ring phase at the sampling instants over the reference phase (both in ring radians),
-    H(z) = c (zI - Phi + g Gamma c)^-1 g Gamma with g = Kpd Tref, evaluated on z = exp(j w Tref) up to fref/2.
+    samples the filter and the ring phase evolve exactly (x' = A x). The pump delivers the charge
+    Q = Kpd x Tref x sum_j w_j e_(k-j) as one packet, delay_s after the sample, with e = phi_ref - phi_ring and the
+    weights w measured on the detector, because the transfer gate and the sscp carry part of each error into the next
+    pulses. The closed loop's state is [x_k, e_(k-1), ..., e_(k-J)]. The transfer used for bandwidth and peaking is the
+    ring phase at the sampling instants over the reference phase (both in ring radians), evaluated on
+    z = exp(j w Tref) up to fref/2.
     """
 
     kpd: float  # A/rad
@@ -101,6 +107,7 @@ class SampledLoop:
     delay_s: float
     reference_hz: float
     ring_hz: float
+    weights: tuple = (1.0,)  # share of each pulse's charge that the error at this sample and the ones before carry
 
     @property
     def period(self):
@@ -127,10 +134,23 @@ class SampledLoop:
         return a, phi, gamma, readout
 
     def closed(self):
-        """Closed-loop state matrix and input vector, reference phase to next state."""
+        """Closed-loop state matrix, input vector and read-out on the state [x_k, e_(k-1), ..., e_(k-J)], reference
+        phase to next state."""
+        weights = np.asarray(self.weights, dtype=float)
+        if weights.ndim != 1 or not len(weights) or not np.isfinite(weights).all() or abs(weights.sum() - 1) > 1e-9:
+            raise ModelError(f"the detector's weights {tuple(weights)} must be finite and sum to 1")
         _, phi, gamma, readout = self.matrices()
-        g = self.kpd * self.period
-        return phi - g * np.outer(gamma, readout), g * gamma, readout
+        g, size, memory = self.kpd * self.period, len(gamma), len(weights) - 1
+        # The charge's weight on each state, the error e_k = r_k - c x_k first.
+        charge = np.concatenate([-weights[0] * readout, weights[1:]])
+        matrix = np.zeros((size + memory, size + memory))
+        matrix[:size, :size] = phi
+        matrix[:size] += g * np.outer(gamma, charge)
+        if memory:
+            matrix[size, :size] = -readout
+            matrix[size + 1:, size:size + memory - 1] = np.eye(memory - 1)
+        vector = np.concatenate([g * weights[0] * gamma, [1.0] if memory else [], np.zeros(max(memory - 1, 0))])
+        return matrix, vector, np.concatenate([readout, np.zeros(memory)])
 
     def system(self):
         """The closed loop as a discrete-time state-space system, reference phase in, ring phase out."""
@@ -175,19 +195,18 @@ class SampledLoop:
 
     def step(self, step_s, residual_ppm, cycles):
         """Output edge minus reference edge (s) at each sample after the reference moves step_s later."""
-        _, phi, gamma, readout = self.matrices()
-        g = self.kpd * self.period
+        matrix, vector, readout = self.closed()
         omega = 2 * math.pi * self.ring_hz
         reference = -omega * step_s
-        state = np.zeros(len(gamma))
-        # The open-loop residual leaves both filter nodes at the same offset from the lock point.
+        state = np.zeros(len(vector))
+        # A frequency offset leaves both filter nodes at the same offset from the lock point. The detector's memory
+        # starts on the lock point, as VS does.
         offset = residual_ppm * 1e-6 * self.ring_hz / self.kvco_hz_per_v
-        state[:-1] = offset
+        state[:len(state) - len(self.weights)] = offset
         errors = []
         for _ in range(cycles):
-            error = reference - readout @ state
-            errors.append(error / omega)
-            state = phi @ state + gamma * g * error
+            errors.append((reference - readout @ state) / omega)
+            state = matrix @ state + vector * reference
         return np.array(errors)
 
 
@@ -197,7 +216,7 @@ def sampled_loop(parameters, n_value, band, m_value, trim_code):
     return SampledLoop(kpd=detector_gain(parameters, n_value, m_value, trim_code), kvco_hz_per_v=kvco,
                        resistance=parameters.filter_r_ohm, c1=parameters.filter_c1_f, c2=parameters.filter_c2_f,
                        delay_s=loop_delay(parameters, n_value, m_value), reference_hz=parameters.reference_hz,
-                       ring_hz=ring_hz)
+                       ring_hz=ring_hz, weights=parameters.weights(n_value))
 
 
 # LOGIC'S CHOICES
@@ -373,6 +392,9 @@ def main(arguments=None):
     choice.add_argument("--n", type=int)
     choice.add_argument("--sweep", action="store_true", help="every N from 12 to 24, no lock time")
     parser.add_argument("--parameters", default=DEFAULT_PARAMETERS)
+    root = Path(__file__).resolve().parent.parent
+    parser.add_argument("--jitter-sources", default=root / "tests" / "cases" / "jitter_sources_ss.csv",
+                        help="the jitter bench's open-loop source spectra at ss, copied by make cases")
     options = parser.parse_args(arguments)
     if not options.sweep and options.n not in N_VALUES:
         parser.error(f"N = {options.n} is outside 12 to 24")
@@ -383,8 +405,14 @@ def main(arguments=None):
             print_sweep(parameters)
             return 0
         found = loop_at(parameters, options.n)
+        loop = sampled_loop(parameters, options.n, found["band"], found["m"], found["trim"])
+        sources = read_sources(options.jitter_sources)
+        jitter_ps, shares = loop_jitter(sources, loop, loop.ring_hz)
     except (ParameterError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
+        return 2
+    except PhaseNoiseError as error:
+        print(f"model: no jitter estimate, {error} (run make jitter, then make cases)", file=sys.stderr)
         return 2
 
     print(f"band = {found['band']}" + (" (after a retry)" if found["retried"] else ""))
@@ -394,7 +422,11 @@ def main(arguments=None):
     print(f"kvco_mhz_per_v = {found['kvco_hz_per_v'] / 1e6:.1f}")
     print(f"bandwidth_mhz = {found['bandwidth_hz'] / 1e6:.3f}")
     print(f"peaking_db = {found['peaking_db']:.3f}")
-    print("jitter: not run, the jitter bench is not built")
+    print(f"jitter_ps = {jitter_ps:.2f}")
+    print(f"jitter: model estimate from the jitter bench's source spectra at ss (schematic), scaled to {options.n} x "
+          f"{parameters.reference_hz / 1e6:g} MHz, through this loop")
+    for name, share in shares.items():
+        print(f"jitter_share_{name}_pct = {share * 100:.1f}")
     from .logic import NoLock
 
     try:

@@ -7,7 +7,7 @@ import pytest
 
 from dryss import model, trim
 from dryss.model import ModelError, SampledLoop, filter_impedance, step_error_pct
-from dryss.parameters import ParameterError, Parameters
+from dryss.parameters import Band, ParameterError, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "tests" / "cases" / "parameters_tt.json"
@@ -127,6 +127,39 @@ def test_fast_ring_leads():
     assert abs(errors[-1]) < 0.02 * abs(np.min(errors))
 
 
+# DETECTOR WEIGHTS
+
+def test_weights_delay_the_correction():
+    # With every weight on the previous sample, the first pulse after the step carries nothing.
+    plain = fast_loop(reference_hz=50e6, c2=2e-12, delay_s=3e-9)
+    late = SampledLoop(**(vars(plain) | {"weights": (0.0, 1.0)}))
+    assert late.step(20e-12, 0.0, 3)[1] == pytest.approx(-20e-12, rel=1e-9)
+    shared = SampledLoop(**(vars(plain) | {"weights": (0.3, 0.7)}))
+    scaled = SampledLoop(**(vars(plain) | {"kpd": 0.3 * KPD}))
+    assert shared.step(20e-12, 0.0, 2)[1] == pytest.approx(scaled.step(20e-12, 0.0, 2)[1], rel=1e-9)
+
+
+def test_single_weight_is_the_plain_loop():
+    plain = fast_loop(reference_hz=50e6, c2=2e-12, delay_s=3e-9)
+    single = SampledLoop(**(vars(plain) | {"weights": (1.0,)}))
+    padded = SampledLoop(**(vars(plain) | {"weights": (1.0, 0.0, 0.0)}))
+    assert np.allclose(single.step(20e-12, 30.0, 50), plain.step(20e-12, 30.0, 50))
+    assert np.allclose(padded.step(20e-12, 30.0, 50), plain.step(20e-12, 30.0, 50), rtol=1e-9, atol=1e-20)
+    assert padded.bandwidth_and_peaking() == pytest.approx(plain.bandwidth_and_peaking(), rel=1e-6)
+
+
+def test_delayed_weights_add_peaking():
+    plain = SampledLoop(**(vars(fast_loop(reference_hz=50e6, c2=2e-12, delay_s=3e-9)) | {"kpd": 1e-6}))
+    late = SampledLoop(**(vars(plain) | {"weights": (0.1, 0.5, 0.4)}))
+    assert late.bandwidth_and_peaking()[1] > plain.bandwidth_and_peaking()[1]
+    assert abs(late.step(20e-12, 0.0, 400)[-1]) < 0.02 * 20e-12
+
+
+def test_weights_not_summing_to_one_fail():
+    with pytest.raises(ModelError):
+        SampledLoop(**(vars(fast_loop(reference_hz=50e6)) | {"weights": (0.5, 0.4)})).closed()
+
+
 def test_step_error_pct():
     model_errors = np.linspace(-20e-12, 0, 50)
     # The transistor run settles 70 ps off and strays 2 ps at sample 5.
@@ -184,3 +217,17 @@ def test_garbled_parameter_file(tmp_path):
     with pytest.raises(ParameterError):
         Parameters.load(short)
     assert model.main(["--n", "12", "--parameters", str(garbled)]) != 0
+
+
+# MEASURED DETECTOR
+
+def test_detector_gain_scales_the_measured_charge():
+    data = json.loads(TYPICAL.read_text())
+    data["sscp_code_gain"] = [code / 16 for code in range(32)]
+    data["detector"] = {"12": {"kpd_a_per_rad": 1.2e-6, "weights": [0.2, 0.8], "m": 4, "trim": 16},
+                        "24": {"kpd_a_per_rad": 0.8e-6, "weights": [0.4, 0.6], "m": 2, "trim": 16}}
+    parameters = Parameters(**(data | {"bands": [Band(**band) for band in data["bands"]]}))
+    # 0.3 uA/rad per unit at N = 12 and 0.4 at 24, so 0.35 at 18; TRIM 8 is half of code 16.
+    assert model.detector_gain(parameters, 18, 3, 8) == pytest.approx(0.35e-6 * 0.5 * 3)
+    assert parameters.weights(18) == pytest.approx((0.3, 0.7))
+    assert model.sampled_loop(parameters, 24, 0, 2, 16).weights == pytest.approx((0.4, 0.6))

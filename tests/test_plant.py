@@ -15,6 +15,7 @@ def flat_parameters(f_a=1.0e9, f_mid=1.2e9, f_b=1.4e9, lock_offset_s=150e-12):
     return Parameters(
         corner="tt", vdd=VDD, bands=[Band(code, f_a, f_mid, f_b) for code in range(16)], sscp_gm_s=5e-6,
         sscp_code_gain=[code / 16 for code in range(32)], dvdphi_v_per_rad={"12": 0.5, "24": 0.5},
+        detector={n: {"kpd_a_per_rad": 2e-7, "weights": [0.5, 0.5], "m": 4, "trim": 16} for n in ("12", "24")},
         filter_r_ohm=8000.0, filter_c1_f=120e-12, filter_c2_f=2e-12, sample_delay_s=5e-10,
         helper_current_a=1e-4, window_periods={"12": 0.25, "24": 0.25}, lock_offset_s=lock_offset_s)
 

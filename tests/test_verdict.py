@@ -1,4 +1,4 @@
-from dryss.bench import verdict
+from dryss.loop import verdict
 
 MET = {"phase_pp_ps": 3.2, "frequency_error_ppm": 4.0, "spur_dbc": -50.0, "power_mw": 7.0}
 

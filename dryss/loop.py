@@ -1,0 +1,245 @@
+import math
+import sys
+import tomllib
+
+import numpy as np
+
+from . import measure, model, spice, trim
+from .decks import (ROOT, STEP_PS, SHUNT_OPTION, TRANSIENT_OPTIONS, BenchError, bank_states, bank_vectors,
+                    bit_sources, choose_band, crossing_lead, edges, filter_values, held_sample, oscillator_frequencies,
+                    tap_average, wrdata_block)
+from .parameters import PRESETS, REFERENCE_HZ, WINDOW, Parameters
+
+CLOSED_LOOP_S = 1.0e-6
+OPEN_LOOP_RUNS = 4
+OPEN_LOOP_PPM = 50
+SETTLED_CYCLES = 40
+REFERENCE_DELAY = 15e-9  # first reference edge of the open-loop runs
+OPEN_WINDOWS = (25e-9, 45e-9, 65e-9)  # two reference periods, read once the ring has settled
+FIRST_EDGE_AFTER = 10e-9  # the placement reads the first sampling edge after this
+
+
+def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, name, m_value, trim_value, states=(),
+              extra=()):
+    """The whole core at one set of codes, started from VCTRL, VDC and the bank's state, with the pumps on only when
+    closed."""
+    vdd = setup.vdd
+    frequency = n_value * REFERENCE_HZ
+    step = spice.maxstep(frequency)
+    half = 0.5 / REFERENCE_HZ
+    body = [setup.includes(), "vvdd vdd 0 {vdd}",
+            f"vrefsource refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
+            "rref refsource ref 50",
+            "ven_bias en_bias 0 dc {vdd}", "ven_helper en_helper 0 dc 0", "ven_dcc en_dcc 0 dc {vdd}",
+            "vpreset preset 0 dc 0", "vpsel1 psel1 0 dc 0", "vpsel0 psel0 0 dc 0",
+            # Enables get real edges, as the logic will drive them.
+            "vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
+            ("ven_sscp en_sscp 0 pwl(0 0 4n 0 4.1n {vdd})" if closed else "ven_sscp en_sscp 0 dc 0")]
+    body += bit_sources("band", band, 4, vdd) + bit_sources("n", n_value, 5, vdd)
+    body += bit_sources("m", m_value, 3, vdd) + bit_sources("trim", trim_value, 5, vdd)
+    body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
+             "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
+    # With the pumps off, VCTRL is held by a source. The disabled sscp's dump buffer has its gate on VCTRL, and its
+    # source follows VS as the open-loop phase slips, which left VCTRL up to 0.2 mV high and the ring about 100 ppm
+    # fast for tens of nanoseconds (ring_start note).
+    if not closed:
+        body.append(f"vhold xdut.vctrl 0 dc {vctrl:.6f}")
+    body += [(f".ic v(xdut.vctrl)={vctrl:.6f} " if closed else ".ic ") + f"v(xdut.xfilter.nc1)={vctrl:.6f}"
+             + (f" v(xdut.vdc)={vdc:.6f}" if vdc else ""),
+             setup.ring_start("xdut.", vdc), *states, TRANSIENT_OPTIONS, SHUNT_OPTION, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             ".control", *spice.run_in_parts(stop, 10 if closed else 1), "rusage all"]
+    vectors = ["v(xdut.ck)", "v(xdut.sclk)", "v(xdut.tap)", "v(xdut.vdc)", setup.held, "v(xdut.vctrl)", "v(spine_far)", "i(vvdd)",
+               "v(xdut.pulse)"]
+    if "pfd" not in setup.behavioural:
+        vectors += ["v(div)", "v(xdut.xpfd.refq)"]
+    vectors += list(extra)
+    body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
+    setup.simulate(name, "\n".join(body), initial_conditions=True)
+    return measure.read_wrdata(setup.folder / f"{name}.txt", ["time"] + vectors)
+
+
+def open_loop_frequency(setup, table, windows):
+    """Frequency over two whole reference periods, and the drift from the first to the second in ppm.
+
+    Each window holds one reference edge at the same place, because every sampling edge moves the ring briefly."""
+    rising = edges(table, "v(xdut.ck)", setup.vdd)
+    begin, middle, end = windows
+    whole, first, second = (measure.frequency(rising[(rising >= a) & (rising <= b)])
+                            for a, b in ((begin, end), (begin, middle), (middle, end)))
+    return whole, (second - first) / whole * 1e6
+
+
+def trim_codes(setup, band, n_value, target):
+    """M and TRIM as the logic's trim sets them: 256-cycle counts of DIV at presets a and b, then the trim rule."""
+    vdd = setup.vdd
+    levels = [WINDOW[0] * vdd + PRESETS[name] * (WINDOW[1] - WINDOW[0]) * vdd for name in ("a", "b")]
+    step, stop = spice.maxstep(1.3 * target), 3e-9 + 16 / target
+    low, high = oscillator_frequencies(setup, [(band, level) for level in levels], "trim", (step, stop))
+    counts = [int(256 * frequency / (n_value * REFERENCE_HZ)) for frequency in (low, high)]
+    try:
+        m_value, trim_value = trim.trim_rule(counts[1] - counts[0], n_value)
+    except trim.TrimFailure as error:
+        raise BenchError(f"the trim fails at band {band}: counts {counts[0]} and {counts[1]} ({error})") from error
+    chord = (high - low) / (levels[1] - levels[0])
+    return m_value, trim_value, {"trim_delta": counts[1] - counts[0], "kvco_chord_mhz_per_v": chord / 1e6}
+
+
+def loop(setup, n_value):
+    target = n_value * REFERENCE_HZ
+    vdd = setup.vdd
+    band, kvco, _ = choose_band(setup, target, vdd)
+    if kvco <= 0:
+        raise BenchError(f"the oscillator's gain at band {band} is {kvco / 1e6:.1f} MHz/V, not positive")
+    m_value, trim_value, trimmed = trim_codes(setup, band, n_value, target)
+
+    # OPEN LOOP
+    # The first run gives the bank's state and VDC to every later run. Each run waits out what remains of the start
+    # transient before the ring is read (ring_start note). The corrections by the secant go on until the ring is
+    # within 50 ppm, because the tail of a larger offset outlasts the closed run where Kvco sags near the window's top.
+    vctrl, vdc, states, history = PRESETS["mid"] * vdd, None, [], []
+    windows = OPEN_WINDOWS
+    for attempt in range(OPEN_LOOP_RUNS):
+        table = loop_deck(setup, n_value, band, vctrl, vdc, REFERENCE_DELAY, windows[-1], False, f"open{attempt}",
+                          m_value, trim_value, states, () if states else bank_vectors(band, "xdut."))
+        frequency, drift = open_loop_frequency(setup, table, windows)
+        print(f"{setup.corner}: open{attempt} at VCTRL {vctrl:.5f} V, {(frequency - target) / target * 1e6:+.1f} ppm, "
+              f"drift {drift:+.1f} ppm between its two reference periods", file=sys.stderr)
+        history.append((vctrl, frequency))
+        vdc = tap_average(table, windows[0])
+        if not states:
+            states = bank_states(table, band, windows[1], windows[2], "xdut.")
+        if abs(frequency - target) / target < OPEN_LOOP_PPM * 1e-6 or attempt == OPEN_LOOP_RUNS - 1:
+            break
+        if len(history) > 1:
+            (v0, f0), (v1, f1) = history[-2:]
+            if f1 != f0 and v1 != v0:
+                kvco = (f1 - f0) / (v1 - v0)
+        vctrl += (target - frequency) / kvco
+        if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
+            raise BenchError(f"band {band} needs VCTRL = {vctrl:.3f} V, outside the tuning window")
+    residual_ppm = (history[-1][1] - target) / target * 1e6
+
+    # REFERENCE PLACED ON THE LOCK POINT, THEN STEPPED
+    # The held sample moves more slowly with phase than the tap, so its own slope comes from two short runs with the
+    # first sampling edge on the tap's crossing of VDC and 20 ps after it.
+    start = FIRST_EDGE_AFTER
+    delay = REFERENCE_DELAY + crossing_lead(setup, table, vdc, target, start)
+    placed = [loop_deck(setup, n_value, band, vctrl, vdc, delay + shift, delay + 2e-9, False, f"place{index}",
+                        m_value, trim_value, states) for index, shift in enumerate((0.0, STEP_PS * 1e-12))]
+    held = [held_sample(setup, run, start) for run in placed]
+    slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
+    if slope <= 0:
+        raise BenchError(f"the held sample falls as the reference moves later ({slope * 1e-12 * 1e3:.3f} mV/ps)")
+    lock_delay = delay - (held[0] - vdc) / slope
+
+    # CLOSED LOOP
+    stop = 15e-9 + CLOSED_LOOP_S
+    table = loop_deck(setup, n_value, band, vctrl, vdc, lock_delay + STEP_PS * 1e-12, stop, True, "closed", m_value,
+                      trim_value, states)
+    applied = (held_sample(setup, table, start) - vdc) / slope
+    found = figures(setup, table, target, stop)
+    # The run's own frequency offset at its start: VCTRL at the start against where the loop settles it.
+    settled_vctrl = cycle_average(table, "v(xdut.vctrl)", stop - SETTLED_CYCLES / REFERENCE_HZ, stop)
+    start_ppm = (vctrl - settled_vctrl) * kvco / target * 1e6
+
+    # MODEL FROM THE SAME STEP AND START
+    # The detector's gain and weights are the blocks bench's, measured end to end at this corner and committed with
+    # the parameters, scaled to this run's M and TRIM. The filter, the local Kvco and the delay from the sample to the
+    # pump come from this run's own decks.
+    parameters = Parameters.load(ROOT / "tests" / "cases" / f"parameters_{setup.corner}.json")
+    kpd = model.detector_gain(parameters, n_value, m_value, trim_value)
+    resistance, c1, c2 = filter_values(setup)
+    errors = sampled_errors(setup, table, target, stop)
+    sampled_loop = model.SampledLoop(
+        kpd=kpd, kvco_hz_per_v=kvco, resistance=resistance, c1=c1, c2=c2,
+        delay_s=pulse_delay(setup, table, stop) + 0.5 * m_value / target, reference_hz=REFERENCE_HZ, ring_hz=target,
+        weights=parameters.weights(n_value))
+    predicted = sampled_loop.step(applied, start_ppm, len(errors))
+    np.savetxt(setup.folder / "model_phase_error_ps.txt", predicted * 1e12, fmt="%.4f")
+    found["step_error_pct"] = model.step_error_pct(predicted, errors, applied)
+    return found | {
+        "step_applied_ps": applied * 1e12, "held_slope_mv_per_ps": slope * 1e-12 * 1e3,
+        "kpd_ua_per_rad": kpd * 1e6, "first_share": parameters.weights(n_value)[0], "band": band, "kvco_mhz_per_v": kvco / 1e6, "vctrl_v": vctrl,
+        "open_loop_residual_ppm": residual_ppm, "open_loop_drift_ppm": drift, "closed_start_ppm": start_ppm,
+        "open_loop_runs": len(history),
+        "m": m_value, "trim": trim_value} | trimmed
+
+
+def cycle_average(table, vector, begin, end):
+    """Mean of a vector over [begin, end], by the trapezoid rule."""
+    time = table["time"]
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise BenchError(f"{vector} has fewer than two points between {begin:.4e} and {end:.4e} s")
+    return float(np.trapezoid(table[vector][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def sampled_errors(setup, table, target, stop):
+    """Phase error at every sampling edge of the closed run, output edge minus reference edge."""
+    rising = edges(table, "v(xdut.ck)", setup.vdd)
+    sampling = edges(table, "v(xdut.sclk)", setup.vdd)
+    return measure.phase_errors(sampling[(sampling > 15e-9) & (sampling < stop - 1 / target)], rising, 1 / target)
+
+
+def pulse_delay(setup, table, stop):
+    """Median time from a sampling edge to the start of the pump's conduction in the closed run."""
+    sampling = edges(table, "v(xdut.sclk)", setup.vdd)
+    pulses = edges(table, "v(xdut.pulse)", setup.vdd)
+    delays = [pulses[pulses > edge][0] - edge for edge in sampling if edge > 15e-9 and len(pulses[pulses > edge])]
+    if not delays:
+        raise BenchError("the closed run shows no PULSE after a sampling edge")
+    return float(np.median(delays))
+
+
+def figures(setup, table, target, stop):
+    vdd = setup.vdd
+    settled = stop - SETTLED_CYCLES / REFERENCE_HZ
+    rising = edges(table, "v(xdut.ck)", vdd)
+    sampling = edges(table, "v(xdut.sclk)", vdd)
+    window = rising[rising >= settled]
+    errors = measure.phase_errors(sampling[sampling >= settled + 1 / target], rising, 1 / target)
+    time, current = table["time"], table["i(vvdd)"]
+    last = time >= settled
+    power = -vdd * np.trapezoid(current[last], time[last]) / (time[last][-1] - time[last][0])
+    found = {}
+    if not {"pfd", "divider"} & setup.behavioural:
+        # The lock-point offset e0: DIV against the pfd's replica of the reference, wrapped to a ring period.
+        refq = edges(table, "v(xdut.xpfd.refq)", vdd)
+        divided = edges(table, "v(div)", vdd)
+        # Manual mode never ran the helper loop, so DIV may sit whole ring periods away from REFQ.
+        refq = refq[refq >= settled]
+        nearest = divided[np.clip(np.searchsorted(divided, refq), 0, len(divided) - 1)]
+        offset = np.mod(nearest - refq + 0.5 / target, 1 / target) - 0.5 / target
+        found["lock_offset_ps"] = float(np.mean(offset)) * 1e12
+    all_errors = sampled_errors(setup, table, target, stop)
+    np.savetxt(setup.folder / "phase_error_ps.txt", all_errors * 1e12, fmt="%.4f")
+    return {
+        "phase_pp_ps": measure.peak_to_peak(errors) * 1e12,
+        "frequency_error_ppm": abs(measure.frequency_error_ppm(window, target)),
+        "spur_dbc": measure.spur_dbc(window, REFERENCE_HZ),
+        "power_mw": power * 1e3,
+        "phase_first_ps": all_errors[0] * 1e12,
+    } | found
+
+
+def verdict(found, corner_name, bench="loop"):
+    """Lines that hold a standalone run's figures to the specification's rows at that corner."""
+    limits = tomllib.loads((ROOT / "signoff/dryss.limits.toml").read_text())
+    lines, met = [], {}
+    for row in limits["spec"]:
+        owner, _, figure = row["figure"].partition(".")
+        if owner != bench or row.get("stretch") or corner_name not in row.get("corners", [corner_name]):
+            continue
+        value = found.get(figure)
+        bounds = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
+        if value is None:
+            lines.append(f"{row['name']:24s} not measured by this run ({bounds})")
+            continue
+        met[row["name"]] = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+        lines.append(f"{row['name']:24s} {value:10.4g} {row.get('unit', ''):4s} {bounds:14s} {'met' if met[row['name']] else 'MISSED'}")
+    if not {"lock", "lock_frequency"} <= met.keys():
+        lines.append(f"locked at {corner_name}: no, the lock rows were not measured")
+    else:
+        locked = met["lock"] and met["lock_frequency"]
+        lines.append(f"locked at {corner_name}: {'yes' if locked else 'no'}, by the rows lock and lock_frequency")
+    return lines

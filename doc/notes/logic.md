@@ -31,7 +31,7 @@ write. Every output is a flip-flop decoded from the state, so none glitches when
 | SEARCH (2) | mid preset, BAND under test | 5 x (8 + 64 + 1) | TRIM_A, or NO_BAND on a count off by a factor of two |
 | TRIM_A (3) | preset a (PSEL 01) | 16 + 256 + 1 | TRIM_B |
 | TRIM_B (4) | preset b (PSEL 10) | 16 + 256 + 1 | TRIM_RULE |
-| TRIM_RULE (5) | preset b | 2 to 37 | RETRY |
+| TRIM_RULE (5) | preset b | 4 to 41 | RETRY |
 | RETRY (6) | preset b | 1 | TRIM_A on a retry, NO_BAND on a far band out of reach, else MID |
 | MID (7) | mid preset | 16 | ACQUIRE |
 | ACQUIRE (8) | presets released, helper and sscp on | up to 400 with HANDOVER | HANDOVER on INWIN, BIAS on time-out |
@@ -53,7 +53,9 @@ Without a retry the sequence takes about 1000 cycles to the release of the prese
   of dryss/trim.py to it with the tables of rtl/trim_table.svh. A delta outside 1 to 1023 or out of the codes' reach
   sets TRIM_FAIL and keeps the default M and TRIM.
 - Rule search. M runs from 1 to the cap for N and TRIM from 12 to 31, four TRIM codes a cycle, and a code replaces
-  the best so far only on a strictly smaller error, so the first found wins a tie exactly as in Python.
+  the best so far only on a strictly smaller error, so the first found wins a tie exactly as in Python. The products,
+  errors and compare are registered stages (see the trim rule's timing), so TRIM_RULE takes 5 x cap + 6 cycles, or 4
+  on TRIM_FAIL.
 - Band retry. The two trim counts are extrapolated to the window's edges, 3/14 of delta beyond each (presets at 0.15
   and 0.85 across the window), and compared with 256 at 14 times scale. Only a target outside that range steps the
   band one code toward it and trims once more, once a sequence and never past code 0 or 15. A far band whose target
@@ -158,15 +160,68 @@ them. The figures come from the RTL around the plant model (dryss/plant.py), not
 
 | corner | N = 12 lock time (us) | band, M, TRIM | N = 24 lock time (us) | band, M, TRIM |
 |---|---|---|---|---|
-| tt | 20.85 | 12, 2, 18 | 22.85 | 2, 2, 23 |
-| ss | 23.25 | 9, 3, 17 | 24.61 | 0, 3, 24 |
-| ff | 21.47 | 15, 1, 24 | 22.11 | 5, 2, 17 |
+| tt | 20.29 | 12, 2, 18 | 22.99 | 2, 2, 23 |
+| ss | 23.05 | 9, 3, 17 | 24.81 | 0, 3, 24 |
+| ff | 21.55 | 15, 1, 24 | 21.93 | 5, 2, 17 |
 
-Every case passed (27 of 27), in 50 s of CPU. The ff cold start at N = 12 takes the far-band path, since band 15 runs at
-710 MHz at mid (a count near 76) and reaches 446 MHz at the window's bottom. The same bench and trim table on the sets
-that tests/cases/ held before the vco's redesign also pass 27 of 27. Yosys elaborates the RTL through read_slang with no
-warnings, and `synth -top dryss_logic` maps it to about 4400 generic cells with 329 flip-flops. No flow or timing has
-been run.
+Every case passed (27 of 27), in 71 s of CPU. The ff cold start at N = 12 takes the far-band path, since band 15 runs at
+710 MHz at mid (a count near 76) and reaches 446 MHz at the window's bottom. With the trim rule as it was before its
+pipeline, the same bench and trim table on the sets that tests/cases/ held before the vco's redesign also passed 27 of
+27. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it to about 4950
+generic cells with 537 flip-flops. No flow has been run, and the timing below is from the mapped netlist alone.
+
+## Trim rule timing
+
+The rule used to form four lane products, their errors and a chain of four compares in one reference cycle. We now
+register each step, so no carry chain feeds another within a cycle.
+
+- Start. dryss_trim holds delta, TARGET and the cap for N.
+- Range check. The next cycle forms 23 x delta and 63 x cap x delta, and the one after compares them with 2 x TARGET.
+  A delta out of range ends there with TRIM_FAIL.
+- Search. Four TRIM codes a cycle go out in the Python order, M outer and TRIM inner. Their products, their errors
+  and the compare are three register stages, so the search ends three cycles after its last codes go out.
+- Compare. The four errors are compared with each other and with the best so far at once, not in a chain. A lane
+  beats an earlier lane only when strictly less and a later lane when no greater, so the first code found still wins
+  a tie.
+
+TRIM_RULE now lasts 4 cycles on TRIM_FAIL and 5 x cap + 6 otherwise (31 to 41), against 2 and 5 x cap + 2 before.
+
+Run. Yosys 0.69 reads rtl/ through read_slang, runs `synth -top dryss_logic`, then dfflibmap and abc with
+sky130_fd_sc_hd__ss_100C_1v60.lib (ss, 100 C, 1.60 V). OpenSTA 3.1.0 reads the mapped netlist with that Liberty file
+and times it with `create_clock -period 20` on REF and `set_timing_derate` of 1.05 late and 0.95 early, reported by
+`report_checks -path_delay max`. The clock is ideal and there are no wires, since nothing is placed. Before is the RTL
+of commit 5808b97, after is the same RTL with the pipelined rule.
+
+| result | before | after |
+|---|---|---|
+| worst path in dryss_trim | m_delta to best_error: 17 maj3 carries of the lane products, the error, the compare chain, the best-error mux | best_error to m: the four lanes' compare and the winner's mux |
+| its arrival, slack (ns) | 32.64, -12.82 | 14.06, +5.65 |
+| worst path in the logic | the path above | div_sync.q to far_band: Gray decode, count difference, search decision |
+| its arrival, slack (ns) | 32.64, -12.82 | 17.16, +2.53 |
+| worst hold slack (ns) | +0.65 | +0.65 |
+| cells, of which flip-flops | 3695, 329 | 4163, 537 |
+| area (um2) | 28496 | 35687 |
+
+Lock times from the cold starts of the same two runs (`make model` at each corner and N):
+
+| corner | N = 12 before (us) | N = 12 after (us) | N = 24 before (us) | N = 24 after (us) |
+|---|---|---|---|---|
+| tt | 20.99 | 20.29 | 22.79 | 22.99 |
+| ss | 23.29 | 23.05 | 24.55 | 24.81 |
+| ff | 21.47 | 21.55 | 22.05 | 21.93 |
+
+The four extra cycles of TRIM_RULE move the release of the presets by 80 ns, and the lock times move by up to 0.7 us
+either way. Every lock stays under 25 us against the 40 us limit.
+
+- Count path. With the trim fixed, the worst path is the band search's count. It runs from the synchronised Gray count
+  through its decode and count_now into far_band, no_band and the state. Its slack was -2.58 ns before and is +2.53 ns
+  after with that RTL unchanged, because abc maps the whole netlist afresh. Its margin therefore depends on the rest of
+  the netlist, and the path needs a register of its own before signoff. Registering the decoded count would cost one
+  cycle, which both snapshots of a count share.
+- Simulation. trim_rule_every_delta runs slower in Icarus, 44 s of CPU against 20 s before, since every lane's
+  registers and compares are evaluated each cycle. The whole bench took 71 s against 41 s.
+- Placement. These figures are a pre-placement estimate. They stand only until the OpenROAD flow times the routed
+  block, and that flow is not written yet.
 
 ## Failures found with the redesigned vco
 

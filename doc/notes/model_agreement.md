@@ -7,16 +7,21 @@ specification allows 20%.
 
 ## How the bench builds the model
 
-The loop bench measures every term again at the lock point instead of reading the blocks bench:
+Up to the third attempt the loop bench measured every term again at the lock point: the sscp at every trim code,
+the filter, dV/dphi read on the hold node late in the hold phase, Kvco as the secant of the last two open-loop
+runs, and the delay from the sampling edge to PULSE. The model started from the step the closed run saw and from the
+open-loop residual.
 
-- the sscp's output at every trim code, with VS at VDC plus and minus 50 mV (about 4 s of CPU),
-- R, C1 and C2 fitted to the loop filter's impedance from 1 kHz to 1 GHz,
-- dV/dphi from the two placement runs, read on the hold node late in the hold phase, where it carries what VS gives
-  the pump,
-- Kvco as the secant of the last two open-loop runs,
-- the delay from the sampling edge to the start of PULSE, median over the closed run, plus half of M ring periods.
+From the fourth attempt on:
 
-The model then starts from the step that the closed run saw (step_applied_ps) and the open-loop residual.
+- the detector's gain and its weights over the last five samples are the blocks bench's, measured end to end at the
+  corner (model note, Detector gain) and committed in tests/cases/, scaled to the loop run's M and TRIM,
+- R, C1 and C2 are fitted to the loop filter's impedance from 1 kHz to 1 GHz in the loop bench itself,
+- Kvco is the secant of the last two open-loop runs, and the delay is measured on the closed run, as before,
+- the model starts from the step the closed run saw and from the closed run's own frequency offset, VCTRL at its
+  start against its mean over the last 40 reference cycles (closed_start_ppm), not from the open-loop residual,
+- every run starts from the band bank's settled state, and the open-loop runs read the ring once settled
+  (ring_start note).
 
 ## Attempts
 
