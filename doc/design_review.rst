@@ -185,14 +185,14 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - The lock-point offset was read off lock, and the pfd's replica flip-flop sees SCLK's edge, not the tap's.
      - risks the helper handover
      - One matched starved stage in front of both flip-flops; e0 measured in lock at N = 12 and 24.
-     - project row lock_offset (at most 60 ps), blocks bench at N = 12 and 24
+     - project row lock_offset (at most 60 ps), sampling bench at N = 12 and 24
      - fixed; stage built in the divider and the pfd, its nfet 2.5 um in the second attempt; e0 at N = 24 and 12 is
        29 and 40 ps at tt, 29 and 54 ps at ss, 17 and 32 ps at ff (divider note)
    * - L8
      - DIV's retiming lands in the prescaler's unclean window at ss (estimate).
      - risks the handover at ss
      - Clock the prescaler from CK and print the retiming margin.
-     - project row retiming_margin (at least 100 ps), blocks bench at N = 12 and 24
+     - project row retiming_margin (at least 100 ps), sampling bench at N = 12 and 24
      - fixed; the prescaler runs on CK, and the least margin is 133, 195 and 100.2 ps at tt, ss and ff, set by the
        hold side; the operating point then needed the ring's first node forced high (operating_point note)
    * - L9
@@ -210,3 +210,62 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - fixed; a closed run of 1 us, and 1008, 999 and 1113 s of CPU at tt, ss and ff; the band step in its own
        bench and the tuning bench's coarse runs cut to the end bands; in CI the benches and the two faults that
        rerun them took 179 minutes of CPU together, and the jitter bench adds about 6 (loop_cpu_time note)
+
+The loop as it first locked at tt, ss and ff was reviewed from its netlists, notes, plots and the waveforms of one CI
+run (K1 to K8). K2, K3 and K8 concern the ring's bias and devices and its range at the crossings, and are not in this
+table yet.
+
+.. list-table:: Findings of the review of the loop at three corners
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - K1
+     - The model took the hold node's slope late in the hold phase as its detector gain, and the transistors' step
+       response fitted about 1.6 times that gain; the model also started from an open-loop residual averaged over
+       the ring's start.
+     - model_agreement, and the bandwidth and peaking rows that rest on the gain
+     - Measure the detector end to end as charge per pulse against the tap's phase, at N = 12 and 24, at the trim
+       rule's codes, at every corner, with the first cycle's share; the model, the trim tables and the loop's
+       comparison take it, and the model starts from the closed run's own offset.
+     - blocks bench (kpd beside the product), model_agreement at every corner
+     - K1_STATUS
+   * - K4
+     - The ring was still settling while the loop bench read it open-loop and while the closed run started:
+       about -900 ppm at 5 to 15 ns, still moving past 45 ns at ss.
+     - model_agreement and step_applied, and a fourth open-loop run at ss
+     - Find the node that settles, start every run from its settled state, read the ring once settled, print the
+       drift over the open-loop run's last two windows.
+     - loop bench's open-loop drift, step_applied and model_agreement at every corner
+     - K4_STATUS
+   * - K5
+     - `make model` printed a stale line and no jitter.
+     - the specification's `make model`
+     - The jitter bench's open-loop source spectra at ss committed in tests/cases/, scaled to N x 50 MHz and passed
+       through the model's loop at that N.
+     - tests/test_phase_noise.py (white source through a first-order loop, and a 1/f^2 source through its
+       high-pass), `make model`
+     - fixed; `make model N=12` prints 34.7 ps at tt, a model estimate from the ss spectra, and the model at ss and
+       N = 24 gives the jitter bench's own 46.3 ps
+   * - K6
+     - One 913-line bench script, and two import circles (bench and jitter, model and trim).
+     - readers and changes
+     - One module a bench, the deck helpers in a module that imports no bench, the N range and trim constants in
+       dryss/parameters.py, and the table generator apart from the rule.
+     - reading, once; the tuning and settle benches at tt before and after
+     - fixed; no module imports one that imports it back; after the split the tuning bench at tt read 0.363 to
+       1.835 GHz and 41.8% overlap and the settle bench 3.06 ppm and 1.671 GHz, the figures of before
+   * - K7
+     - The trim rule's four lanes made a 32.6 ns path in the 20 ns reference cycle at the slow Liberty corner
+       (slack -12.8 ns).
+     - flow_setup_slow, once the flow exists
+     - Register between the lane products, their errors and the compare, and compare the four lanes at once.
+     - one synthesis and timing run at the slow Liberty corner (logic note), until the flow times the routed block
+     - fixed before placement; the trim's worst path has +5.65 ns of slack and the whole logic's +2.53 ns, on the
+       band search's count path, which depends on how abc maps the rest (logic note); the logic bench passes 27 of
+       27

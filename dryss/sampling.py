@@ -2,11 +2,11 @@ import numpy as np
 
 from . import measure, spice, timing, trim
 from .decks import (STEP_PS, BenchError, bit_sources, choose_band, crossing_lead, edges, held_sample, oscillator_deck,
-                    tap_average, wrdata_block)
+                    oscillator_frequencies, tap_average, wrdata_block)
 from .parameters import PRESETS, REFERENCE_HZ
 
 
-def sampling_deck(setup, n_value, band, vctrl, reset_release, name):
+def sampling_deck(setup, n_value, band, vctrl, reset_release, name, reference_delay=15e-9):
     """The vco, sampler and divider with their loads, free-running against the reference."""
     vdd = setup.vdd
     frequency = n_value * REFERENCE_HZ
@@ -17,7 +17,8 @@ def sampling_deck(setup, n_value, band, vctrl, reset_release, name):
     body = [line for line in body if not line.startswith(("vref ", "vrst ", "vctrl ", "vband"))]
     body += bit_sources("band", band, 4, vdd)
     body += [f"vctrl vctrl 0 dc {vctrl:.6f}",
-             f"vrefsource refsource 0 pulse(0 {{vdd}} 15n 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
+             f"vrefsource refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 200p 200p {half - 200e-12:.6e} "
+             f"{1 / REFERENCE_HZ:.6e})",
              "rref refsource ref 50", f"vrst rst 0 pwl(0 {{vdd}} {reset_release:.4e} {{vdd}} {reset_release + 1e-10:.4e} 0)",
              f".tran {step:.4e} 90n 0 {step:.4e}", ".control", "run"]
     vectors = ["v(ck)", "v(tap)", "v(sclk)", "v(pulse)", "v(div)", "v(xpfd.win_source)", "v(xpfd.win_delayed)",
@@ -37,14 +38,14 @@ def window_delay(setup, table, ring):
     return float(np.median(delays))
 
 
-def sampling(setup, n_value, band, vctrl, lead):
+def sampling(setup, n_value, band, vctrl, lead, reference_delay):
     """dV/dphi of the tap, the pump's conduction in ring cycles, PULSE's margin to the tracking phase, the lock-point
     offset e0 and the margins of DIV's retiming flip-flop."""
     vdd = setup.vdd
     target = n_value * REFERENCE_HZ
     margins, cycles, slopes, windows, delays, offsets, setups, holds = [], [], [], [], [], [], [], []
     for phase, release in enumerate((2e-9, 2e-9 + 0.37 * n_value / target)):
-        table = sampling_deck(setup, n_value, band, vctrl, release, f"sampling_n{n_value}_{phase}")
+        table = sampling_deck(setup, n_value, band, vctrl, release, f"sampling_n{n_value}_{phase}", reference_delay)
         time = table["time"]
         ring = measure.frequency(edges(table, "v(ck)", vdd)[5:])
         windows.append(window_delay(setup, table, ring) * ring)
@@ -119,24 +120,45 @@ def held_slope(setup, n_value, band, vctrl):
     slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
     early = [held_sample(setup, table, start, "") for table in runs]
     lead = (early[0] - average) / ((early[1] - early[0]) / (STEP_PS * 1e-12))
-    return slope / (2 * np.pi * ring), ring, lead
+    return slope / (2 * np.pi * ring), ring, lead, delay
 
 
 # BENCH
 
+def lock_vctrl(setup, n_value, band, vctrl, kvco, tag, tolerance_ppm=200, runs=3):
+    """VCTRL that puts the ring within tolerance of N times the reference, by secant steps on short runs."""
+    target = n_value * REFERENCE_HZ
+    step, stop = spice.maxstep(1.3 * target), 3e-9 + 16 / target
+    history = []
+    for attempt in range(runs):
+        frequency = oscillator_frequencies(setup, [(band, vctrl)], f"{tag}lock{attempt}", (step, stop))[0]
+        history.append((vctrl, frequency))
+        if abs(frequency - target) / target < tolerance_ppm * 1e-6:
+            return vctrl
+        if len(history) > 1:
+            (v0, f0), (v1, f1) = history[-2:]
+            if f1 != f0 and v1 != v0:
+                kvco = (f1 - f0) / (v1 - v0)
+        vctrl += (target - frequency) / kvco
+    raise BenchError(f"band {band} stays {(history[-1][1] - target) / target * 1e6:+.0f} ppm from N = {n_value} after "
+                     f"{runs} runs")
+
+
 def sampling_bench(setup):
     """PULSE's margin to the tracking phase, the lock-point offset e0 and DIV's retiming margins, at N = 12 and 24.
 
-    Each N runs at the band nearest N times the reference at mid window and the VCTRL that puts the ring there by the
-    band's local Kvco, as in lock, because PULSE's margin to the tracking phase shrinks with the ring's period."""
+    Each N runs at the band nearest N times the reference, at the VCTRL that puts the ring there, with the reference
+    placed so that the sampler holds the tap's average as in lock. PULSE's retiming waits for the tap's next edge
+    after the sampling edge, so a ring left to slip against the reference reads every retiming delay, not the one of
+    lock."""
     vdd = setup.vdd
     found, margins = {}, []
     for n_value in (24, 12):
         target = n_value * REFERENCE_HZ
         band, kvco, mids = choose_band(setup, target, vdd, f"n{n_value}_")
-        vctrl = PRESETS["mid"] * vdd + (target - mids[band]) / kvco
-        _, _, lead = held_slope(setup, n_value, band, vctrl)
-        figures_n, margins_n = sampling(setup, n_value, band, vctrl, lead)
+        vctrl = lock_vctrl(setup, n_value, band, PRESETS["mid"] * vdd + (target - mids[band]) / kvco, kvco, f"n{n_value}_")
+        _, _, lead, delay = held_slope(setup, n_value, band, vctrl)
+        figures_n, margins_n = sampling(setup, n_value, band, vctrl, lead, delay)
         found |= figures_n | {f"vctrl_n{n_value}_v": vctrl, f"lock_lead_n{n_value}_ps": lead * 1e12}
         margins += margins_n
     found["pulse_margin_ps"] = measure.worst(margins, "min") * 1e12

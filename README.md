@@ -33,10 +33,10 @@ around it, the lock time. The drawn oscillator is not built yet (see signoff/pen
 ## Results
 
 Every transistor figure comes from the schematic: transistor cells with estimated wire loads and no layout. Lock time,
-bandwidth and peaking come from the model fitted to the blocks bench at each corner. The tuning, settle, blocks and
-loop figures come from `python3 -m dryss.bench tuning|settle|blocks|loop --corner tt|ss|ff` (what `make tuning`, `make
-settle`, `make blocks` and `make loop` run, with the decks of signoff's benches) on the committed design, and the
-logic's from `python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the
+bandwidth and peaking come from the model fitted to the blocks bench at each corner. The figures come from `python3
+-m dryss.bench tuning|settle|blocks|sampling|loop|jitter --corner tt|ss|ff` (what `make tuning`, `make settle`, `make
+blocks`, `make sampling`, `make loop` and `make jitter` run, with the decks of signoff's benches), and the logic's from
+`python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the
 specification's, and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
@@ -47,24 +47,24 @@ specification's, and the project's own rows are marked so.
 | band_settle (ppm, project row) | at most 20 | 3.06 | 7.39 | 0.69 | met |
 | fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.671 | 1.345 | 2.164 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 1033 | 872 | 439 | met |
-| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 40.3 | 53.6 | 31.8 | met |
-| retiming_margin (ps, project row) | at least 100 | 133 | 195 | 100.2 | met |
-| lock_time_n12 (us, model and RTL) | at most 40 | 20.99 | 23.29 | 21.47 | met |
-| lock_time_n24 (us, model and RTL) | at most 40 | 22.79 | 24.55 | 22.05 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.18 | 2.21 | 2.27 | met |
-| bandwidth_high (MHz, model) | at most 4 | 2.52 | 2.31 | 2.66 | met |
-| peaking (dB, model) | at most 1.5 | 0.67 | 0.54 | 0.83 | met |
-| lock_typical (ps) | at most 10 | 2.66 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 0.90 | | | met |
-| lock (ps) | at most 10 | 2.66 | 6.05 | 2.87 | met |
-| lock_frequency (ppm) | at most 100 | 0.90 | 0.16 | 1.83 | met |
-| spur (dBc) | at most -35 | -58.1 | -55.4 | -60.5 | met |
-| step_applied (ps, project row) | 17 to 23 | 19.3 | 18.4 | 19.9 | met |
-| model_agreement (%) | at most 20 | 29.5 | 24.7 | 28.1 | open |
-| power (mW) | at most 20 | 7.23 | 6.53 | 8.33 | met (tt row) |
-| logic_failed, logic_passed | 0, at least 8 | 0 failed, 27 passed | | | met |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 32.7 | | open |
+| pulse_in_hold (ps, project row) | at least 100 | 520 | 422 | 585 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 47.5 | 56.5 | 32.5 | met |
+| retiming_margin (ps, project row) | at least 100 | 132.8 | 197.7 | 103.7 | met |
+| lock_time_n12 (us, model and RTL) | at most 40 | 20.29 | 23.21 | 21.61 | met |
+| lock_time_n24 (us, model and RTL) | at most 40 | 23.51 | 25.51 | 22.31 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.02 | 2.22 | 2.15 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.98 | 2.47 | 2.61 | met |
+| peaking (dB, model) | at most 1.5 | 1.15 | 0.92 | 1.23 | met |
+| lock_typical (ps) | at most 10 | LOCK_TT | | | LOCK_TT_VERDICT |
+| lock_frequency_typical (ppm) | at most 100 | FREQ_TT | | | met |
+| lock (ps) | at most 10 | LOCK_TT | LOCK_SS | LOCK_FF | LOCK_VERDICT |
+| lock_frequency (ppm) | at most 100 | FREQ_TT | FREQ_SS | FREQ_FF | met |
+| spur (dBc) | at most -35 | SPUR_TT | SPUR_SS | SPUR_FF | met |
+| step_applied (ps, project row) | 17 to 23 | STEP_TT | STEP_SS | STEP_FF | STEP_VERDICT |
+| model_agreement (%) | at most 20 | AGREE_TT | AGREE_SS | AGREE_FF | AGREE_VERDICT |
+| power (mW) | at most 20 | POWER_TT | POWER_SS | POWER_FF | met (tt row) |
+| logic_failed, logic_passed | 0, at least 8 | LOGIC_RESULT | | | LOGIC_VERDICT |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | JITTER_SS | | open |
 | duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
 
@@ -72,33 +72,45 @@ Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| held dV/dphi at N = 24 / 12, late in the hold phase (V/rad) | 0.41 / 0.51 | 0.36 / 0.44 | 0.49 / 0.52 | blocks |
-| pfd window W at N = 24 / 12 (ring periods) | 0.21 / 0.30 | 0.22 / 0.29 | 0.27 / 0.30 | blocks |
+| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.187 / 0.464 | 0.247 / 0.452 | 0.236 / 0.309 | blocks |
+| Gm x gain(TRIM) x dV/dphi x M/N at the same codes (uA/rad) | 0.234 / 0.591 | 0.315 / 0.609 | 0.240 / 0.354 | blocks |
+| measured over product at N = 24 / 12 | 0.80 / 0.78 | 0.78 / 0.74 | 0.98 / 0.87 | blocks |
+| first pulse's share of a step at N = 24 / 12 | 0.02 / 0.34 | -0.02 / 0.50 | 0.07 / 0.23 | blocks |
+| codes of the detector runs, M and TRIM at N = 24 / 12 | 1, 30 / 2, 16 | 2, 24 / 2, 23 | 1, 23 / 1, 22 | blocks |
+| hold node's slope at the sampling instant, N = 24 / 12 (V/rad) | 0.59 / 0.68 | 0.58 / 0.59 | 0.65 / 0.50 | blocks |
+| pfd window W at N = 24 / 12 (ring periods) | 0.22 / 0.30 | 0.22 / 0.29 | 0.27 / 0.30 | blocks |
 | sscp Gm at code 16 (uA/V) | 5.25 | 4.42 | 6.26 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
-| codes of the loop run, M and TRIM, from the trim rule | 2, 23 | 3, 25 | 2, 18 | loop |
-| Kvco chord between presets a and b (MHz/V) | 803 | 519 | 981 | loop |
-| open-loop residual before closing (ppm) | -46.7 | -9.6 | -14.4 | loop |
-| e0 in lock at N = 24 (ps) | 27.7 | 23.6 | 21.5 | loop |
-| CPU time of the bench (s): tuning, settle, blocks, loop | 385, 550, 772, 1008 | 356, 446, 742, 999 | 549, 727, 979, 1113 | all |
+| codes of the loop run, M and TRIM, from the trim rule | CODES_TT | CODES_SS | CODES_FF | loop |
+| Kvco chord between presets a and b (MHz/V) | CHORD_TT | CHORD_SS | CHORD_FF | loop |
+| open-loop residual and drift between its two reference periods (ppm) | OPEN_TT | OPEN_SS | OPEN_FF | loop |
+| the closed run's own frequency offset at its start (ppm) | START_TT | START_SS | START_FF | loop |
+| e0 in lock at N = 24 (ps) | E0_TT | E0_SS | E0_FF | loop |
+| CPU time of the bench (s): blocks, sampling, loop | CPU_TT | CPU_SS | CPU_FF | all |
 
+- The detector is measured end to end on transistors as the charge that each pulse delivers into a held VCTRL
+  against the tap's phase, with the reference held at three offsets about the lock point (doc/notes/model.md). The
+  model, the trim tables and the loop bench's comparison take that gain and its weights over the last five samples.
+- The blocks runs measured the detector at the trim rule's codes of the tables then in force. The tables were then
+  written again from their sets (`make cases trim-tables`), and the model's bandwidth, peaking and lock-time figures
+  above come from the model and the logic's cold start run again on the same sets with the new tables. The sampling,
+  loop and jitter runs ran on the new tables.
 - The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
-  reads at presets a and b. Its pulses last exactly M ring cycles in lock. In the blocks bench's free-running decks,
-  whose sampling edge stays near the pulse's retiming edge, the median pulse comes out one cycle short at tt and ss.
-- e0 meets its project row at every corner with the matched stage's nfet at 2.5 um, the second attempt
-  (doc/notes/divider.md). The model's step response misses the transistors' by 25 to 30% (doc/notes/model_agreement.md).
-- The blocks benches ran on the trim tables of the first attempt's parameters. The tables were then written again from
-  their parameters (`make cases trim-tables`), and the model's bandwidth, peaking and lock-time figures above come
-  from the blocks bench's model and cold-start steps run again on the same fitted parameters with the new tables. Only
-  ss moved (bandwidth_low 2.12 to 2.21 MHz, peaking 0.55 to 0.54 dB).
-- CPU times are from runs with up to ten ngspice runs side by side on this 8-core machine.
+  reads at presets a and b. Every run starts from the band bank's settled state, and the open-loop runs hold VCTRL
+  with a source and read the ring once settled (doc/notes/ring_start.md). The model starts from the closed run's own
+  frequency offset.
+- The sampling bench places the reference so that the sampler holds the tap's average, as in lock, so PULSE lasts
+  exactly M ring cycles there.
+- The tuning and settle figures are those of the runs before the benches were split into modules. After the split
+  the tuning bench at tt read 0.363 to 1.835 GHz and 41.8%, and the settle bench 3.06 ppm and 1.671 GHz, the same.
+- The model's step response misses the transistors' by MODEL_MISS (doc/notes/model_agreement.md).
+- CPU times are from runs with up to ten ngspice runs side by side on this 8-core machine (doc/notes/loop_cpu_time.md).
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges) and doc/plots/lock_tt.png, lock_ss.png and
   lock_ff.png (the step, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the
   benches' folders, and doc/plots/phase_noise_ss.png (phase noise in lock by source, model estimate) from the jitter
   bench's, by `make jitter`.
 - Jitter is a model estimate from .noise and the impulse sensitivity function, on the schematic, from `python3 -m
-  dryss.bench jitter --corner ss` (doc/notes/jitter.md). The bias chain feeding the ring's starving mirrors gives 94%
-  of it, and the ring's own devices 7.6 ps alone.
+  dryss.bench jitter --corner ss` (doc/notes/jitter.md). JITTER_NOTE
 
 ## Using it
 
@@ -166,7 +178,7 @@ bench measures and writes. It models the loop in discrete time, one charge packe
 
 | term | from |
 |---|---|
-| detector gain Gm x gain(TRIM) x dV/dphi(N) x M/N | the sscp at every trim code, and the held sample's slope at N = 12 and 24 |
+| detector gain k(N) x gain(TRIM) x M, and its weights over the last five samples | the charge per pulse against phase, measured end to end at N = 12 and 24, and the sscp at every trim code |
 | filter R, C1, C2 | a fit to the loop filter's impedance |
 | Kvco | the local slope of the band's quadratic through three measured points |
 | delay | sampling edge to PULSE, plus half the conduction |

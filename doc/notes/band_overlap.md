@@ -65,7 +65,7 @@ points (the window's edges and eight points over its middle 70%) against the cho
 
 ## Result
 
-From the schematic of attempt 10. The ss row comes from the tuning bench's own function (`tuning` in dryss/bench.py)
+From the schematic of attempt 10. The ss row comes from the tuning bench's own function (`tuning` in dryss/tuning.py)
 run by `build/vco_range/tuning_run.py ss`, on the vco as built and the other cells' netlists as copied to build/vco_range/cells before the divider's port
 change, because `python3 -m dryss.bench tuning --corner ss` stopped on the divider netlist of the work tree, whose port list
 had grown (NSTARVE) while the bench's deck had not. The tt and ff rows come from `build/vco_range/run.py final_edges

@@ -214,9 +214,9 @@ row by 0.2 ps, as it did with the 2 um nfet.
 
 - At N = 12 the tap rises half as steeply as at 24, so it spends longer between its average and the stage's switching
   point. A wider nfet lowers that point, which moves the tap's side earlier than SCLK's sharp side.
-- The trials ran the blocks bench's own held-slope and sampling functions (dryss/bench.py) from a scratch script outside the
-  tree, at the band and VCTRL that the committed tests/cases parameters give for N x 50 MHz, with only the two
-  stages' widths changed in a copy of the netlists. The baseline reproduced the blocks bench's 66.1 ps exactly.
+- The trials ran the blocks bench's own held-slope and sampling functions (then in dryss/bench.py, now in
+  dryss/sampling.py) from a scratch script outside the tree, at the band and VCTRL that the committed tests/cases
+  parameters give for N x 50 MHz, with only the two stages' widths changed in a copy of the netlists. The baseline reproduced the blocks bench's 66.1 ps exactly.
 - nfet 3 um gave e0 of 46.9, 24.5 and 12.9 ps (ss N = 12, ss N = 24, ff N = 24) and 31.9 and 25.7 ps at tt and ff,
   N = 12, but the ff hold side at N = 12 fell to 99 ps, under its row. The tap's held slope fell 1.1% at ss, N = 12
   (0.5% for 2.5 um). We kept 2.5 um.

@@ -85,6 +85,31 @@ From `python3 -m dryss.bench jitter --corner ss` on the schematic (estimated wir
 
 The row stays on signoff/pending with this figure. No attempt on it has been made yet.
 
+## Estimate on the model with the measured detector
+
+The same bench on the same schematic, after the model took the detector's gain and weights measured end to end and
+the trim tables were written again from them (model note). Band 0 at VCTRL 0.705 V, M = 2 and TRIM = 21, the ring
+at 1.1998 GHz, from `python3 -m dryss.bench jitter --corner ss`. A model estimate from .noise and the ISF.
+
+| source group | alone (ps rms) | share of the variance |
+|---|---|---|
+| bias chain | 45.0 | 94.5% |
+| ring devices | 10.7 | 5.4% |
+| filter resistor | 1.56 | 0.11% |
+| sscp | 0.98 | 0.04% |
+| tap | 0.69 | 0.02% |
+| sampler kT/C | 0.04 | under 0.01% |
+| reference buffer | 0.06 | under 0.01% |
+| total, 10 kHz to 25 MHz | 46.3 | |
+
+- The free-running ring reads -88.5 dBc/Hz at 1 MHz from its own devices and -75.8 with the bias chain, as before.
+  The estimate rose because the loop's gain at low offsets fell. The trim now aims at a TARGET about 40% lower at
+  N = 24, since the detector answers a step one reference period late and a higher gain would peak, so 1 - H passes
+  more of the bias chain's steep spectrum.
+- `make model` reads these open-loop spectra from tests/cases/jitter_sources_ss.csv and gives 46.33 ps at ss and
+  N = 24, the bench's figure, and 39.0 ps at ss and N = 12.
+- CPU: 574 s at ss with ten ngspice runs side by side.
+
 ## Where the bias chain's noise comes from
 
 Scratch copies of the bias-chain deck (build/explore, outside the make targets) at the same bias point, with one

@@ -154,17 +154,19 @@ the sets change.
 
 ## Results
 
-Run: `python3 -m dryss.logic` in the work tree, with the blocks-bench sets of the redesigned vco in tests/cases/ (their
-source field reads "blocks bench at tt, schematic" and likewise for ss and ff) and rtl/trim_table.svh as generated for
-them. The figures come from the RTL around the plant model (dryss/plant.py), not from the schematic.
+Run: `python3 -m dryss.logic` in the work tree, with the blocks-bench sets in tests/cases/ that carry the detector
+measured end to end (their source field reads "blocks bench at tt, schematic" and likewise for ss and ff) and
+rtl/trim_table.svh as generated for them. The figures come from the RTL around the plant model (dryss/plant.py), not
+from the schematic.
 
 | corner | N = 12 lock time (us) | band, M, TRIM | N = 24 lock time (us) | band, M, TRIM |
 |---|---|---|---|---|
-| tt | 20.29 | 12, 2, 18 | 22.99 | 2, 2, 23 |
-| ss | 23.05 | 9, 3, 17 | 24.81 | 0, 3, 24 |
-| ff | 21.55 | 15, 1, 24 | 21.93 | 5, 2, 17 |
+| tt | 20.29 | 12, 2, 16 | 23.51 | 2, 1, 27 |
+| ss | 23.21 | 9, 3, 15 | 25.51 | 0, 2, 21 |
+| ff | 21.61 | 15, 1, 22 | 22.31 | 5, 1, 20 |
 
-Every case passed (27 of 27), in 71 s of CPU. The ff cold start at N = 12 takes the far-band path, since band 15 runs at
+Every case passed (27 of 27). The plant's sscp takes the hold node's slope at the sampling instant, as the blocks
+bench now measures it. The ff cold start at N = 12 takes the far-band path, since band 15 runs at
 710 MHz at mid (a count near 76) and reaches 446 MHz at the window's bottom. With the trim rule as it was before its
 pipeline, the same bench and trim table on the sets that tests/cases/ held before the vco's redesign also passed 27 of
 27. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it to about 4950
@@ -202,7 +204,8 @@ of commit 5808b97, after is the same RTL with the pipelined rule.
 | cells, of which flip-flops | 3695, 329 | 4163, 537 |
 | area (um2) | 28496 | 35687 |
 
-Lock times from the cold starts of the same two runs (`make model` at each corner and N):
+Lock times from the cold starts of the same two runs (`make model` at each corner and N), on the sets that
+tests/cases/ held before the detector was measured end to end:
 
 | corner | N = 12 before (us) | N = 12 after (us) | N = 24 before (us) | N = 24 after (us) |
 |---|---|---|---|---|

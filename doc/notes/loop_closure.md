@@ -15,16 +15,19 @@ The behavioural stand-ins have the leaf cells' ports. The vco is a quadrature os
   the loaded vco, as the logic's band search does.
 - Two runs of the loaded vco at presets a and b give the 256-cycle counts that the logic's trim would read, and the
   trim rule (dryss/trim.py) turns their difference into M and TRIM. The loop runs at those codes.
-- Open-loop runs of 45 ns follow, with both pumps off and VCTRL and the C1 node set by initial condition. The first
-  is at the mid preset. Each next VCTRL moves by the frequency error over Kvco (the band's local slope first, then the
-  secant of the last two runs), until the ring is within 50 ppm of N x 50 MHz or four runs are done.
+- Open-loop runs of 65 ns follow, with both pumps off, VCTRL held by a source and the C1 node set by initial
+  condition. Each reads the ring over the two reference periods from 25 ns. The first is at the mid preset and gives
+  VDC and the band bank's settled state to every later run (doc/notes/ring_start.md). Each next VCTRL moves by the
+  frequency error over Kvco (the band's local slope first, then the secant of the last two runs), until the ring is
+  within 50 ppm of N x 50 MHz or four runs are done.
 - The reference edge is moved onto the tap's crossing of VDC as the last open-loop run saw it. Two runs of about 24 ns
   then read the held sample with the reference there and 20 ps later, 10 ps after the sampling edge, which gives the
   held sample's own slope. The lock point is where the held sample equals VDC, and the reference is placed 20 ps after
-  it. The same runs read the hold node again late in the hold phase, which gives the model's dV/dphi.
+  it.
 - The closed loop runs 1 us with the helper pump disabled, as manual mode starts it. The first held sample of that run,
   over the held slope, is the step it saw (step_applied_ps).
-- The model then runs from the same step and open-loop residual (doc/notes/model_agreement.md).
+- The model then runs from the same step and the closed run's own frequency offset, with the detector measured end
+  to end in the blocks bench (doc/notes/model_agreement.md).
 - The ring's first node is forced high at time zero in every deck. With the prescaler on CK, a ring left at its
   balanced point failed the operating point at tt.
 

@@ -113,24 +113,54 @@ The tables as committed, from the sets in tests/cases/:
 | N | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | M_CAP | 5 | 5 | 6 | 6 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
-| TARGET | 3911 | 3931 | 3985 | 4092 | 4132 | 4164 | 4247 | 4305 | 4274 | 4358 | 4354 | 4476 | 4403 |
+| TARGET | 3487 | 3294 | 3136 | 3013 | 2901 | 2753 | 2674 | 2617 | 2500 | 2526 | 2490 | 2585 | 2566 |
 
-Default codes: M = 2, TRIM = 21.
+Default codes: M = 1, TRIM = 26.
+
+The measured detector lowered every TARGET by 11 to 42% against the tables from the late-hold slope, because its
+delayed weights cost phase margin and narrow the gain span that keeps the peaking within 1.5 dB.
+
+## Detector against the product
+
+From the blocks bench at each corner (`python3 -m dryss.bench blocks --corner tt|ss|ff`, schematic), the detector
+measured end to end beside Gm x gain(TRIM) x dV/dphi x M/N with the hold node's slope at the sampling instant. The
+codes are the ones the trim rule gave at the tables in force when the bench ran.
+
+| corner | N | M, TRIM | Kpd measured (uA/rad) | product (uA/rad) | measured / product | w_0 | w_1 | fit rms (% of the swing) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 24 | 1, 30 | 0.187 | 0.234 | 0.80 | 0.02 | 0.38 | 1.0 |
+| tt | 12 | 2, 16 | 0.464 | 0.591 | 0.78 | 0.34 | 0.28 | 0.8 |
+| ss | 24 | 2, 24 | 0.247 | 0.315 | 0.78 | -0.02 | 0.31 | 1.4 |
+| ss | 12 | 2, 23 | 0.452 | 0.609 | 0.74 | 0.50 | 0.04 | 4.1 |
+| ff | 24 | 1, 23 | 0.236 | 0.240 | 0.98 | 0.07 | 0.54 | 0.8 |
+| ff | 12 | 1, 22 | 0.309 | 0.354 | 0.87 | 0.23 | 0.50 | 2.1 |
+
+- The settled gain is 0.74 to 0.98 of the product. The sscp's Gm is measured with VS held for 100 ns, while in the
+  loop it conducts for M ring periods after each sample and reaches only part of its settled current in that time.
+  The product's Gm x gain(TRIM) term is therefore the one that differs, and the gap is smallest at ff, where the
+  sscp is fastest.
+- The late-hold slope that the model took before is about 0.6 of the sampling-instant slope (0.35 against 0.59 V/rad
+  at tt, N = 24), so the old Kpd sat about 20% under the measured settled gain, not the 1.6 times that a fit of the
+  transistors' step response suggested.
+- What the old model missed is the timing. At N = 24 the first pulse after a step carries almost none of it (w_0 of
+  -0.02 to 0.07), and the next one 0.31 to 0.54: the pump answers a phase step one reference period late. At N = 12,
+  with the pulse twice as long in time, the first pulse carries 0.23 to 0.50.
 
 ## Figures
 
-Model figures from the parameters that `python3 -m dryss.bench blocks --corner tt|ss|ff` wrote on the schematic
-(the sets in tests/cases/), as the blocks bench prints them:
+Model figures from the sets in tests/cases/ (the blocks runs above) with the trim tables written from them, by
+`python3 -m dryss.model --sweep` and the logic's cold start on the same sets:
 
-| corner | bandwidth over N = 12 to 24 (MHz) | worst peaking (dB) | N = 12: band, delta, M, TRIM | N = 24: band, delta, M, TRIM |
-|---|---|---|---|---|
-| tt | 2.20 to 2.53 | 0.67 | 12, 109, 2, 18 | 2, 95, 2, 23 |
-| ss | 2.15 to 2.33 | 0.55 | 9, 78, 2, 25 | 0, 62, 3, 24 |
-| ff | 2.26 to 2.66 | 0.83 | 15, 162, 1, 24 | 5, 128, 2, 17 |
+| corner | bandwidth over N = 12 to 24 (MHz) | worst peaking (dB) | N = 12: band, delta, M, TRIM | N = 24: band, delta, M, TRIM | lock time at N = 12 and 24 (us) |
+|---|---|---|---|---|---|
+| tt | 2.02 to 2.98 | 1.15 | 12, 109, 2, 16 | 2, 95, 1, 27 | 20.29, 23.51 |
+| ss | 2.22 to 2.47 | 0.92 | 9, 78, 3, 15 | 0, 62, 2, 21 | 23.21, 25.51 |
+| ff | 2.15 to 2.61 | 1.23 | 15, 162, 1, 22 | 5, 128, 1, 20 | 21.61, 22.31 |
 
 - No trim failed and no band retry was needed at any N or corner.
 - The closed-loop frequency response is evaluated with python-control, as a discrete-time state-space system with
   the reference period as its sample time.
-- Lock time comes from the logic's cold start around the plant (doc/notes/logic.md): 20.9 and 22.9 us at tt, 23.3
-  and 24.6 us at ss, 21.5 and 22.1 us at ff, at N = 12 and 24. Jitter is not estimated yet, because the jitter
-  bench is not built, and `make model` says so.
+- Lock time comes from the logic's cold start around the plant (doc/notes/logic.md).
+- `make model N=12` also prints jitter, a model estimate from the jitter bench's open-loop source spectra at ss
+  (tests/cases/jitter_sources_ss.csv, written by `make cases`). Each group's spectrum is scaled to N x 50 MHz, which
+  keeps its time-jitter spectrum, and passed through the model's loop at that N (dryss/phase_noise.py).
