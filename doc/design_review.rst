@@ -92,8 +92,9 @@ the README's Results name; a finding stays open until its test or run exists and
      - blocks lock in manual mode
      - PULSE is generated from SCLK, retimed on the tap's falling edge, and lasts M ring cycles, whatever the
        divider's phase.
-     - blocks bench figure pulse_overlap_ps at two divider phases, and its own row
-     - fixed; pulse_in_hold 351, 550 and 492 ps at tt, ss and ff against 100 ps
+     - sampling bench figure pulse_margin_ps at two divider phases, and its own row pulse_in_hold
+     - fixed; pulse_in_hold 520, 422 and 585 ps at tt, ss and ff against 100 ps, with the reference placed as in
+       lock
    * - S2
      - With 3% overlap, a band retry can leave a band that reaches the target for one that does not, and the fastest
        band can step past the last code.
@@ -187,14 +188,15 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - One matched starved stage in front of both flip-flops; e0 measured in lock at N = 12 and 24.
      - project row lock_offset (at most 60 ps), sampling bench at N = 12 and 24
      - fixed; stage built in the divider and the pfd, its nfet 2.5 um in the second attempt; e0 at N = 24 and 12 is
-       29 and 40 ps at tt, 29 and 54 ps at ss, 17 and 32 ps at ff (divider note)
+       31 and 47 ps at tt, 32 and 57 ps at ss, 18 and 33 ps at ff in the sampling bench (divider note)
    * - L8
      - DIV's retiming lands in the prescaler's unclean window at ss (estimate).
      - risks the handover at ss
      - Clock the prescaler from CK and print the retiming margin.
      - project row retiming_margin (at least 100 ps), sampling bench at N = 12 and 24
-     - fixed; the prescaler runs on CK, and the least margin is 133, 195 and 100.2 ps at tt, ss and ff, set by the
-       hold side; the operating point then needed the ring's first node forced high (operating_point note)
+     - fixed; the prescaler runs on CK, and the least margin is 132.8, 197.7 and 103.7 ps at tt, ss and ff in the
+       sampling bench, set by the hold side; the operating point then needed the ring's first node forced high
+       (operating_point note)
    * - L9
      - The ring draws 0.8 mW against 3 mW planned, with no jitter figure.
      - risks the jitter row
@@ -234,7 +236,10 @@ table yet.
        rule's codes, at every corner, with the first cycle's share; the model, the trim tables and the loop's
        comparison take it, and the model starts from the closed run's own offset.
      - blocks bench (kpd beside the product), model_agreement at every corner
-     - K1_STATUS
+     - open; measured end to end, the settled gain is 0.74 to 0.98 of the product and about 1.1 to 1.2 times the
+       late-hold model's, and at N = 24 a pulse's charge follows the sample before its own; the model, the trim
+       tables (TARGET 10 to 42% lower) and the loop's comparison take it; model_agreement 36.9%, 63.6% and 15.0% at
+       tt, ss and ff, after four attempts (model_agreement note)
    * - K4
      - The ring was still settling while the loop bench read it open-loop and while the closed run started:
        about -900 ppm at 5 to 15 ns, still moving past 45 ns at ss.
@@ -242,7 +247,9 @@ table yet.
      - Find the node that settles, start every run from its settled state, read the ring once settled, print the
        drift over the open-loop run's last two windows.
      - loop bench's open-loop drift, step_applied and model_agreement at every corner
-     - K4_STATUS
+     - fixed; the band bank's floating plates started 0.9 V off and the disabled sscp's dump buffer moved VCTRL by
+       up to 0.2 mV (ring_start note); every run starts from the bank's settled state and the open-loop runs hold
+       VCTRL, and their drift between two reference periods is -26.9, +4.5 and +46.2 ppm at tt, ss and ff
    * - K5
      - `make model` printed a stale line and no jitter.
      - the specification's `make model`

@@ -55,16 +55,16 @@ specification's, and the project's own rows are marked so.
 | bandwidth_low (MHz, model) | at least 1.5 | 2.02 | 2.22 | 2.15 | met |
 | bandwidth_high (MHz, model) | at most 4 | 2.98 | 2.47 | 2.61 | met |
 | peaking (dB, model) | at most 1.5 | 1.15 | 0.92 | 1.23 | met |
-| lock_typical (ps) | at most 10 | LOCK_TT | | | LOCK_TT_VERDICT |
-| lock_frequency_typical (ppm) | at most 100 | FREQ_TT | | | met |
-| lock (ps) | at most 10 | LOCK_TT | LOCK_SS | LOCK_FF | LOCK_VERDICT |
-| lock_frequency (ppm) | at most 100 | FREQ_TT | FREQ_SS | FREQ_FF | met |
-| spur (dBc) | at most -35 | SPUR_TT | SPUR_SS | SPUR_FF | met |
-| step_applied (ps, project row) | 17 to 23 | STEP_TT | STEP_SS | STEP_FF | STEP_VERDICT |
-| model_agreement (%) | at most 20 | AGREE_TT | AGREE_SS | AGREE_FF | AGREE_VERDICT |
-| power (mW) | at most 20 | POWER_TT | POWER_SS | POWER_FF | met (tt row) |
-| logic_failed, logic_passed | 0, at least 8 | LOGIC_RESULT | | | LOGIC_VERDICT |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | JITTER_SS | | open |
+| lock_typical (ps) | at most 10 | 2.74 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 1.97 | | | met |
+| lock (ps) | at most 10 | 2.74 | 2.95 | 2.67 | met |
+| lock_frequency (ppm) | at most 100 | 1.97 | 1.99 | 2.20 | met |
+| spur (dBc) | at most -35 | -56.5 | -55.3 | -58.6 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.9 | 17.7 | 19.9 | met |
+| model_agreement (%) | at most 20 | 36.9 | 63.6 | 15.0 | open (met at ff) |
+| power (mW) | at most 20 | 7.22 | 6.52 | 8.32 | met (tt row) |
+| logic_failed, logic_passed | 0, at least 8 | 0 failed, 27 passed | | | met |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 46.3 | | open |
 | duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
 
@@ -81,12 +81,12 @@ Other figures of the same runs:
 | pfd window W at N = 24 / 12 (ring periods) | 0.22 / 0.30 | 0.22 / 0.29 | 0.27 / 0.30 | blocks |
 | sscp Gm at code 16 (uA/V) | 5.25 | 4.42 | 6.26 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
-| codes of the loop run, M and TRIM, from the trim rule | CODES_TT | CODES_SS | CODES_FF | loop |
-| Kvco chord between presets a and b (MHz/V) | CHORD_TT | CHORD_SS | CHORD_FF | loop |
-| open-loop residual and drift between its two reference periods (ppm) | OPEN_TT | OPEN_SS | OPEN_FF | loop |
-| the closed run's own frequency offset at its start (ppm) | START_TT | START_SS | START_FF | loop |
-| e0 in lock at N = 24 (ps) | E0_TT | E0_SS | E0_FF | loop |
-| CPU time of the bench (s): blocks, sampling, loop | CPU_TT | CPU_SS | CPU_FF | all |
+| codes of the loop run, M and TRIM, from the trim rule | 1, 27 | 2, 22 | 1, 21 | loop |
+| Kvco chord between presets a and b (MHz/V) | 803 | 519 | 981 | loop |
+| open-loop residual and drift between its two reference periods (ppm) | -30.4, -26.9 | -6.9, +4.5 | -10.9, +46.2 | loop |
+| the closed run's own frequency offset at its start (ppm) | +2.5 | -14.1 | +45.1 | loop |
+| e0 in lock at N = 24 (ps) | 30.6 | 34.4 | 20.9 | loop |
+| CPU time of the bench (s): blocks, sampling, loop | 1204, 607, 1472 | 1187, 599, 1458 | 1437, 867, 1653 | all |
 
 - The detector is measured end to end on transistors as the charge that each pulse delivers into a held VCTRL
   against the tap's phase, with the reference held at three offsets about the lock point (doc/notes/model.md). The
@@ -103,14 +103,17 @@ Other figures of the same runs:
   exactly M ring cycles there.
 - The tuning and settle figures are those of the runs before the benches were split into modules. After the split
   the tuning bench at tt read 0.363 to 1.835 GHz and 41.8%, and the settle bench 3.06 ppm and 1.671 GHz, the same.
-- The model's step response misses the transistors' by MODEL_MISS (doc/notes/model_agreement.md).
+- The model's step response misses the transistors' by 36.9% at tt and 63.6% at ss, and meets the row with 15.0% at
+  ff (doc/notes/model_agreement.md).
 - CPU times are from runs with up to ten ngspice runs side by side on this 8-core machine (doc/notes/loop_cpu_time.md).
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges) and doc/plots/lock_tt.png, lock_ss.png and
   lock_ff.png (the step, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the
   benches' folders, and doc/plots/phase_noise_ss.png (phase noise in lock by source, model estimate) from the jitter
   bench's, by `make jitter`.
 - Jitter is a model estimate from .noise and the impulse sensitivity function, on the schematic, from `python3 -m
-  dryss.bench jitter --corner ss` (doc/notes/jitter.md). JITTER_NOTE
+  dryss.bench jitter --corner ss` (doc/notes/jitter.md). On the model with the measured detector it is 46.3 ps,
+  94% of it from the bias chain feeding the ring's starving mirrors, and the ring's own devices give 10.7 ps alone.
+  `make model` gives the same figure at ss and N = 24 from the committed source spectra.
 
 ## Using it
 

@@ -189,20 +189,27 @@ from the schematic.
 
 ## e0 and retiming margin in the benches
 
-The blocks bench measures e0 (project row lock_offset, at most 60 ps) and the retiming margin (project row
-retiming_margin, at least 100 ps) with dryss.timing on its free-running decks, with the ring set to N x 50 MHz and
-the tap's crossing placed where the held sample equals the tap's average, as the loop bench places it. The loop
-bench reads e0 in lock at N = 24.
+The sampling bench measures e0 (project row lock_offset, at most 60 ps), the retiming margin (project row
+retiming_margin, at least 100 ps) and PULSE's margin to tracking with dryss.timing on free-running decks. It sets
+the ring to N x 50 MHz by secant steps on short runs and places the reference so that the held sample equals the
+tap's average, as the loop bench places it, so PULSE's retiming waits as it does in lock. The loop bench reads e0 in
+lock at N = 24. These figures sat in the blocks bench until it was cut to what the model needs.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| e0, N = 24 / 12, blocks bench (ps) | 29.0 / 40.3 | 28.5 / 53.6 | 16.8 / 31.8 | `python3 -m dryss.bench blocks --corner tt,ss,ff` |
-| e0 in lock, N = 24 (ps) | 27.7 | 23.6 | 21.5 | `python3 -m dryss.bench loop --corner tt,ss,ff` |
-| retiming margin, setup / hold side, N = 24 (ps) | 454 / 133 | 347 / 199 | 512 / 115 | blocks bench |
-| retiming margin, setup / hold side, N = 12 (ps) | 1256 / 150 | 1164 / 195 | 1348 / 100.2 | blocks bench |
+| e0, N = 24 / 12, sampling bench (ps) | 30.9 / 47.5 | 31.6 / 56.5 | 18.4 / 32.5 | `python3 -m dryss.bench sampling --corner tt|ss|ff` |
+| e0 in lock, N = 24 (ps) | 30.6 | 34.4 | 20.9 | `python3 -m dryss.bench loop --corner tt|ss|ff` |
+| retiming margin, setup / hold side, N = 24 (ps) | 454 / 133 | 349 / 198 | 514 / 113 | sampling bench |
+| retiming margin, setup / hold side, N = 12 (ps) | 1263 / 144 | 1167 / 198 | 1336 / 103.7 | sampling bench |
 
 The row is met at every corner with the stage's nfet at 2.5 um (attempt 2). The ff hold side at N = 12 meets its
-row by 0.2 ps, as it did with the 2 um nfet.
+row by 3.7 ps. The blocks bench's figures before the move, with its ring at the band's quadratic and the reference at
+a fixed 15 ns, were 29.0 / 40.3, 28.5 / 53.6 and 16.8 / 31.8 ps of e0 and 100.2 ps at least for the retiming.
+
+- A first cut of the sampling bench set VCTRL by the band's local Kvco alone and left the reference at 15 ns. At ff
+  the ring then ran far enough off N x 50 MHz to slip against the reference, PULSE's retiming read every delay up to
+  a ring period, and the figures read -64 ps of PULSE margin and 97.8 ps of retiming margin. Neither is a state of
+  lock, so the bench now sets the ring and places the reference as above.
 
 ### Attempts on the row
 

@@ -131,3 +131,28 @@ benches with the two faults' reruns took 200 minutes of CPU together (tuning 403
 605 s; blocks 782, 755 and 932 s; loop 1132, 986 and 1075 s; the faults 307, 292 and 421 s and 652, 626 and 793 s).
 The run took 51 minutes. Against the run before, the same benches took between 3% less and 33% more CPU, the most
 for the tuning bench, with one more ngspice run beside them. The benches' CPU now sits at the 200-minute aim.
+
+## Detector, sampling bench and settled starts
+
+The blocks bench now measures the detector end to end at N = 12 and 24 (model note), its timing figures moved to the
+sampling bench, and the loop bench's open-loop runs last 65 ns from the bank's settled state. From `python3 -m
+dryss.bench blocks|sampling|loop|jitter --corner tt|ss|ff` on the committed design, with up to ten ngspice runs side
+by side on this 8-core machine, in CPU seconds:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| blocks | 1204 | 1187 | 1437 |
+| sampling | 607 | 599 | 867 |
+| loop | 1472 | 1458 | 1653 |
+| jitter | | 574 | |
+
+- In the blocks bench the 48 band runs take about 700 s, as before, and the detector about 370 s at N = 24 and 200 s
+  at N = 12. The sampling bench's figures used to cost about 300 s inside the blocks bench. It now adds its own band
+  search and a secant on VCTRL.
+- With the tuning and settle benches as in the last clean-clone run (403, 402 and 552 s; 440, 344 and 605 s) and
+  the two faults' reruns of the tuning and blocks benches, the benches come to about 310 minutes together,
+  against the 200-minute aim. On a 2-core machine that is more than CI's 120 minutes. It stays listed in
+  signoff/pending until the benches are cut back. The largest parts are the blocks bench under the trim-mirror fault
+  (its detector runs again at three corners) and the loop bench.
+- These figures are from a heavily loaded machine, where the same run took up to 1.5 times the CPU of a quieter one
+  (the settle bench at tt took 819 s against 550 s before).

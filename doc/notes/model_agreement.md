@@ -30,6 +30,7 @@ From the fourth attempt on:
 | 1 | first comparison, at the trim rule's codes, with the halved sscp and hold capacitor and the vco, divider and pfd before the repairs of the review's L6 to L8 | 22.0% | 32.1% | 35.1% | `python3 -m dryss.bench loop --corner tt,ss,ff` in a scratch work tree with those cells |
 | 2 | the sampler's transfer of 0.73 of HOLD onto VS each cycle added to the model as a sampled pole, on the same records | 20.4% | 30.3% | 32.9% | the records of attempt 1, recomputed in a Python session (not kept as a make target) |
 | 3 | every repair in place (wider vco bands, matched stage, prescaler on CK), the dcc started balanced | 55.5% | 24.7% | 30.6% | `python3 -m dryss.bench loop --corner tt,ss,ff` on the committed design |
+| 4 | the detector measured end to end with its weights over five samples, the trim tables written again from it, every run started from the bank's settled state, the open-loop runs with VCTRL held, the model started from the closed run's own offset | 36.9% | 63.6% | 15.0% | `python3 -m dryss.bench loop --corner tt|ss|ff` on the committed design |
 
 - In attempt 1 the transistor record moved little for the first three or four reference cycles after the step, then
   faster than the model. At tt the error went -20.8, -18.0, -17.6, -17.0 and -15.1 ps over the first five cycles,
@@ -47,6 +48,32 @@ With the matched stage's nfet at 2.5 um (divider note, a change for the lock_off
 one) the same bench gave 29.5%, 24.7% and 28.1% at tt, ss and ff. Its tt run closed from an open-loop residual of
 -47 ppm against +102 ppm in attempt 3, at the same codes.
 
-The row stays on signoff/pending with the latest figures. The next attempt is to measure the sscp's charge per
-pulse at each M (1 to 7) in the blocks bench, with VS stepped as the sampler's transfer steps it, and to give the
-model that charge in place of Gm x M ring periods.
+## Attempt 4
+
+The blocks bench measured the detector as the review asked (model note). Its settled gain is 0.74 to 0.98 of Gm x
+gain(TRIM) x dV/dphi x M/N with the sampling-instant slope, and about 1.1 times at tt and 1.2 at ss what the model
+took from the late-hold slope. Its timing is what changed most: at N = 24 a pulse's charge follows the sample before
+it, not its own. The trim tables written from it aim 10 to 42% lower, and the loop ran at the new codes (M = 1, TRIM
+= 27 at tt; 2, 22 at ss; 1, 21 at ff).
+
+- Every row of the loop is met at every corner (README), and the open-loop runs now read the ring within 5 to 46 ppm
+  of drift between their two reference periods. The closed runs started 2.5, -14.1 and +45.1 ppm from where they
+  settled.
+- ff meets the row with 15.0%. At tt the transistors recover four fifths of the step in 6 cycles and the model in
+  10, and both settle to within 2 ps by cycle 16. The model is the slower one, as in attempt 3, though its detector
+  gain is now measured.
+- At ss the transistor record starts 29.0 ps from where it settles while the step applied is 17.7 ps, and at tt
+  22.8 against 19.9 ps. The loop settles 5 to 11 ps on the ring's lagging side of the placement where the held sample
+  equals VDC. The model settles on the placement, so it starts with too small a step.
+- The detector's own charge offset does not explain that. Its fitted zero of charge lies 9 to 12 ps on the leading
+  side of the same placement in the blocks runs at tt and ss (scratch fits of the blocks records, not kept). The
+  100 GOhm shunt on every node leaks about 0.2 fC a reference period from VCTRL, which moves the zero by about 5 ps the
+  other way, and the rest is not accounted for.
+- A faster transistor loop with a measured detector gain points at a second path from the phase error to the ring
+  that the model lacks, such as the sampler's and the sscp's kick on the tap and the ring at each sample.
+- A run at the intermediate tables (codes M = 1, TRIM = 30 at tt; 2, 24 at ss; 1, 23 at ff) gave 44.0%, 62.0% and
+  15.8%, so the figures do not hang on the last few percent of the gain.
+
+The row stays on signoff/pending with these figures, after four recorded attempts. The next step is to measure the
+ring's phase response to a sample directly (the kick per sample against the phase error, pumps off), give the model
+that path, and place the model's lock point where the transistor loop settles.
