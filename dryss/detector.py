@@ -9,7 +9,6 @@ CYCLES = (2, 6, 6)  # reference cycles at each offset; VS starts on the lock poi
 TAPS = 5  # samples whose phase one pulse's charge follows
 SETTLE_WINDOW = (20e-9, 40e-9)  # bank state and tap average, read once the bank's start transient has passed
 FIRST_EDGE = 30e-9  # first reference edge of the runs that start from that state
-LATE = 0.45  # hold node read this share of a reference period after the sampling edge
 
 
 # FIT
