@@ -52,8 +52,8 @@ specification's, and the project's own rows are marked so.
 | retiming_margin (ps, project row) | at least 100 | 132.8 | 197.7 | 103.7 | met |
 | lock_time_n12 (us, model and RTL) | at most 40 | 20.29 | 23.21 | 21.61 | met |
 | lock_time_n24 (us, model and RTL) | at most 40 | 23.51 | 25.51 | 22.31 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.02 | 2.22 | 2.15 | met |
-| bandwidth_high (MHz, model) | at most 4 | 2.98 | 2.47 | 2.61 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.03 | 2.12 | 2.15 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.98 | 2.40 | 2.62 | met |
 | peaking (dB, model) | at most 1.5 | 1.15 | 0.92 | 1.23 | met |
 | lock_typical (ps) | at most 10 | 2.74 | | | met |
 | lock_frequency_typical (ppm) | at most 100 | 1.97 | | | met |
@@ -91,10 +91,11 @@ Other figures of the same runs:
 - The detector is measured end to end on transistors as the charge that each pulse delivers into a held VCTRL
   against the tap's phase, with the reference held at three offsets about the lock point (doc/notes/model.md). The
   model, the trim tables and the loop bench's comparison take that gain and its weights over the last five samples.
-- The blocks runs measured the detector at the trim rule's codes of the tables then in force. The tables were then
-  written again from their sets (`make cases trim-tables`), and the model's bandwidth, peaking and lock-time figures
-  above come from the model and the logic's cold start run again on the same sets with the new tables. The sampling,
-  loop and jitter runs ran on the new tables.
+- The committed sets in tests/cases/ come from blocks runs that measured the detector at the codes of the tables then
+  in force (the detector figures below). The tables were then written again from those sets (`make cases
+  trim-tables`). The lock-time, bandwidth and peaking rows above come from the blocks bench as `.ci/run` ran it on a
+  clean clone of the committed design (commit af92236), which measures the detector at the new tables' codes. The
+  sampling, loop and jitter figures are the same in both.
 - The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
   reads at presets a and b. Every run starts from the band bank's settled state, and the open-loop runs hold VCTRL
   with a source and read the ring once settled (doc/notes/ring_start.md). The model starts from the closed run's own
