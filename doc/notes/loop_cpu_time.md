@@ -156,3 +156,19 @@ by side on this 8-core machine, in CPU seconds:
   (its detector runs again at three corners) and the loop bench.
 - These figures are from a heavily loaded machine, where the same run took up to 1.5 times the CPU of a quieter one
   (the settle bench at tt took 819 s against 550 s before).
+
+In the `.ci/run` on a clean clone of commit af92236 (this design), in CPU seconds:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 509 | 487 | 675 |
+| settle | 595 | 507 | 757 |
+| blocks | 1186 | 1160 | 1430 |
+| sampling | 577 | 593 | 696 |
+| loop | 1456 | 1354 | 1517 |
+| jitter | | 619 | |
+| tuning under the band-bit fault | 431 | 429 | 535 |
+| blocks under the trim-mirror fault | 987 | 1013 | 1357 |
+
+That is 314 minutes together, with the logic bench under a minute more. The spec group took 38 minutes of the run and the whole run 80 minutes on this
+8-core machine, with at most eight benches side by side.
