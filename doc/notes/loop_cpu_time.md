@@ -170,5 +170,5 @@ In the `.ci/run` on a clean clone of commit af92236 (this design), in CPU second
 | tuning under the band-bit fault | 431 | 429 | 535 |
 | blocks under the trim-mirror fault | 987 | 1013 | 1357 |
 
-That is 314 minutes together, with the logic bench under a minute more. The spec group took 38 minutes of the run and the whole run 80 minutes on this
-8-core machine, with at most eight benches side by side.
+That is 314 minutes together, with the logic bench under a minute more. The spec group took 38 minutes of the run and
+the whole run 80 minutes on this 8-core machine, with at most eight benches side by side.
