@@ -311,6 +311,17 @@ def held_sample(setup, table, start, prefix="xdut.", after=10e-12):
     return float(np.interp(first_sampling_edge(setup, table, start, prefix) + after, table["time"], table[held]))
 
 
+def window_delay(setup, table, ring):
+    """The pfd's window W, from its undelayed to its delayed window signal, median over the run."""
+    sources = edges(table, "v(xpfd.win_source)", setup.vdd)
+    delayed = edges(table, "v(xpfd.win_delayed)", setup.vdd)
+    delays = [later[0] - source for source in sources
+              if len(later := delayed[(delayed > source) & (delayed < source + 0.5 / ring)])]
+    if len(delays) < 2:
+        raise BenchError("the pfd's window signal fired fewer than twice")
+    return float(np.median(delays))
+
+
 # PUMP AND FILTER
 
 def sscp_codes(setup, vdc, swing=0.05, dwell=100e-9, start=300e-9):

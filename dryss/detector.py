@@ -1,7 +1,8 @@
 import numpy as np
 
 from . import measure, spice, timing
-from .decks import BenchError, bank_states, bank_vectors, bit_sources, edges, oscillator_deck, tap_average, wrdata_block
+from .decks import (BenchError, bank_states, bank_vectors, bit_sources, edges, oscillator_deck, tap_average,
+                    window_delay, wrdata_block)
 from .parameters import REFERENCE_HZ
 
 SHIFTS_PS = (0.0, -20.0, 20.0)  # reference offsets about the lock point, in turn
@@ -139,11 +140,9 @@ def measure_detector(setup, n_value, band, vctrl, m_value, trim_value):
     # TIMING OF THE SAME RUN
     pulses = edges(table, "v(pulse)", vdd)
     delays = [pulses[pulses > edge][0] - edge for edge in sampling if len(pulses[pulses > edge])]
-    sources, delayed = edges(table, "v(xpfd.win_source)", vdd), edges(table, "v(xpfd.win_delayed)", vdd)
-    windows = [later[0] - source for source in sources
-               if len(later := delayed[(delayed > source) & (delayed < source + 0.5 / ring)])]
-    if not delays or len(windows) < 2:
-        raise BenchError(f"{tag}: {len(delays)} pulses and {len(windows)} window edges after the sampling edges")
+    if not delays:
+        raise BenchError(f"{tag}: no PULSE after a sampling edge")
+    window = window_delay(setup, table, ring)
     lock_lead = -offset / gain / (2 * np.pi * ring)
     offset_e0 = timing.lock_offset(sampling, crossings, edges(table, "v(xpfd.refq)", vdd), edges(table, "v(div)", vdd),
                                    1 / ring, lock_lead)
@@ -151,4 +150,4 @@ def measure_detector(setup, n_value, band, vctrl, m_value, trim_value):
             "first_share": weights[0], "charge_offset_c": offset, "fit_rms_c": rms,
             "m": m_value, "trim": trim_value, "ring_hz": ring, "sampling_slope_v_per_rad": float(slope),
             "lock_phase_rad": -offset / gain, "sample_delay_s": float(np.median(delays)),
-            "window_periods": float(np.median(windows)) * ring, "phase_span_rad": float(np.ptp(phases))}
+            "window_periods": window * ring, "phase_span_rad": float(np.ptp(phases))}

@@ -2,7 +2,7 @@ import numpy as np
 
 from . import measure, spice, timing, trim
 from .decks import (STEP_PS, BenchError, bit_sources, choose_band, crossing_lead, edges, held_sample, oscillator_deck,
-                    oscillator_frequencies, tap_average, wrdata_block)
+                    oscillator_frequencies, tap_average, window_delay, wrdata_block)
 from .parameters import PRESETS, REFERENCE_HZ
 
 
@@ -26,16 +26,6 @@ def sampling_deck(setup, n_value, band, vctrl, reset_release, name, reference_de
     body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
     setup.simulate(name, "\n".join(body))
     return measure.read_wrdata(setup.folder / f"{name}.txt", ["time"] + vectors)
-
-
-def window_delay(setup, table, ring):
-    """The pfd's window W, from its undelayed to its delayed window signal, median over the run."""
-    sources = edges(table, "v(xpfd.win_source)", setup.vdd)
-    delayed = edges(table, "v(xpfd.win_delayed)", setup.vdd)
-    delays = [later[0] - source for source in sources if len(later := delayed[(delayed > source) & (delayed < source + 0.5 / ring)])]
-    if len(delays) < 2:
-        raise BenchError("the pfd's window signal fired fewer than twice")
-    return float(np.median(delays))
 
 
 def sampling(setup, n_value, band, vctrl, lead, reference_delay):
