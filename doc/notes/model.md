@@ -146,6 +146,17 @@ codes are the ones the trim rule gave at the tables in force when the bench ran.
   -0.02 to 0.07), and the next one 0.31 to 0.54: the pump answers a phase step one reference period late. At N = 12,
   with the pulse twice as long in time, the first pulse carries 0.23 to 0.50.
 
+## Failures met
+
+- The first blocks runs with the detector stored the hold node's slope against the ring's lag, the opposite sign of
+  dV/dphi everywhere else. The plant's sscp then pushed the wrong way, and the logic's cold start found no lock at
+  N = 24 at tt and ss, nor at either N at ff. The detector now stores the slope against the ring's lead. The
+  committed sets come from the blocks runs after the fix.
+- The first detector records held each offset for 4 cycles and matched the reference to a ring read during the bank's
+  start transient. The phase drifted by about 5 ps a cycle, no level settled, and the fitted gain moved by 16% with
+  the form of the fit. The runs now start from the bank's settled state, read the ring there, and hold the offsets
+  for 6 cycles.
+
 ## Figures
 
 Model figures from the sets in tests/cases/ (the blocks runs above) with the trim tables written from them, by
