@@ -152,7 +152,7 @@ def oscillator_deck(setup, n_value=24, m_value=4):
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}",
             "xbias vdd 0 en nbias pbias bias",
-            "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco",
+            "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", "vbypass bypass 0 dc 0",
             "xdivider vdd 0 ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst nstarve div pulse divider",
             # The pfd and the disabled helper pump load DIV and SCLK as in the core.
             "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin nstarve pfd",

@@ -138,7 +138,7 @@ def ring_deck(setup, band, vctrl):
     dcc, and the divider's two input stages as kit devices (the counters behind them load nothing that the ring sees)."""
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
-            "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco",
+            "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", "vbypass bypass 0 dc 0",
             "xsspd vdd 0 ref tap sclk vs vdc sspd", "vref ref 0 dc 0",
             "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin nstarve pfd", "vdiv div 0 dc 0",
             "xdcc vdd 0 nbias ck en far farb dccout dcc", "vfar far 0 dc 0", "vfarb farb 0 dc {vdd}",
@@ -201,7 +201,7 @@ def forced_ring_noise(setup, band, vctrl, points):
     sources so that the bias chain's own noise is left to its own deck."""
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
-            "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f}"]
+            "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", "vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f}"]
     body += bit_sources("band", band, 4, vdd) + held_probes(KICKED, points[0])
     body += [f"vheld_pb xvco.pb 0 dc {points[0]['pb']:.6f}", f"vheld_nb xvco.nb 0 dc {points[0]['nb']:.6f}"]
     return held_noise(setup, "ring_noise", body, KICKED, points, {name: f"vheld_{name}" for name in (*KICKED, "pb", "nb")})
@@ -247,7 +247,7 @@ def bias_chain_noise(setup, band, vctrl, point):
     adding NB's output would count PB's share twice."""
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
-            "xvco vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f} ac 1"]
+            "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", "vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f} ac 1"]
     body += bit_sources("band", band, 4, vdd)
     body += [f"vheld_{node} {net} 0 dc {point[node]:.6f}" for node, net in KICKED.items()]
     return noise_spectrum(setup, "bias_noise", body, "noise v(xvco.pb) vctrl dec 10 1e3 1e9", "inoise_spectrum")

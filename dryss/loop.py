@@ -32,12 +32,14 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
             "rref refsource ref 50",
             "ven_bias en_bias 0 dc {vdd}", "ven_helper en_helper 0 dc 0", "ven_dcc en_dcc 0 dc {vdd}",
             "vpreset preset 0 dc 0", "vpsel1 psel1 0 dc 0", "vpsel0 psel0 0 dc 0",
+            # The run starts from the operating point, where the ring bias's filter already sits at its settled value.
+            "vbypass bypass 0 dc 0",
             # Enables get real edges, as the logic will drive them.
             "vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
             ("ven_sscp en_sscp 0 pwl(0 0 4n 0 4.1n {vdd})" if closed else "ven_sscp en_sscp 0 dc 0")]
     body += bit_sources("band", band, 4, vdd) + bit_sources("n", n_value, 5, vdd)
     body += bit_sources("m", m_value, 3, vdd) + bit_sources("trim", trim_value, 5, vdd)
-    body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc rst preset psel1 psel0 band3 band2 band1 band0 "
+    body += ["xdut vdd 0 ref en_bias en_sscp en_helper en_dcc bypass rst preset psel1 psel0 band3 band2 band1 band0 "
              "n4 n3 n2 n1 n0 m2 m1 m0 trim4 trim3 trim2 trim1 trim0 spine_far div inwin dryss"]
     # With the pumps off, VCTRL is held by a source. The disabled sscp's dump buffer has its gate on VCTRL, and its
     # source follows VS as the open-loop phase slips, which left VCTRL up to 0.2 mV high and the ring about 100 ppm

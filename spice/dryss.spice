@@ -1,12 +1,12 @@
 * Dryss core: the leaf cells joined as in the block diagram, with the clock spine's wire.
 
-.subckt dryss VDD VSS REF EN_BIAS EN_SSCP EN_HELPER EN_DCC RST PRESET PSEL1 PSEL0
+.subckt dryss VDD VSS REF EN_BIAS EN_SSCP EN_HELPER EN_DCC BYPASS RST PRESET PSEL1 PSEL0
 + BAND3 BAND2 BAND1 BAND0 N4 N3 N2 N1 N0 M2 M1 M0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + SPINE_FAR DIV INWIN
 
 * BIAS AND OSCILLATOR
 xbias VDD VSS EN_BIAS NBIAS PBIAS bias
-xvco VDD VSS NBIAS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP vco
+xvco VDD VSS NBIAS BYPASS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP vco
 
 * HELPER FREQUENCY LOOP
 xdivider VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST NSTARVE DIV PULSE divider

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=NBIAS}
+C {ipin.sym} -700 -340 0 0 {name=p11 lab=BYPASS}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=VCTRL}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=BAND3}
 C {ipin.sym} -600 -250 0 0 {name=p6 lab=BAND2}

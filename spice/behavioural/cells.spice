@@ -9,7 +9,7 @@ xp PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1
 .ends bias
 
 * Quadrature oscillator whose rate follows VCTRL, with a soft amplitude limit.
-.subckt vco VDD VSS NBIAS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP
+.subckt vco VDD VSS NBIAS BYPASS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP
 .param fcentre=1.18e9 kvco=450e6
 bx VSS x i={-6.283185307*(fcentre+kvco*(v(VCTRL,VSS)-0.9))*v(y) + 2e8*(1-v(x)*v(x)-v(y)*v(y))*v(x)}
 cx x VSS 1
