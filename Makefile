@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks sampling tuning settle jitter model logic cases trim-tables test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks sampling tuning settle jitter model logic cases trim-tables stand-in test pytest signoff clean
 
 all: netlists
 
@@ -90,6 +90,17 @@ cases:
 # The trim rule's tables in Python and SystemVerilog, from every corner's parameters.
 trim-tables: setup
 	$(PYTHON) -m dryss.trim_tables --write-tables tests/cases/parameters_tt.json tests/cases/parameters_ss.json tests/cases/parameters_ff.json
+
+# LAYOUT
+# One ring stage drawn, checked and extracted by Magic (layout/vco.tcl), the parasitic capacitance of its nets and the
+# stand-in load a ring node, and its picture. Magic reads /dev/null so that it never waits at its prompt.
+stand-in: setup
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(PYTHON) -m dryss.layout build/layout
+	$${PYTHON_EXE:?needs a Python with the klayout module} -m dryss.layout build/layout --render doc/plots/vco_stage.png
 
 # TESTS
 pytest: setup

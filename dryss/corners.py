@@ -9,6 +9,15 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "passives": "low"},
 }
 
+# The specification's crossings, run outside CI: slow and cold, fast and hot at low supply, and passives against
+# transistors.
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "passives": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "passives": "low"},
+    "ss_low_passives": {"process": "ss", "vdd": 1.71, "temp": 125, "passives": "low"},
+    "ff_high_passives": {"process": "ff", "vdd": 1.89, "temp": -40, "passives": "high"},
+}
+
 CELLS = ["bias", "vco", "divider", "pfd", "helper_cp", "sspd", "sscp", "loop_filter", "dcc", "spine"]
 
 
@@ -17,9 +26,10 @@ class CornerError(ValueError):
 
 
 def corner(name):
-    if name not in CORNERS:
-        raise CornerError(f"unknown corner {name!r}: choose one of {', '.join(CORNERS)}")
-    return CORNERS[name]
+    settings = CORNERS | CROSSINGS
+    if name not in settings:
+        raise CornerError(f"unknown corner {name!r}: choose one of {', '.join(settings)}")
+    return settings[name]
 
 
 def header(name):

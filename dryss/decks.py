@@ -152,7 +152,11 @@ def oscillator_deck(setup, n_value=24, m_value=4):
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}",
             "xbias vdd 0 en nbias pbias bias",
-            "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", "vbypass bypass 0 dc 0",
+            "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco",
+            # This deck's operating point falls back to ngspice's transient one, whose 200 ns cannot settle the ring
+            # bias's filter (about 8 us). BYPASS stays high and holds the filter's capacitor on its reference, the value
+            # that it settles to in the product.
+            "vbypass bypass 0 dc {vdd}",
             "xdivider vdd 0 ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst nstarve div pulse divider",
             # The pfd and the disabled helper pump load DIV and SCLK as in the core.
             "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin nstarve pfd",
@@ -183,9 +187,9 @@ def oscillator_runs(setup, points, name):
     return found
 
 
-def oscillator_frequencies(setup, points, name, timing=None):
+def oscillator_frequencies(setup, points, name, timing=None, stalled=False):
     """Frequencies at (band, vctrl) points at 50 steps a cycle. Without a known (step, stop), a coarse run finds each
-    frequency first."""
+    frequency first. With stalled set, a point that gives fewer than ten edges reads 0 instead of failing."""
     if timing and isinstance(timing, list):
         fine = [(band, vctrl, *each) for (band, vctrl), each in zip(points, timing)]
     elif timing:
@@ -200,10 +204,28 @@ def oscillator_frequencies(setup, points, name, timing=None):
             fine.append((band, vctrl, spice.maxstep(guess), 3e-9 + 16 / guess))
     found = []
     for (band, vctrl), rising in zip(points, oscillator_runs(setup, fine, name)):
+        if len(rising) < 10 and stalled:
+            found.append(0.0)
+            continue
         if len(rising) < 10:
             raise BenchError(f"the oscillator gave {len(rising)} edges at band {band}, VCTRL {vctrl:.3f} V")
         found.append(measure.frequency(rising[2:]))
     return found
+
+
+# The coarse runs last 20 ns, and an end band that gives fewer than four edges runs again for 80 ns. A ring slower than
+# that (about 50 MHz) is taken as stalled, and its guess is sized for 50 MHz.
+COARSE_RUNS = ((30e-12, 20e-9), (60e-12, 80e-9))
+SLOWEST_HZ = 50e6
+
+
+def coarse_frequency(setup, band, vctrl, name):
+    """Coarse frequency of one point, 0 where the ring gives fewer than four edges in the longest coarse run."""
+    for index, (step, stop) in enumerate(COARSE_RUNS):
+        rising = oscillator_runs(setup, [(band, vctrl, step, stop)], f"{name}_{band}_{index}")[0]
+        if len(rising) >= 4:
+            return measure.frequency(rising[1:])
+    return 0.0
 
 
 def band_guesses(setup, levels, name):
@@ -211,12 +233,16 @@ def band_guesses(setup, levels, name):
 
     The period grows about linearly with the bank's code, so the others are interpolated; a guess 30% off still gives
     35 to 65 steps a cycle and 12 to 21 cycles."""
-    ends = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for vctrl in levels for band in (0, 15)], name)
+    ends = oscillator_runs(setup, [(band, vctrl, *COARSE_RUNS[0]) for vctrl in levels for band in (0, 15)], name)
     guesses = {}
     for index, vctrl in enumerate(levels):
-        if min(len(rising) for rising in ends[2 * index:2 * index + 2]) < 4:
-            raise BenchError(f"an end band gave fewer than four edges at VCTRL {vctrl:.3f} V")
-        fast, slow = (measure.frequency(rising[1:]) for rising in ends[2 * index:2 * index + 2])
+        measured = []
+        for band, rising in zip((0, 15), ends[2 * index:2 * index + 2]):
+            found = measure.frequency(rising[1:]) if len(rising) >= 4 else coarse_frequency(setup, band, vctrl, f"{name}_long{index}")
+            measured.append(found or SLOWEST_HZ)
+        if measured[0] == SLOWEST_HZ:
+            raise BenchError(f"band 0 gave fewer than four edges in {COARSE_RUNS[-1][1] * 1e9:.0f} ns at VCTRL {vctrl:.3f} V")
+        fast, slow = measured
         periods = [1 / fast + (1 / slow - 1 / fast) * code / 15 for code in range(16)]
         guesses[vctrl] = [(spice.maxstep(1 / period), 3e-9 + 16 * period) for period in periods]
     return guesses

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-# Ring-referred groups pass the loop's high-pass 1 - H, reference-referred groups its low-pass H.
+# Ring-referred groups pass the loop's high-pass 1 - H, reference-referred groups its low-pass H, and groups after
+# the ring, outside the loop, pass unchanged.
 PASSES = {"ring": "high", "tap": "low", "bias": "high", "sampler": "low", "sscp": "low", "filter": "high",
-          "reference": "low"}
+          "reference": "low", "dcc_spine": "direct"}
 GROUPS = tuple(PASSES)
-NOTES = ("ring_hz", "high_pass", "low_pass")
+NOTES = ("ring_hz", "high_pass", "low_pass", "direct")
 
 
 class PhaseNoiseError(ValueError):
@@ -19,7 +20,7 @@ class PhaseNoiseError(ValueError):
 @dataclass
 class Sources:
     """Open-loop output phase noise of each source group, one-sided S_phi in ring rad^2/Hz with the ring at ring_hz,
-    and each group's pass, "high" or "low"."""
+    and each group's pass, "high", "low" or "direct"."""
 
     frequencies: np.ndarray
     spectra: dict
@@ -52,7 +53,7 @@ def combine(sources, frequencies, ring_hz):
 def through_loop(spectra, passes, loop, frequencies):
     """Output phase noise of each group in lock, its open-loop spectrum through its pass on the loop."""
     low_pass, high_pass = transfers(loop, frequencies)
-    chosen = {"low": low_pass, "high": high_pass}
+    chosen = {"low": low_pass, "high": high_pass, "direct": np.ones(len(frequencies))}
     return {name: spectrum * chosen[passes[name]] for name, spectrum in spectra.items()}
 
 
@@ -83,9 +84,11 @@ def write_sources(path, frequencies, sources, ring_hz, command):
              "# Open-loop output phase noise S_phi of each source group, one-sided, in ring rad^2/Hz.",
              "# Groups on high_pass are referred to the ring's own phase and pass |1 - H|^2 in lock.",
              "# Groups on low_pass are referred to the reference's phase and pass |H|^2 in lock.",
+             "# Groups on direct are outside the loop and pass unchanged.",
              f"# ring_hz = {ring_hz:.10e}",
              f"# high_pass = {' '.join(name for name in GROUPS if PASSES[name] == 'high')}",
              f"# low_pass = {' '.join(name for name in GROUPS if PASSES[name] == 'low')}",
+             f"# direct = {' '.join(name for name in GROUPS if PASSES[name] == 'direct')}",
              "frequency_hz," + ",".join(f"{name}_rad2_hz" for name in GROUPS)]
     lines += [",".join(f"{value:.10e}" for value in row) for row in table]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -111,10 +114,11 @@ def read_sources(path):
     ring_hz = number(notes["ring_hz"], path, "ring_hz")
     if not ring_hz > 0:
         raise PhaseNoiseError(f"{path}: ring_hz {ring_hz} is not positive")
-    high, low = notes["high_pass"].split(), notes["low_pass"].split()
-    passes = {name: "high" for name in high} | {name: "low" for name in low}
-    if len(passes) != len(high) + len(low) or set(passes) != set(GROUPS):
-        raise PhaseNoiseError(f"{path}: high_pass and low_pass must share out the groups {', '.join(GROUPS)} once each")
+    high, low, direct = notes["high_pass"].split(), notes["low_pass"].split(), notes["direct"].split()
+    passes = {name: "high" for name in high} | {name: "low" for name in low} | {name: "direct" for name in direct}
+    if len(passes) != len(high) + len(low) + len(direct) or set(passes) != set(GROUPS):
+        raise PhaseNoiseError(f"{path}: high_pass, low_pass and direct must share out the groups {', '.join(GROUPS)} "
+                              f"once each")
 
     # Table
     rows = [(index, line) for index, line in enumerate(lines, 1) if line.strip() and not line.lstrip().startswith("#")]

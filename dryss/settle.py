@@ -1,15 +1,23 @@
 import dataclasses
 import re
 
+import numpy as np
+
 from . import measure, spice
-from .decks import BenchError, edges, oscillator_deck, oscillator_frequencies, oscillator_runs, wrdata_block
-from .parameters import PRESETS, WINDOW
+from .decks import BenchError, TRANSIENT_OPTIONS, edges, oscillator_deck, oscillator_frequencies, oscillator_runs, wrdata_block
+from .parameters import PRESETS, REFERENCE_HZ, WINDOW
+
+# The logic's sequence after BYPASS falls: the band search's first count starts after its 8 settle cycles, and the
+# trim's last count ends 360 + 544 cycles after the search starts.
+BIAS_CYCLES = 16
+FIRST_COUNT_CYCLES = 8
+TRIM_END_CYCLES = 360 + 544
 
 
 def settle(setup):
     """The band step's settling and band 0 with doubled wire loads, apart from the tuning curves so that a fault on the
     bands reruns only those."""
-    return band_settle(setup) | doubled_wires(setup)
+    return band_settle(setup) | doubled_wires(setup) | bypass_release(setup)
 
 
 def doubled_wires(setup):
@@ -53,3 +61,71 @@ def band_settle(setup, before=7, after=8, step_time=100e-9):
     early, late = (measure.frequency(rising[(rising >= step_time + a) & (rising <= step_time + b)])
                    for a, b in ((0.2e-6, 0.4e-6), (0.8e-6, 1.0e-6)))
     return {"band_settle_ppm": abs(late - early) / late * 1e6}
+
+
+def bypass_release(setup, band=8, delta=5e-3):
+    """The ring's largest frequency move from the band search's first count to the end of the trim counts, after BYPASS
+    falls, and the time constant of the bypassed filter's precharge.
+
+    The ring bias alone runs over the 18 us, with the ring's nodes held, because the whole ring would cost about 48
+    minutes of CPU. Its floor gate VG turns into frequency by a sensitivity from two short ring runs with VG held
+    delta above and below its settled value, at the band search's middle band and the trim's lower preset."""
+    vdd = setup.vdd
+    period = 1 / REFERENCE_HZ
+    release = BIAS_CYCLES * period
+    first, last = release + FIRST_COUNT_CYCLES * period, release + TRIM_END_CYCLES * period
+    vctrl = (WINDOW[0] + PRESETS["a"] * (WINDOW[1] - WINDOW[0])) * vdd
+
+    # RING BIAS ALONE
+    # The filter's capacitor starts empty, as after power-up, and BYPASS precharges it for the bias state's 16 cycles.
+    body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
+            "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f}",
+            f"vbypass bypass 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
+            *[f"vheld_{node} xvco.{node} 0 dc {vdd / 2:.6f}" for node in ("r1", "r2", "r3")], "vheld_tap tap 0 dc {vdd / 2}",
+            "vband0 band0 0 dc 0", "vband1 band1 0 dc 0", "vband2 band2 0 dc 0", f"vband3 band3 0 dc {vdd}",
+            ".ic v(xvco.vg)=0", TRANSIENT_OPTIONS, f".tran 1n {last + 100e-9:.6e} 0 20n", ".control", "run"]
+    body += wrdata_block("bypass.txt", ["v(xvco.vg)", "v(xvco.vref)"]) + [".endc"]
+    setup.simulate("bypass_bias", "\n".join(body))
+    table = measure.read_wrdata(setup.folder / "bypass.txt", ["time", "v(xvco.vg)", "v(xvco.vref)"])
+    time, gate = table["time"], table["v(xvco.vg)"]
+    precharged = float(np.interp(release, time, gate))
+    if precharged <= 0:
+        raise BenchError(f"the floor's gate sits at {precharged:.4f} V when BYPASS falls")
+    # The precharge first slews on the reference's current, so its time constant is read from the tail, from 10% to 1%
+    # of the step left.
+    error = np.abs(gate - precharged)[time < release] / precharged
+    before = time[time < release]
+    tail = [before[np.nonzero(error > share)[0][-1]] for share in (0.1, 0.01)]
+    precharge_ns = (tail[1] - tail[0]) / np.log(10) * 1e9
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 10:
+        raise BenchError("the ring bias run has too few points between the first count and the end of the trim")
+    start = float(np.interp(first, time, gate))
+    excursion = float(np.max(np.abs(gate[inside] - start)))
+
+    # SENSITIVITY
+    body = [line for line in oscillator_deck(setup) if not line.startswith(("vbypass", "vband", "vctrl "))]
+    body += ["vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f}", "vgate xvco.vg 0 dc 0"]
+    body += [f"vband{bit} band{bit} 0 dc {vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
+    coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9)], "bypass_coarse")[0]
+    if len(coarse) < 4:
+        raise BenchError(f"the oscillator gave {len(coarse)} edges at band {band}, VCTRL {vctrl:.3f} V")
+    guess = measure.frequency(coarse[1:])
+    step, stop = spice.maxstep(guess), 3e-9 + 24 / guess
+    body += [".control"]
+    for index, level in enumerate((precharged - delta, precharged + delta)):
+        body += [f"alter vgate dc = {level:.6f}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+        body += wrdata_block(f"bypass_ring_{index}.txt", ["v(ck)"]) + ["destroy all"]
+    body += [".endc"]
+    setup.simulate("bypass_ring", "\n".join(body))
+    frequencies = []
+    for index in range(2):
+        rising = edges(measure.read_wrdata(setup.folder / f"bypass_ring_{index}.txt", ["time", "v(ck)"]), "v(ck)", vdd)
+        rising = rising[rising > 3e-9]
+        if len(rising) < 10:
+            raise BenchError(f"the ring gave {len(rising)} edges with its floor's gate held")
+        frequencies.append(measure.frequency(rising[2:]))
+    sensitivity = (frequencies[1] - frequencies[0]) / (2 * delta) / np.mean(frequencies)
+    return {"bypass_release_ppm": abs(sensitivity) * excursion * 1e6, "bypass_tau_ns": precharge_ns,
+            "bypass_short_uv": abs(float(table["v(xvco.vref)"][-1]) - precharged) * 1e6,
+            "floor_sensitivity_pct_per_mv": sensitivity * 1e-3 * 100}

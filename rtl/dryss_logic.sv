@@ -12,6 +12,7 @@ module dryss_logic (
   output logic        EN_SSCP,
   output logic        EN_HELPER,
   output logic        EN_DCC,
+  output logic        BYPASS,     // ring bias filter bypass
   output logic        RST,        // divider reset
   output logic        PRESET,
   output logic [1:0]  PSEL,
@@ -294,9 +295,9 @@ module dryss_logic (
       if (write_ctrl && !REG_WDATA[0]) begin
         state <= S_IDLE;
       end else if (to_manual) begin
-        state <= S_LOCKED;
+        // Manual mode passes the bias state too, so the ring bias's filter is precharged before the watch counts.
+        state <= S_BIAS;
         timer <= '0;
-        snapshot <= div_count;
       end else if (restart && (enable || write_ctrl)) begin
         state     <= S_BIAS;
         timer     <= '0;
@@ -485,6 +486,7 @@ module dryss_logic (
       EN_SSCP   <= 1'b0;
       EN_HELPER <= 1'b0;
       EN_DCC    <= 1'b0;
+      BYPASS    <= 1'b1;
       RST       <= 1'b1;
       PRESET    <= 1'b0;
       PSEL      <= PRESET_MID;
@@ -497,6 +499,7 @@ module dryss_logic (
       EN_SSCP   <= acquiring || state == S_LOCKED;
       EN_HELPER <= acquiring;
       EN_DCC    <= state == S_LOCKED;
+      BYPASS    <= state == S_IDLE || state == S_BIAS;
       RST       <= state == S_IDLE || state == S_BIAS;
       PRESET    <= !manual && !acquiring && state != S_LOCKED && state != S_IDLE;
       case (state)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from dryss import corners, jitter, measure, spice
+from dryss.decks import Setup
 
 VDD = 1.8
 
@@ -80,6 +81,31 @@ def test_probe_reads_a_resistor(tmp_path):
     spice.run(tmp_path, "probe", "\n".join(body))
     table = measure.read_wrdata(tmp_path / "probe.txt", ["frequency", "onoise_spectrum"])
     assert np.allclose(table["onoise_spectrum"] ** 2, 4 * jitter.BOLTZMANN * 300.15 / 1e4, rtol=0.01)
+
+
+@needs_ngspice
+def test_weighted_sum_keeps_the_correlation(tmp_path):
+    """The bias group's .noise of a sum a V(PB) + b V(NB) on a chain of resistors, 10k from PB to ground, 20k from PB
+    to NB and 30k from NB to ground, whose middle resistor's noise reaches both nodes with opposite signs. With a and b
+    of opposite sign, as the ring's sensitivities are, adding the two nodes' noise powers instead would read 1.8 times
+    high."""
+    resistors = {"pb": ("pb", "0", 10e3), "middle": ("pb", "nb", 20e3), "nb": ("nb", "0", 30e3)}
+    body = [f"r{name} {first} {second} {value:g}" for name, (first, second, value) in resistors.items()]
+    body += ["vin in 0 dc 0 ac 1", "rin in pb 1e12 noisy=0"]
+    setup = Setup(tmp_path, tmp_path / "none.spice", tmp_path / "none.spice", VDD, "tt")
+    weights = {"pb": -3e9, "nb": 2e9}
+    frequencies, found = jitter.summed_noise(setup, "sum", body, weights, "vin")
+
+    # Node voltages per unit current into PB and NB, and each resistor's current noise between its nodes.
+    conductance = np.array([[1 / 10e3 + 1 / 20e3, -1 / 20e3], [-1 / 20e3, 1 / 20e3 + 1 / 30e3]])
+    impedance = np.linalg.inv(conductance)
+    into = {"pb": np.array([1, 0]), "middle": np.array([1, -1]), "nb": np.array([0, 1])}
+    weight = np.array([weights["pb"], weights["nb"]])
+    thermal = lambda value: 4 * jitter.BOLTZMANN * 300.15 / value
+    expected = sum(thermal(value) * (weight @ impedance @ into[name]) ** 2 for name, (_, _, value) in resistors.items())
+    uncorrelated = sum(thermal(value) * ((weight * (impedance @ into[name])) ** 2).sum() for name, (_, _, value) in resistors.items())
+    assert np.allclose(found, expected, rtol=0.01)
+    assert uncorrelated / expected > 1.5
 
 
 @needs_ngspice

@@ -69,6 +69,16 @@ def test_random_walk_ring_through_high_pass():
     assert shares == {"ring": 1.0}
 
 
+def test_direct_group_passes_unchanged():
+    # The dcc and spine sit after the ring, outside the loop, so a flat S0 integrates to S0 (f2 - f1) at any bandwidth.
+    white = 1e-13
+    for corner_hz in (CORNER_HZ, CORNER_HZ / 4):
+        rms_ps, shares = phase_noise.loop_jitter(one_group("dcc_spine", lambda f: np.full(len(f), white)),
+                                                 FirstOrder(corner_hz), RING_HZ)
+        assert rms_ps == pytest.approx(picoseconds(white * (HIGH_HZ - LOW_HZ)), rel=1e-9)
+        assert shares == {"dcc_spine": 1.0}
+
+
 def test_twice_the_noise():
     loop = FirstOrder(CORNER_HZ)
     once, _ = phase_noise.loop_jitter(one_group("sampler", lambda f: np.full(len(f), 1e-13)), loop, RING_HZ)

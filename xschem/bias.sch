@@ -13,7 +13,7 @@ T {sets 20 uA, same width as sscp} -140 -30 0 0 0.2 0.2 {}
 T {START-UP} 500 -560 0 0 0.4 0.4 {}
 T {weak pull-up, about 0.4 uA} 540 -350 0 0 0.2 0.2 {}
 T {running core pulls START low} 540 -170 0 0 0.2 0.2 {}
-T {kicks both core nodes, then off} 840 -250 0 0 0.2 0.2 {}
+T {pulls PBIAS low, then off} 840 -250 0 0 0.2 0.2 {}
 T {ENABLE} 500 -60 0 0 0.4 0.4 {}
 T {static enable, minimum size} 540 90 0 0 0.2 0.2 {}
 T {static enable, minimum size} 540 190 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 -300 0 0 {name=l28 lab=START}
 C {lab_pin.sym} 920 -330 0 1 {name=l29 lab=PBIAS}
-C {lab_pin.sym} 920 -270 0 1 {name=l30 lab=NBIAS}
+C {lab_pin.sym} 920 -270 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 920 -300 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 40 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

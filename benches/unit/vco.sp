@@ -15,9 +15,12 @@ VB3 band3 0 0
 VB2 band2 0 0
 VB1 band1 0 0
 VB0 band0 0 0
+* The operating point may fall back to a short transient, which cannot settle the ring bias's filter, so BYPASS holds it
+* on its reference.
+VBYPASS bypass 0 {vdd}
 
 * DEVICE UNDER TEST
-XVCO vdd 0 nbias vctrl band3 band2 band1 band0 ck tap vco
+XVCO vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco
 
 * CK LOAD
 XCK1P ck1 ck vload vload sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0

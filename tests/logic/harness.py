@@ -13,8 +13,8 @@ REFERENCE_PERIOD_PS = 20000
 ADDRESS = {"CTRL": 0, "DIVN": 1, "PULSE": 2, "BAND": 3, "TRIM": 4, "STATUS": 5, "COUNT": 6, "LOSSES": 7}
 STATES = ["IDLE", "BIAS", "SEARCH", "TRIM_A", "TRIM_B", "TRIM_RULE", "RETRY", "MID", "ACQUIRE", "HANDOVER",
           "LOCKED", "NO_BAND"]
-OUTPUTS = ["BAND", "N", "M", "TRIM", "EN_BIAS", "EN_SSCP", "EN_HELPER", "EN_DCC", "RST", "PRESET", "PSEL",
-           "REG_RDATA"]
+OUTPUTS = ["BAND", "N", "M", "TRIM", "EN_BIAS", "EN_SSCP", "EN_HELPER", "EN_DCC", "BYPASS", "RST", "PRESET",
+           "PSEL", "REG_RDATA"]
 ROOT = Path(__file__).resolve().parents[2]
 
 
@@ -70,6 +70,7 @@ class Bench:
         self.read_value = None
         self.outputs = Outputs()
         self.en_dcc = False
+        self.bypass = True
         self.pending = []  # (time in ps, signal name, value) carried into later periods
         self.cycle = 0
         self.release_ps = None
@@ -106,6 +107,7 @@ class Bench:
         await ReadOnly()
         self.outputs = self.read_outputs()
         self.en_dcc = bool(int(dut.EN_DCC.value))
+        self.bypass = bool(int(dut.BYPASS.value))
         data = int(dut.REG_RDATA.value)
         if self.address == ADDRESS["STATUS"]:
             self.status = Status(data)

@@ -3,9 +3,10 @@ import copy
 import cocotb
 
 from dryss import trim
-from harness import Bench, corner_parameters, hold, lock, scaled_bands
+from harness import ADDRESS, STATES, Bench, corner_parameters, hold, lock, scaled_bands
 
 CORNERS = ("tt", "ss", "ff")
+BIAS_CYCLES = 16
 ACQUIRE_TIMEOUT = 400
 
 
@@ -283,9 +284,10 @@ async def manual_mode(dut):
     await bench.write("TRIM", 21)
     await bench.write("PULSE", 7)
     await bench.write("CTRL", 0b011)
+    entered = await bench.run(BIAS_CYCLES + 2, until=lambda b: b.status.state == "LOCKED")
     await bench.tick()
     status, outputs = bench.status, bench.outputs
-    assert status.state == "LOCKED", f"manual mode did not enter LOCKED directly, status {status}"
+    assert entered, f"manual mode did not enter LOCKED after the bias state, status {status}"
     assert (outputs.band, outputs.trim, outputs.m) == (9, 21, 7), f"codes {outputs}"
     assert not outputs.preset and not outputs.en_helper and outputs.en_sscp, f"outputs {outputs}"
     # Band 9 tops out far under 1.2 GHz, so the watch must see loss of lock and turn the helper on.
@@ -293,3 +295,68 @@ async def manual_mode(dut):
     assert lost, f"loss-of-lock watch silent in manual mode, status {bench.status}"
     assert await bench.read("LOSSES") >= 1
     assert bench.outputs.band == 9 and bench.status.state != "SEARCH"
+
+
+# RING BIAS BYPASS
+
+def bypass_runs(trace):
+    """(first period, length) of each run of BYPASS high."""
+    runs = []
+    for cycle, (_, bypass, _) in enumerate(trace):
+        if bypass and runs and sum(runs[-1]) == cycle:
+            runs[-1][1] += 1
+        elif bypass:
+            runs.append([cycle, 1])
+    return [tuple(run) for run in runs]
+
+
+@case("bypass_sequence")
+async def bypass_sequence(dut):
+    # BYPASS is registered from the state, so it follows the state one period late. The status read in the period
+    # after a register write is stale and judges nothing.
+    bench = Bench(dut, corner_parameters("tt"))
+    trace = []  # (state or None, BYPASS, RST) each period
+    status_read = True
+
+    def record(bench_now):
+        nonlocal status_read
+        trace.append((bench_now.status.state if status_read else None, bench_now.bypass, bench_now.outputs.rst))
+        status_read = bench_now.address == ADDRESS["STATUS"]
+
+    bench.on_cycle = record
+    await lock(bench, 24)
+    await hold(bench, 64)
+    segments = [("reset", 0, len(trace), "SEARCH")]
+
+    # RESTARTS
+    starts = (("restart", "CTRL", 0b101, "SEARCH"), ("manual start", "CTRL", 0b011, "LOCKED"),
+              ("manual restart", "PULSE", 3, "LOCKED"))
+    for name, register, value, after in starts:
+        begin = len(trace)
+        await bench.write(register, value)
+        await bench.run(BIAS_CYCLES + 24)
+        segments.append((name, begin, len(trace), after))
+
+    # DISABLED
+    await bench.write("CTRL", 0b000)
+    await bench.run(8)
+
+    # BIAS STATES
+    assert trace[0][1], "BYPASS low in the first period after the release"
+    for name, begin, end, after in segments:
+        runs = bypass_runs(trace[begin:end])
+        assert len(runs) == 1 and runs[0][1] == BIAS_CYCLES, f"{name}: BYPASS high in runs {runs}"
+        fall = begin + sum(runs[0])
+        assert trace[fall - 1][2] and not trace[fall][2], f"{name}: BYPASS and RST fall on different edges"
+        assert trace[fall - 2][0] == "BIAS" and trace[fall - 1][0] == after, \
+            f"{name}: BYPASS fell after states {trace[fall - 2][0]}, {trace[fall - 1][0]}, expected BIAS, {after}"
+
+    # EVERY PERIOD
+    judged = set()
+    for cycle in range(1, len(trace)):
+        state, bypass = trace[cycle - 1][0], trace[cycle][1]
+        if state is not None:
+            judged.add(state)
+            assert bypass == (state in ("IDLE", "BIAS")), f"BYPASS {int(bypass)} in period {cycle}, after {state}"
+    missing = set(STATES) - {"NO_BAND"} - judged
+    assert not missing, f"states never judged: {sorted(missing)}"

@@ -199,7 +199,8 @@ doc/notes/model.md has the equations.
 
 The logic (rtl/) runs from the 50 MHz reference. After reset it starts the bias, searches the band, trims the gain,
 releases the presets with the helper pump on, hands over to the sampler after 32 cycles inside the pfd's window, and
-then watches 64-cycle counts for loss of lock. DIV is counted in its own domain by a Gray counter that a two-flop
+then watches 64-cycle counts for loss of lock. BYPASS is high from reset through the bias state, so the vco's ring
+bias filter is precharged before the band search. DIV is counted in its own domain by a Gray counter that a two-flop
 synchroniser brings to the reference. doc/notes/logic.md has the ports and the sequence.
 
 | address | register | bits | reset | access |
@@ -215,7 +216,7 @@ synchroniser brings to the reference. doc/notes/logic.md has the ports and the s
 
 - N outside 12 to 24 is refused with BAD_N, and the old N is kept. A write of N or M restarts the sequence.
 - Acquisition times out after 400 cycles, sets ACQUIRE_TIMEOUT and searches the band again.
-- Manual mode takes BAND, TRIM and M from the registers and goes straight to the locked state, with the presets
+- Manual mode passes the bias state and enters the locked state with BAND, TRIM and M from the registers, the presets
   released, the helper off and the loss-of-lock watch running. The transistor loop run starts as manual mode does.
 
 The logic bench (`make logic`, `python3 -m dryss.logic`) runs the RTL under Icarus with cocotb, around a

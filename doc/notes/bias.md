@@ -11,8 +11,8 @@ K = 16 rather than 4 halves the loop's gain on mirror error, so the drain-voltag
 between M3 and M4 moves the current less with VDD.
 
 For start-up, M5, a long pfet, pulls START up with about 0.4 uA. While the core is off, NBIAS is low, M6 is off, and START
-turns on M7, which pulls current from PBIAS into NBIAS and starts both halves of the core. Once the core runs, M6 holds
-START near 10 mV, and M7 has its gate about 0.78 V below its source. The only start-up current left is that of M5.
+turns on M7, which pulls PBIAS toward VSS, so that M1 and M2 conduct and M2 lifts NBIAS. Once the core runs, M6 holds
+START near 10 mV and M7 is off. The only start-up current left is that of M5.
 
 With EN low, M11 holds NBIAS at VSS, M10 holds PBIAS at VDD, M12 holds START low, and M5 is off. M8 and M9 make ENB.
 
@@ -79,3 +79,12 @@ The start-up current left in M5 is the supply current less the two diode current
   18.5 uA), so the two outputs would differ by corner. We kept M2 equal to M1.
 - M5 at L = 10 um left 0.9 uA flowing after start-up. L = 40 um has no model bin in the kit, so M5 is 20 um long, which
   leaves 0.4 uA and still starts the core within about 100 ns.
+
+## Start-up at slow and cold
+
+At the slow and cold crossing (ss, 1.71 V, -40 C, high passives) the first start-up did not start the core. M7 then ran
+from PBIAS to NBIAS, so its kick needed a pfet's and an nfet's gate voltage in series, about 1.9 V there. The cell sat
+with PBIAS and NBIAS both near 0.58 V, 1.7 uA from the supply and START high, for the whole of a 2 us run after a 20 ns
+supply ramp. M7 now pulls PBIAS to VSS instead. In the same run NBIAS reaches 0.791 V at ss and -40 C, and the
+running cell is unchanged at tt, ss, ff and the fast crossings (NBIAS 0.776 to 0.788 V, START 12 to 23 mV). These are
+scratch runs of the cell alone on the schematic, recorded in the crossings note.

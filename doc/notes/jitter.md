@@ -17,8 +17,14 @@ cases`), as the logic bench's plants do. At tt and ff the bench prints no estima
   response. The ring's phase shift two cycles after a kick over its charge is the ISF Gamma in rad/C. The deck holds
   the vco with what loads it: the sampler and the pfd (held still, REF and DIV low), the dcc, and the divider's two
   input stages as kit devices.
-- Tap sensitivity. TAP is not in the ring, so its kicks do not move the ring. For TAP we take the shift of its next
-  rising crossing at its mid-level per charge, h in s/C, which the sampler reads once a reference period.
+- Tap sensitivity. TAP is not in the ring. For TAP we take the shift of its rising crossing at its mid-level against
+  R1's rising edge, which follows the same edge of R3, per charge, h in s/C, which the sampler reads once a reference
+  period. Each kick is read against the crossing before it, which drops the ring's phase from earlier kicks, and the
+  shifts of the three crossings after it are summed, since the tap takes more than a cycle to recover. Each run's
+  crossing is the one nearest its R1 edge plus the tap's delay, so that a glitch from a kick on the tap's falling edge
+  is not read. TAP's kicks also move the ring a little, through the tap stage's gate on R3. That part is read as for
+  the ring's nodes, and TAP's ISF joins the ring group. The bench prints `tap_floor_ps`, the tap term from the same
+  reading of the last crossing before each kick, with no kick between.
 - Device noise. At 24 phases of one cycle of the same run, a DC deck of the vco holds R1, R2, R3 and TAP at their
   voltages there, each through a noiseless 1 Ohm probe (`noisy=0`), and holds the starving gates PB and NB with ideal
   sources. `.noise` at each probe gives the short-circuit noise current into that node, S(f), from 1 kHz to 1 GHz.
@@ -27,20 +33,40 @@ cases`), as the logic bench's plants do. At tt and ff the bench prints no estima
   cycle. White noise folds from every harmonic of the ISF and takes the mean square. The slow part moves alike over
   the cycle and takes the square of the mean, which counts the nfet's and pfet's flicker as fully correlated within a
   node, an upper bound.
-- Bias chain. The reference, the floor mirror, the V-to-I and the PB diode, from `.noise` at PB referred to VCTRL,
-  then S_phi = Kvco^2 S_v / f^2 with the model's local Kvco. The NB diode and its mirror are left out: their noise does
-  not reach PB, and NB's output would count PB's share twice.
+- Bias chain. The reference, the floor mirror, the V-to-I and both diodes with the NB mirror, seen by the ring
+  through its two starving gates PB and NB. One run of the loaded ring holds PB and NB with sources at their mean
+  levels over the cycle and moves one of them by 5 mV either way in turn, eight cycles a step, in the order +, -, -, +
+  for each gate, so that the ring's drift after its start cancels. Its frequencies give the sensitivities a and b in
+  Hz/V (a is negative, b positive, and the bench stops otherwise). `.noise` on the vco with its bias then reads a
+  noiseless sum a V(PB) + b V(NB), which keeps the correlation of the two gates' noise, as frequency noise S_f, and
+  S_phi = S_f / f^2. The group needs only PB, NB and the vco's ports.
 - In-band sources. The sampler's kT/C is the integrated noise on the hold node while it tracks a quiet tap, over the
   held slope dV/dphi at N = 24. The sscp's output current noise while conducting is gated by the duty M/N (white
   times M/N, slow part times (M/N)^2) and referred to phase by the model's Kpd. The filter resistor's 4kTR reaches
   VCTRL through the C1/C2 divider. The reference buffer (REF to A to SCLK and SCLKB in the sampler) is kicked on each
   node after REF edges driven through 50 Ohm with 200 ps edges, and SCLK's rising crossing gives h for each node as
   for the tap.
+- Dcc and spine. The dcc and the spine buffer drive the core's spine wire, with the dcc sensing the far end, and CK
+  comes from a clean source of the vco's period, high time and edges (CK's 10 to 90% times in the kicked run). One
+  pair of transients at 200 steps a cycle takes 20 kicks of each sign on each of the dcc's and the spine buffer's
+  stage outputs, taking turns three cycles apart, each node's charge sized to move it by about 20 mV. A kick's reading
+  is the shift of the far end's next two rising crossings and of its next two falling ones at mid-supply, each summed
+  and read against the crossing before the kick, since the chain's delay passes a cycle. `.noise` at 24 phases gives
+  each node's noise current as for the ring, with CK, VC and VMID held, and each edge's time noise follows as for the
+  tap, with every clock edge an independent sample.
+- The dcc's loop. A kick on the integrator's output VC gives the far end's rising edge per volt of VC, and one on
+  VMID its falling edge per volt of VMID. Both give how much the far end's average and its complement's move per
+  second of the edge's shift. With those gains a linear stand-in for the clock path closes the dcc's loop in `.noise`
+  and `.ac`. The noise of the integrator, the sense resistors and VMID reaches the rising edge through that loop, the
+  rising edge's own noise passes 1 - L and the falling edge's passes L, with L the loop's correction of the rising
+  edge.
 - Loop. The ring, bias and filter terms pass through 1 - H, the tap, sampler, sscp and reference buffer terms through
-  H, with H the model's closed loop from the reference phase to the ring's (dryss/model.py, SampledLoop). The offsets
-  end at 25 MHz, half the reference, where the sampled loop's transfer ends too.
-- Not in the estimate: the dcc and spine (budgeted 1 ps, not a source group of the bench), the helper pump (off in
-  lock), and correlation of the bias chain's noise between stages beyond what PB carries.
+  H, with H the model's closed loop from the reference phase to the ring's (dryss/model.py, SampledLoop). The dcc and
+  spine come after the ring, outside the loop, and pass unchanged. The offsets end at 25 MHz, half the reference,
+  where the sampled loop's transfer ends too.
+- Not in the estimate: the vco's own CK buffer between R1 and CK, the spine wire's resistors, the spine's sense
+  inverter (OUTB, which the dcc sees only through its averaging), the helper pump (off in lock), and correlation
+  between source groups.
 
 ## Known-answer check
 

@@ -26,8 +26,8 @@ write. Every output is a flip-flop decoded from the state, so none glitches when
 
 | state (code) | outputs | cycles | exit |
 |---|---|---|---|
-| IDLE (0) | bias off, RST high | | CTRL.enable written 1 |
-| BIAS (1) | bias on, RST high, mid preset | 16 | SEARCH, or LOCKED in manual mode |
+| IDLE (0) | bias off, BYPASS and RST high | | CTRL.enable written 1 |
+| BIAS (1) | bias on, BYPASS and RST high, mid preset | 16 | SEARCH, or LOCKED in manual mode |
 | SEARCH (2) | mid preset, BAND under test | 5 x (8 + 64 + 1) | TRIM_A, or NO_BAND on a count off by a factor of two |
 | TRIM_A (3) | preset a (PSEL 01) | 16 + 256 + 1 | TRIM_B |
 | TRIM_B (4) | preset b (PSEL 10) | 16 + 256 + 1 | TRIM_RULE |
@@ -41,6 +41,9 @@ write. Every output is a flip-flop decoded from the state, so none glitches when
 
 Without a retry the sequence takes about 1000 cycles to the release of the presets, and acquisition adds 50 to 200.
 
+- Bias. BYPASS keeps the vco's ring bias filter bypassed and precharged in IDLE and BIAS, so the band search starts on
+  a settled ring. It falls with RST on the edge that starts the search. Every start of the sequence passes BIAS, in
+  manual mode too. The bypassed filter settles with a time constant under 15 ns, well inside the 16 cycles (320 ns).
 - Band search. A binary search over BAND at the mid preset keeps a trial bit while the 64-cycle count is at least 64,
   which leaves the slowest band that still reaches the target (code 0 is the fastest). One more count measures the
   neighbour of that band that the search did not count, and the band one code slower wins only when its count is
@@ -67,10 +70,11 @@ Without a retry the sequence takes about 1000 cycles to the release of the prese
   is loss of lock. LOSSES counts it (saturating at 255), and the logic returns to ACQUIRE with the helper on.
 - N and M. A DIVN write outside 12 to 24 sets BAD_N and keeps the old N without a restart. A valid DIVN write clears
   BAD_N, and it or any PULSE write restarts at BIAS.
-- Manual mode. Writing CTRL.manual to 1 enters LOCKED on the next cycle with BAND and TRIM from their registers, M from
-  PULSE (held to the cap for N), the presets released and the helper off. The loss-of-lock watch runs, and a loss
-  turns the helper on through ACQUIRE and HANDOVER, with no time-out and no band search. Restarts in manual mode pass
-  BIAS without presets and return to LOCKED.
+- Manual mode. Writing CTRL.manual to 1 enters LOCKED after 16 cycles of BIAS, with BAND and TRIM from their registers,
+  M from PULSE (held to the cap for N), the presets released and the helper off. It passes BIAS so that the ring bias
+  filter is precharged before the watch's first count. The loss-of-lock watch runs, and a loss turns the helper on
+  through ACQUIRE and HANDOVER, with no time-out and no band search. Restarts in manual mode pass BIAS without presets
+  and return to LOCKED.
 
 ## Ports
 
@@ -85,6 +89,7 @@ Without a retry the sequence takes about 1000 cycles to the release of the prese
 | M[2:0] | out | sscp conduction in ring cycles |
 | TRIM[4:0] | out | sscp output trim |
 | EN_BIAS, EN_SSCP, EN_HELPER, EN_DCC | out | block enables |
+| BYPASS | out | vco ring bias filter bypass, high in IDLE and BIAS |
 | RST | out | divider reset, high in IDLE and BIAS |
 | PRESET, PSEL[1:0] | out | loop filter presets: 00 mid, 01 preset a, 10 preset b |
 | REG_ADDR[2:0], REG_WDATA[15:0], REG_WE | in | register write, taken on REF's rising edge |
@@ -148,9 +153,10 @@ the sets change.
 | acquire_ss_n24_div_{late,early}_{0.35,1,8} | ss, N = 24 | with DIV placed that many ring periods from its lock point at the release, lock within 400 cycles on the right edge |
 | drift_out_of_band | tt | a slow drift after lock until the band's top lies 8% under the target gives a loss, a time-out and a relock in a faster band |
 | loss_of_lock_recovery | tt | a 0.25 V kick on VCTRL gives LOSSES = 1 and a relock without a time-out |
-| manual_mode | tt | LOCKED on the CTRL write with the written codes, presets off, helper off; band 9 against 1.2 GHz trips the watch |
+| manual_mode | tt | LOCKED through BIAS after the CTRL write with the written codes, presets off, helper off; band 9 against 1.2 GHz trips the watch |
+| bypass_sequence | tt, N = 24 | BYPASS follows the state one period late, high only after IDLE and BIAS; high for exactly 16 periods after the release, a CTRL restart, the manual start and a PULSE write in manual mode, falling with RST |
 | trim_rule_every_delta | tables | dryss_trim against dryss.trim at N = 12 to 24, delta 0 to 1023 and out of range |
-| reset_known_outputs, reset_with_floating_inputs | | no x or z on any output in reset and 64 cycles after; every register reads known |
+| reset_known_outputs, reset_with_floating_inputs | | no x or z on any output in reset and 64 cycles after; BYPASS high in reset; every register reads known |
 
 ## Results
 
@@ -165,12 +171,12 @@ from the schematic.
 | ss | 23.21 | 9, 3, 15 | 25.51 | 0, 2, 21 |
 | ff | 21.61 | 15, 1, 22 | 22.31 | 5, 1, 20 |
 
-Every case passed (27 of 27). The plant's sscp takes the hold node's slope at the sampling instant, as the blocks
+Every case passed (28 of 28). The plant's sscp takes the hold node's slope at the sampling instant, as the blocks
 bench now measures it. The ff cold start at N = 12 takes the far-band path, since band 15 runs at
 710 MHz at mid (a count near 76) and reaches 446 MHz at the window's bottom. With the trim rule as it was before its
 pipeline, the same bench and trim table on the sets that tests/cases/ held before the vco's redesign also passed 27 of
 27. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it to about 4950
-generic cells with 537 flip-flops. No flow has been run, and the timing below is from the mapped netlist alone.
+generic cells with 539 flip-flops. No flow has been run, and the timing below is from the mapped netlist alone.
 
 ## Trim rule timing
 
@@ -248,8 +254,8 @@ either way. Every lock stays under 25 us against the 40 us limit.
 ## Fault
 
 tests/faults/band_search_sign.patch keeps a trial bit when the count is below 64. Applied to a copy of the tree, the
-bench fails 22 of its 27 cases. Every cold start ends in NO_BAND, and the boundary case's search picks band 15. The tree
-without the patch passes all 27.
+bench fails 23 of its 28 cases. Every cold start ends in NO_BAND, and the boundary case's search picks band 15. The tree
+without the patch passes all 28.
 
 Before the vco's redesign, on the 25-case bench, we also ran three other altered copies once to see that the bench
 notices. With the rule search keeping the last code on a tie, trim_rule_every_delta reports 765 of 13377 pairs
