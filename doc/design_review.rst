@@ -214,8 +214,8 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
        rerun them took 179 minutes of CPU together, and the jitter bench adds about 6 (loop_cpu_time note)
 
 The loop as it first locked at tt, ss and ff was reviewed from its netlists, notes, plots and the waveforms of one CI
-run (K1 to K8). K2, K3 and K8 concern the ring's bias and devices and its range at the crossings, and are not in this
-table yet.
+run (K1 to K8). The plan as changed by K1 to K6 was read again (D1 to D5), and the ring's bias and devices were
+redesigned for K2, K3 and K8 with those fixes.
 
 .. list-table:: Findings of the review of the loop at three corners
    :header-rows: 1
@@ -275,4 +275,65 @@ table yet.
      - one synthesis and timing run at the slow Liberty corner (logic note), until the flow times the routed block
      - fixed before placement; the trim's worst path has +5.65 ns of slack and the whole logic's +2.53 ns, on the
        band search's count path, which depends on how abc maps the rest (logic note); the logic bench passes 27 of
-       27
+       27, and 28 of 28 with the BYPASS case
+   * - K2, D1
+     - The bias chain set 94% of the jitter estimate at ss (31.8 of 32.7 ps): the floor copied the bias cell's noise
+       through its gate and 1:6 mirrors copied PB's noise into every stage; the planned 1:2 mirrors still gave 4.1 ps.
+     - jitter
+     - A ring bias of its own in the vco: a degenerated floor whose gate comes from a local replica through about
+       17 kHz of res_xhigh_po and MIM, bypassed and precharged while BYPASS is high; PB and NB diodes at 1:1 with the
+       starving devices, all degenerated; the NB path counted in the bias group.
+     - jitter bench at ss (bias group with the NB path), the logic bench's BYPASS case and the reset test
+     - fixed; the bias group is 3.39 ps alone at ss in attempt 1 and 4.59 ps in attempt 2, against 50.6 ps
+       before (jitter note)
+   * - K3
+     - The ring's own devices sat 13 to 15 dB above a ring's thermal floor, from the starving devices' channel noise.
+     - jitter
+     - Starving devices at low gm/I by about 0.1 V of source degeneration, more ring current, inverters wide enough
+       for the stand-in load.
+     - jitter bench at ss (ring group), fmax_doubled_wires, range and overlap
+     - open; the ring group is 5.28 ps at ss in attempt 1 and 5.50 ps in attempt 2 against the 4 ps budget, and
+       the free ring reads -93.6 dBc/Hz at 1 MHz against -88.5; the inverters stay at L = 0.15, because band 0 at ss
+       with the stand-in load has only 1.398 GHz at that length (vco and jitter notes)
+   * - K8
+     - Band 15 bottomed at 0.654 GHz at fast and hot at low supply, and the tuning bench stopped at slow and cold.
+     - range_low at a crossing
+     - The floor set so that band 15 reaches about 0.57 GHz at fast and hot; the tuning bench runs longer coarse runs
+       for a slow ring and prints stalled points; the bias cell's start-up mended (it did not start at slow and cold).
+     - tuning bench at the four crossings (crossings note)
+     - fixed at the two crossings; band 15 reaches 0.579 GHz at fast and hot and band 0 1.219 GHz at slow and cold,
+       with every band in order and no stalled point, after three recorded attempts; at ff with high passives, -40 C
+       and 1.89 V bands 0 to 3 stall at the window's bottom, which stays open on signoff/pending
+   * - D2
+     - A bypass that shorts only the filter resistor leaves the capacitor charging through a high-impedance
+       reference, and the ring relaxes through the band search and the trim.
+     - bypass_release, lock time
+     - The replica of the floor at the floor's own current precharges the capacitor through a wide switch; a
+       minimum-size switch opens about 100 ns later and takes back the wide one's charge.
+     - settle bench at every corner: bypass_release_ppm (project row, at most 100), the precharge's time constant
+       and how far the gate sits from its reference when BYPASS falls
+     - fixed for the row; bypass_release 35.7 and 38.5 ppm at tt and ss, FF_BYPASS at ff; the precharge's tail time
+       constant is 16.3 and 21.6 ns at tt and ss, over the plan's 15, and the 16-cycle bias state still leaves the
+       gate 13 and 8 uV from its reference
+   * - D3
+     - Doubled 3 fF wires were a milder stand-in than extraction, and longer inverters spent band 0's margin.
+     - fmax_doubled_wires, range_high
+     - One stage with its bank column drawn in Magic (layout/vco.tcl) and extracted; its load a node times 1.5 on
+       every ring node beside the wires.
+     - `make stand-in`; tuning and settle benches with the stand-in
+     - fixed; 15 fF a node to VSS and 0.5 to 3.7 fF to the plates (stand_in note); band 0 at the window's top at ss
+       1.398 GHz, and 1.350 GHz with the wires doubled
+   * - D4
+     - PB could not hold a high-overdrive diode, a degenerated floor and the V-to-I at ss, 1.71 V.
+     - range_high, Kvco
+     - Low gm/I by degeneration of about 0.1 V, pfets wide for PB's headroom, and the floor's and V-to-I's margins
+       printed at both ends of the window.
+     - tuning bench at the corners and the crossings
+     - fixed; the V-to-I keeps 37 mV above saturation at the window's top at ss, 1.71 V, -40 C and 115 mV at ss
+   * - D5
+     - Simulating the ring through the 18 us after BYPASS falls would cost about 48 CPU minutes a corner.
+     - CI time
+     - The ring bias alone over the 18 us with the ring's nodes held, and a sensitivity of the ring's frequency to
+       the floor's gate from two short ring runs.
+     - settle bench, bypass_release_ppm
+     - fixed; the whole settle bench takes 176 to 240 s of CPU a corner

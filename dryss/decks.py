@@ -265,7 +265,9 @@ def choose_band(setup, target, vdd, prefix=""):
                 raise BenchError(f"band {code} does not oscillate at mid window")
             low, high = (code, high) if measure.frequency(rising[1:]) > target else (low, code)
         candidates = [low, high]
-    step, stop = spice.maxstep(1.3 * target), 3e-9 + 16 / target
+    # The runs last 24 target periods, because with a Kvco near 1.4 GHz/V the points 50 mV either side of mid-window can
+    # run 15% slow.
+    step, stop = spice.maxstep(1.3 * target), 3e-9 + 24 / target
     mids = dict(zip(candidates, oscillator_frequencies(setup, [(band, middle) for band in candidates], f"{prefix}bands", (step, stop))))
     best = min(mids, key=lambda band: abs(mids[band] - target))
     low, high = oscillator_frequencies(setup, [(best, middle - 0.05), (best, middle + 0.05)], f"{prefix}kvco", (step, stop))

@@ -75,7 +75,8 @@ def trim_codes(setup, band, n_value, target):
     """M and TRIM as the logic's trim sets them: 256-cycle counts of DIV at presets a and b, then the trim rule."""
     vdd = setup.vdd
     levels = [WINDOW[0] * vdd + PRESETS[name] * (WINDOW[1] - WINDOW[0]) * vdd for name in ("a", "b")]
-    step, stop = spice.maxstep(1.3 * target), 3e-9 + 16 / target
+    # The presets lie far from the target with a wide band, so the runs are sized for 0.6 to 1.6 times it.
+    step, stop = spice.maxstep(1.6 * target), 3e-9 + 28 / target
     low, high = oscillator_frequencies(setup, [(band, level) for level in levels], "trim", (step, stop))
     counts = [int(256 * frequency / (n_value * REFERENCE_HZ)) for frequency in (low, high)]
     try:

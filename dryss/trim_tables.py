@@ -35,15 +35,24 @@ def allowed_targets(parameters, n_value, m_value):
     return low / per_product * chord, high / per_product * chord
 
 
+def corner_span(parameters, n_value, m_value):
+    """allowed_targets, or None where no loop gain meets both rows at that corner, which the rows then show."""
+    try:
+        return allowed_targets(parameters, n_value, m_value)
+    except model.ModelError:
+        return None
+
+
 def derive(corners):
     """TARGET, M_CAP and default codes from the model at every corner's parameters.
 
     At each N the target is the geometric centre of the span that meets the bandwidth and peaking rows at all the
     corners together, so that the sampler's slope, which the trim cannot see, spreads the loop gain evenly about it.
     The delay depends on M, so the span is found again at the M that the rule picks at each corner until M stays.
-    Where the corners' spans do not overlap, the centre of the gap is taken and the shortfall is returned.
+    Where the corners' spans do not overlap, the centre of the gap is taken and the shortfall is returned. A corner where
+    no gain meets both rows is left out of that N's span and returned too.
     """
-    caps, targets, chosen, shortfalls = {}, {}, {}, {}
+    caps, targets, chosen, shortfalls, missed = {}, {}, {}, {}, {}
     for n_value in N_VALUES:
         caps[n_value] = conduction_cap(n_value)
         deltas = []
@@ -54,7 +63,11 @@ def derive(corners):
         seen = []
         while codes not in seen:
             seen.append(codes)
-            spans = [allowed_targets(parameters, n_value, m_value) for parameters, m_value in zip(corners, codes)]
+            spans = [corner_span(parameters, n_value, m_value) for parameters, m_value in zip(corners, codes)]
+            if not any(spans):
+                raise model.ModelError(f"no loop gain meets the bandwidth and peaking rows at any corner at N = {n_value}")
+            missed[n_value] = [index for index, span in enumerate(spans) if span is None]
+            spans = [span for span in spans if span]
             low, high = max(span[0] for span in spans), min(span[1] for span in spans)
             target = round(math.sqrt(low * high))
             codes = [trim.search(delta, n_value, target, caps[n_value])[0] for delta in deltas]
@@ -64,7 +77,7 @@ def derive(corners):
         shortfalls[n_value] = low / high if low > high else 1.0
         chosen[n_value] = trim.search(deltas[0], n_value, target, caps[n_value])
     default_m, default_trim = chosen[DEFAULT_N]
-    return caps, targets, default_m, default_trim, shortfalls
+    return caps, targets, default_m, default_trim, (shortfalls, missed)
 
 
 # WRITERS
@@ -116,11 +129,14 @@ def main(arguments=None):
     parser.add_argument("--write-tables", metavar="PARAMETERS.json", nargs="+", required=True,
                         help="the corners' parameters, the typical corner first (it sets the default codes)")
     options = parser.parse_args(arguments)
-    (caps, targets, default_m, default_trim), shortfalls = write_tables(options.write_tables)
+    (caps, targets, default_m, default_trim), (shortfalls, missed) = write_tables(options.write_tables)
     print(f"wrote {SOURCE.relative_to(ROOT)} and {HEADER.relative_to(ROOT)}")
     print("n  m_cap  target  corners' spans")
     for n_value in targets:
         overlap = "overlap" if shortfalls[n_value] == 1.0 else f"apart by x{shortfalls[n_value]:.3f}"
+        left_out = [options.write_tables[index] for index in missed[n_value]]
+        if left_out:
+            overlap += f", no gain meets the rows at {', '.join(left_out)}"
         print(f"{n_value:2d}  {caps[n_value]:5d}  {targets[n_value]:6d}  {overlap}")
     print(f"default codes: M = {default_m}, TRIM = {default_trim}")
     return 0

@@ -2,13 +2,13 @@
 # RNS takes L 0.51 for 0.3. At the generator's 0.5 minimum its body between the contacts is 0.34 long, which
 # Magic flags against the 0.35 width rule (poly.1a).
 set RPS {w 2 l 0.8}
-set MPS {w 80 l 0.35 nf 10}
+set MPS {w 120 l 0.35 nf 12}
 set MP  {w 16 l 0.15}
 set MN  {w 8 l 0.15}
 set MNS {w 24 l 0.3 nf 4}
 set RNS {w 2 l 0.51}
 set C   {w 1.3 l 1.3 mf {1 2 4 8}}
-set MS  {w {0.42 0.42 0.6 1.0} l 0.15}
+set MS  {w {0.42 0.42 0.8 1.6} l 0.15}
 set RP  {w 0.35 l 34}
 
 # PLAN (um)

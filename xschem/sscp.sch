@@ -106,7 +106,7 @@ C {lab_pin.sym} 480 80 0 0 {name=l37 lab=NB}
 C {lab_pin.sym} 520 50 0 1 {name=l38 lab=XB}
 C {lab_pin.sym} 520 110 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 520 80 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M11 W=0.42 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M11 W=0.42 L=1 nf=1 mult=128 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,8 +114,8 @@ C {lab_pin.sym} 480 200 0 0 {name=l41 lab=XA}
 C {lab_pin.sym} 520 170 0 1 {name=l42 lab=KA}
 C {lab_pin.sym} 520 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 200 0 1 {name=l44 lab=VSS}
-T {32 units take 6 uA plus signal} 600 192 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M12 W=0.42 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+T {128 units, so a leg unit copies a quarter} 600 192 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M12 W=0.42 L=1 nf=1 mult=128 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 480 300 0 0 {name=l45 lab=XB}
 C {lab_pin.sym} 520 270 0 1 {name=l46 lab=KB}
 C {lab_pin.sym} 520 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 520 300 0 1 {name=l48 lab=VSS}
-T {32 units take 6 uA plus signal} 600 292 0 0 0.15 0.15 {}
+T {128 units, so a leg unit copies a quarter} 600 292 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 420 0 0 {name=R1 L=815.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 390 0 1 {name=l49 lab=SA}
 C {lab_pin.sym} 500 450 0 1 {name=l50 lab=SB}

@@ -17,7 +17,7 @@ C {ipin.sym} -600 -160 0 0 {name=p9 lab=BAND0}
 C {opin.sym} -600 -130 0 0 {name=p10 lab=CK}
 C {opin.sym} -600 -100 0 0 {name=p11 lab=TAP}
 T {RING BIAS REFERENCE AND FILTER} -340 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MRN W=6.0 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MRN W=4.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +35,7 @@ C {lab_pin.sym} -280 290 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} -280 350 0 1 {name=l7 lab=RP}
 C {lab_pin.sym} -280 320 0 1 {name=l8 lab=VDD}
 T {turns the copy round} -240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 440 0 0 {name=MRQ W=12 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -300 440 0 0 {name=MRQ W=24 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,8 +43,8 @@ C {lab_pin.sym} -320 440 0 0 {name=l9 lab=RP}
 C {lab_pin.sym} -280 410 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -280 470 0 1 {name=l11 lab=VREF}
 C {lab_pin.sym} -280 440 0 1 {name=l12 lab=VDD}
-T {1:3, feeds the reference diode} -240 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MFR W=20.0 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1:6, feeds the reference diode} -240 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MFR W=40.0 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,12 +52,12 @@ C {lab_pin.sym} -320 560 0 0 {name=l13 lab=VREF}
 C {lab_pin.sym} -280 530 0 1 {name=l14 lab=VREF}
 C {lab_pin.sym} -280 590 0 1 {name=l15 lab=FR}
 C {lab_pin.sym} -280 560 0 1 {name=l16 lab=VSS}
-T {half of the floor at its density} -240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -280 680 0 0 {name=RFR W=2 L=18 model=res_high_po spiceprefix=X mult=1}
+T {replica of the floor} -240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -280 680 0 0 {name=RFR W=2 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -280 650 0 1 {name=l17 lab=FR}
 C {lab_pin.sym} -280 710 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -300 680 0 0 {name=l19 lab=VSS}
-T {twice the floor's resistor} -240 670 0 0 0.2 0.2 {}
+T {the floor's resistor} -240 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} -280 800 0 0 {name=RF W=0.35 L=400 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -280 770 0 1 {name=l20 lab=VREF}
 C {lab_pin.sym} -280 830 0 1 {name=l21 lab=VG}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 220 770 0 1 {name=l88 lab=VDD}
 C {lab_pin.sym} 220 830 0 1 {name=l89 lab=PDS}
 C {lab_pin.sym} 200 800 0 0 {name=l90 lab=VSS}
 T {about 0.1 V of degeneration} 260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 920 0 0 {name=MPD W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 920 0 0 {name=MPD W=120 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 220 1010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 220 1070 0 1 {name=l96 lab=PNS}
 C {lab_pin.sym} 200 1040 0 0 {name=l97 lab=VSS}
 T {matches RPD} 260 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1160 0 0 {name=MPN W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1160 0 0 {name=MPN W=120 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 720 -430 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 720 -370 0 1 {name=l110 lab=PSS1}
 C {lab_pin.sym} 700 -400 0 0 {name=l111 lab=VSS}
 T {matches RPD} 760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -280 0 0 {name=MPS1 W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -280 0 0 {name=MPS1 W=120 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -376,7 +376,7 @@ C {sky130_fd_pr/res_high_po.sym} 1420 -400 0 0 {name=RPS2 W=2 L=0.8 model=res_hi
 C {lab_pin.sym} 1420 -430 0 1 {name=l179 lab=VDD}
 C {lab_pin.sym} 1420 -370 0 1 {name=l180 lab=PSS2}
 C {lab_pin.sym} 1400 -400 0 0 {name=l181 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -280 0 0 {name=MPS2 W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -280 0 0 {name=MPS2 W=120 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -495,7 +495,7 @@ C {sky130_fd_pr/res_high_po.sym} 2120 -400 0 0 {name=RPS3 W=2 L=0.8 model=res_hi
 C {lab_pin.sym} 2120 -430 0 1 {name=l249 lab=VDD}
 C {lab_pin.sym} 2120 -370 0 1 {name=l250 lab=PSS3}
 C {lab_pin.sym} 2100 -400 0 0 {name=l251 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -280 0 0 {name=MPS3 W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -280 0 0 {name=MPS3 W=120 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -614,7 +614,7 @@ C {sky130_fd_pr/res_high_po.sym} 2820 -400 0 0 {name=RPST W=2 L=0.8 model=res_hi
 C {lab_pin.sym} 2820 -430 0 1 {name=l319 lab=VDD}
 C {lab_pin.sym} 2820 -370 0 1 {name=l320 lab=PSST}
 C {lab_pin.sym} 2800 -400 0 0 {name=l321 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MPST W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -280 0 0 {name=MPST W=120 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -10,7 +10,8 @@ duty-cycle corrector drives a tapered buffer into a 1 pF clock spine. The supply
 Every analog block is a transistor-level xschem leaf schematic on the kit's devices (xschem/), and the level above
 them is hand-written SPICE (spice/dryss.spice). The control logic is synthesisable SystemVerilog (rtl/), and a
 phase-domain model in Python (dryss/model.py) gives the loop's bandwidth, peaking, step response and, with the RTL
-around it, the lock time. The drawn oscillator is not built yet (see signoff/pending).
+around it, the lock time. One vco stage with its bank column is drawn and extracted (layout/vco.tcl), and its load a
+node stands in for the drawn ring on the schematic. The whole drawn oscillator is not built yet (see signoff/pending).
 
 ```
                  +-----------+  VS, VDC  +---------+  ISS   +-------------+  VCTRL  +---------+  CK  +-----+    +-------+
@@ -137,8 +138,8 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | target | what it does |
 |---|---|
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
-| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco |
-| `make settle CORNER=ff` | the ring's settling after a band step, and band 0 with the vco's wire loads doubled |
+| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco, band order, and the floor's and V-to-I's saturation margins; also takes the crossings ss_cold, ff_hot, ss_low_passives and ff_high_passives (`python3 -m dryss.bench tuning --corner ff_hot`) |
+| `make settle CORNER=ff` | the ring's settling after a band step, band 0 with the vco's wire loads doubled, and the ring's move after BYPASS falls |
 | `make jitter` | the jitter estimate at ss from .noise and the ISF, and the plot of phase noise by source |
 | `make blocks CORNER=tt` | what the model needs at a corner (bands at the presets, the detector end to end, pumps, filter), the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
 | `make sampling CORNER=tt` | the sampler's and divider's timing: PULSE's margin to tracking, e0 and the retiming margin at N = 12 and 24 |
@@ -148,6 +149,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make trim-tables` | writes the trim rule's tables from tests/cases/ |
 | `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
+| `make stand-in` | draws one vco stage with its bank column in Magic (layout/vco.tcl), extracts it and prints its load a node |
 
 ## Sign-off
 
@@ -162,7 +164,7 @@ yet and every part of the specification not built yet, each with its reason.
 | cell | ports | job |
 |---|---|---|
 | bias | VDD VSS EN NBIAS PBIAS | beta multiplier in res_high_po with start-up, 20 uA |
-| vco | VDD VSS NBIAS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP | starved three-stage ring, 4-bit MIM bank with a DC path on every plate, V-to-I, restoring buffer CK, non-restoring tap |
+| vco | VDD VSS NBIAS BYPASS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP | starved three-stage ring on a filtered, degenerated ring bias of its own (BYPASS precharges its filter), 1:1 starving mirrors, 4-bit MIM bank with a DC path on every plate, V-to-I, restoring buffer CK, non-restoring tap |
 | divider | VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST DIV PULSE | /2/3 prescaler and counter, DIV retimed from the tap, PULSE of M ring cycles after each sampling edge |
 | pfd | VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN | PFD with reset delay, replica flip-flop on SCLK, window W from replica ring stages |
 | helper_cp | VDD VSS NBIAS EN UP DN VCTRL | helper pump, about 100 uA |

@@ -260,3 +260,13 @@ without the patch passes all 28.
 Before the vco's redesign, on the 25-case bench, we also ran three other altered copies once to see that the bench
 notices. With the rule search keeping the last code on a tie, trim_rule_every_delta reports 765 of 13377 pairs
 different. With PSEL left out of the reset, both reset tests fail. With the helper never enabled, 19 cases fail.
+
+## drift_out_of_band with the ring bias
+
+With the parameter sets of the ring with its own bias (tests/cases/, from the blocks runs of that schematic), the
+logic bench gives 27 passed and 1 failed. drift_out_of_band locks at tt and N = 24 in band 2, then slows the ring until
+band 2's top lies 8% under the target, about 28% in all. The new bands are wide and their tops close (band 0 reaches
+1.65 GHz and band 2 1.53 GHz at tt), so after that drift no band reaches 1.2 GHz, and the search ends each time without
+a band that fits. The case stays in as a listed miss on signoff/pending. A drift of that size is far beyond what
+temperature moves the ring by in lock, but the case shows that the new band plan leaves little room above the band
+that the search picks at tt.

@@ -9,7 +9,7 @@ output steering.
   M10 hold their currents at 6 uA, so their source-gate voltages are fixed and SA - SB = VS - VDC. M11 and M12 close the
   loop of each follower and take whatever R1 does not: 6 uA -+ (VS - VDC) / R1. This is a super source follower, and
   its accuracy does not rest on the input devices' gm. M5 and M6 feed 12 uA into SA and SB.
-- Trim legs. Nfet units of M11 (32 units of 0.42 / 1 um) are copied by legs of 1, 2, 4, 8 and 16 units. Side A legs
+- Trim legs. Nfet units of M11 (128 units of 0.42 / 1 um) are copied by legs of 1, 2, 4, 8 and 16 units. Side A legs
   (M13 to M17, gate XA) feed the pfet mirror M28 and M29, which sources into the output. Side B legs (M18 to M22, gate
   XB) sink from the output. At code 16 each side carries half of M11, so the output is ideally -(VS - VDC) / R1 x TRIM / 16.
   The two legs of a bit share one switch (M23 to M27) in their sources. Their sum does not depend on the signal, so the
@@ -59,7 +59,7 @@ None needs an .ic.
 | M5, M6 | pfet 48 / 1 um | 12 uA into SA and SB |
 | M7, M8 | pfet_01v8_lvt 32 / 0.5 um, body at source | followers, low source-gate voltage |
 | M9, M10 | nfet 12 / 1 um | 6 uA through the followers |
-| M11, M12 | nfet 0.42 / 1 um x 32 | feedback devices, 6 uA plus signal |
+| M11, M12 | nfet 0.42 / 1 um x 128 | feedback devices, 6 uA plus signal, 128 leg units |
 | R1 | res_high_po_1p41, L = 407.6 um | 94.2 kOhm, sets Gm |
 | M13 to M22 | nfet 0.42 / 1 um x 1, 2, 4, 8, 16 | binary trim legs |
 | M23 to M27 | nfet 4 / 0.15 um x 1, 2, 4, 8, 16 | trim switches, drop under 0.1 mV |
@@ -143,6 +143,17 @@ cell gives:
 
 The blocks bench measures the output at every code around VDC (5.25, 4.42 and 6.26 uA/V at code 16). Code 31 gives
 1.884 times code 16 and code 12 gives 0.748 at tt, and the model uses those measured ratios.
+
+## Output at a quarter
+
+The ring with its own bias and 1:1 mirrors has a higher Kvco, and with the output above the trim rule found no code for
+N = 12 at its lowest, M = 1 and TRIM = 12 (`make trim-tables` on the first blocks runs of that ring). We first doubled
+R1 again, which halves Gm. The blocks bench's detector runs then fitted 5 to 9% rms at tt and ff against about 1%
+before, and the charge answered a phase step over four to six reference periods: R1's time constant at SA and SB had
+doubled and slowed the core past a reference period. R1 went back to 815.2 um. With M11 and M12 at 64 units the
+detector fitted within 0.7 to 2.8% at every corner, but the rule still needed TRIM 9.5 at ff and N = 12 (target 3545
+from a count difference of 375). M11 and M12 are now 128 units, so every trim leg copies a quarter of the first cut's
+current at the same Gm, and the core keeps its speed.
 
 ## Hazards
 

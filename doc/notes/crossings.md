@@ -1,0 +1,68 @@
+# Crossings
+
+The specification asks each block's shortest bench to run once, outside CI, at the crossings its ranges allow: slow
+and cold, fast and hot at low supply, and passives against transistors. dryss/corners.py names them, and every bench
+takes them as `--corner` (`python3 -m dryss.bench tuning --corner ss_cold`).
+
+| crossing | transistors | VDD (V) | junction (C) | passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | high |
+| ff_hot | ff | 1.71 | 125 | low |
+| ss_low_passives | ss | 1.71 | 125 | low |
+| ff_high_passives | ff | 1.89 | -40 | high |
+
+So far the vco's tuning bench and the bias cell have run there. The other blocks' benches have not, and
+signoff/pending keeps that item.
+
+## Tuning bench
+
+From `python3 -m dryss.bench tuning --corner CROSSING` on the schematic as committed (ring bias of its own, stand-in
+load of the drawn stage, no layout). Margins are the drain-source voltage above saturation at band 0.
+
+| figure | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| lowest band 15 (GHz), range_low at most 0.6 | 0.111 | 0.579 | 0.425 | 0.192 (bands 4 to 15) |
+| band 0 at the window's top (GHz), range_high at least 1.2 | 1.219 | 1.929 | 1.501 | 2.127 |
+| least overlap (%), band_overlap at least 3 | 255.6 | 40.1 | 67.6 | 94.2 (running bands) |
+| least span (%) | 116.0 | 36.7 | 53.7 | 68.5 (running bands) |
+| least step between band centres (%), band_order at least 2 | 4.17 | 2.80 | 3.32 | none, bands 0 to 3 stall at the bottom |
+| stalled points | 0 | 0 | 0 | 4 |
+| floor margin, window's bottom and top (V) | 0.822, 0.373 | 0.902, 0.463 | 0.734, 0.308 | 1.161, 0.594 |
+| V-to-I margin, window's bottom and top (V) | 1.032, 0.037 | 1.228, 0.190 | 1.105, 0.093 | 1.328, 0.103 |
+
+- range_low, range_high, band_overlap and band_order hold at slow and cold, fast and hot and ss with low passives.
+  range_low at fast and hot is the thinnest: band 15 at the window's bottom runs at 0.579 GHz against the 0.6 limit
+  and the plan's 0.57.
+- At ff with high passives, -40 C and 1.89 V, bands 0 to 3 stop oscillating at the window's bottom (0.28 VDD). In a
+  40 ns run of band 0 there the ring's swing shrinks over five cycles and R1 settles at 0.81 V. NS1 sits at 0.06 V,
+  so the starving nfet is in triode and acts as a source resistor, and the wide inverters then have too little gain
+  for three stages. The bias cell's current is lowest there (high passives), so the floor is too, while the
+  inverters are strong (fast and cold). Bands 4 to 15 run. This stays open on signoff/pending: the floor cannot rise
+  without lifting band 15 at fast and hot above 0.6 GHz, and a floor that tracks the passives less, or narrower
+  inverters, are the next things to try.
+- The V-to-I keeps 37 mV above saturation at the window's top at slow and cold. Before the starving pfets and the PB
+  diode went from 80 to 120 um it sat 21 to 31 mV inside triode there, and band 0 topped out at 1.16 GHz.
+- The bands at slow and cold span more than their centres, because the floor falls with the bias cell's current
+  there while the V-to-I still reaches its full current at the window's top.
+
+## Attempts on range at the crossings
+
+The first cut of the ring (K8 in the design review) bottomed at 0.654 GHz at fast and hot, and its tuning bench
+stopped at slow and cold. Each row below is a schematic run of the tuning bench at that crossing.
+
+| attempt | change | ff_hot, band 15 at the bottom (GHz) | ss_cold, band 0 at the top (GHz) |
+|---|---|---|---|
+| 1 | own ring bias, 1:1 mirrors, starving pfets 80 um, stand-in 13 fF | 0.586 | 1.202 |
+| 2 | stand-in 15 fF after the stage was drawn at the ring's sizes, bank switches 0.8 and 1.6 um | 0.555 | 1.161 |
+| 3 | starving pfets and PB diode 120 um, floor a quarter lower, reference at the floor's size | 0.579 | 1.219 |
+
+The 120 um pfets alone, with the floor of attempt 2, gave 1.231 GHz at slow and cold and 0.655 GHz at fast and hot,
+so attempt 3 took the floor down with them.
+
+## Bias cell at slow and cold
+
+The tuning bench's slow and cold run first stalled with its operating point near zero current: the bias cell did not
+start. In a scratch run of the cell alone after a 20 ns supply ramp, PBIAS and NBIAS sat near 0.58 V with START high
+for 2 us. The start-up device M7 ran from PBIAS to NBIAS, so its kick needed a pfet's and an nfet's gate voltage in
+series, about 1.9 V there. M7 now pulls PBIAS to VSS. The cell then starts at every corner and crossing, with NBIAS at
+0.791 V at ss, -40 C and 0.776 to 0.788 V elsewhere, as before (bias note).
