@@ -312,9 +312,9 @@ redesigned for K2, K3 and K8 with those fixes.
        minimum-size switch opens about 100 ns later and takes back the wide one's charge.
      - settle bench at every corner: bypass_release_ppm (project row, at most 100), the precharge's time constant
        and how far the gate sits from its reference when BYPASS falls
-     - fixed for the row; bypass_release 35.7 and 38.5 ppm at tt and ss, FF_BYPASS at ff; the precharge's tail time
-       constant is 16.3 and 21.6 ns at tt and ss, over the plan's 15, and the 16-cycle bias state still leaves the
-       gate 13 and 8 uV from its reference
+     - fixed for the row; bypass_release 35.7, 38.5 and 61.0 ppm at tt, ss and ff; the precharge's tail time
+       constant is 16.3, 21.6 and 11.3 ns, over the plan's 15 at tt and ss, and the 16-cycle bias state still leaves
+       the gate 13, 8 and 14 uV from its reference
    * - D3
      - Doubled 3 fF wires were a milder stand-in than extraction, and longer inverters spent band 0's margin.
      - fmax_doubled_wires, range_high

@@ -17,6 +17,7 @@ SETTLED_CYCLES = 40
 REFERENCE_DELAY = 15e-9  # first reference edge of the open-loop runs
 OPEN_WINDOWS = (25e-9, 45e-9, 65e-9)  # two reference periods, read once the ring has settled
 FIRST_EDGE_AFTER = 10e-9  # the placement reads the first sampling edge after this
+PLACEMENT_PAIRS = 2  # pairs of placement runs, the second about the first one's lock point
 
 
 def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, name, m_value, trim_value, states=(),
@@ -123,17 +124,23 @@ def loop(setup, n_value):
     residual_ppm = (history[-1][1] - target) / target * 1e6
 
     # REFERENCE PLACED ON THE LOCK POINT, THEN STEPPED
-    # The held sample moves more slowly with phase than the tap, so its own slope comes from two short runs with the
-    # first sampling edge on the tap's crossing of VDC and 20 ps after it.
+    # The held sample moves more slowly with phase than the tap, so its own slope comes from pairs of short runs, the
+    # first sampling edge at a placement and 20 ps after it. The first pair starts on the tap's crossing of VDC, which
+    # missed the lock point by 27 ps at ss with the wide ring, where the held sample is no longer linear in phase. A
+    # second pair at the first pair's lock point gives the slope over the step itself.
     start = FIRST_EDGE_AFTER
-    delay = REFERENCE_DELAY + crossing_lead(setup, table, vdc, target, start)
-    placed = [loop_deck(setup, n_value, band, vctrl, vdc, delay + shift, delay + 2e-9, False, f"place{index}",
-                        m_value, trim_value, states) for index, shift in enumerate((0.0, STEP_PS * 1e-12))]
-    held = [held_sample(setup, run, start) for run in placed]
-    slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
-    if slope <= 0:
-        raise BenchError(f"the held sample falls as the reference moves later ({slope * 1e-12 * 1e3:.3f} mV/ps)")
-    lock_delay = delay - (held[0] - vdc) / slope
+    lock_delay = REFERENCE_DELAY + crossing_lead(setup, table, vdc, target, start)
+    for pair in range(PLACEMENT_PAIRS):
+        placed = [loop_deck(setup, n_value, band, vctrl, vdc, lock_delay + shift, lock_delay + 2e-9, False,
+                            f"place{2 * pair + index}", m_value, trim_value, states)
+                  for index, shift in enumerate((0.0, STEP_PS * 1e-12))]
+        held = [held_sample(setup, run, start) for run in placed]
+        slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
+        if slope <= 0:
+            raise BenchError(f"the held sample falls as the reference moves later ({slope * 1e-12 * 1e3:.3f} mV/ps)")
+        print(f"{setup.corner}: placement {pair}: held sample {(held[0] - vdc) * 1e3:+.2f} mV from VDC, "
+              f"{slope * 1e-12 * 1e3:.3f} mV/ps", file=sys.stderr)
+        lock_delay -= (held[0] - vdc) / slope
 
     # CLOSED LOOP
     stop = 15e-9 + CLOSED_LOOP_S

@@ -172,3 +172,26 @@ In the `.ci/run` on a clean clone of commit af92236 (this design), in CPU second
 
 That is 314 minutes together, with the logic bench under a minute more. The spec group took 38 minutes of the run and
 the whole run 80 minutes on this 8-core machine, with at most eight benches side by side.
+
+## With the ring's own bias
+
+In the `.ci/run` on a clean clone of commit 2cc35e5 (the ring with its own bias, before the placement's second pair of
+runs), the benches and the two faults that rerun them took 4773 s of CPU together, about 80 minutes, against about
+310 in the run before the ring changed. The logic bench prints no CPU figure and is left out. The whole signoff run
+took 20 minutes on this 8-core machine.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 98 | 128 | 158 |
+| settle | 194 | 152 | 241 |
+| blocks | 252 | 235 | 293 |
+| sampling | 146 | 143 | 229 |
+| loop | 350 | 294 | 354 |
+| jitter | | 226 | |
+| tuning, band_bit_weight fault | 97 | 127 | 240 |
+| blocks, trim_mirror_ratio fault | 251 | 249 | 318 |
+
+- The loop bench fell from about 1450 s a corner to 290 to 350 s. Its decks and its closed run of 1 us are the same
+  length as before, and fewer other runs shared the machine's memory than in the run of 314 minutes. We have not
+  measured which part of the fall comes from the new ring and which from the lighter load.
+- At this figure CI fits a 2-core machine's 120 minutes with room, so the aim of 200 minutes of bench CPU is met.

@@ -77,3 +77,12 @@ it, not its own. The trim tables written from it aim 10 to 42% lower, and the lo
 The row stays on signoff/pending with these figures, after four recorded attempts. The next step is to measure the
 ring's phase response to a sample directly (the kick per sample against the phase error, pumps off), give the model
 that path, and place the model's lock point where the transistor loop settles.
+
+## With the ring's own bias
+
+The ring with its own bias, 1:1 mirrors and the stand-in load (vco note) has a Kvco of 1.0 to 1.5 GHz/V at the loop
+bench's band, and the sscp's legs now copy a quarter of their first current. The loop bench at the new trim tables
+gave 39.5% at tt and 158% at ss, from `python3 -m dryss.bench loop --corner tt|ss` on that schematic before the `.ci/run`
+that the README names. The same runs read step_applied at 16.6 and 10.7 ps, against 19.9 and 17.7 ps before, so the
+closed run at ss saw about half of the placed step, and the comparison starts from a step the model does not share.
+This is a finding of the new ring, not an attempt on the row, and its cause is not found yet.
