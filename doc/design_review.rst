@@ -294,7 +294,7 @@ redesigned for K2, K3 and K8 with those fixes.
      - jitter bench at ss (ring group), fmax_doubled_wires, range and overlap
      - open; the ring group is 5.28 ps at ss in attempt 1 and 5.50 ps in attempt 2 against the 4 ps budget, and
        the free ring reads -93.6 dBc/Hz at 1 MHz against -88.5; the inverters stay at L = 0.15, because band 0 at ss
-       with the stand-in load has only 1.398 GHz at that length (vco and jitter notes)
+       with the stand-in load has only 1.400 GHz at that length (vco and jitter notes)
    * - K8
      - Band 15 bottomed at 0.654 GHz at fast and hot at low supply, and the tuning bench stopped at slow and cold.
      - range_low at a crossing
@@ -322,18 +322,18 @@ redesigned for K2, K3 and K8 with those fixes.
        every ring node beside the wires.
      - `make stand-in`; tuning and settle benches with the stand-in
      - fixed; 15 fF a node to VSS and 0.5 to 3.7 fF to the plates (stand_in note); band 0 at the window's top at ss
-       1.398 GHz, and 1.350 GHz with the wires doubled
+       1.400 GHz, and 1.350 GHz with the wires doubled (clean-clone run)
    * - D4
      - PB could not hold a high-overdrive diode, a degenerated floor and the V-to-I at ss, 1.71 V.
      - range_high, Kvco
      - Low gm/I by degeneration of about 0.1 V, pfets wide for PB's headroom, and the floor's and V-to-I's margins
        printed at both ends of the window.
      - tuning bench at the corners and the crossings
-     - fixed; the V-to-I keeps 37 mV above saturation at the window's top at ss, 1.71 V, -40 C and 115 mV at ss
+     - fixed; the V-to-I keeps 37 mV above saturation at the window's top at ss, 1.71 V, -40 C and 94 mV at ss
    * - D5
      - Simulating the ring through the 18 us after BYPASS falls would cost about 48 CPU minutes a corner.
      - CI time
      - The ring bias alone over the 18 us with the ring's nodes held, and a sensitivity of the ring's frequency to
        the floor's gate from two short ring runs.
      - settle bench, bypass_release_ppm
-     - fixed; the whole settle bench takes 176 to 240 s of CPU a corner
+     - fixed; the whole settle bench takes 138 to 241 s of CPU a corner in the clean-clone run

@@ -33,89 +33,97 @@ node stands in for the drawn ring on the schematic. The whole drawn oscillator i
 
 ## Results
 
-Every transistor figure comes from the schematic: transistor cells with estimated wire loads and no layout. Lock time,
-bandwidth and peaking come from the model fitted to the blocks bench at each corner. The figures come from `python3
--m dryss.bench tuning|settle|blocks|sampling|loop|jitter --corner tt|ss|ff` (what `make tuning`, `make settle`, `make
-blocks`, `make sampling`, `make loop` and `make jitter` run, with the decks of signoff's benches), and the logic's from
-`python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the
-specification's, and the project's own rows are marked so.
+Every transistor figure comes from the schematic: transistor cells with the stand-in load of one drawn and extracted
+vco stage on every ring node, estimated wire loads elsewhere, and no layout of the whole. Lock time, bandwidth and
+peaking come from the model fitted to the blocks bench at each corner. The figures come from the clean-clone
+`.ci/run` of commit 35a379d, whose signoff run calls `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter`
+(what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop` and `make jitter` run at one corner) and
+`python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the specification's,
+and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.363 | 0.312 | 0.463 | met |
-| range_high (GHz) | at least 1.2 | 1.835 | 1.473 | 2.384 | met |
-| band_overlap (%) | at least 3 | 41.8 | 22.1 | 60.6 | met |
-| band_settle (ppm, project row) | at most 20 | 3.06 | 7.39 | 0.69 | met |
-| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.671 | 1.345 | 2.164 | met |
+| range_low (GHz) | at most 0.6 | 0.276 | 0.259 | 0.336 | met |
+| range_high (GHz) | at least 1.2 | 1.714 | 1.400 | 2.309 | met |
+| band_overlap (%) | at least 3 | 97.2 | 72.9 | 25.2 | met |
+| band_order, least step between band centres (%, project row) | at least 2 | 4.10 | 3.61 | 2.32 | met |
+| band_settle (ppm, project row) | at most 20 | 0.52 | 0.72 | 0.09 | met |
+| bypass_release (ppm, project row) | at most 100 | 35.7 | 38.5 | 61.0 | met |
+| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.653 | 1.350 | 2.227 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 520 | 422 | 585 | met |
-| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 47.5 | 56.5 | 32.5 | met |
-| retiming_margin (ps, project row) | at least 100 | 132.8 | 197.7 | 103.7 | met |
-| lock_time_n12 (us, model and RTL) | at most 40 | 20.29 | 23.21 | 21.61 | met |
-| lock_time_n24 (us, model and RTL) | at most 40 | 23.51 | 25.51 | 22.31 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.03 | 2.12 | 2.15 | met |
-| bandwidth_high (MHz, model) | at most 4 | 2.98 | 2.40 | 2.62 | met |
-| peaking (dB, model) | at most 1.5 | 1.15 | 0.92 | 1.23 | met |
-| lock_typical (ps) | at most 10 | 2.74 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 1.97 | | | met |
-| lock (ps) | at most 10 | 2.74 | 2.95 | 2.67 | met |
-| lock_frequency (ppm) | at most 100 | 1.97 | 1.99 | 2.20 | met |
-| spur (dBc) | at most -35 | -56.5 | -55.3 | -58.6 | met |
-| step_applied (ps, project row) | 17 to 23 | 19.9 | 17.7 | 19.9 | met |
-| model_agreement (%) | at most 20 | 36.9 | 63.6 | 15.0 | open (met at ff) |
-| power (mW) | at most 20 | 7.22 | 6.52 | 8.32 | met (tt row) |
-| logic_failed, logic_passed | 0, at least 8 | 0 failed, 27 passed | | | met |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 46.3 | | open |
+| pulse_in_hold (ps, project row) | at least 100 | 481 | 400 | 533 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.8 | 7.6 | 2.0 | met |
+| retiming_margin (ps, project row) | at least 100 | 175.0 | 235.6 | 129.7 | met |
+| lock_time_n12 (us, model and RTL) | at most 40 | 22.85 | 22.85 | 22.91 | met |
+| lock_time_n24 (us, model and RTL) | at most 40 | 23.07 | 25.27 | 22.29 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.05 | 1.95 | 2.55 | met |
+| bandwidth_high (MHz, model) | at most 4 | 3.09 | 2.25 | 3.26 | met |
+| peaking (dB, model) | at most 1.5 | 1.07 | 0.76 | 1.77 | open (ff) |
+| lock_typical (ps) | at most 10 | 0.99 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.06 | | | met |
+| lock (ps) | at most 10 | 0.99 | 4.57 | 6.38 | met |
+| lock_frequency (ppm) | at most 100 | 0.06 | 0.87 | 6.73 | met |
+| spur (dBc) | at most -35 | -70.2 | -58.3 | -73.0 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.6 | 19.2 | 19.4 | met |
+| model_agreement (%) | at most 20 | 27.9 | 58.1 | 31.8 | open |
+| power (mW) | at most 20 | 9.86 | 8.78 | 11.71 | met (tt row) |
+| logic_failed, logic_passed | 0, at least 8 | 1 failed, 27 passed | | | open (drift_out_of_band) |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 7.53 | | met |
+| jitter_stretch (ps) | at most 9 | | 7.53 | | met |
 | duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
+
+Jitter at ss by source group, a model estimate from .noise and the ISF on the schematic (`python3 -m dryss.bench jitter
+--corner ss`, doc/notes/jitter.md):
+
+| group | ps alone | share |
+|---|---|---|
+| ring devices | 5.50 | 53.4% |
+| bias chain, with the NB path | 4.59 | 37.2% |
+| filter resistor | 2.02 | 7.2% |
+| dcc and spine | 0.80 | 1.1% |
+| sscp | 0.76 | 1.0% |
+| tap, sampler, reference buffer | under 0.06 each | under 0.01% |
+| total | 7.53 | |
 
 Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.187 / 0.464 | 0.247 / 0.452 | 0.236 / 0.309 | blocks |
-| Gm x gain(TRIM) x dV/dphi x M/N at the same codes (uA/rad) | 0.234 / 0.591 | 0.315 / 0.609 | 0.240 / 0.354 | blocks |
-| measured over product at N = 24 / 12 | 0.80 / 0.78 | 0.78 / 0.74 | 0.98 / 0.87 | blocks |
-| first pulse's share of a step at N = 24 / 12 | 0.02 / 0.34 | -0.02 / 0.50 | 0.07 / 0.23 | blocks |
-| codes of the detector runs, M and TRIM at N = 24 / 12 | 1, 30 / 2, 16 | 2, 24 / 2, 23 | 1, 23 / 1, 22 | blocks |
-| hold node's slope at the sampling instant, N = 24 / 12 (V/rad) | 0.59 / 0.68 | 0.58 / 0.59 | 0.65 / 0.50 | blocks |
-| pfd window W at N = 24 / 12 (ring periods) | 0.22 / 0.30 | 0.22 / 0.29 | 0.27 / 0.30 | blocks |
-| sscp Gm at code 16 (uA/V) | 5.25 | 4.42 | 6.26 | blocks |
+| floor's margin above saturation, window's bottom and top (V) | 0.956, 0.473 | 0.815, 0.368 | 1.098, 0.560 | tuning |
+| V-to-I's margin above saturation, window's bottom and top (V) | 1.209, 0.105 | 1.127, 0.094 | 1.306, 0.109 | tuning |
+| precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 16.3, 13.1 | 21.6, 8.3 | 11.3, 13.9 | settle |
+| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.153 / 0.158 | 0.149 / 0.181 | 0.134 / 0.130 | blocks |
+| measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.89 / 1.09 | 0.86 / 0.93 | 0.93 / 1.20 | blocks |
+| codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 27 / 1, 31 | 3, 26 / 2, 21 | 2, 20 / 1, 20 | blocks |
+| detector fit, rms of the charge at N = 24 / 12 (%) | 1.9 / 2.0 | 0.6 / 0.6 | 1.6 / 3.6 | blocks |
+| sscp output at code 16 (uA/V) | 1.39 | 1.19 | 1.65 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
-| codes of the loop run, M and TRIM, from the trim rule | 1, 27 | 2, 22 | 1, 21 | loop |
-| Kvco chord between presets a and b (MHz/V) | 803 | 519 | 981 | loop |
-| open-loop residual and drift between its two reference periods (ppm) | -30.4, -26.9 | -6.9, +4.5 | -10.9, +46.2 | loop |
-| the closed run's own frequency offset at its start (ppm) | +2.5 | -14.1 | +45.1 | loop |
-| e0 in lock at N = 24 (ps) | 30.6 | 34.4 | 20.9 | loop |
-| CPU time of the bench (s): blocks, sampling, loop | 1204, 607, 1472 | 1187, 599, 1458 | 1437, 867, 1653 | all |
+| band, M and TRIM of the loop run | 2, 2, 26 | 0, 3, 26 | 9, 2, 20 | loop |
+| local Kvco and chord between presets a and b (MHz/V) | 1535, 1323 | 1020, 942 | 1763, 1659 | loop |
+| open-loop residual and drift between its two reference periods (ppm) | +30.3, +8.9 | -17.0, +11.6 | +34.8, +34.6 | loop |
+| CPU time of the bench (s): tuning, settle, blocks, sampling, loop | 102, 154, 253, 148, 341 | 124, 138, 238, 121, 295 | 168, 241, 313, 193, 308 | all |
 
-- The detector is measured end to end on transistors as the charge that each pulse delivers into a held VCTRL
-  against the tap's phase, with the reference held at three offsets about the lock point (doc/notes/model.md). The
-  model, the trim tables and the loop bench's comparison take that gain and its weights over the last five samples.
-- The committed sets in tests/cases/ come from blocks runs that measured the detector at the codes of the tables then
-  in force (the detector figures below). The tables were then written again from those sets (`make cases
-  trim-tables`). The lock-time, bandwidth and peaking rows above come from the blocks bench as `.ci/run` ran it on a
-  clean clone of the committed design (commit af92236), which measures the detector at the new tables' codes. The
-  sampling, loop and jitter figures are the same in both.
+- The vco has a ring bias of its own: a replica of the floor filtered at about 17 kHz into the floor's gate, bypassed
+  and precharged while BYPASS is high, and 1:1 degenerated starving mirrors (doc/notes/vco.md). Its ring is sized for
+  the extracted load of one drawn stage times 1.5 (doc/notes/stand_in.md).
+- The committed parameter sets in tests/cases/ come from blocks runs of this schematic at the trim tables then in
+  force, and `make trim-tables` wrote the tables from them. The blocks rows above come from the clean-clone run, which
+  measures the detector at the new tables' codes. At ff and N = 12 no loop gain meets both bandwidth and peaking in
+  the model, and the table leaves that corner out there.
+- The tuning bench also ran at the specification's crossings (doc/notes/crossings.md): range holds at slow and cold
+  (1.219 GHz) and fast and hot at low supply (0.579 GHz). At ff with high passives, -40 C and 1.89 V, bands 0 to 3 stop
+  oscillating at the window's bottom, which stays open.
 - The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
-  reads at presets a and b. Every run starts from the band bank's settled state, and the open-loop runs hold VCTRL
-  with a source and read the ring once settled (doc/notes/ring_start.md). The model starts from the closed run's own
-  frequency offset.
-- The sampling bench places the reference so that the sampler holds the tap's average, as in lock, so PULSE lasts
-  exactly M ring cycles there.
-- The tuning and settle figures are those of the runs before the benches were split into modules. After the split
-  the tuning bench at tt read 0.363 to 1.835 GHz and 41.8%, and the settle bench 3.06 ppm and 1.671 GHz, the same.
-- The model's step response misses the transistors' by 36.9% at tt and 63.6% at ss, and meets the row with 15.0% at
-  ff (doc/notes/model_agreement.md).
-- CPU times are from runs with up to ten ngspice runs side by side on this 8-core machine (doc/notes/loop_cpu_time.md).
-- Plots: doc/plots/tuning_tt.png (bands at the window's edges) and doc/plots/lock_tt.png, lock_ss.png and
-  lock_ff.png (the step, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the
-  benches' folders, and doc/plots/phase_noise_ss.png (phase noise in lock by source, model estimate) from the jitter
-  bench's, by `make jitter`.
-- Jitter is a model estimate from .noise and the impulse sensitivity function, on the schematic, from `python3 -m
-  dryss.bench jitter --corner ss` (doc/notes/jitter.md). On the model with the measured detector it is 46.3 ps,
-  94% of it from the bias chain feeding the ring's starving mirrors, and the ring's own devices give 10.7 ps alone.
-  `make model` gives the same figure at ss and N = 24 from the committed source spectra.
+  reads at presets a and b, from the band bank's settled state. The reference is placed with two pairs of short runs,
+  the second about the first pair's lock point, because the held sample is not linear over the 27 ps that the tap's
+  crossing missed the lock point by at ss.
+- Plots: doc/plots/tuning_tt.png (bands at the window's edges), lock_tt.png, lock_ss.png and lock_ff.png (the step,
+  transistors against the model, and VCTRL) and phase_noise_ss.png (phase noise in lock by source, model estimate),
+  made by `python3 -m dryss.plots` from the clean-clone run's bench folders, and doc/plots/vco_stage.png, the drawn
+  stage, from `make stand-in`.
+- CPU times are from the clean-clone run with up to nine ngspice runs side by side on this 8-core machine
+  (doc/notes/loop_cpu_time.md).
 
 ## Using it
 
