@@ -104,13 +104,15 @@ settle benches.
 - With 80 um starving pfets the V-to-I sat 21 to 31 mV inside triode at the window's top at ss, 1.71 V, -40 C, and
   band 0 stopped at 1.16 GHz there. 120 um keeps it 37 mV above.
 - The MSB's switch at 1.0 um for 8 units let band 8 run above band 7 at the window's top at ss. Switches of 0.8 and
-  1.6 um for bits 2 and 3 keep about 0.2 um a unit, and the bands' centres then step by at least 2.8% at every corner
-  and crossing that runs.
+  1.6 um for bits 2 and 3 keep about 0.2 um a unit, and the bands' centres then step by at least 2.3% at every corner
+  and crossing where they run (tuning bench).
 
 ## Before the ring bias
 
 The sections below describe the vco before its ring bias and 1:1 mirrors, with a 25 uA floor mirrored from NBIAS, 1:6
-starving mirrors, inverters of 6 and 3 um and 3 fF wire loads. Their figures come from that schematic.
+starving mirrors, inverters of 6 and 3 um and 3 fF wire loads. Their figures come from that schematic. The unit bench
+takes the new BYPASS port, but its test points still sit where that band plan put 1.2 and 0.6 GHz, and on the new
+vco at tt its band 0 point at the window's bottom fails a measure; it has not been set up for the new plan.
 
 ## Unit bench
 
