@@ -175,3 +175,13 @@ Model figures from the sets in tests/cases/ (the blocks runs above) with the tri
 - `make model N=12` also prints jitter, a model estimate from the jitter bench's open-loop source spectra at ss
   (tests/cases/jitter_sources_ss.csv, written by `make cases`). Each group's spectrum is scaled to N x 50 MHz, which
   keeps its time-jitter spectrum, and passed through the model's loop at that N (dryss/phase_noise.py).
+
+## Detector at ff and N = 12 with the ring's own bias
+
+In the clean-clone run of the ring with its own bias, the blocks bench's detector run at ff and N = 12 (band 15, M 1,
+TRIM 20) read the tap's phase at its sampling edges as 4.5, 30.3, 49.7, 50.6, 52.1 ps and so on, where the planned
+offsets were 0 for two periods, then -20 and +20 ps for six each. The ring ran about 1300 ppm off the reference for
+its first two periods and under 100 ppm after, so the phase never sat about the lock point, and the sampler worked
+tens of picoseconds from it. The fit spread the response over four samples with 3.6% rms, and the model's loop at ff
+and N = 12 peaks by 1.77 dB at any gain that meets the bandwidth rows. The cause of the early walk is not found yet;
+the other corners and N = 24 at ff sit within a few picoseconds of their offsets.
