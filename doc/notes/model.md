@@ -183,5 +183,6 @@ TRIM 20) read the tap's phase at its sampling edges as 4.5, 30.3, 49.7, 50.6, 52
 offsets were 0 for two periods, then -20 and +20 ps for six each. The ring ran about 1300 ppm off the reference for
 its first two periods and under 100 ppm after, so the phase never sat about the lock point, and the sampler worked
 tens of picoseconds from it. The fit spread the response over four samples with 3.6% rms, and the model's loop at ff
-and N = 12 peaks by 1.77 dB at any gain that meets the bandwidth rows. The cause of the early walk is not found yet;
-the other corners and N = 24 at ff sit within a few picoseconds of their offsets.
+and N = 12 peaks by 1.77 dB at any gain that meets the bandwidth rows. The cause of the early walk is not found yet.
+In the same run the other detector runs follow their offsets within about 10 ps, with a slow walk of up to 2.5 ps a
+period at ss and N = 24.
