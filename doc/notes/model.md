@@ -184,5 +184,5 @@ offsets were 0 for two periods, then -20 and +20 ps for six each. The ring ran a
 its first two periods and under 100 ppm after, so the phase never sat about the lock point, and the sampler worked
 tens of picoseconds from it. The fit spread the response over four samples with 3.6% rms, and the model's loop at ff
 and N = 12 peaks by 1.77 dB at any gain that meets the bandwidth rows. The cause of the early walk is not found yet.
-In the same run the other detector runs follow their offsets within about 10 ps, with a slow walk of up to 2.5 ps a
-period at ss and N = 24.
+At ff and N = 12 every sample lies 4 to 57 ps on one side of the lock point. In the other detector runs of the same
+clean-clone run the samples straddle it, from about -37 to +43 ps.
