@@ -180,9 +180,11 @@ Model figures from the sets in tests/cases/ (the blocks runs above) with the tri
 
 In the clean-clone run of the ring with its own bias, the blocks bench's detector run at ff and N = 12 (band 15, M 1,
 TRIM 20) read the tap's phase at its sampling edges as 4.5, 30.3, 49.7, 50.6, 52.1 ps and so on, where the planned
-offsets were 0 for two periods, then -20 and +20 ps for six each. The ring ran about 1300 ppm off the reference for
-its first two periods and under 100 ppm after, so the phase never sat about the lock point, and the sampler worked
-tens of picoseconds from it. The fit spread the response over four samples with 3.6% rms, and the model's loop at ff
+offsets were 0 for two periods, then -20 and +20 ps for six each (the ring's lag reads +20 ps for the first). The
+phase jumped by 25.8 ps between the first and the second sampling edge, before any shift, and moved by 1 to 2 ps a
+period after it, so the samples never sat about the lock point and the sampler worked tens of picoseconds from it.
+A jump at the first sample, with VCTRL held by a source, points at a kick from the sampler through the tap stage into
+the ring, which the wider tap stage of this ring would make larger. The fit spread the response over four samples with 3.6% rms, and the model's loop at ff
 and N = 12 peaks by 1.77 dB at any gain that meets the bandwidth rows. The cause of the early walk is not found yet.
 At ff and N = 12 every sample lies 4 to 57 ps on one side of the lock point. In the other detector runs of the same
 clean-clone run the samples straddle it, from about -37 to +43 ps.
