@@ -182,9 +182,13 @@ In the clean-clone run of the ring with its own bias, the blocks bench's detecto
 TRIM 20) read the tap's phase at its sampling edges as 4.5, 30.3, 49.7, 50.6, 52.1 ps and so on, where the planned
 offsets were 0 for two periods, then -20 and +20 ps for six each (the ring's lag reads +20 ps for the first). The
 phase jumped by 25.8 ps between the first and the second sampling edge, before any shift, and moved by 1 to 2 ps a
-period after it, so the samples never sat about the lock point and the sampler worked tens of picoseconds from it.
-A jump at the first sample, with VCTRL held by a source, points at a kick from the sampler through the tap stage into
-the ring, which the wider tap stage of this ring would make larger. The fit spread the response over four samples with 3.6% rms, and the model's loop at ff
-and N = 12 peaks by 1.77 dB at any gain that meets the bandwidth rows. The cause of the early walk is not found yet.
-At ff and N = 12 every sample lies 4 to 57 ps on one side of the lock point. In the other detector runs of the same
-clean-clone run the samples straddle it, from about -37 to +43 ps.
+period after it. The ring did not move: its period stayed within 0.5 ps of 1727.3 ps across the first sampling edge,
+CK's rising edge moved by 3.8 ps against SCLK, and SCLK's delay from REF stayed at 100.5 ps. What moved is the tap's
+crossing of the level that the bench reads the phase at, by 22 ps against CK, at the first sample and for good. So
+the bench's phase axis, the tap's crossing next to the sampling edge, is disturbed by the sampling itself where the
+tap's edge is slow (band 15, 0.58 GHz). Reading the phase from CK, with the tap's offset to CK taken before the first
+sample, would avoid it.
+- The fit spread the response over four samples with 3.6% rms, and the model's loop at ff and N = 12 peaks by 1.77 dB
+  at any gain that meets the bandwidth rows.
+- Every sample of that run lies 4 to 57 ps on one side of the lock point. In the other detector runs of the same
+  clean-clone run the samples straddle it, from about -37 to +43 ps.
