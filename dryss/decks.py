@@ -219,9 +219,10 @@ COARSE_RUNS = ((30e-12, 20e-9), (60e-12, 80e-9))
 SLOWEST_HZ = 50e6
 
 
-def coarse_frequency(setup, band, vctrl, name):
-    """Coarse frequency of one point, 0 where the ring gives fewer than four edges in the longest coarse run."""
-    for index, (step, stop) in enumerate(COARSE_RUNS):
+def longer_coarse_frequency(setup, band, vctrl, name):
+    """Coarse frequency of a point that gave fewer than four edges in the first coarse run, from the longer runs, or 0
+    where the longest gives fewer than four too."""
+    for index, (step, stop) in enumerate(COARSE_RUNS[1:], 1):
         rising = oscillator_runs(setup, [(band, vctrl, step, stop)], f"{name}_{band}_{index}")[0]
         if len(rising) >= 4:
             return measure.frequency(rising[1:])
@@ -238,7 +239,7 @@ def band_guesses(setup, levels, name):
     for index, vctrl in enumerate(levels):
         measured = []
         for band, rising in zip((0, 15), ends[2 * index:2 * index + 2]):
-            found = measure.frequency(rising[1:]) if len(rising) >= 4 else coarse_frequency(setup, band, vctrl, f"{name}_long{index}")
+            found = measure.frequency(rising[1:]) if len(rising) >= 4 else longer_coarse_frequency(setup, band, vctrl, f"{name}_long{index}")
             measured.append(found or SLOWEST_HZ)
         if measured[0] == SLOWEST_HZ:
             raise BenchError(f"band 0 gave fewer than four edges in {COARSE_RUNS[-1][1] * 1e9:.0f} ns at VCTRL {vctrl:.3f} V")

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from . import measure, spice
-from .decks import BenchError, TRANSIENT_OPTIONS, edges, oscillator_deck, oscillator_frequencies, oscillator_runs, wrdata_block
+from .decks import BenchError, TRANSIENT_OPTIONS, bit_sources, edges, oscillator_deck, oscillator_frequencies, oscillator_runs, wrdata_block
 from .parameters import PRESETS, REFERENCE_HZ, WINDOW
 
 # The logic's sequence after BYPASS falls: the band search's first count starts after its 8 settle cycles, and the
@@ -82,7 +82,7 @@ def bypass_release(setup, band=8, delta=5e-3):
             "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f}",
             f"vbypass bypass 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
             *[f"vheld_{node} xvco.{node} 0 dc {vdd / 2:.6f}" for node in ("r1", "r2", "r3")], "vheld_tap tap 0 dc {vdd / 2}",
-            "vband0 band0 0 dc 0", "vband1 band1 0 dc 0", "vband2 band2 0 dc 0", f"vband3 band3 0 dc {vdd}",
+            *bit_sources("band", band, 4, vdd),
             ".ic v(xvco.vg)=0", TRANSIENT_OPTIONS, f".tran 1n {last + 100e-9:.6e} 0 20n", ".control", "run"]
     body += wrdata_block("bypass.txt", ["v(xvco.vg)", "v(xvco.vref)"]) + [".endc"]
     setup.simulate("bypass_bias", "\n".join(body))
@@ -106,7 +106,7 @@ def bypass_release(setup, band=8, delta=5e-3):
     # SENSITIVITY
     body = [line for line in oscillator_deck(setup) if not line.startswith(("vbypass", "vband", "vctrl "))]
     body += ["vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f}", "vgate xvco.vg 0 dc 0"]
-    body += [f"vband{bit} band{bit} 0 dc {vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
+    body += bit_sources("band", band, 4, vdd)
     coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9)], "bypass_coarse")[0]
     if len(coarse) < 4:
         raise BenchError(f"the oscillator gave {len(coarse)} edges at band {band}, VCTRL {vctrl:.3f} V")
