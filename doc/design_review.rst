@@ -285,14 +285,15 @@ redesigned for K2, K3 and K8 with those fixes.
        starving devices, all degenerated; the NB path counted in the bias group.
      - jitter bench at ss (bias group with the NB path), the logic bench's BYPASS case and the reset test
      - fixed; the bias group is 3.39 ps alone at ss in attempt 1 and 4.59 ps in attempt 2, against 50.6 ps
-       before (jitter note)
+       before, and 5.56 ps through the slower loop of the later parameter sets (jitter note)
    * - K3
      - The ring's own devices sat 13 to 15 dB above a ring's thermal floor, from the starving devices' channel noise.
      - jitter
      - Starving devices at low gm/I by about 0.1 V of source degeneration, more ring current, inverters wide enough
        for the stand-in load.
      - jitter bench at ss (ring group), fmax_doubled_wires, range and overlap
-     - open; the ring group is 5.28 ps at ss in attempt 1 and 5.50 ps in attempt 2 against the 4 ps budget, and
+     - open; the ring group is 5.28 ps at ss in attempt 1, 5.50 ps in attempt 2 and 6.53 ps through the slower
+       loop of the later parameter sets, against the 4 ps budget, and
        the free ring reads -93.6 dBc/Hz at 1 MHz against -88.5; the inverters stay at L = 0.15, because band 0 at ss
        with the stand-in load has only 1.400 GHz at that length (vco and jitter notes)
    * - K8
@@ -308,13 +309,13 @@ redesigned for K2, K3 and K8 with those fixes.
      - A bypass that shorts only the filter resistor leaves the capacitor charging through a high-impedance
        reference, and the ring relaxes through the band search and the trim.
      - bypass_release, lock time
-     - The replica of the floor at the floor's own current precharges the capacitor through a wide switch; a
+     - A replica at the floor's density and twice its current precharges the capacitor through a wide switch; a
        minimum-size switch opens about 100 ns later and takes back the wide one's charge.
      - settle bench at every corner: bypass_release_ppm (project row, at most 100), the precharge's time constant
        and how far the gate sits from its reference when BYPASS falls
-     - fixed for the row; bypass_release 35.7, 38.5 and 61.0 ppm at tt, ss and ff; the precharge's tail time
-       constant is 16.3, 21.6 and 11.3 ns, over the plan's 15 at tt and ss, and the 16-cycle bias state still leaves
-       the gate 13, 8 and 14 uV from its reference
+     - fixed at the corners; bypass_release 32.6, 42.4 and 83.2 ppm at tt, ss and ff, the precharge's tail time
+       constant 12.8, 13.9 and 6.9 ns read at 1 ns steps (work-tree settle runs); open at ss, 1.71 V, -40 C, where
+       the switch barely conducts and the gate is 23 mV short when BYPASS falls (vco and crossings notes)
    * - D3
      - Doubled 3 fF wires were a milder stand-in than extraction, and longer inverters spent band 0's margin.
      - fmax_doubled_wires, range_high

@@ -10,6 +10,10 @@ CYCLES = (2, 6, 6)  # reference cycles at each offset; VS starts on the lock poi
 TAPS = 5  # samples whose phase one pulse's charge follows
 SETTLE_WINDOW = (20e-9, 40e-9)  # bank state and tap average, read once the bank's start transient has passed
 FIRST_EDGE = 30e-9  # first reference edge of the runs that start from that state
+PLACEMENTS = 2  # measuring runs, the second about the first one's lock point
+# The pump's current is read through 500 Ohm and 2 pF (1 ns) because trap integration rings point to point in the
+# current of a source that holds a node directly, by up to 4 uA at ff, which left about 0.04 fC on every pulse's charge.
+MEASURING_LOAD = ("rmeasure pump pumped 500", "cmeasure pump 0 2p", "vpump pumped vctrl dc 0")
 
 
 # FIT
@@ -57,7 +61,7 @@ def detector_deck(setup, n_value, band, vctrl, m_value, trim_value, reference, s
         body.append(f".ic v(vdc)={level:.6f}")
     body += bit_sources("band", band, 4, vdd) + bit_sources("trim", trim_value, 5, vdd)
     body += [f"vctrl vctrl 0 dc {vctrl:.6f}", "vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)", "ven_sscp en_sscp 0 dc {vdd}",
-             "xsscp vdd 0 nbias vs vdc pulse en_sscp trim4 trim3 trim2 trim1 trim0 pump sscp", "vpump pump vctrl dc 0",
+             "xsscp vdd 0 nbias vs vdc pulse en_sscp trim4 trim3 trim2 trim1 trim0 pump sscp", *MEASURING_LOAD,
              reference, "rref refsource ref 50", f".tran {spice.maxstep(n_value * REFERENCE_HZ):.4e} {stop:.4e} 0 "
              f"{spice.maxstep(n_value * REFERENCE_HZ):.4e}", ".control", "run"]
     body += wrdata_block(f"{name}.txt", vectors) + [".endc"]
@@ -77,6 +81,20 @@ def reference_edges(rising, vdd, edge=200e-12):
 
 
 # MEASUREMENT
+
+def ring_crossings(table, vdd, average, first_sample, period):
+    """The ring's rising crossings as the tap shows them before the first sample: CK's rising edges moved by the tap's
+    mean lag behind CK over the last 10 ns before it.
+
+    The phase is read from CK because the sampler's first hold moves the tap's crossing of its average for good, by
+    22 ps at ff and band 15, while the ring holds its period."""
+    rising = edges(table, "v(ck)", vdd)
+    tap = measure.crossings(table["time"], table["v(tap)"], average, "rise")
+    quiet = rising[(rising > first_sample - 10e-9) & (rising < first_sample - period / 2)]
+    if not len(quiet):
+        raise BenchError(f"no CK edge in the 10 ns before the first sample at {first_sample * 1e9:.2f} ns")
+    return rising + float(np.mean(measure.phase_errors(quiet, tap, period)))
+
 
 def measure_detector(setup, n_value, band, vctrl, m_value, trim_value):
     """Charge that each pulse delivers into a held VCTRL against the tap's phase at the sampling edge.
@@ -107,32 +125,46 @@ def measure_detector(setup, n_value, band, vctrl, m_value, trim_value):
     sampling = sampling[sampling > FIRST_EDGE]
     if not len(sampling):
         raise BenchError(f"{tag}: no sampling edge after the reference edge at {FIRST_EDGE * 1e9:.1f} ns")
-    crossings = measure.crossings(table["time"], table["v(tap)"], average, "rise")
+    crossings = ring_crossings(table, vdd, average, sampling[0], 1 / ring)
     lead = measure.phase_errors(sampling[:1], crossings, 1 / ring)[0]
 
-    # SHIFTED RUN
+    # SHIFTED RUNS
+    # The second run moves the record onto the lock point that the first one gives. At ff the sampler's kick puts
+    # that point 30 to 60 ps from the tap's crossing.
     period = n_value / ring
     shifts = [shift * 1e-12 for shift, cycles in zip(SHIFTS_PS, CYCLES) for _ in range(cycles)]
-    times = [FIRST_EDGE + lead + index * period + shift for index, shift in enumerate(shifts)]
-    stop = times[-1] + period
-    table = detector_deck(setup, n_value, band, vctrl, m_value, trim_value, reference_edges(times, vdd), stop, tag, vectors,
-                          average, states)
-    time = table["time"]
-    sampling = edges(table, "v(sclk)", vdd)
-    sampling = sampling[sampling > times[0]][:len(times)]
-    if len(sampling) != len(times):
-        raise BenchError(f"{tag}: {len(sampling)} sampling edges for {len(times)} reference edges")
-    crossings = measure.crossings(time, table["v(tap)"], average, "rise")
-    # Phase as the ring's lag: its crossing after the sampling edge reads positive.
-    phases = 2 * np.pi * ring * measure.phase_errors(sampling, crossings, 1 / ring)
-    bounds = list(sampling) + [stop]
-    charges = []
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        inside = (time >= begin) & (time <= end)
-        charges.append(float(np.trapezoid(table["i(vpump)"][inside], time[inside])))
-    gain, weights, offset, rms = response_fit(phases, charges)
-    if gain <= 0:
-        raise BenchError(f"{tag}: the pump delivers less charge as the ring lags ({gain * 1e15:.3f} fC/rad)")
+    placement = FIRST_EDGE + lead
+    for run in range(PLACEMENTS):
+        times = [placement + index * period + shift for index, shift in enumerate(shifts)]
+        stop = times[-1] + period
+        table = detector_deck(setup, n_value, band, vctrl, m_value, trim_value, reference_edges(times, vdd), stop,
+                              tag if run == PLACEMENTS - 1 else f"{tag}_placing", vectors, average, states)
+        time = table["time"]
+        sampling = edges(table, "v(sclk)", vdd)
+        sampling = sampling[sampling > times[0]][:len(times)]
+        if len(sampling) != len(times):
+            raise BenchError(f"{tag}: {len(sampling)} sampling edges for {len(times)} reference edges")
+        crossings = ring_crossings(table, vdd, average, sampling[0], 1 / ring)
+        # Phase as the ring's lag: its crossing after the sampling edge reads positive.
+        phases = 2 * np.pi * ring * measure.phase_errors(sampling, crossings, 1 / ring)
+        bounds = list(sampling) + [stop]
+        charges = []
+        for begin, end in zip(bounds[:-1], bounds[1:]):
+            inside = (time >= begin) & (time <= end)
+            charges.append(float(np.trapezoid(table["i(vpump)"][inside], time[inside])))
+        gain, weights, offset, rms = response_fit(phases, charges)
+        if gain <= 0:
+            raise BenchError(f"{tag}: the pump delivers less charge as the ring lags ({gain * 1e15:.3f} fC/rad)")
+        if run == PLACEMENTS - 1:
+            break
+        # The ring runs slower once the sampler loads its tap, by about 3 ps a reference period at ff and N = 12, so the
+        # next run's reference period follows the ring as this record shows it.
+        rising = edges(table, "v(ck)", vdd)
+        loaded = measure.frequency(rising[(rising > sampling[1]) & (rising < stop)])
+        drift = n_value / loaded - period
+        lag = phases / (2 * np.pi * ring) - drift * np.arange(len(phases))
+        placement += float(np.mean(lag)) + offset / gain / (2 * np.pi * ring)
+        ring, period = loaded, n_value / loaded
     held = np.interp(sampling + 10e-12, time, table["v(xsspd.hold)"])
     # The hold node rises as the ring leads, which is the sign of dV/dphi elsewhere.
     slope = -np.polyfit(phases, held, 1)[0]

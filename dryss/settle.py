@@ -63,6 +63,16 @@ def band_settle(setup, before=7, after=8, step_time=100e-9):
     return {"band_settle_ppm": abs(late - early) / late * 1e6}
 
 
+def last_crossing(time, error, share):
+    """Time at which a falling error last passes share, log-linear between the points either side."""
+    above = np.nonzero(error > share)[0]
+    if not len(above) or above[-1] + 1 >= len(time):
+        raise BenchError(f"the precharge never comes within {share:.0%} of its final value before BYPASS falls")
+    k = above[-1]
+    high, low = np.log(error[k]), np.log(max(error[k + 1], 1e-12))
+    return float(time[k] + (time[k + 1] - time[k]) * (high - np.log(share)) / (high - low))
+
+
 def bypass_release(setup, band=8, delta=5e-3):
     """The ring's largest frequency move from the band search's first count to the end of the trim counts, after BYPASS
     falls, and the time constant of the bypassed filter's precharge.
@@ -83,7 +93,7 @@ def bypass_release(setup, band=8, delta=5e-3):
             f"vbypass bypass 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
             *[f"vheld_{node} xvco.{node} 0 dc {vdd / 2:.6f}" for node in ("r1", "r2", "r3")], "vheld_tap tap 0 dc {vdd / 2}",
             *bit_sources("band", band, 4, vdd),
-            ".ic v(xvco.vg)=0", TRANSIENT_OPTIONS, f".tran 1n {last + 100e-9:.6e} 0 20n", ".control", "run"]
+            ".ic v(xvco.vg)=0", TRANSIENT_OPTIONS, f".tran 1n {last + 100e-9:.6e} 0 1n", ".control", "run"]
     body += wrdata_block("bypass.txt", ["v(xvco.vg)", "v(xvco.vref)"]) + [".endc"]
     setup.simulate("bypass_bias", "\n".join(body))
     table = measure.read_wrdata(setup.folder / "bypass.txt", ["time", "v(xvco.vg)", "v(xvco.vref)"])
@@ -95,7 +105,7 @@ def bypass_release(setup, band=8, delta=5e-3):
     # of the step left.
     error = np.abs(gate - precharged)[time < release] / precharged
     before = time[time < release]
-    tail = [before[np.nonzero(error > share)[0][-1]] for share in (0.1, 0.01)]
+    tail = [last_crossing(before, error, share) for share in (0.1, 0.01)]
     precharge_ns = (tail[1] - tail[0]) / np.log(10) * 1e9
     inside = (time >= first) & (time <= last)
     if inside.sum() < 10:

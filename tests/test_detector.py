@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from dryss.detector import reference_edges, response_fit
+from dryss.decks import BenchError
+from dryss.detector import reference_edges, response_fit, ring_crossings
 from dryss.measure import MeasureError
 
 
@@ -90,3 +91,25 @@ def test_reference_edges_rise_at_the_given_times():
 
 def test_no_edges_hold_the_reference_low():
     assert reference_edges([], 1.8) == "vrefsource refsource 0 dc 0"
+
+
+# PHASE AXIS
+
+def ring_table(period=1.7e-9, lag=90e-12, jump=22e-12, first_sample=30.05e-9, stop=40e-9, step=1e-12):
+    """CK as a sine and TAP lagging it, with TAP's crossing moving by `jump` at the first sample."""
+    time = np.arange(0, stop, step)
+    delay = np.where(time < first_sample, lag, lag + jump)
+    return {"time": time, "v(ck)": 0.9 + 0.9 * np.sin(2 * np.pi * time / period),
+            "v(tap)": 0.9 + 0.6 * np.sin(2 * np.pi * (time - delay) / period)}
+
+
+def test_ring_crossings_keep_the_lag_before_the_first_sample():
+    table = ring_table()
+    crossings = ring_crossings(table, 1.8, 0.9, 30.05e-9, 1.7e-9)
+    rising = np.arange(0, 40e-9, 1.7e-9)
+    assert crossings[-1] - rising[-1] == pytest.approx(90e-12, abs=1e-12)
+
+
+def test_ring_crossings_need_ck_before_the_first_sample():
+    with pytest.raises(BenchError):
+        ring_crossings(ring_table(), 1.8, 0.9, 0.5e-9, 1.7e-9)

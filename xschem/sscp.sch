@@ -81,6 +81,10 @@ C {lab_pin.sym} 520 -270 0 1 {name=l26 lab=SA}
 C {lab_pin.sym} 520 -210 0 1 {name=l27 lab=XA}
 C {lab_pin.sym} 520 -240 0 1 {name=l28 lab=SA}
 T {own well, low Vsg for 1.2 V in} 600 -248 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -190 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -220 0 0 {name=l900 lab=VS}
+C {lab_pin.sym} 800 -160 0 0 {name=l901 lab=XB}
+T {M7's gate-drain charge again on XB, so a VS step kicks both sides alike} 840 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -140 0 0 {name=M8 W=32 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

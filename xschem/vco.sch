@@ -35,7 +35,7 @@ C {lab_pin.sym} -280 290 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} -280 350 0 1 {name=l7 lab=RP}
 C {lab_pin.sym} -280 320 0 1 {name=l8 lab=VDD}
 T {turns the copy round} -240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 440 0 0 {name=MRQ W=24 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -300 440 0 0 {name=MRQ W=48 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,8 +43,8 @@ C {lab_pin.sym} -320 440 0 0 {name=l9 lab=RP}
 C {lab_pin.sym} -280 410 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -280 470 0 1 {name=l11 lab=VREF}
 C {lab_pin.sym} -280 440 0 1 {name=l12 lab=VDD}
-T {1:6, feeds the reference diode} -240 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MFR W=40.0 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1:12, feeds the reference diode} -240 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MFR W=80.0 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,12 +52,12 @@ C {lab_pin.sym} -320 560 0 0 {name=l13 lab=VREF}
 C {lab_pin.sym} -280 530 0 1 {name=l14 lab=VREF}
 C {lab_pin.sym} -280 590 0 1 {name=l15 lab=FR}
 C {lab_pin.sym} -280 560 0 1 {name=l16 lab=VSS}
-T {replica of the floor} -240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -280 680 0 0 {name=RFR W=2 L=9 model=res_high_po spiceprefix=X mult=1}
+T {the floor's density at 2x its current, for a fast precharge} -240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -280 680 0 0 {name=RFR W=2 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -280 650 0 1 {name=l17 lab=FR}
 C {lab_pin.sym} -280 710 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -300 680 0 0 {name=l19 lab=VSS}
-T {the floor's resistor} -240 670 0 0 0.2 0.2 {}
+T {the floor's drop} -240 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} -280 800 0 0 {name=RF W=0.35 L=400 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -280 770 0 1 {name=l20 lab=VREF}
 C {lab_pin.sym} -280 830 0 1 {name=l21 lab=VG}
@@ -67,7 +67,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -280 920 0 0 {name=CF model=cap_mim_m3_1 W=45 
 C {lab_pin.sym} -280 890 0 1 {name=l23 lab=VG}
 C {lab_pin.sym} -280 950 0 1 {name=l24 lab=VSS}
 T {MIM, corner near 17 kHz} -240 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1040 0 0 {name=MBN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -300 1040 0 0 {name=MBN W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,7 +76,7 @@ C {lab_pin.sym} -280 1010 0 1 {name=l26 lab=VREF}
 C {lab_pin.sym} -280 1070 0 1 {name=l27 lab=VG}
 C {lab_pin.sym} -280 1040 0 1 {name=l28 lab=VSS}
 T {bypass, wide for a fast precharge} -240 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 1160 0 0 {name=MBP W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -300 1160 0 0 {name=MBP W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -41,11 +41,12 @@ XTAPN tap1 tap 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 p
 
 .control
 * POINTS
-* Window edges are 0.28 and 0.72 of vdd. The 1.2 GHz point sits in band 2, with two neighbours for Kvco, and the 0.6 GHz point in band 12.
+* Window edges are 0.28 and 0.72 of vdd. At tt the 1.2 GHz point sits in band 2 mid-window, with two neighbours for Kvco,
+* and the 0.6 GHz point in band 15.
 let vddv = vddc
 let lo = 0.28 * vddv
 let hi = 0.72 * vddv
-let v12 = 0.47 * vddv
+let v12 = 0.5 * vddv
 let vtable = vector(8)
 let ctable = vector(8)
 let vtable[0] = v12
@@ -55,7 +56,7 @@ let vtable[3] = lo
 let vtable[4] = hi
 let vtable[5] = lo
 let vtable[6] = hi
-let vtable[7] = 0.5 * vddv
+let vtable[7] = 0.45 * vddv
 let ctable[0] = 2
 let ctable[1] = 2
 let ctable[2] = 2
@@ -63,7 +64,7 @@ let ctable[3] = 0
 let ctable[4] = 0
 let ctable[5] = 15
 let ctable[6] = 15
-let ctable[7] = 12
+let ctable[7] = 15
 let ftable = vector(8)
 * The slowest points get a longer run so that 12 periods fit at ss.
 let stoptable = 0 * vector(8) + 40e-9
@@ -84,7 +85,7 @@ foreach point p12 p12lo p12hi b0lo b0hi b15lo b15hi p06
   alter vb3 dc = b3v
   alter vctrl dc = vc
   let tlen = stoptable[index]
-  tran 10p $&tlen uic
+  tran 10p $&tlen
   * FREQUENCY
   meas tran tstart when v(ck)=0.9 rise=4
   meas tran tstop when v(ck)=0.9 rise=12

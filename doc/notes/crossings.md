@@ -11,7 +11,7 @@ takes them as `--corner` (`python3 -m dryss.bench tuning --corner ss_cold`).
 | ss_low_passives | ss | 1.71 | 125 | low |
 | ff_high_passives | ff | 1.89 | -40 | high |
 
-So far the vco's tuning bench and the bias cell have run there. The other blocks' benches have not, and
+So far the vco's tuning bench, the settle bench's ring bias run and the bias cell have run there. The other blocks' benches have not, and
 signoff/pending keeps that item.
 
 ## Tuning bench
@@ -44,6 +44,22 @@ load of the drawn stage, no layout). Margins are the drain-source voltage above 
   diode went from 80 to 120 um it sat 21 to 31 mV inside triode there, and band 0 topped out at 1.16 GHz.
 - The bands at slow and cold span more than their centres, because the floor falls with the bias cell's current
   there while the V-to-I still reaches its full current at the window's top.
+
+## Ring bias precharge
+
+From the settle bench's ring bias run alone (`bypass_release` in dryss/settle.py) at the two crossings, on the
+schematic as committed.
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| precharge's tail time constant (ns) | 85.8 | 7.6 |
+| gate's distance from its reference when BYPASS falls | 22.8 mV | 0.8 uV |
+| ring's move from the first band count to the end of the trim (ppm), bypass_release at most 100 | 27546 | 7 |
+
+- At slow and cold the bypass gate's reference sits near 0.93 V, where neither of the gate's devices is far above
+  threshold, so the capacitor is still 23 mV short after the bias state's 320 ns and the ring moves by 2.8% through
+  the band search and the trim. The band search and the trim then see a ring whose floor is still rising. This stays open
+  on signoff/pending, with the low-Vt gates tried (vco note).
 
 ## Attempts on range at the crossings
 

@@ -167,15 +167,15 @@ from the schematic.
 
 | corner | N = 12 lock time (us) | band, M, TRIM | N = 24 lock time (us) | band, M, TRIM |
 |---|---|---|---|---|
-| tt | 20.29 | 12, 2, 16 | 23.51 | 2, 1, 27 |
-| ss | 23.21 | 9, 3, 15 | 25.51 | 0, 2, 21 |
-| ff | 21.61 | 15, 1, 22 | 22.31 | 5, 1, 20 |
+| tt | 22.97 | 15, 1, 31 | 21.75 | 2, 2, 30 |
+| ss | 22.07 | 13, 2, 22 | 24.87 | 0, 4, 22 |
+| ff | 22.95 | 15, 1, 20 | 21.75 | 9, 3, 15 |
 
-Every case passed (28 of 28). The plant's sscp takes the hold node's slope at the sampling instant, as the blocks
-bench now measures it. The ff cold start at N = 12 takes the far-band path, since band 15 runs at
-710 MHz at mid (a count near 76) and reaches 446 MHz at the window's bottom. With the trim rule as it was before its
-pipeline, the same bench and trim table on the sets that tests/cases/ held before the vco's redesign also passed 27 of
-27. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it to about 4950
+These are the sets of the ring with its own bias, with the detector's phase read from CK and the sscp's input
+neutralised (model and sscp notes). 27 of 28 cases pass. drift_out_of_band fails as described below (drift_out_of_band with the ring bias) and
+stays in as a listed miss. The plant's sscp takes the hold node's slope at the sampling instant, as the blocks bench
+measures it. On the sets of the first ring, before its own bias, every case passed (28 of 28), and with the trim rule
+as it was before its pipeline the same bench on older sets passed 27 of 27. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it to about 4950
 generic cells with 539 flip-flops. No flow has been run, and the timing below is from the mapped netlist alone.
 
 ## Trim rule timing
@@ -270,3 +270,9 @@ band 2's top lies 8% under the target, about 28% in all. The new bands are wide 
 a band that fits. The case stays in as a listed miss on signoff/pending. A drift of that size is far beyond what
 temperature moves the ring by in lock, but the case shows that the new band plan leaves little room above the band
 that the search picks at tt.
+
+The case needs band 0's top at least 8.7% above that of the band the search picks. We tried the bank's switches in
+scratch runs of the tuning bench. Bit 1's switch at 0.84 um put band 0's top 9.4% over band 2's at tt (7.8% as
+committed), so band 2 would just pass, but band 1, which the search takes when its centre comes closer to 1.2 GHz, sits
+only 4.4% under band 0. Every switch at 0.42 um a unit gave 9.3% and took band 0 at slow and cold to 1.187 GHz, under
+range_high. Neither was adopted.

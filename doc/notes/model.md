@@ -31,10 +31,15 @@ with their loads, the pump's output into VCTRL held by a source, at the band, VC
 
 - A first run of 40 ns with no reference edge gives the band bank's settled state and the tap's average
   (doc/notes/ring_start.md). The two runs after it start there, with VDC and the sampler's nodes on that average.
-- A short run reads the ring's frequency and where the tap crosses its average at the first sampling edge.
-- The measuring run places the first sampling edge on that crossing, with the reference period matched to the ring,
-  and holds the reference at 0, -20 and +20 ps for 2, 6 and 6 cycles. Each pulse's charge is the pump's current
-  integrated from one sampling edge to the next, and each sample's phase is read from the waveform.
+- A short run reads the ring's frequency and where the ring crosses at the first sampling edge.
+- A first measuring run places the first sampling edge on that crossing, with the reference period matched to the
+  ring, and holds the reference at 0, -20 and +20 ps for 2, 6 and 6 cycles. A second run does the same about the lock
+  point that the first one's fit gives, with the reference period matched to the ring as the first run saw it under
+  the sampler's load. Its record is the one fitted.
+- Each sample's phase is read from CK's rising edge, moved by the tap's mean lag behind CK over the 10 ns before the
+  first sample. The tap's own crossing is moved by the sampler's first hold (below). Each pulse's charge is the pump's
+  current integrated from one sampling edge to the next, read through 500 Ohm and 2 pF, because trap integration rings
+  point to point in the current of a source that holds a node directly.
 - The record is fitted by least squares as Q_k = sum_j h_j theta_(k-j) + offset over the last five samples, from
   the fifth sample on. G = sum h_j is the settled charge per radian, G x fref the settled Kpd, and w_j = h_j / G the
   weights. w_0 is the share of a step that the first pulse delivers.
@@ -178,17 +183,24 @@ Model figures from the sets in tests/cases/ (the blocks runs above) with the tri
 
 ## Detector at ff and N = 12 with the ring's own bias
 
-In the clean-clone run of the ring with its own bias, the blocks bench's detector run at ff and N = 12 (band 15, M 1,
-TRIM 20) read the tap's phase at its sampling edges as 4.5, 30.3, 49.7, 50.6, 52.1 ps and so on, where the planned
-offsets were 0 for two periods, then -20 and +20 ps for six each (the ring's lag reads +20 ps for the first). The
-phase jumped by 25.8 ps between the first and the second sampling edge, before any shift, and moved by 1 to 2 ps a
-period after it. The ring did not move: its period stayed within 0.5 ps of 1727.3 ps across the first sampling edge,
-CK's rising edge moved by 3.8 ps against SCLK, and SCLK's delay from REF stayed at 100.5 ps. What moved is the tap's
-crossing of the level that the bench reads the phase at, by 22 ps against CK, at the first sample and for good. So
-the bench's phase axis, the tap's crossing next to the sampling edge, is disturbed by the sampling itself where the
-tap's edge is slow (band 15, 0.58 GHz). Reading the phase from CK, with the tap's offset to CK taken before the first
-sample, would avoid it.
-- The fit spread the response over four samples with 3.6% rms, and the model's loop at ff and N = 12 peaks by 1.77 dB
-  at any gain that meets the bandwidth rows.
-- Every sample of that run lies 4 to 57 ps on one side of the lock point. In the other detector runs of the same
-  clean-clone run the samples straddle it, from about -37 to +43 ps.
+In the first clean-clone run of the ring with its own bias, the detector run at ff and N = 12 (band 15, M 1, TRIM 20)
+fitted 3.6% rms with a first weight of -0.14, and the model's loop there peaked by 1.77 dB at any gain that met the
+bandwidth rows. Three things in the bench hid the cause, and one in the sscp was it.
+
+- The tap's crossing of its average, which the bench read the phase from, moved by 22 ps against CK at the first
+  sample and stayed there, while the ring held its period. The phase is now read from CK with the tap's lag taken
+  before the first sample.
+- Every sample lay 4 to 57 ps on one side of the lock point. The bench now runs the record again about the first
+  record's lock point.
+- The ring runs slower under the sampler's load than in the short run that sets the reference period, by about 3 ps
+  a reference period at ff, so the phase drifted by 45 ps over the record against steps of 20 ps. The second run's
+  period follows the ring as the first run saw it.
+- The pump's current, read through a source that held VCTRL directly, rang point to point under trap integration by
+  up to 4 uA after each pulse. It is now read through 500 Ohm and 2 pF.
+
+With all four, the record at ff and N = 12 showed the first pulse after each phase step moving the wrong way, by about
+a third of the settled charge (first weight -0.36, fit 5.8% rms), at M 1 and TRIM 31 too (-0.28) and at M 2 and TRIM
+12 (-0.15). A kick of fixed size against a small settled gain pointed at the sscp's input: M7's gate-drain capacitance
+carries a VS step straight into XA, which drives the A legs. A capacitor from VS to XB gave a first weight of +0.11 and
+1.4% rms there (sscp note, Neutralised input), and every corner then shares a span of loop gain at every N in
+`make trim-tables`.

@@ -86,3 +86,19 @@ gave 39.5% at tt and 158% at ss, from `python3 -m dryss.bench loop --corner tt|s
 that the README names. The same runs read step_applied at 16.6 and 10.7 ps, against 19.9 and 17.7 ps before, so the
 closed run at ss saw about half of the placed step, and the comparison starts from a step the model does not share.
 This is a finding of the new ring, not an attempt on the row, and its cause is not found yet.
+
+## After the detector and sscp changes
+
+The blocks bench now reads the detector's phase from CK about the lock point, and the sscp's input carries a
+neutralising capacitor from VS to XB (model and sscp notes). The parameter sets and trim tables were written again
+from those blocks runs. These changes were made for the peaking row at ff, not for this one, so they are not counted
+as an attempt here.
+
+| corner | model_agreement | band, M, TRIM | step_applied (ps) |
+|---|---|---|---|
+| tt | 16.1% | 2, 2, 30 | 19.6 |
+| ss | 46.2% | 0, 4, 22 | 19.2 |
+| ff | 7.8% | 9, 3, 15 | 19.6 |
+
+From `python3 -m dryss.bench loop --corner tt|ss|ff` in the work tree of that commit. The row is met at tt and ff,
+and at ss the model still settles more slowly than the transistors. The row stays on signoff/pending.

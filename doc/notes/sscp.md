@@ -60,7 +60,8 @@ None needs an .ic.
 | M7, M8 | pfet_01v8_lvt 32 / 0.5 um, body at source | followers, low source-gate voltage |
 | M9, M10 | nfet 12 / 1 um | 6 uA through the followers |
 | M11, M12 | nfet 0.42 / 1 um x 128 | feedback devices, 6 uA plus signal, 128 leg units |
-| R1 | res_high_po_1p41, L = 407.6 um | 94.2 kOhm, sets Gm |
+| R1 | res_high_po_1p41, L = 815.2 um | 188 kOhm at tt, sets Gm (407.6 um in the first cut) |
+| C1 | MIM 2 x 2 um, VS to XB | neutralises M7's gate-drain charge on XA |
 | M13 to M22 | nfet 0.42 / 1 um x 1, 2, 4, 8, 16 | binary trim legs |
 | M23 to M27 | nfet 4 / 0.15 um x 1, 2, 4, 8, 16 | trim switches, drop under 0.1 mV |
 | M53, M54 | nfet 4 / 0.5 um | cascodes of M11 and M12 |
@@ -154,6 +155,24 @@ doubled and slowed the core past a reference period. R1 went back to 815.2 um. W
 detector fitted within 0.7 to 2.8% at every corner, but the rule still needed TRIM 9.5 at ff and N = 12 (target 3545
 from a count difference of 375). M11 and M12 are now 128 units, so every trim leg copies a quarter of the first cut's
 current at the same Gm, and the core keeps its speed.
+
+## Neutralised input
+
+M7's gate-drain capacitance carries every VS step into XA at once, and XA, the follower's slow gain node, drives the A
+legs. The first pulse after a step therefore moved the wrong way, by about a third of the settled charge at ff and
+N = 12 (band 15, M 1, TRIM 20), where the gain is lowest. C1, a 2 x 2 um MIM from VS to XB, carries the same step into
+XB, so both sides' legs move alike and the kick cancels at the output.
+
+| detector run (blocks bench) | first weight without C1 | with C1 | fit rms without, with (%) |
+|---|---|---|---|
+| ff, N = 12, M 1, TRIM 20 | -0.36 | +0.11 | 5.8, 1.4 |
+| ff, N = 24, M 2, TRIM 20 | +0.03 | +0.00 | 1.3, 1.0 |
+| tt, N = 12, M 2, TRIM 16 | +0.03 | +0.05 | 1.7, 1.2 |
+| ss, N = 24, M 4, TRIM 20 | +0.04 | +0.01 | 0.7, 1.3 |
+
+These are scratch runs of the blocks bench's detector with the ring bias as committed. An ideal 8 fF capacitor gave
++0.11 at ff and N = 12 and 16 fF gave +0.16. C1 loads VS by about 10 fF, so VS takes a held step over more pulses and
+the later weights grow at tt and ss.
 
 ## Hazards
 
