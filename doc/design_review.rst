@@ -285,14 +285,14 @@ redesigned for K2, K3 and K8 with those fixes.
        starving devices, all degenerated; the NB path counted in the bias group.
      - jitter bench at ss (bias group with the NB path), the logic bench's BYPASS case and the reset test
      - fixed; the bias group is 3.39 ps alone at ss in attempt 1 and 4.59 ps in attempt 2, against 50.6 ps
-       before, and 5.56 ps through the slower loop of the later parameter sets (jitter note)
+       before, and 5.50 ps through the slower loop of the later parameter sets (jitter note)
    * - K3
      - The ring's own devices sat 13 to 15 dB above a ring's thermal floor, from the starving devices' channel noise.
      - jitter
      - Starving devices at low gm/I by about 0.1 V of source degeneration, more ring current, inverters wide enough
        for the stand-in load.
      - jitter bench at ss (ring group), fmax_doubled_wires, range and overlap
-     - open; the ring group is 5.28 ps at ss in attempt 1, 5.50 ps in attempt 2 and 6.53 ps through the slower
+     - open; the ring group is 5.28 ps at ss in attempt 1, 5.50 ps in attempt 2 and 6.50 ps through the slower
        loop of the later parameter sets, against the 4 ps budget, and
        the free ring reads -93.6 dBc/Hz at 1 MHz against -88.5; the inverters stay at L = 0.15, because band 0 at ss
        with the stand-in load has only 1.400 GHz at that length (vco and jitter notes)
@@ -315,7 +315,7 @@ redesigned for K2, K3 and K8 with those fixes.
        and how far the gate sits from its reference when BYPASS falls
      - fixed at the corners; bypass_release 32.6, 42.4 and 83.2 ppm at tt, ss and ff, the precharge's tail time
        constant 12.8, 13.9 and 6.9 ns read at 1 ns steps (work-tree settle runs); open at ss, 1.71 V, -40 C, where
-       the switch barely conducts and the gate is 23 mV short when BYPASS falls (vco and crossings notes)
+       the switch barely conducts and the gate is 12.5 mV short when BYPASS falls (vco and crossings notes)
    * - D3
      - Doubled 3 fF wires were a milder stand-in than extraction, and longer inverters spent band 0's margin.
      - fmax_doubled_wires, range_high

@@ -25,19 +25,19 @@ endfunction
 
 function logic [15:0] trim_target(input logic [4:0] n);
   case (n)
-    5'd12: trim_target = 16'd7319;
-    5'd13: trim_target = 16'd7156;
-    5'd14: trim_target = 16'd7114;
-    5'd15: trim_target = 16'd7043;
-    5'd16: trim_target = 16'd7109;
-    5'd17: trim_target = 16'd7112;
-    5'd18: trim_target = 16'd7230;
-    5'd19: trim_target = 16'd7459;
-    5'd20: trim_target = 16'd7630;
-    5'd21: trim_target = 16'd7891;
-    5'd22: trim_target = 16'd8094;
-    5'd23: trim_target = 16'd8455;
-    5'd24: trim_target = 16'd9121;
+    5'd12: trim_target = 16'd7457;
+    5'd13: trim_target = 16'd7387;
+    5'd14: trim_target = 16'd7316;
+    5'd15: trim_target = 16'd7227;
+    5'd16: trim_target = 16'd7168;
+    5'd17: trim_target = 16'd7255;
+    5'd18: trim_target = 16'd7350;
+    5'd19: trim_target = 16'd7560;
+    5'd20: trim_target = 16'd7533;
+    5'd21: trim_target = 16'd7724;
+    5'd22: trim_target = 16'd7999;
+    5'd23: trim_target = 16'd8313;
+    5'd24: trim_target = 16'd9045;
     default: trim_target = 16'd0;
   endcase
 endfunction

@@ -44,7 +44,7 @@ C {lab_pin.sym} -280 410 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -280 470 0 1 {name=l11 lab=VREF}
 C {lab_pin.sym} -280 440 0 1 {name=l12 lab=VDD}
 T {1:12, feeds the reference diode} -240 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MFR W=80.0 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MFR W=40 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,12 +52,12 @@ C {lab_pin.sym} -320 560 0 0 {name=l13 lab=VREF}
 C {lab_pin.sym} -280 530 0 1 {name=l14 lab=VREF}
 C {lab_pin.sym} -280 590 0 1 {name=l15 lab=FR}
 C {lab_pin.sym} -280 560 0 1 {name=l16 lab=VSS}
-T {the floor's density at 2x its current, for a fast precharge} -240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -280 680 0 0 {name=RFR W=2 L=4.5 model=res_high_po spiceprefix=X mult=1}
+T {2 copies of the floor, its voltage at a lower impedance} -240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -280 680 0 0 {name=RFR W=2 L=9 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} -280 650 0 1 {name=l17 lab=FR}
 C {lab_pin.sym} -280 710 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -300 680 0 0 {name=l19 lab=VSS}
-T {the floor's drop} -240 670 0 0 0.2 0.2 {}
+T {copies of the floor's resistor} -240 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} -280 800 0 0 {name=RF W=0.35 L=400 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -280 770 0 1 {name=l20 lab=VREF}
 C {lab_pin.sym} -280 830 0 1 {name=l21 lab=VG}

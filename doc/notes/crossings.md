@@ -52,12 +52,12 @@ schematic as committed.
 
 | figure | ss_cold | ff_hot |
 |---|---|---|
-| precharge's tail time constant (ns) | 85.8 | 7.6 |
-| gate's distance from its reference when BYPASS falls | 22.8 mV | 0.8 uV |
-| ring's move from the first band count to the end of the trim (ppm), bypass_release at most 100 | 27546 | 7 |
+| precharge's tail time constant (ns) | 78.9 | 7.3 |
+| gate's distance from its reference when BYPASS falls | 12.5 mV | 0.5 uV |
+| ring's move from the first band count to the end of the trim (ppm), bypass_release at most 100 | 15650 | 3 |
 
 - At slow and cold the bypass gate's reference sits near 0.93 V, where neither of the gate's devices is far above
-  threshold, so the capacitor is still 23 mV short after the bias state's 320 ns and the ring moves by 2.8% through
+  threshold, so the capacitor is still 12.5 mV short after the bias state's 320 ns and the ring moves by 1.6% through
   the band search and the trim. The band search and the trim then see a ring whose floor is still rising. This stays open
   on signoff/pending, with the low-Vt gates tried (vco note).
 

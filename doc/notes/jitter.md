@@ -217,21 +217,21 @@ devices are the largest group: 5.5 ps against their 4 ps budget. A third attempt
 The ring of attempt 2 is unchanged. Its reference now runs at twice the floor's current with a wider bypass gate
 (vco note), the blocks bench reads the detector's phase from CK about the lock point, and the sscp's input carries a
 neutralising capacitor (sscp note). The parameter sets and trim tables were written again from those blocks runs. The
-loop at ss and N = 24 now runs at M 4 and TRIM 22, with a model bandwidth of 1.71 MHz against about 2.0 before, and
-the weights of the measured detector reach further back. From `python3 -m dryss.bench jitter --corner ss` in the work
+loop at ss and N = 24 now runs at M 5 and TRIM 17, the model's bandwidth at ss is 1.78 to 2.09 MHz over N against 1.95
+to 2.25 before, and the weights of the measured detector reach further back. From `python3 -m dryss.bench jitter --corner ss` in the work
 tree of that commit:
 
 | group | ps alone | share |
 |---|---|---|
-| ring devices | 6.53 | 52.9% |
-| bias chain, with the NB path | 5.56 | 38.3% |
-| filter resistor | 2.36 | 6.9% |
-| sscp | 0.92 | 1.1% |
-| dcc and spine | 0.81 | 0.8% |
+| ring devices | 6.50 | 53.1% |
+| bias chain, with the NB path | 5.50 | 38.0% |
+| filter resistor | 2.37 | 7.1% |
+| sscp | 0.90 | 1.0% |
+| dcc and spine | 0.80 | 0.8% |
 | tap, sampler, reference buffer | under 0.06 each | under 0.01% |
-| total, 10 kHz to 25 MHz | **8.98** | |
+| total, 10 kHz to 25 MHz | **8.92** | |
 
-The row's 12 ps is met and the 9 ps stretch by 0.02 ps. The free-running ring reads -93.2 dBc/Hz at 1 MHz from its
+The row's 12 ps is met and the 9 ps stretch by 0.08 ps. The free-running ring reads -93.2 dBc/Hz at 1 MHz from its
 own devices and -91.0 with the bias chain, as in attempt 2. What grew is the share of that noise which the slower
 loop leaves in. `make model` reads these spectra from
 tests/cases/jitter_sources_ss.csv.

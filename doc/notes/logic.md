@@ -167,9 +167,9 @@ from the schematic.
 
 | corner | N = 12 lock time (us) | band, M, TRIM | N = 24 lock time (us) | band, M, TRIM |
 |---|---|---|---|---|
-| tt | 22.97 | 15, 1, 31 | 21.75 | 2, 2, 30 |
-| ss | 22.07 | 13, 2, 22 | 24.87 | 0, 4, 22 |
-| ff | 22.95 | 15, 1, 20 | 21.75 | 9, 3, 15 |
+| tt | 22.85 | 15, 1, 31 | 22.77 | 2, 2, 29 |
+| ss | 23.53 | 13, 2, 22 | 25.41 | 0, 3, 29 |
+| ff | 22.91 | 15, 1, 20 | 22.31 | 9, 2, 22 |
 
 These are the sets of the ring with its own bias, with the detector's phase read from CK and the sscp's input
 neutralised (model and sscp notes). 27 of 28 cases pass. drift_out_of_band fails as described below (drift_out_of_band with the ring bias) and

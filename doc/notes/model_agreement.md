@@ -96,9 +96,10 @@ as an attempt here.
 
 | corner | model_agreement | band, M, TRIM | step_applied (ps) |
 |---|---|---|---|
-| tt | 16.1% | 2, 2, 30 | 19.6 |
-| ss | 46.2% | 0, 4, 22 | 19.2 |
-| ff | 7.8% | 9, 3, 15 | 19.6 |
+| tt | 20.3% | 2, 2, 29 | 19.6 |
+| ss | 40.4% | 0, 5, 17 | 19.2 |
+| ff | 5.6% | 9, 2, 22 | 19.4 |
 
-From `python3 -m dryss.bench loop --corner tt|ss|ff` in the work tree of that commit. The row is met at tt and ff,
-and at ss the model still settles more slowly than the transistors. The row stays on signoff/pending.
+From `python3 -m dryss.bench loop --corner tt|ss|ff` in the work tree of that commit. The row is met at ff and missed
+by 0.3 points at tt, and at ss the model still settles more slowly than the transistors. The row stays on
+signoff/pending.
