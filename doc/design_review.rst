@@ -313,8 +313,8 @@ redesigned for K2, K3 and K8 with those fixes.
        minimum-size switch opens about 100 ns later and takes back the wide one's charge.
      - settle bench at every corner: bypass_release_ppm (project row, at most 100), the precharge's time constant
        and how far the gate sits from its reference when BYPASS falls
-     - fixed at the corners; bypass_release 32.6, 42.4 and 83.2 ppm at tt, ss and ff, the precharge's tail time
-       constant 12.8, 13.9 and 6.9 ns read at 1 ns steps (work-tree settle runs); open at ss, 1.71 V, -40 C, where
+     - fixed at the corners; bypass_release 35.9, 47.5 and 74.2 ppm at tt, ss and ff, the precharge's tail time
+       constant 11.6, 13.8 and 6.1 ns read at 1 ns steps (clean-clone run of 5912601); open at ss, 1.71 V, -40 C, where
        the switch barely conducts and the gate is 12.5 mV short when BYPASS falls (vco and crossings notes)
    * - D3
      - Doubled 3 fF wires were a milder stand-in than extraction, and longer inverters spent band 0's margin.

@@ -36,40 +36,40 @@ node stands in for the drawn ring on the schematic. The whole drawn oscillator i
 Every transistor figure comes from the schematic: transistor cells with the stand-in load of one drawn and extracted
 vco stage on every ring node, estimated wire loads elsewhere, and no layout of the whole. Lock time, bandwidth and
 peaking come from the model fitted to the blocks bench at each corner. The figures come from the clean-clone
-`.ci/run` of commit 35a379d, whose signoff run calls `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter`
+`.ci/run` of commit 5912601, whose signoff run calls `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter`
 (what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop` and `make jitter` run at one corner) and
 `python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the specification's,
 and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.276 | 0.259 | 0.336 | met |
+| range_low (GHz) | at most 0.6 | 0.275 | 0.258 | 0.335 | met |
 | range_high (GHz) | at least 1.2 | 1.714 | 1.400 | 2.309 | met |
-| band_overlap (%) | at least 3 | 97.2 | 72.9 | 25.2 | met |
-| band_order, least step between band centres (%, project row) | at least 2 | 4.10 | 3.61 | 2.32 | met |
-| band_settle (ppm, project row) | at most 20 | 0.52 | 0.72 | 0.09 | met |
-| bypass_release (ppm, project row) | at most 100 | 35.7 | 38.5 | 61.0 | met |
+| band_overlap (%) | at least 3 | 97.1 | 73.0 | 24.6 | met |
+| band_order, least step between band centres (%, project row) | at least 2 | 4.10 | 3.61 | 2.31 | met |
+| band_settle (ppm, project row) | at most 20 | 0.16 | 0.20 | 0.08 | met |
+| bypass_release (ppm, project row) | at most 100 | 35.9 | 47.5 | 74.2 | met |
 | fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.653 | 1.350 | 2.227 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 481 | 400 | 533 | met |
-| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.8 | 7.6 | 2.0 | met |
-| retiming_margin (ps, project row) | at least 100 | 175.0 | 235.6 | 129.7 | met |
-| lock_time_n12 (us, model and RTL) | at most 40 | 22.85 | 22.85 | 22.91 | met |
-| lock_time_n24 (us, model and RTL) | at most 40 | 23.07 | 25.27 | 22.29 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.05 | 1.95 | 2.55 | met |
-| bandwidth_high (MHz, model) | at most 4 | 3.09 | 2.25 | 3.26 | met |
-| peaking (dB, model) | at most 1.5 | 1.07 | 0.76 | 1.77 | open (ff) |
-| lock_typical (ps) | at most 10 | 0.99 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 0.06 | | | met |
-| lock (ps) | at most 10 | 0.99 | 4.57 | 6.38 | met |
-| lock_frequency (ppm) | at most 100 | 0.06 | 0.87 | 6.73 | met |
-| spur (dBc) | at most -35 | -70.2 | -58.3 | -73.0 | met |
+| pulse_in_hold (ps, project row) | at least 100 | 481 | 399 | 536 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.8 | 7.7 | 2.0 | met |
+| retiming_margin (ps, project row) | at least 100 | 175.1 | 235.6 | 129.7 | met |
+| lock_time_n12 (us, model and RTL) | at most 40 | 22.85 | 23.53 | 22.91 | met |
+| lock_time_n24 (us, model and RTL) | at most 40 | 22.77 | 25.41 | 22.31 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.60 | 1.65 | 2.25 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.93 | 2.05 | 2.46 | met |
+| peaking (dB, model) | at most 1.5 | 1.04 | 0.92 | 1.40 | met |
+| lock_typical (ps) | at most 10 | 3.01 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 1.70 | | | met |
+| lock (ps) | at most 10 | 3.01 | 6.73 | 7.56 | met |
+| lock_frequency (ppm) | at most 100 | 1.70 | 0.89 | 7.13 | met |
+| spur (dBc) | at most -35 | -68.8 | -58.4 | -71.9 | met |
 | step_applied (ps, project row) | 17 to 23 | 19.6 | 19.2 | 19.4 | met |
-| model_agreement (%) | at most 20 | 27.9 | 58.1 | 31.8 | open |
-| power (mW) | at most 20 | 9.86 | 8.78 | 11.71 | met (tt row) |
+| model_agreement (%) | at most 20 | 20.3 | 40.4 | 5.6 | open |
+| power (mW) | at most 20 | 10.07 | 8.99 | 11.93 | met (tt row) |
 | logic_failed, logic_passed | 0, at least 8 | 1 failed, 27 passed | | | open (drift_out_of_band) |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 7.53 | | met |
-| jitter_stretch (ps) | at most 9 | | 7.53 | | met |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 8.92 | | met |
+| jitter_stretch (ps) | at most 9 | | 8.92 | | met |
 | duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
 
@@ -78,42 +78,46 @@ Jitter at ss by source group, a model estimate from .noise and the ISF on the sc
 
 | group | ps alone | share |
 |---|---|---|
-| ring devices | 5.50 | 53.4% |
-| bias chain, with the NB path | 4.59 | 37.2% |
-| filter resistor | 2.02 | 7.2% |
-| dcc and spine | 0.80 | 1.1% |
-| sscp | 0.76 | 1.0% |
+| ring devices | 6.50 | 53.1% |
+| bias chain, with the NB path | 5.50 | 38.0% |
+| filter resistor | 2.37 | 7.1% |
+| sscp | 0.90 | 1.0% |
+| dcc and spine | 0.80 | 0.8% |
 | tap, sampler, reference buffer | under 0.06 each | under 0.01% |
-| total | 7.53 | |
+| total | 8.92 | |
 
 Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| floor's margin above saturation, window's bottom and top (V) | 0.956, 0.473 | 0.815, 0.368 | 1.098, 0.560 | tuning |
-| V-to-I's margin above saturation, window's bottom and top (V) | 1.209, 0.105 | 1.127, 0.094 | 1.306, 0.109 | tuning |
-| precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 16.3, 13.1 | 21.6, 8.3 | 11.3, 13.9 | settle |
-| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.153 / 0.158 | 0.149 / 0.181 | 0.134 / 0.130 | blocks |
-| measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.89 / 1.09 | 0.86 / 0.93 | 0.93 / 1.20 | blocks |
-| codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 27 / 1, 31 | 3, 26 / 2, 21 | 2, 20 / 1, 20 | blocks |
-| detector fit, rms of the charge at N = 24 / 12 (%) | 1.9 / 2.0 | 0.6 / 0.6 | 1.6 / 3.6 | blocks |
+| floor's margin above saturation, window's bottom and top (V) | 0.958, 0.475 | 0.817, 0.382 | 1.101, 0.562 | tuning |
+| V-to-I's margin above saturation, window's bottom and top (V) | 1.210, 0.105 | 1.128, 0.108 | 1.307, 0.110 | tuning |
+| precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 11.6, 0.14 | 13.8, 0.24 | 6.1, 0.11 | settle |
+| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.140 / 0.169 | 0.118 / 0.148 | 0.113 / 0.110 | blocks |
+| measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.81 / 0.85 | 0.80 / 0.82 | 0.75 / 0.83 | blocks |
+| first pulse's share of the settled charge, N = 24 / 12 | 0.01 / 0.07 | 0.01 / 0.03 | 0.01 / 0.02 | blocks |
+| codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 29 / 2, 16 | 5, 17 / 2, 22 | 2, 22 / 1, 20 | blocks |
+| detector fit, rms of the charge at N = 24 / 12 (%) | 1.3 / 1.4 | 1.3 / 1.8 | 0.9 / 0.8 | blocks |
 | sscp output at code 16 (uA/V) | 1.39 | 1.19 | 1.65 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
-| band, M and TRIM of the loop run | 2, 2, 26 | 0, 3, 26 | 9, 2, 20 | loop |
-| local Kvco and chord between presets a and b (MHz/V) | 1535, 1323 | 1020, 942 | 1763, 1659 | loop |
-| open-loop residual and drift between its two reference periods (ppm) | +30.3, +8.9 | -17.0, +11.6 | +34.8, +34.6 | loop |
-| CPU time of the bench (s): tuning, settle, blocks, sampling, loop | 102, 154, 253, 148, 341 | 124, 138, 238, 121, 295 | 168, 241, 313, 193, 308 | all |
+| band, M and TRIM of the loop run | 2, 2, 29 | 0, 5, 17 | 9, 2, 22 | loop |
+| local Kvco and chord between presets a and b (MHz/V) | 1530, 1324 | 1020, 943 | 1765, 1661 | loop |
+| open-loop residual and drift between its two reference periods (ppm) | +30.7, +9.2 | -13.1, +12.1 | +49.7, +41.5 | loop |
+| CPU time of the bench (s): tuning, settle, blocks, sampling, loop | 91, 144, 283, 123, 268 | 108, 125, 269, 112, 243 | 136, 203, 348, 167, 278 | all |
 
-- The vco has a ring bias of its own: a replica of the floor filtered at about 17 kHz into the floor's gate, bypassed
-  and precharged while BYPASS is high, and 1:1 degenerated starving mirrors (doc/notes/vco.md). Its ring is sized for
-  the extracted load of one drawn stage times 1.5 (doc/notes/stand_in.md).
+- The vco has a ring bias of its own: two copies of the floor at twice its current, filtered at about 17 kHz into the
+  floor's gate, bypassed and precharged while BYPASS is high, and 1:1 degenerated starving mirrors
+  (doc/notes/vco.md). Its ring is sized for the extracted load of one drawn stage times 1.5 (doc/notes/stand_in.md).
+- The sscp carries a 2 x 2 um MIM from VS to XB, so that a VS step no longer reaches the output through M7's
+  gate-drain capacitance the wrong way first (doc/notes/sscp.md). The blocks bench reads the detector's phase from CK
+  and fits a record placed about the lock point (doc/notes/model.md).
 - The committed parameter sets in tests/cases/ come from blocks runs of this schematic at the trim tables then in
   force, and `make trim-tables` wrote the tables from them. The blocks rows above come from the clean-clone run, which
-  measures the detector at the new tables' codes. At ff and N = 12 no loop gain meets both bandwidth and peaking in
-  the model, and the table leaves that corner out there.
+  measures the detector at the new tables' codes. Every corner shares a span of loop gain at every N.
 - The tuning bench also ran at the specification's crossings (doc/notes/crossings.md): range holds at slow and cold
-  (1.219 GHz) and fast and hot at low supply (0.579 GHz). At ff with high passives, -40 C and 1.89 V, bands 0 to 3 stop
-  oscillating at the window's bottom, which stays open.
+  (1.219 GHz) and fast and hot at low supply (0.577 GHz). At ff with high passives, -40 C and 1.89 V, bands 0 to 3 stop
+  oscillating at the window's bottom, and at slow and cold the ring bias's precharge is 12.5 mV short when BYPASS
+  falls. Both stay open.
 - The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
   reads at presets a and b, from the band bank's settled state. The reference is placed with two pairs of short runs,
   the second about the first pair's lock point, because the held sample is not linear over the 27 ps that the tap's
@@ -177,7 +181,7 @@ yet and every part of the specification not built yet, each with its reason.
 | pfd | VDD VSS SCLK DIV VCTRL BAND3 BAND2 BAND1 BAND0 NBIAS UP DN INWIN | PFD with reset delay, replica flip-flop on SCLK, window W from replica ring stages |
 | helper_cp | VDD VSS NBIAS EN UP DN VCTRL | helper pump, about 100 uA |
 | sspd | VDD VSS REF TAP SCLK VS VDC | reference buffer, sampler with dummies and transfer gate, tap average |
-| sscp | VDD VSS NBIAS VS VDC PULSE EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCTRL | transconductor with gm set by res_high_po, 5-bit output trim, steered output |
+| sscp | VDD VSS NBIAS VS VDC PULSE EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCTRL | transconductor with gm set by res_high_po and a neutralised input, 5-bit output trim, steered output |
 | loop_filter | VDD VSS VCTRL PRESET PSEL1 PSEL0 | R, C1, C2 with presets on VCTRL and the C1 node |
 | dcc | VDD VSS NBIAS CK EN SENSE SENSEB OUT | integrating duty corrector on the spine's far end |
 | spine | VDD VSS IN OUT FAR OUTB | tapered spine buffer and far-end receiver |

@@ -164,14 +164,15 @@ codes are the ones the trim rule gave at the tables in force when the bench ran.
 
 ## Figures
 
-Model figures from the sets in tests/cases/ (the blocks runs above) with the trim tables written from them, by
+Model figures from the sets in tests/cases/ (blocks runs of the schematic of commit 5912601 in its work tree) with the
+trim tables written from them, by
 `python3 -m dryss.model --sweep` and the logic's cold start on the same sets:
 
 | corner | bandwidth over N = 12 to 24 (MHz) | worst peaking (dB) | N = 12: band, delta, M, TRIM | N = 24: band, delta, M, TRIM | lock time at N = 12 and 24 (us) |
 |---|---|---|---|---|---|
-| tt | 2.02 to 2.98 | 1.15 | 12, 109, 2, 16 | 2, 95, 1, 27 | 20.29, 23.51 |
-| ss | 2.22 to 2.47 | 0.92 | 9, 78, 3, 15 | 0, 62, 2, 21 | 23.21, 25.51 |
-| ff | 2.15 to 2.61 | 1.23 | 15, 162, 1, 22 | 5, 128, 1, 20 | 21.61, 22.31 |
+| tt | 2.72 to 2.95 | 1.04 | 15, 236, 2, 16 | 2, 156, 2, 29 | 22.85, 22.77 |
+| ss | 1.78 to 2.09 | 0.91 | 13, 172, 2, 22 | 0, 106, 5, 17 | 23.53, 25.41 |
+| ff | 2.25 to 2.46 | 1.40 | 15, 375, 1, 20 | 9, 206, 2, 22 | 22.91, 22.31 |
 
 - No trim failed and no band retry was needed at any N or corner.
 - The closed-loop frequency response is evaluated with python-control, as a discrete-time state-space system with

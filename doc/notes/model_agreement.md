@@ -100,6 +100,7 @@ as an attempt here.
 | ss | 40.4% | 0, 5, 17 | 19.2 |
 | ff | 5.6% | 9, 2, 22 | 19.4 |
 
-From `python3 -m dryss.bench loop --corner tt|ss|ff` in the work tree of that commit. The row is met at ff and missed
-by 0.3 points at tt, and at ss the model still settles more slowly than the transistors. The row stays on
-signoff/pending.
+From `python3 -m dryss.bench loop --corner tt|ss|ff` in the work tree of commit 5912601, and the same figures in its
+clean-clone run. The row is met at ff and missed by 0.3 points at tt. At ss (doc/plots/lock_ss.png) the transistors'
+first held sample reads about 8 ps further from lock than the model's start, and the transistors then close that gap
+within about 12 cycles, so most of the 40% lies in the first cycles after the step. The row stays on signoff/pending.

@@ -105,8 +105,9 @@ settle benches.
   in the tail, and gave 16.3 ns at tt and 21.6 ns at ss. Read at 1 ns steps with the crossings interpolated, the same
   ring bias gave 21.0 and 24.1 ns against the plan's 15. The tail is set by the replica's impedance and the gate's
   resistance in about equal parts at ss. A replica at twice the current with the same gate gave 16.6 and 16.3 ns. With
-  the gate at 6 and 12 um as well it gives 12.8, 13.9 and 6.9 ns at tt, ss and ff (settle bench). A gate of 8 and
-  16 um reached 11.3 and 12.6 ns but let the floor's gate move by 105 ppm of ring frequency at ff, over the row's 100.
+  the gate at 6 and 12 um as well it gives 11.6, 13.8 and 6.1 ns at tt, ss and ff (settle bench, clean-clone run of
+  5912601). A gate of 8 and 16 um reached 11.3 and 12.6 ns but let the floor's gate move by 105 ppm of ring frequency
+  at ff, over the row's 100.
 - The first replica at twice the current was one 80 um device on a 2 / 4.5 um resistor. The resistor's contacts do
   not halve with its length, so the reference sat above the floor's gate voltage and the floor rose by about 5%
   (band 15 at the window's bottom 0.289 GHz at tt against 0.276, clean-clone run of that schematic), which would have
