@@ -302,7 +302,7 @@ redesigned for K2, K3 and K8 with those fixes.
      - The floor set so that band 15 reaches about 0.57 GHz at fast and hot; the tuning bench runs longer coarse runs
        for a slow ring and prints stalled points; the bias cell's start-up mended (it did not start at slow and cold).
      - tuning bench at the four crossings (crossings note)
-     - fixed at the two crossings; band 15 reaches 0.579 GHz at fast and hot and band 0 1.219 GHz at slow and cold,
+     - fixed at the two crossings; band 15 reaches 0.577 GHz at fast and hot and band 0 1.219 GHz at slow and cold,
        with every band in order and no stalled point, after three recorded attempts; at ff with high passives, -40 C
        and 1.89 V bands 0 to 3 stall at the window's bottom, which stays open on signoff/pending
    * - D2

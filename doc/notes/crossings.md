@@ -16,22 +16,22 @@ signoff/pending keeps that item.
 
 ## Tuning bench
 
-From `python3 -m dryss.bench tuning --corner CROSSING` on the schematic as committed (ring bias of its own, stand-in
-load of the drawn stage, no layout). Margins are the drain-source voltage above saturation at band 0.
+From `python3 -m dryss.bench tuning --corner CROSSING` on the schematic of commit 2244cb7 in its work tree (ring bias
+of its own, stand-in load of the drawn stage, no layout). Margins are the drain-source voltage above saturation at band 0.
 
 | figure | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| lowest band 15 (GHz), range_low at most 0.6 | 0.111 | 0.579 | 0.425 | 0.192 (bands 4 to 15) |
+| lowest band 15 (GHz), range_low at most 0.6 | 0.110 | 0.577 | 0.425 | 0.191 (bands 4 to 15) |
 | band 0 at the window's top (GHz), range_high at least 1.2 | 1.219 | 1.929 | 1.501 | 2.127 |
-| least overlap (%), band_overlap at least 3 | 255.6 | 40.1 | 67.6 | 94.2 (running bands) |
-| least span (%) | 116.0 | 36.7 | 53.7 | 68.5 (running bands) |
-| least step between band centres (%), band_order at least 2 | 4.17 | 2.80 | 3.32 | none, bands 0 to 3 stall at the bottom |
+| least overlap (%), band_overlap at least 3 | 256.5 | 40.2 | 67.7 | 94.6 (running bands) |
+| least span (%) | 116.2 | 36.7 | 53.7 | 68.7 (running bands) |
+| least step between band centres (%), band_order at least 2 | 4.16 | 2.80 | 3.32 | none, bands 0 to 3 stall at the bottom |
 | stalled points | 0 | 0 | 0 | 4 |
-| floor margin, window's bottom and top (V) | 0.822, 0.373 | 0.902, 0.463 | 0.734, 0.308 | 1.161, 0.594 |
-| V-to-I margin, window's bottom and top (V) | 1.032, 0.037 | 1.228, 0.190 | 1.105, 0.093 | 1.328, 0.103 |
+| floor margin, window's bottom and top (V) | 0.824, 0.374 | 0.910, 0.465 | 0.732, 0.292 | 1.163, 0.597 |
+| V-to-I margin, window's bottom and top (V) | 1.033, 0.037 | 1.234, 0.190 | 1.103, 0.076 | 1.328, 0.103 |
 
 - range_low, range_high, band_overlap and band_order hold at slow and cold, fast and hot and ss with low passives.
-  range_low at fast and hot is the thinnest: band 15 at the window's bottom runs at 0.579 GHz against the 0.6 limit
+  range_low at fast and hot is the thinnest: band 15 at the window's bottom runs at 0.577 GHz against the 0.6 limit
   and the plan's 0.57.
 - At ff with high passives, -40 C and 1.89 V, bands 0 to 3 stop oscillating at the window's bottom (0.28 VDD). In a
   40 ns run of band 0 there the ring's swing shrinks over five cycles and R1 settles at 0.81 V. NS1 sits at 0.06 V,

@@ -100,7 +100,7 @@ settle benches.
   depended on the corner. The ring then drifted by up to about 300 ppm through the trim. A minimum-size gate that opens
   about 100 ns after the wide one brought the move to 30 to 50 uV.
 - A half-width replica of the floor at 1:3 could not charge the 4 pF fast enough at ss, and the gate was still
-  226 uV short when BYPASS fell (83 ppm). The replica now carries the floor's own current.
+  226 uV short when BYPASS fell (83 ppm). The replica then carried the floor's own current, and now twice it (below).
 - The settle bench read the precharge's time constant from the simulator's own points, which lay up to 20 ns apart
   in the tail, and gave 16.3 ns at tt and 21.6 ns at ss. Read at 1 ns steps with the crossings interpolated, the same
   ring bias gave 21.0 and 24.1 ns against the plan's 15. The tail is set by the replica's impedance and the gate's
