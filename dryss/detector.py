@@ -97,13 +97,13 @@ def ring_crossings(table, vdd, average, first_sample, period):
 
 
 def measure_detector(setup, n_value, band, vctrl, m_value, trim_value):
-    """Charge that each pulse delivers into a held VCTRL against the tap's phase at the sampling edge.
+    """Charge that each pulse delivers into a held VCTRL against the ring's phase at the sampling edge.
 
     A first run, with no reference edge, gives the bank's settled state and the tap's average. A second, started
-    there, gives the ring's frequency and where its tap crosses that average. The third, started the same way, places
-    the first sampling edge on that crossing and runs CYCLES reference cycles at each of SHIFTS_PS, with the
-    reference period matched to the ring, so the phase moves by the shifts alone. The phase at each sample is read from
-    the waveform, not assumed."""
+    there, gives the ring's frequency and where it crosses at the first sampling edge. The measuring runs, started the
+    same way, run CYCLES reference cycles at each of SHIFTS_PS with the reference period matched to the ring, so the
+    phase moves by the shifts alone. The first places its first sampling edge on that crossing, the last about the
+    lock point that the run before it gives. The phase at each sample is read from the waveform, not assumed."""
     vdd = setup.vdd
     tag = f"detector_n{n_value}"
     vectors = ["v(ck)", "v(tap)", "v(sclk)", "v(xsspd.hold)", "v(pulse)", "i(vpump)", "v(div)", "v(xpfd.refq)",

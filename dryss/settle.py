@@ -65,12 +65,10 @@ def band_settle(setup, before=7, after=8, step_time=100e-9):
 
 def last_crossing(time, error, share):
     """Time at which a falling error last passes share, log-linear between the points either side."""
-    above = np.nonzero(error > share)[0]
-    if not len(above) or above[-1] + 1 >= len(time):
+    falling = measure.crossings(time, np.log(np.maximum(error, 1e-12)), np.log(share), "fall")
+    if not len(falling):
         raise BenchError(f"the precharge never comes within {share:.0%} of its final value before BYPASS falls")
-    k = above[-1]
-    high, low = np.log(error[k]), np.log(max(error[k + 1], 1e-12))
-    return float(time[k] + (time[k + 1] - time[k]) * (high - np.log(share)) / (high - low))
+    return float(falling[-1])
 
 
 def bypass_release(setup, band=8, delta=5e-3):
