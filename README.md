@@ -115,9 +115,9 @@ Other figures of the same runs:
   force, and `make trim-tables` wrote the tables from them. The blocks rows above come from the clean-clone run, which
   measures the detector at the new tables' codes. Every corner shares a span of loop gain at every N.
 - The tuning bench also ran at the specification's crossings (doc/notes/crossings.md): range holds at slow and cold
-  (1.219 GHz) and fast and hot at low supply (0.577 GHz). At ff with high passives, -40 C and 1.89 V, bands 0 to 3 stop
-  oscillating at the window's bottom, and at slow and cold the ring bias's precharge is 12.5 mV short when BYPASS
-  falls. Both stay open.
+  (1.219 GHz) and fast and hot at low supply (0.577 GHz), in work-tree runs on the schematic. At ff with high passives,
+  -40 C and 1.89 V, bands 0 to 3 stop oscillating at the window's bottom, and at slow and cold the ring bias's
+  precharge is 12.5 mV short when BYPASS falls. Both stay open.
 - The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
   reads at presets a and b, from the band bank's settled state. The reference is placed with two pairs of short runs,
   the second about the first pair's lock point, because the held sample is not linear over the 27 ps that the tap's

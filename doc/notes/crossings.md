@@ -47,8 +47,8 @@ of its own, stand-in load of the drawn stage, no layout). Margins are the drain-
 
 ## Ring bias precharge
 
-From the settle bench's ring bias run alone (`bypass_release` in dryss/settle.py) at the two crossings, on the
-schematic as committed.
+From the settle bench's ring bias run alone (`bypass_release` in dryss/settle.py, called from a scratch script) at the
+two crossings, on the schematic of commit 5912601 in its work tree.
 
 | figure | ss_cold | ff_hot |
 |---|---|---|

@@ -217,9 +217,10 @@ devices are the largest group: 5.5 ps against their 4 ps budget. A third attempt
 The ring of attempt 2 is unchanged. Its reference now runs at twice the floor's current with a wider bypass gate
 (vco note), the blocks bench reads the detector's phase from CK about the lock point, and the sscp's input carries a
 neutralising capacitor (sscp note). The parameter sets and trim tables were written again from those blocks runs. The
-loop at ss and N = 24 now runs at M 5 and TRIM 17, the model's bandwidth at ss is 1.78 to 2.09 MHz over N against 1.95
-to 2.25 before, and the weights of the measured detector reach further back. From `python3 -m dryss.bench jitter --corner ss` in the work
-tree of that commit:
+loop at ss and N = 24 now runs at M 5 and TRIM 17, the model's bandwidth on the committed ss set is 1.78 to 2.09 MHz
+over N against 1.95 to 2.25 before, and the weights of the measured detector reach further back. From
+`python3 -m dryss.bench jitter --corner ss` in the work tree of commit 5912601, the same as its clean-clone run (model
+estimate from .noise and the ISF on the schematic):
 
 | group | ps alone | share |
 |---|---|---|

@@ -199,9 +199,9 @@ bandwidth rows. Three things in the bench hid the cause, and one in the sscp was
 - The pump's current, read through a source that held VCTRL directly, rang point to point under trap integration by
   up to 4 uA after each pulse. It is now read through 500 Ohm and 2 pF.
 
-With all four, the record at ff and N = 12 showed the first pulse after each phase step moving the wrong way, by about
-a third of the settled charge (first weight -0.36, fit 5.8% rms), at M 1 and TRIM 31 too (-0.28) and at M 2 and TRIM
-12 (-0.15). A kick of fixed size against a small settled gain pointed at the sscp's input: M7's gate-drain capacitance
+With all four, scratch runs of the detector on the schematic showed the first pulse after each phase step at ff and
+N = 12 moving the wrong way, by about a third of the settled charge (first weight -0.36, fit 5.8% rms), at M 1 and
+TRIM 31 too (-0.28) and at M 2 and TRIM 12 (-0.15). A kick of fixed size against a small settled gain pointed at the sscp's input: M7's gate-drain capacitance
 carries a VS step straight into XA, which drives the A legs. A capacitor from VS to XB gave a first weight of +0.11 and
 1.4% rms there (sscp note, Neutralised input), and every corner then shares a span of loop gain at every N in
 `make trim-tables`.

@@ -170,8 +170,9 @@ XB, so both sides' legs move alike and the kick cancels at the output.
 | tt, N = 12, M 2, TRIM 16 | +0.03 | +0.05 | 1.7, 1.2 |
 | ss, N = 24, M 4, TRIM 20 | +0.04 | +0.01 | 0.7, 1.3 |
 
-These are scratch runs of the blocks bench's detector with the ring bias as committed. An ideal 8 fF capacitor gave
-+0.11 at ff and N = 12 and 16 fF gave +0.16. C1 loads VS by about 10 fF, so VS takes a held step over more pulses and
+These are scratch runs of the blocks bench's detector on the schematic of commit 662b8b0, with its first replica at
+twice the floor's current. An ideal 8 fF capacitor gave +0.11 at ff and N = 12 and 16 fF gave +0.16. In the clean-clone
+run of 5912601 the first weight at ff and N = 12 is +0.02 and the fit 0.8% rms. C1 loads VS by about 10 fF, so VS takes a held step over more pulses and
 the later weights grow at tt and ss.
 
 ## Hazards

@@ -103,7 +103,8 @@ settle benches.
   226 uV short when BYPASS fell (83 ppm). The replica then carried the floor's own current, and now twice it (below).
 - The settle bench read the precharge's time constant from the simulator's own points, which lay up to 20 ns apart
   in the tail, and gave 16.3 ns at tt and 21.6 ns at ss. Read at 1 ns steps with the crossings interpolated, the same
-  ring bias gave 21.0 and 24.1 ns against the plan's 15. The tail is set by the replica's impedance and the gate's
+  ring bias gave 21.0 and 24.1 ns against the plan's 15 (scratch runs of the settle bench's ring bias run on the
+  schematic, as are the other figures of this item but the last). The tail is set by the replica's impedance and the gate's
   resistance in about equal parts at ss. A replica at twice the current with the same gate gave 16.6 and 16.3 ns. With
   the gate at 6 and 12 um as well it gives 11.6, 13.8 and 6.1 ns at tt, ss and ff (settle bench, clean-clone run of
   5912601). A gate of 8 and 16 um reached 11.3 and 12.6 ns but let the floor's gate move by 105 ppm of ring frequency
@@ -115,9 +116,10 @@ settle benches.
   tt, 0.577 GHz at fast and hot, tuning bench).
 - At ss, 1.71 V, -40 C the precharge does not finish. The gate's reference sits near 0.93 V there, where neither the
   nfet nor the pfet of the gate is far above threshold, and the gate is still 12.5 mV short of it when BYPASS falls
-  (bypass run of the settle bench at that crossing, 1.6% of ring frequency over the trim). Low-Vt gates, tried in five
-  sizes with the replica at twice the current, finished the precharge there (13 to 23 ns) but moved the floor's gate
-  by 129 to 835 ppm of ring frequency at one corner or another when they opened, against 100. This stays open with
+  (bypass run of the settle bench at that crossing, 1.6% of ring frequency over the trim). Gates with low-Vt devices,
+  five variants with the replica at twice the current, finished the precharge there (13 to 23 ns) but each moved the
+  floor's gate by more than 100 ppm of ring frequency at some corner when it opened, 175 to 835 ppm at its worst
+  (scratch runs of the same ring bias run, with the first replica at twice the current). This stays open with
   the crossings (signoff/pending).
 - With 80 um starving pfets the V-to-I sat 21 to 31 mV inside triode at the window's top at ss, 1.71 V, -40 C, and
   band 0 stopped at 1.16 GHz there. 120 um keeps it 37 mV above.
@@ -127,22 +129,22 @@ settle benches.
 
 ## Unit bench on the ring bias
 
-`make unit CELL=vco CORNER=...` on the schematic as committed. The bench's loads are described under the unit bench
+`make unit CELL=vco CORNER=...` on the schematic of commit f48c122 in its work tree. The bench's loads are described under the unit bench
 below. Each point starts from the operating point with BYPASS high and R1 set low, because a start from zero (ngspice's
 uic) left the ring bias's filter charging through the measurement and failed the band 0 point at the window's bottom.
 The 1.2 GHz point is band 2 at mid-window, the 0.6 GHz point band 15 at 0.45 VDD.
 
 | point | tt | ss | ff |
 |---|---|---|---|
-| band 2, 0.5 VDD (GHz) | 1.205 | 1.069 | 1.572 |
-| Kvco there (MHz/V) | 1461 | 1019 | 1893 |
-| band 0, window's bottom and top (GHz) | 0.866, 1.712 | 0.793, 1.398 | 1.697, 2.303 |
-| band 15, window's bottom and top (GHz) | 0.289, 0.979 | 0.270, 0.747 | 0.347, 1.444 |
-| band 15, 0.45 VDD (GHz) | 0.578 | 0.481 | 0.807 |
-| vco power at band 2, 0.5 VDD (mW) | 3.90 | 3.28 | 5.06 |
-| vco power at band 0, window's top (mW) | 5.82 | 4.51 | 7.91 |
+| band 2, 0.5 VDD (GHz) | 1.190 | 1.056 | 1.557 |
+| Kvco there (MHz/V) | 1486 | 1052 | 1904 |
+| band 0, window's bottom and top (GHz) | 0.870, 1.708 | 0.782, 1.394 | 1.756, 2.299 |
+| band 15, window's bottom and top (GHz) | 0.275, 0.976 | 0.257, 0.744 | 0.330, 1.441 |
+| band 15, 0.45 VDD (GHz) | 0.565 | 0.470 | 0.792 |
+| vco power at band 2, 0.5 VDD (mW) | 3.85 | 3.23 | 5.00 |
+| vco power at band 0, window's top (mW) | 5.78 | 4.49 | 7.87 |
 
-The vco's power at 1.2 GHz at tt is 3.9 mW against the plan's 3 mW for the ring, with the ring bias, the V-to-I and
+The vco's power near 1.2 GHz at tt is 3.9 mW against the plan's 3 mW for the ring, with the ring bias, the V-to-I and
 the buffer included.
 
 ## Before the ring bias
