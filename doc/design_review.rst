@@ -338,3 +338,55 @@ redesigned for K2, K3 and K8 with those fixes.
        the floor's gate from two short ring runs.
      - settle bench, bypass_release_ppm
      - fixed; the whole settle bench takes 138 to 241 s of CPU a corner in the clean-clone run
+
+The loop with the vco's own ring bias was reviewed from its netlists, notes, plots and one CI run on a fresh clone
+(E1 to E5), and the plan as changed by those findings was read once more (F1 to F5). The rows below are the ring
+bias's release and the floor at the crossings, which were mended on the schematic before the ring is drawn.
+
+.. list-table:: Findings of the review of the loop with its own ring bias
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - At ss, 1.71 V, -40 C the precharge switch sits near threshold, so the 16-cycle bias state left the floor's
+       gate 12.5 mV short when BYPASS fell (15650 ppm through the trim), and 64 cycles still left 98 uV (354 ppm).
+     - the trim's Kvco at slow and cold; bypass_release at that crossing
+     - A 64-cycle bias state in the RTL, the logic bench and the settle bench, with a precharge tail under about
+       128 ns at slow and cold; the settle bench at ss runs the ring bias alone at -40 C as a second case.
+     - settle bench at ss: bypass_release_cold (project row, at most 100 ppm); the logic bench's BYPASS case
+     - fixed; a native precharge switch (nfet_03v3_nvt, 4 / 0.5 um) gives a tail of 9.5 ns at slow and cold and
+       5.8 to 11.9 ns at tt, ss and ff; bypass_release_cold 6.7 ppm (settle bench at ss in the work tree, vco note)
+   * - F5
+     - At slow and cold the late bypass gate's time constant is near 1 us against its 100 ns on-time, so it returns
+       a tenth of the wide gate's kick: 236 ppm with the precharge finished.
+     - bypass_release at slow and cold
+     - Half-size dummies on the wide and the late switch take back their charge, the late switch is native too, and
+       it opens 50 to 110 ns after BYPASS falls, before the band search's first count.
+     - settle bench at every corner and its slow-and-cold case
+     - fixed; bypass_release 4.0, 34.5 and 1.3 ppm at tt, ss and ff and 6.7 ppm at slow and cold, and 7.8 to
+       14.5 ppm at the other three crossings (settle bench and its ring bias run, vco and crossings notes)
+   * - E2
+     - At ff, 1.89 V, -40 C with high passives, bands 0 to 3 stopped oscillating at the window's bottom.
+     - a ring left without a clock at that crossing
+     - A floor that tracks the passives less, or a run of the band search and the helper loop there that shows no
+       ring left stalled.
+     - tuning bench at the crossing (stalled points)
+     - open after three recorded attempts; the floor is not the cause (x0.5 to x2 left it), a small-signal run of one
+       stage shows the degenerated source nodes' phase lead, and the cuts in degeneration that cure it took the jitter
+       at ss to 17.5 and 10.8 ps; bands 0 to 2 still stall (3 points, tuning bench); the band search and helper run
+       has not been made (vco note)
+   * - F4
+     - With the bare extracted stage's load, band 15 at fast and hot ran at 0.667 GHz at the window's bottom, over
+       range_low's 0.6 GHz.
+     - range_low at fast and hot once the ring is drawn
+     - Band 15 moved down by the bank: units of 1.5 um with switches of 0.42, 0.56, 1.06 and 2.12 um, so the bits
+       keep their order and band 0 keeps 1.2 GHz at slow and cold.
+     - tuning bench at the crossings, and scratch runs of the two ends with the bare and the stand-in loads
+     - fixed on the schematic; band 15 at fast and hot 0.543 GHz with the bare stage and 0.483 GHz with the stand-in,
+       band 0 at slow and cold 1.208 GHz with the stand-in (crossings note); to be run again on the extracted ring

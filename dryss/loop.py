@@ -10,7 +10,7 @@ from .decks import (ROOT, STEP_PS, SHUNT_OPTION, TRANSIENT_OPTIONS, BenchError, 
                     tap_average, wrdata_block)
 from .parameters import PRESETS, REFERENCE_HZ, WINDOW, Parameters
 
-CLOSED_LOOP_S = 1.0e-6
+CLOSED_LOOP_S = 1.2e-6
 OPEN_LOOP_RUNS = 4
 OPEN_LOOP_PPM = 50
 SETTLED_CYCLES = 40

@@ -4,20 +4,44 @@ import re
 import numpy as np
 
 from . import measure, spice
-from .decks import BenchError, TRANSIENT_OPTIONS, bit_sources, edges, oscillator_deck, oscillator_frequencies, oscillator_runs, wrdata_block
+from .decks import (BenchError, TRANSIENT_OPTIONS, bit_sources, edges, longer_coarse_frequency, oscillator_deck,
+                    oscillator_frequencies, oscillator_runs, wrdata_block)
 from .parameters import PRESETS, REFERENCE_HZ, WINDOW
 
 # The logic's sequence after BYPASS falls: the band search's first count starts after its 8 settle cycles, and the
 # trim's last count ends 360 + 544 cycles after the search starts.
-BIAS_CYCLES = 16
+BIAS_CYCLES = 64
 FIRST_COUNT_CYCLES = 8
 TRIM_END_CYCLES = 360 + 544
 
 
+# The ss corner already runs at 1.71 V with high passives, so the same models at -40 C give the slow and cold crossing.
+COLD_CORNER = "ss"
+COLD_TEMPERATURE = -40
+
+
 def settle(setup):
     """The band step's settling and band 0 with doubled wire loads, apart from the tuning curves so that a fault on the
-    bands reruns only those."""
-    return band_settle(setup) | doubled_wires(setup) | bypass_release(setup)
+    bands reruns only those. At ss the ring bias's release runs a second time at slow and cold."""
+    found = band_settle(setup) | doubled_wires(setup) | bypass_release(setup)
+    if setup.corner == COLD_CORNER:
+        cold = bypass_release(cold_setup(setup))
+        found |= {"bypass_release_cold_ppm": cold["bypass_release_ppm"], "bypass_tau_cold_ns": cold["bypass_tau_ns"],
+                  "bypass_short_cold_uv": cold["bypass_short_uv"]}
+    return found
+
+
+def cold_setup(setup):
+    """The corner's own models, supply and passives at -40 C, in a folder of their own."""
+    text = setup.header.read_text()
+    temperatures = re.findall(r"(?im)^\.temp\b.*$", text)
+    if len(temperatures) != 1:
+        raise BenchError(f"{setup.header} sets the temperature {len(temperatures)} times, expected once")
+    folder = setup.folder / "cold"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(text.replace(temperatures[0], f".temp {COLD_TEMPERATURE}"))
+    return dataclasses.replace(setup, folder=folder, header=header.resolve(), netlist=setup.netlist.resolve(), log=setup.log)
 
 
 def doubled_wires(setup):
@@ -85,7 +109,7 @@ def bypass_release(setup, band=8, delta=5e-3):
     vctrl = (WINDOW[0] + PRESETS["a"] * (WINDOW[1] - WINDOW[0])) * vdd
 
     # RING BIAS ALONE
-    # The filter's capacitor starts empty, as after power-up, and BYPASS precharges it for the bias state's 16 cycles.
+    # The filter's capacitor starts empty, as after power-up, and BYPASS precharges it for the bias state's 64 cycles.
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", f"vctrl vctrl 0 dc {vctrl:.6f}",
             f"vbypass bypass 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
@@ -116,9 +140,9 @@ def bypass_release(setup, band=8, delta=5e-3):
     body += ["vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f}", "vgate xvco.vg 0 dc 0"]
     body += bit_sources("band", band, 4, vdd)
     coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9)], "bypass_coarse")[0]
-    if len(coarse) < 4:
-        raise BenchError(f"the oscillator gave {len(coarse)} edges at band {band}, VCTRL {vctrl:.3f} V")
-    guess = measure.frequency(coarse[1:])
+    guess = measure.frequency(coarse[1:]) if len(coarse) >= 4 else longer_coarse_frequency(setup, band, vctrl, "bypass_coarse")
+    if not guess:
+        raise BenchError(f"the oscillator gave fewer than four edges at band {band}, VCTRL {vctrl:.3f} V")
     step, stop = spice.maxstep(guess), 3e-9 + 24 / guess
     body += [".control"]
     for index, level in enumerate((precharged - delta, precharged + delta)):

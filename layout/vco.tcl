@@ -7,8 +7,8 @@ set MP  {w 16 l 0.15}
 set MN  {w 8 l 0.15}
 set MNS {w 24 l 0.3 nf 4}
 set RNS {w 2 l 0.51}
-set C   {w 1.3 l 1.3 mf {1 2 4 8}}
-set MS  {w {0.42 0.42 0.8 1.6} l 0.15}
+set C   {w 1.5 l 1.5 mf {1 2 4 8}}
+set MS  {w {0.42 0.56 1.06 2.12} l 0.15}
 set RP  {w 0.35 l 34}
 
 # PLAN (um)

@@ -25,7 +25,7 @@ module dryss_logic (
   `include "trim_table.svh"
 
   // TIMING
-  localparam int BIAS_CYCLES      = 16;
+  localparam int BIAS_CYCLES      = 64;
   localparam int SEARCH_SETTLE    = 8;
   localparam int SEARCH_COUNT     = 64;
   localparam int TRIM_SETTLE      = 16;

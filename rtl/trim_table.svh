@@ -25,19 +25,19 @@ endfunction
 
 function logic [15:0] trim_target(input logic [4:0] n);
   case (n)
-    5'd12: trim_target = 16'd7457;
-    5'd13: trim_target = 16'd7387;
-    5'd14: trim_target = 16'd7316;
-    5'd15: trim_target = 16'd7227;
-    5'd16: trim_target = 16'd7168;
-    5'd17: trim_target = 16'd7255;
-    5'd18: trim_target = 16'd7350;
-    5'd19: trim_target = 16'd7560;
-    5'd20: trim_target = 16'd7533;
-    5'd21: trim_target = 16'd7724;
-    5'd22: trim_target = 16'd7999;
-    5'd23: trim_target = 16'd8313;
-    5'd24: trim_target = 16'd9045;
+    5'd12: trim_target = 16'd7890;
+    5'd13: trim_target = 16'd7664;
+    5'd14: trim_target = 16'd7472;
+    5'd15: trim_target = 16'd7428;
+    5'd16: trim_target = 16'd7421;
+    5'd17: trim_target = 16'd7405;
+    5'd18: trim_target = 16'd7401;
+    5'd19: trim_target = 16'd7426;
+    5'd20: trim_target = 16'd7518;
+    5'd21: trim_target = 16'd7646;
+    5'd22: trim_target = 16'd7813;
+    5'd23: trim_target = 16'd8287;
+    5'd24: trim_target = 16'd9104;
     default: trim_target = 16'd0;
   endcase
 endfunction

@@ -6,7 +6,7 @@ from dryss import trim
 from harness import ADDRESS, STATES, Bench, corner_parameters, hold, lock, scaled_bands
 
 CORNERS = ("tt", "ss", "ff")
-BIAS_CYCLES = 16
+BIAS_CYCLES = 64
 ACQUIRE_TIMEOUT = 400
 
 
@@ -63,7 +63,8 @@ async def trim_fail(dut):
         band.f_b_hz = band.f_mid_hz * 1.005
     bench = Bench(dut, parameters)
     await bench.start()
-    reached = await bench.run(1500, until=lambda b: b.status.state in ("MID", "ACQUIRE"))
+    # The search, a failed trim, the retry and its failed trim take about 1470 cycles after the bias state.
+    reached = await bench.run(BIAS_CYCLES + 1500, until=lambda b: b.status.state in ("MID", "ACQUIRE"))
     assert reached, f"trim did not finish, status {bench.status}"
     assert bench.status.trim_fail, f"no TRIM_FAIL, status {bench.status}"
     trim_code = await bench.read("TRIM")

@@ -35,41 +35,43 @@ node stands in for the drawn ring on the schematic. The whole drawn oscillator i
 
 Every transistor figure comes from the schematic: transistor cells with the stand-in load of one drawn and extracted
 vco stage on every ring node, estimated wire loads elsewhere, and no layout of the whole. Lock time, bandwidth and
-peaking come from the model fitted to the blocks bench at each corner. The figures come from the clean-clone
-`.ci/run` of commit 5912601, whose signoff run calls `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter`
-(what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop` and `make jitter` run at one corner) and
-`python3 -m dryss.logic`. "open" rows stand in signoff/pending with their reasons. The limits are the specification's,
-and the project's own rows are marked so.
+peaking come from the model fitted to the blocks bench at each corner. The figures come from runs of each bench at
+its corner in the work tree of the commit that carries this README, `python3 -m dryss.bench
+tuning|settle|blocks|sampling|loop|jitter --corner C` (what `make tuning`, `make settle`, `make blocks`, `make
+sampling`, `make loop` and `make jitter` run) and `python3 -m dryss.logic`, the benches that signoff runs. "open"
+rows stand in signoff/pending with their reasons. The limits are the specification's, and the project's own rows are
+marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.275 | 0.258 | 0.335 | met |
-| range_high (GHz) | at least 1.2 | 1.714 | 1.400 | 2.309 | met |
-| band_overlap (%) | at least 3 | 97.1 | 73.0 | 24.6 | met |
-| band_order, least step between band centres (%, project row) | at least 2 | 4.10 | 3.61 | 2.31 | met |
-| band_settle (ppm, project row) | at most 20 | 0.16 | 0.20 | 0.08 | met |
-| bypass_release (ppm, project row) | at most 100 | 35.9 | 47.5 | 74.2 | met |
-| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.653 | 1.350 | 2.227 | met |
+| range_low (GHz) | at most 0.6 | 0.233 | 0.217 | 0.283 | met |
+| range_high (GHz) | at least 1.2 | 1.700 | 1.386 | 2.292 | met |
+| band_overlap (%) | at least 3 | 96.7 | 72.6 | 24.3 | met |
+| band_order, least step between band centres (%, project row) | at least 2 | 4.57 | 4.91 | 3.34 | met |
+| band_settle (ppm, project row) | at most 20 | 0.23 | 1.16 | 0.35 | met |
+| bypass_release (ppm, project row) | at most 100 | 3.98 | 34.5 | 1.32 | met |
+| bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 | | 6.70 | | met |
+| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.640 | 1.337 | 2.211 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 481 | 399 | 536 | met |
-| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.8 | 7.7 | 2.0 | met |
-| retiming_margin (ps, project row) | at least 100 | 175.1 | 235.6 | 129.7 | met |
-| lock_time_n12 (us, model and RTL) | at most 40 | 22.85 | 23.53 | 22.91 | met |
-| lock_time_n24 (us, model and RTL) | at most 40 | 22.77 | 25.41 | 22.31 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.60 | 1.65 | 2.25 | met |
-| bandwidth_high (MHz, model) | at most 4 | 2.93 | 2.05 | 2.46 | met |
-| peaking (dB, model) | at most 1.5 | 1.04 | 0.92 | 1.40 | met |
-| lock_typical (ps) | at most 10 | 3.01 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 1.70 | | | met |
-| lock (ps) | at most 10 | 3.01 | 6.73 | 7.56 | met |
-| lock_frequency (ppm) | at most 100 | 1.70 | 0.89 | 7.13 | met |
-| spur (dBc) | at most -35 | -68.8 | -58.4 | -71.9 | met |
-| step_applied (ps, project row) | 17 to 23 | 19.6 | 19.2 | 19.4 | met |
-| model_agreement (%) | at most 20 | 20.3 | 40.4 | 5.6 | open |
-| power (mW) | at most 20 | 10.07 | 8.99 | 11.93 | met (tt row) |
+| pulse_in_hold (ps, project row) | at least 100 | 485 | 405 | 530 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.9 | 7.1 | 0.7 | met |
+| retiming_margin (ps, project row) | at least 100 | 175.5 | 235.7 | 129.7 | met |
+| lock_time_n12 (us, model and RTL) | at most 40 | 23.65 | 23.15 | 23.51 | met |
+| lock_time_n24 (us, model and RTL) | at most 40 | 23.39 | 26.35 | 23.83 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.62 | 1.70 | 2.16 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.94 | 2.26 | 2.54 | met |
+| peaking (dB, model) | at most 1.5 | 1.05 | 0.92 | 1.38 | met |
+| lock_typical (ps) | at most 10 | 1.10 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.62 | | | met |
+| lock (ps) | at most 10 | 1.10 | 2.94 | 1.02 | met |
+| lock_frequency (ppm) | at most 100 | 0.62 | 0.56 | 1.77 | met |
+| spur (dBc) | at most -35 | -66.5 | -57.9 | -72.7 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.8 | 19.2 | 19.5 | met |
+| model_agreement (%) | at most 20 | 15.6 | 45.9 | 6.7 | open (ss) |
+| power (mW) | at most 20 | 10.00 | 9.03 | 12.00 | met (tt row) |
 | logic_failed, logic_passed | 0, at least 8 | 1 failed, 27 passed | | | open (drift_out_of_band) |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 8.92 | | met |
-| jitter_stretch (ps) | at most 9 | | 8.92 | | met |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 8.83 | | met |
+| jitter_stretch (ps) | at most 9 | | 8.83 | | met |
 | duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
 
@@ -78,55 +80,60 @@ Jitter at ss by source group, a model estimate from .noise and the ISF on the sc
 
 | group | ps alone | share |
 |---|---|---|
-| ring devices | 6.50 | 53.1% |
-| bias chain, with the NB path | 5.50 | 38.0% |
-| filter resistor | 2.37 | 7.1% |
-| sscp | 0.90 | 1.0% |
-| dcc and spine | 0.80 | 0.8% |
+| ring devices | 6.50 | 54.2% |
+| bias chain, with the NB path | 5.37 | 37.0% |
+| filter resistor | 2.33 | 7.0% |
+| sscp | 0.89 | 1.0% |
+| dcc and spine | 0.81 | 0.8% |
 | tap, sampler, reference buffer | under 0.06 each | under 0.01% |
-| total | 8.92 | |
+| total | 8.83 | |
 
 Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| floor's margin above saturation, window's bottom and top (V) | 0.958, 0.475 | 0.817, 0.382 | 1.101, 0.562 | tuning |
-| V-to-I's margin above saturation, window's bottom and top (V) | 1.210, 0.105 | 1.128, 0.108 | 1.307, 0.110 | tuning |
-| precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 11.6, 0.14 | 13.8, 0.24 | 6.1, 0.11 | settle |
-| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.140 / 0.169 | 0.118 / 0.148 | 0.113 / 0.110 | blocks |
-| measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.81 / 0.85 | 0.80 / 0.82 | 0.75 / 0.83 | blocks |
-| first pulse's share of the settled charge, N = 24 / 12 | 0.01 / 0.07 | 0.01 / 0.03 | 0.01 / 0.02 | blocks |
-| codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 29 / 2, 16 | 5, 17 / 2, 22 | 2, 22 / 1, 20 | blocks |
-| detector fit, rms of the charge at N = 24 / 12 (%) | 1.3 / 1.4 | 1.3 / 1.8 | 0.9 / 0.8 | blocks |
+| floor's margin above saturation, window's bottom and top (V) | 0.958, 0.475 | 0.817, 0.374 | 1.101, 0.562 | tuning |
+| V-to-I's margin above saturation, window's bottom and top (V) | 1.210, 0.105 | 1.128, 0.100 | 1.307, 0.110 | tuning |
+| precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 8.2, 0.02 | 11.9, 0.01 (9.5, 0.01 at -40 C) | 5.8, 0.07 | settle |
+| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.140 / 0.191 | 0.122 / 0.154 | 0.116 / 0.134 | blocks |
+| measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.81 / 0.81 | 0.82 / 0.83 | 0.76 / 0.82 | blocks |
+| first pulse's share of the settled charge, N = 24 / 12 | 0.01 / 0.02 | 0.02 / 0.03 | 0.04 / 0.11 | blocks |
+| codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 29 / 2, 19 | 3, 29 / 2, 23 | 2, 22 / 1, 24 | blocks |
+| detector fit, rms of the charge at N = 24 / 12 (%) | 1.4 / 1.0 | 1.3 / 1.8 | 1.0 / 0.8 | blocks |
 | sscp output at code 16 (uA/V) | 1.39 | 1.19 | 1.65 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
-| band, M and TRIM of the loop run | 2, 2, 29 | 0, 5, 17 | 9, 2, 22 | loop |
-| local Kvco and chord between presets a and b (MHz/V) | 1530, 1324 | 1020, 943 | 1765, 1661 | loop |
-| open-loop residual and drift between its two reference periods (ppm) | +30.7, +9.2 | -13.1, +12.1 | +49.7, +41.5 | loop |
-| CPU time of the bench (s): tuning, settle, blocks, sampling, loop | 91, 144, 283, 123, 268 | 108, 125, 269, 112, 243 | 136, 203, 348, 167, 278 | all |
+| band, M and TRIM of the loop run | 1, 2, 29 | 0, 5, 17 | 7, 2, 22 | loop |
+| local Kvco and chord between presets a and b (MHz/V) | 1461, 1320 | 956, 940 | 1786, 1680 | loop |
+| open-loop residual and drift between its two reference periods (ppm) | -10.7, +18.0 | +2.9, +14.9 | +12.0, +64.7 | loop |
+| CPU time of the bench (s): tuning, settle, blocks, sampling, loop | 199, 255, 574, 277, 575 | 246, 263, 542, 281, 588 | 312, 385, 663, 396, 615 | all |
 
 - The vco has a ring bias of its own: two copies of the floor at twice its current, filtered at about 17 kHz into the
   floor's gate, bypassed and precharged while BYPASS is high, and 1:1 degenerated starving mirrors
-  (doc/notes/vco.md). Its ring is sized for the extracted load of one drawn stage times 1.5 (doc/notes/stand_in.md).
+  (doc/notes/vco.md). The bypass switch is a native nfet with a half-size dummy, and a small native switch with its
+  own dummy settles what is left 50 to 110 ns later, so the precharge finishes and the release holds at slow and cold
+  too. Its ring is sized for the extracted load of one drawn stage times 1.5 (doc/notes/stand_in.md), and its bank's
+  1.5 um units keep band 15 under 0.6 GHz at fast and hot with a bare drawn stage's load.
 - The sscp carries a 2 x 2 um MIM from VS to XB, so that a VS step no longer reaches the output through M7's
   gate-drain capacitance the wrong way first (doc/notes/sscp.md). The blocks bench reads the detector's phase from CK
   and fits a record placed about the lock point (doc/notes/model.md).
 - The committed parameter sets in tests/cases/ come from blocks runs of this schematic at the trim tables then in
-  force, and `make trim-tables` wrote the tables from them. The blocks rows above come from the clean-clone run, which
-  measures the detector at the new tables' codes. Every corner shares a span of loop gain at every N.
+  force, and `make trim-tables` wrote the tables from them. The blocks rows above come from a second blocks run at
+  each corner, which measures the detector at the new tables' codes. Every corner shares a span of loop gain at every N.
 - The tuning bench also ran at the specification's crossings (doc/notes/crossings.md): range holds at slow and cold
-  (1.219 GHz) and fast and hot at low supply (0.577 GHz), in work-tree runs on the schematic. At ff with high passives,
-  -40 C and 1.89 V, bands 0 to 3 stop oscillating at the window's bottom, and at slow and cold the ring bias's
-  precharge is 12.5 mV short when BYPASS falls. Both stay open.
+  (1.208 GHz) and fast and hot at low supply (0.483 GHz, and 0.543 GHz with a bare drawn stage's load), in work-tree
+  runs on the schematic. At ff with high passives, -40 C and 1.89 V, bands 0 to 2 stop oscillating at the window's
+  bottom, which stays open after three recorded attempts (vco note). The ring bias's release moves the ring by
+  6.7 to 14.5 ppm at the four crossings.
 - The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
   reads at presets a and b, from the band bank's settled state. The reference is placed with two pairs of short runs,
   the second about the first pair's lock point, because the held sample is not linear over the 27 ps that the tap's
-  crossing missed the lock point by at ss.
+  crossing missed the lock point by at ss. The closed run lasts 1.2 us, because at ss it starts 29 ps from where it
+  settles and needs about 30 reference cycles to get there (doc/notes/loop_closure.md).
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges), lock_tt.png, lock_ss.png and lock_ff.png (the step,
   transistors against the model, and VCTRL) and phase_noise_ss.png (phase noise in lock by source, model estimate),
-  made by `python3 -m dryss.plots` from the clean-clone run's bench folders, and doc/plots/vco_stage.png, the drawn
+  made by `python3 -m dryss.plots` from the work-tree runs' bench folders, and doc/plots/vco_stage.png, the drawn
   stage, from `make stand-in`.
-- CPU times are from the clean-clone run with up to nine ngspice runs side by side on this 8-core machine
+- CPU times are from the work-tree runs, with up to twelve ngspice runs side by side on this 8-core machine
   (doc/notes/loop_cpu_time.md).
 
 ## Using it
@@ -213,7 +220,7 @@ doc/notes/model.md has the equations.
 
 The logic (rtl/) runs from the 50 MHz reference. After reset it starts the bias, searches the band, trims the gain,
 releases the presets with the helper pump on, hands over to the sampler after 32 cycles inside the pfd's window, and
-then watches 64-cycle counts for loss of lock. BYPASS is high from reset through the bias state, so the vco's ring
+then watches 64-cycle counts for loss of lock. BYPASS is high from reset through the 64-cycle bias state, so the vco's ring
 bias filter is precharged before the band search. DIV is counted in its own domain by a Gray counter that a two-flop
 synchroniser brings to the reference. doc/notes/logic.md has the ports and the sequence.
 

@@ -11,55 +11,68 @@ takes them as `--corner` (`python3 -m dryss.bench tuning --corner ss_cold`).
 | ss_low_passives | ss | 1.71 | 125 | low |
 | ff_high_passives | ff | 1.89 | -40 | high |
 
-So far the vco's tuning bench, the settle bench's ring bias run and the bias cell have run there. The other blocks' benches have not, and
-signoff/pending keeps that item.
+So far the vco's tuning bench, the settle bench's ring bias run and the bias cell have run there. The other blocks'
+benches have not, and signoff/pending keeps that item.
 
 ## Tuning bench
 
-From `python3 -m dryss.bench tuning --corner CROSSING` on the schematic of commit 2244cb7 in its work tree (ring bias
-of its own, stand-in load of the drawn stage, no layout). Margins are the drain-source voltage above saturation at band 0.
+From `python3 -m dryss.bench tuning --corner CROSSING` on the schematic of this note's commit in its work tree (ring
+bias with the native precharge switch, bank units of 1.5 um, stand-in load of the drawn stage, no layout). Margins
+are the drain-source voltage above saturation at band 0.
 
 | figure | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| lowest band 15 (GHz), range_low at most 0.6 | 0.110 | 0.577 | 0.425 | 0.191 (bands 4 to 15) |
-| band 0 at the window's top (GHz), range_high at least 1.2 | 1.219 | 1.929 | 1.501 | 2.127 |
-| least overlap (%), band_overlap at least 3 | 256.5 | 40.2 | 67.7 | 94.6 (running bands) |
-| least span (%) | 116.2 | 36.7 | 53.7 | 68.7 (running bands) |
-| least step between band centres (%), band_order at least 2 | 4.16 | 2.80 | 3.32 | none, bands 0 to 3 stall at the bottom |
-| stalled points | 0 | 0 | 0 | 4 |
-| floor margin, window's bottom and top (V) | 0.824, 0.374 | 0.910, 0.465 | 0.732, 0.292 | 1.163, 0.597 |
-| V-to-I margin, window's bottom and top (V) | 1.033, 0.037 | 1.234, 0.190 | 1.103, 0.076 | 1.328, 0.103 |
+| lowest band 15 (GHz), range_low at most 0.6 | 0.094 | 0.483 | 0.363 | 0.160 |
+| band 0 at the window's top (GHz), range_high at least 1.2 | 1.208 | 1.915 | 1.488 | 2.110 |
+| least overlap (%), band_overlap at least 3 | 251.6 | 39.4 | 66.7 | 96.9 (running bands) |
+| least span (%) | 116.2 | 37.0 | 54.0 | 70.9 (running bands) |
+| least step between band centres (%), band_order at least 2 | 4.63 | 4.14 | 3.95 | none, bands 0 to 2 stall at the bottom |
+| stalled points | 0 | 0 | 0 | 3 |
+| floor margin, window's bottom and top (V) | 0.825, 0.374 | 0.907, 0.465 | 0.735, 0.313 | 1.163, 0.597 |
+| V-to-I margin, window's bottom and top (V) | 1.034, 0.037 | 1.232, 0.190 | 1.106, 0.097 | 1.328, 0.103 |
 
 - range_low, range_high, band_overlap and band_order hold at slow and cold, fast and hot and ss with low passives.
-  range_low at fast and hot is the thinnest: band 15 at the window's bottom runs at 0.577 GHz against the 0.6 limit
-  and the plan's 0.57.
-- At ff with high passives, -40 C and 1.89 V, bands 0 to 3 stop oscillating at the window's bottom (0.28 VDD). In a
-  40 ns run of band 0 there the ring's swing shrinks over five cycles and R1 settles at 0.81 V. NS1 sits at 0.06 V,
-  so the starving nfet is in triode and acts as a source resistor, and the wide inverters then have too little gain
-  for three stages. The bias cell's current is lowest there (high passives), so the floor is too, while the
-  inverters are strong (fast and cold). Bands 4 to 15 run. This stays open on signoff/pending: the floor cannot rise
-  without lifting band 15 at fast and hot above 0.6 GHz, and a floor that tracks the passives less, or narrower
-  inverters, are the next things to try.
-- The V-to-I keeps 37 mV above saturation at the window's top at slow and cold. Before the starving pfets and the PB
-  diode went from 80 to 120 um it sat 21 to 31 mV inside triode there, and band 0 topped out at 1.16 GHz.
+  range_high at slow and cold is the thinnest: band 0 at the window's top runs at 1.208 GHz.
+- At ff with high passives, -40 C and 1.89 V, bands 0 to 2 stop oscillating at the window's bottom (0.28 VDD), and
+  band 3 starts there at 0.844 GHz. The floor is not the cause, and the cuts in degeneration that cure it cost the
+  jitter row its margin (vco note, attempts on the floor). This stays open on signoff/pending.
 - The bands at slow and cold span more than their centres, because the floor falls with the bias cell's current
   there while the V-to-I still reaches its full current at the window's top.
 
+## The two ends with the drawn stage's loads
+
+The stand-in load errs on the safe side for band 0 and on the unsafe side for band 15. Band 15 at fast and hot is
+therefore checked with the bare extracted stage instead of the stand-in, and band 0 at slow and cold with the
+stand-in and its margin. Each figure is a scratch run of 40 ns at the point, with CK's edges after 10 ns, on the
+schematic of this note's commit, with the loads edited in a copy of its netlist.
+
+| case | load a ring node and TAP | band 15 at ff_hot, 0.28 VDD (GHz), at most 0.58 | band 0 at ss_cold, 0.72 VDD (GHz), at least 1.2 |
+|---|---|---|---|
+| bare extracted stage, 1.5 um units | 9.94 fF to VSS, 0.35, 0.73, 1.50 and 2.97 fF to the plates, no wire load | 0.543 | 1.344 |
+| stand-in and its margin, with the wire load | 15 fF, 0.6, 1.2, 2.3 and 4.5 fF, and 3 fF | 0.483 (tuning bench) | 1.208 (tuning bench) |
+| bare extracted stage, 1.3 um units, before | 9.93 fF, 0.29, 0.60, 1.22 and 2.41 fF, no wire load | 0.668 | |
+
+- With the 1.3 um units of the previous schematic, band 15 at fast and hot ran at 0.668 GHz with the bare stage's load
+  (0.667 GHz in the design review's run), 11% over range_low. The 1.5 um units take it to 0.543 GHz.
+- The drawn ring adds its own wiring to the bare stage's load, so the extracted ring's band 15 will sit between the
+  two rows. The tuning bench runs on the extracted ring when it is drawn.
+
 ## Ring bias precharge
 
-From the settle bench's ring bias run alone (`bypass_release` in dryss/settle.py, called from a scratch script) at the
-two crossings, on the schematic of commit 5912601 in its work tree.
+From the settle bench's ring bias run alone (`bypass_release` in dryss/settle.py, called from a scratch script on
+this note's schematic) at the four crossings with the 64-cycle bias state. The slow and cold case is also the settle
+bench's own second case at ss, row bypass_release_cold.
 
-| figure | ss_cold | ff_hot |
-|---|---|---|
-| precharge's tail time constant (ns) | 78.9 | 7.3 |
-| gate's distance from its reference when BYPASS falls | 12.5 mV | 0.5 uV |
-| ring's move from the first band count to the end of the trim (ppm), bypass_release at most 100 | 15650 | 3 |
+| figure | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| precharge's tail time constant (ns) | 9.5 | 7.5 | 8.2 | 9.0 |
+| late switch opens after BYPASS falls (ns) | 98 | 58 | 54 | 104 |
+| gate's distance from its reference when BYPASS falls (uV) | 0.01 | 0.04 | 0.03 | 0.01 |
+| ring's move from the first band count to the end of the trim (ppm), at most 100 | 6.7 | 14.5 | 12.7 | 7.8 |
 
-- At slow and cold the bypass gate's reference sits near 0.93 V, where neither of the gate's devices is far above
-  threshold, so the capacitor is still 12.5 mV short after the bias state's 320 ns and the ring moves by 1.6% through
-  the band search and the trim. The band search and the trim then see a ring whose floor is still rising. This stays open
-  on signoff/pending, with the low-Vt gates tried (vco note).
+- The first cut's transmission gate left the capacitor 12.5 mV short at slow and cold after the 16-cycle state
+  (15650 ppm), and 98 uV short after 64 cycles (354 ppm), with a tail of 141 ns. The native switch finishes it in
+  under 10 ns there (vco note, attempts on the release).
 
 ## Attempts on range at the crossings
 
@@ -71,6 +84,7 @@ stopped at slow and cold. Each row below is a schematic run of the tuning bench 
 | 1 | own ring bias, 1:1 mirrors, starving pfets 80 um, stand-in 13 fF | 0.586 | 1.202 |
 | 2 | stand-in 15 fF after the stage was drawn at the ring's sizes, bank switches 0.8 and 1.6 um | 0.555 | 1.161 |
 | 3 | starving pfets and PB diode 120 um, floor a quarter lower, reference at the floor's size | 0.579 | 1.219 |
+| 4 | bank units 1.5 um with switches of 0.42, 0.56, 1.06 and 2.12 um | 0.483 (0.543 with the bare stage's load) | 1.208 |
 
 The 120 um pfets alone, with the floor of attempt 2, gave 1.231 GHz at slow and cold and 0.655 GHz at fast and hot,
 so attempt 3 took the floor down with them.

@@ -239,3 +239,26 @@ tests/cases/jitter_sources_ss.csv.
 
 CPU: 251 and 224 s at ss for attempts 1 and 2, with seven other runs beside each.
 
+
+## Estimate with the native bypass switch and 1.5 um bank units
+
+The ring's devices and bias chain are unchanged. The bypass switch is native with dummies, the bank's units are 1.5 um
+with wider switches for bits 1 to 3 (vco note), and the parameter sets, trim tables and source spectra were written
+again from blocks runs of that schematic. The loop at ss and N = 24 runs in band 0 at VCTRL 0.926 V, M 3 and TRIM 29,
+and the ring at that point at 1.210 GHz. From `make jitter` in the work tree of this note's commit (model estimate from
+.noise and the ISF on the schematic):
+
+| group | ps alone | share |
+|---|---|---|
+| ring devices | 6.50 | 54.2% |
+| bias chain, with the NB path | 5.37 | 37.0% |
+| filter resistor | 2.33 | 7.0% |
+| sscp | 0.89 | 1.0% |
+| dcc and spine | 0.81 | 0.8% |
+| tap, sampler, reference buffer | under 0.06 each | under 0.01% |
+| total, 10 kHz to 25 MHz | **8.83** | |
+
+The row's 12 ps and the 9 ps stretch are met. The free ring reads -93.3 dBc/Hz at 1 MHz from its own devices and
+-91.2 with the bias chain. Two scratch runs of this bench on the attempts on the floor in the vco note, with the
+committed parameter set of the time, gave 17.5 ps with no degeneration on the starving nfets and 10.8 ps with half of
+it, against 8.97 ps for the same bench on the ring they started from.

@@ -27,7 +27,7 @@ write. Every output is a flip-flop decoded from the state, so none glitches when
 | state (code) | outputs | cycles | exit |
 |---|---|---|---|
 | IDLE (0) | bias off, BYPASS and RST high | | CTRL.enable written 1 |
-| BIAS (1) | bias on, BYPASS and RST high, mid preset | 16 | SEARCH, or LOCKED in manual mode |
+| BIAS (1) | bias on, BYPASS and RST high, mid preset | 64 | SEARCH, or LOCKED in manual mode |
 | SEARCH (2) | mid preset, BAND under test | 5 x (8 + 64 + 1) | TRIM_A, or NO_BAND on a count off by a factor of two |
 | TRIM_A (3) | preset a (PSEL 01) | 16 + 256 + 1 | TRIM_B |
 | TRIM_B (4) | preset b (PSEL 10) | 16 + 256 + 1 | TRIM_RULE |
@@ -43,7 +43,9 @@ Without a retry the sequence takes about 1000 cycles to the release of the prese
 
 - Bias. BYPASS keeps the vco's ring bias filter bypassed and precharged in IDLE and BIAS, so the band search starts on
   a settled ring. It falls with RST on the edge that starts the search. Every start of the sequence passes BIAS, in
-  manual mode too. The bypassed filter settles with a time constant under 15 ns, well inside the 16 cycles (320 ns).
+  manual mode too. BIAS lasts 64 cycles (1.28 us). The bypassed filter settles with a time constant under 12 ns at
+  every corner and at slow and cold (vco note), and the state is no longer because a band retry then already takes
+  the cold start to about 38 us against the 40 us row.
 - Band search. A binary search over BAND at the mid preset keeps a trial bit while the 64-cycle count is at least 64,
   which leaves the slowest band that still reaches the target (code 0 is the fastest). One more count measures the
   neighbour of that band that the search did not count, and the band one code slower wins only when its count is
@@ -70,7 +72,7 @@ Without a retry the sequence takes about 1000 cycles to the release of the prese
   is loss of lock. LOSSES counts it (saturating at 255), and the logic returns to ACQUIRE with the helper on.
 - N and M. A DIVN write outside 12 to 24 sets BAD_N and keeps the old N without a restart. A valid DIVN write clears
   BAD_N, and it or any PULSE write restarts at BIAS.
-- Manual mode. Writing CTRL.manual to 1 enters LOCKED after 16 cycles of BIAS, with BAND and TRIM from their registers,
+- Manual mode. Writing CTRL.manual to 1 enters LOCKED after 64 cycles of BIAS, with BAND and TRIM from their registers,
   M from PULSE (held to the cap for N), the presets released and the helper off. It passes BIAS so that the ring bias
   filter is precharged before the watch's first count. The loss-of-lock watch runs, and a loss turns the helper on
   through ACQUIRE and HANDOVER, with no time-out and no band search. Restarts in manual mode pass BIAS without presets

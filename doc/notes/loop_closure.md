@@ -24,8 +24,11 @@ The behavioural stand-ins have the leaf cells' ports. The vco is a quadrature os
   then read the held sample with the reference there and 20 ps later, 10 ps after the sampling edge, which gives the
   held sample's own slope. The lock point is where the held sample equals VDC, and the reference is placed 20 ps after
   it.
-- The closed loop runs 1 us with the helper pump disabled, as manual mode starts it. The first held sample of that run,
-  over the held slope, is the step it saw (step_applied_ps).
+- The closed loop runs 1.2 us with the helper pump disabled, as manual mode starts it. The first held sample of that
+  run, over the held slope, is the step it saw (step_applied_ps). The lock figures come from its last 40 reference
+  cycles. With 1 us the ss run of the 1.5 um bank, which starts 29 ps from where it settles, was still approaching
+  its lock point 10 cycles in, and the last 40 cycles read 10.2 ps peak to peak, where the same record settles within
+  0.7 ps after 30 cycles (`python3 -m dryss.bench loop --corner ss` in the work tree).
 - The model then runs from the same step and the closed run's own frequency offset, with the detector measured end
   to end in the blocks bench (doc/notes/model_agreement.md).
 - The ring's first node is forced high at time zero in every deck. With the prescaler on CK, a ring left at its

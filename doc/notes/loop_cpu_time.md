@@ -195,3 +195,10 @@ took 20 minutes on this 8-core machine.
   length as before, and fewer other runs shared the machine's memory than in the run of 314 minutes. We have not
   measured which part of the fall comes from the new ring and which from the lighter load.
 - At this figure CI fits a 2-core machine's 120 minutes with room, so the aim of 200 minutes of bench CPU is met.
+
+## Closed run of 1.2 us
+
+The closed run grew from 1 to 1.2 us when the ss run with the 1.5 um bank units needed about 30 reference cycles to
+reach its lock point (loop_closure note). In work-tree runs with up to twelve ngspice runs side by side, the loop
+bench took 575, 588 and 615 s of CPU at tt, ss and ff, against 576, 576 and 618 s for the same design with a 1 us run
+beside the same load, so the longer run's cost is hidden in that load's spread. The clean-clone run measures it again.

@@ -104,3 +104,16 @@ From `python3 -m dryss.bench loop --corner tt|ss|ff` in the work tree of commit 
 clean-clone run. The row is met at ff and missed by 0.3 points at tt. At ss (doc/plots/lock_ss.png) the transistors'
 first held sample reads about 8 ps further from lock than the model's start, and the transistors then close that gap
 within about 12 cycles, so most of the 40% lies in the first cycles after the step. The row stays on signoff/pending.
+
+With the vco's 1.5 um bank units and the closed run at 1.2 us (doc/notes/loop_closure.md), from `python3 -m dryss.bench
+loop --corner tt|ss|ff` in the work tree of this note's commit:
+
+| corner | largest gap | band, M, TRIM | step applied (ps) |
+|---|---|---|---|
+| tt | 15.6% | 1, 2, 29 | 19.8 |
+| ss | 45.9% | 0, 5, 17 | 19.2 |
+| ff | 6.7% | 7, 2, 22 | 19.5 |
+
+These are not attempts on the row: the comparison is the same, and the ring and the run length changed. At ss the
+transistor record starts 29 ps from where it settles and the model from the placed 19.2 ps, as the design review's
+E3 describes, and the row stays on signoff/pending at ss.
