@@ -105,7 +105,7 @@ Other figures of the same runs:
 | band, M and TRIM of the loop run | 1, 2, 29 | 0, 5, 17 | 7, 2, 22 | loop |
 | local Kvco and chord between presets a and b (MHz/V) | 1461, 1320 | 956, 940 | 1786, 1680 | loop |
 | open-loop residual and drift between its two reference periods (ppm) | -10.7, +18.0 | +2.9, +14.9 | +12.0, +64.7 | loop |
-| CPU time of the bench (s): tuning, settle, blocks, sampling, loop | 199, 255, 574, 277, 575 | 246, 263, 542, 281, 588 | 312, 385, 663, 396, 615 | all |
+| CPU time of the bench in the clean-clone run (s): tuning, settle, blocks, sampling, loop | 153, 271, 532, 230, 576 | 200, 262, 486, 221, 554 | 260, 406, 624, 330, 641 | all |
 
 - The vco has a ring bias of its own: two copies of the floor at twice its current, filtered at about 17 kHz into the
   floor's gate, bypassed and precharged while BYPASS is high, and 1:1 degenerated starving mirrors
@@ -133,8 +133,9 @@ Other figures of the same runs:
   transistors against the model, and VCTRL) and phase_noise_ss.png (phase noise in lock by source, model estimate),
   made by `python3 -m dryss.plots` from the work-tree runs' bench folders, and doc/plots/vco_stage.png, the drawn
   stage, from `make stand-in`.
-- CPU times are from the work-tree runs, with up to twelve ngspice runs side by side on this 8-core machine
-  (doc/notes/loop_cpu_time.md).
+- The clean-clone `.ci/run` of commit 5f9301e on this 8-core machine, with nothing else running, gave the same figures
+  to the last digit, SIGNOFF OPEN with every failure on signoff/pending, and took 154 CPU minutes and 41 minutes of
+  wall time, over the 110 CPU minutes that a 2-core machine needs (doc/notes/loop_cpu_time.md).
 
 ## Using it
 

@@ -169,12 +169,13 @@ from the schematic.
 
 | corner | N = 12 lock time (us) | band, M, TRIM | N = 24 lock time (us) | band, M, TRIM |
 |---|---|---|---|---|
-| tt | 22.85 | 15, 1, 31 | 22.77 | 2, 2, 29 |
-| ss | 23.53 | 13, 2, 22 | 25.41 | 0, 3, 29 |
-| ff | 22.91 | 15, 1, 20 | 22.31 | 9, 2, 22 |
+| tt | 23.65 | 14, 2, 19 | 23.39 | 1, 2, 29 |
+| ss | 23.15 | 10, 2, 23 | 26.35 | 0, 3, 29 |
+| ff | 23.51 | 15, 1, 24 | 23.83 | 7, 2, 22 |
 
-These are the sets of the ring with its own bias, with the detector's phase read from CK and the sscp's input
-neutralised (model and sscp notes). 27 of 28 cases pass. drift_out_of_band fails as described below (drift_out_of_band with the ring bias) and
+These are the sets of the ring with its own bias, the native bypass switch and the 1.5 um bank units, with the bias
+state at 64 cycles, from `python3 -m dryss.logic` in the work tree of this note's commit. With the 16-cycle state and
+the 1.3 um units the same bench gave 22.85, 23.53 and 22.91 us at N = 12 and 22.77, 25.41 and 22.31 us at N = 24. 27 of 28 cases pass. drift_out_of_band fails as described below (drift_out_of_band with the ring bias) and
 stays in as a listed miss. The plant's sscp takes the hold node's slope at the sampling instant, as the blocks bench
 measures it. On the sets of the first ring, before its own bias, every case passed (28 of 28), and with the trim rule
 as it was before its pipeline the same bench on older sets passed 27 of 27. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it to about 4950
@@ -278,3 +279,8 @@ scratch runs of the tuning bench. Bit 1's switch at 0.84 um put band 0's top 9.4
 committed), so band 2 would just pass, but band 1, which the search takes when its centre comes closer to 1.2 GHz, sits
 only 4.4% under band 0. Every switch at 0.42 um a unit gave 9.3% and took band 0 at slow and cold to 1.187 GHz, under
 range_high. Neither was adopted.
+
+With the bank's 1.5 um units (vco note), the search picks band 1 at tt and N = 24, and band 0's top lies 5.5% above
+band 1's (1.700 against 1.611 GHz, tuning bench at tt in the work tree). The logic bench on the sets written again
+from that schematic still fails the case (27 passed, 1 failed, `python3 -m dryss.logic` in the work tree), and it
+stays a listed miss.

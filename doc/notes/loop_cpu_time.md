@@ -199,6 +199,21 @@ took 20 minutes on this 8-core machine.
 ## Closed run of 1.2 us
 
 The closed run grew from 1 to 1.2 us when the ss run with the 1.5 um bank units needed about 30 reference cycles to
-reach its lock point (loop_closure note). In work-tree runs with up to twelve ngspice runs side by side, the loop
-bench took 575, 588 and 615 s of CPU at tt, ss and ff, against 576, 576 and 618 s for the same design with a 1 us run
-beside the same load, so the longer run's cost is hidden in that load's spread. The clean-clone run measures it again.
+reach its lock point (loop_closure note), and the settle bench at ss gained its slow-and-cold case of the ring bias.
+
+The `.ci/run` on a clean clone of commit 5f9301e, with an empty HOME on this 8-core machine with nothing else running,
+took 154.2 CPU minutes (9149 s of user and 104 s of system time) and 40 minutes 42 s of wall time. The spec stage
+took 992 s of wall time and the faults stage 1409 s. The benches' own CPU in that run, in seconds:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 153 | 200 | 260 |
+| settle | 271 | 262 | 406 |
+| blocks | 532 | 486 | 624 |
+| sampling | 230 | 221 | 330 |
+| loop | 576 | 554 | 641 |
+| jitter | | 342 | |
+
+- The whole run is 16 CPU minutes over the 138 of the design review's E5 run and 44 over the 110 that a 2-core
+  machine needs. The longer closed run and the cold case account for a few minutes of it at most; we have not
+  measured where the rest comes from. The cut to the budget is not made in this change.

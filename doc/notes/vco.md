@@ -43,9 +43,9 @@ its reference `VREF`, the plates `R1S0`..`TAPS3` and their bias `MID`.
 - Ring. Each stage is an inverter (pfet 16 um, nfet 8 um, L = 0.15) between a degenerated pfet_01v8_lvt starving
   device (120 um, L = 0.35) and a degenerated nfet starving device (24 um, L = 0.3). The width carries the stand-in
   load of the drawn stage (stand_in note) with band 0 above 1.2 GHz at ss.
-- Bank. On R1, R2, R3 and TAP, 1, 2, 4 and 8 MIM units of 1.6 x 1.6 um with the top plate on the node, each plate
-  switched to VSS by an nfet of 0.42, 0.63, 0.8 and 1.6 um. The units are sized so that band 15 stays under 0.58 GHz
-  at fast and hot with the bare extracted stage's load (crossings note). Bits 1 to 3 keep 0.2 to 0.3 um of switch a
+- Bank. On R1, R2, R3 and TAP, 1, 2, 4 and 8 MIM units of 1.5 x 1.5 um with the top plate on the node, each plate
+  switched to VSS by an nfet of 0.42, 0.56, 1.06 and 2.12 um. The units are sized so that band 15 stays under 0.58 GHz
+  at fast and hot with the bare extracted stage's load (crossings note). Bits 1 to 3 keep about 0.27 um of switch a
   unit, so their plates follow the node and the bands stay in order at the top of the window.
 - Plate DC paths. Every switched plate has 0.25 MOhm of res_xhigh_po to MID, a divider of two 10 kOhm res_high_po
   across VDD with a 50 fF MIM bypass (L1).
@@ -76,8 +76,8 @@ its reference `VREF`, the plates `R1S0`..`TAPS3` and their bias `MID`.
 | MND, MNS* | 24 / 0.3 | NB diode and the starving nfets, 1:1 |
 | RND, RNS* | res_high_po 2 / 0.51 | about 0.1 V of degeneration |
 | MP*, MN* | 16 / 0.15, 8 / 0.15 | inverter, minimum length for band 0 speed under the stand-in load |
-| MS*0..3 | 0.42, 0.63, 0.8, 1.6 / 0.15 | bank switches, 0.2 to 0.3 um a unit above bit 0 |
-| C*0..3 | 1.6 x 1.6, MF 1, 2, 4, 8 | bank units, band 15 at fast and hot |
+| MS*0..3 | 0.42, 0.56, 1.06, 2.12 / 0.15 | bank switches, about 0.27 um a unit above bit 0 |
+| C*0..3 | 1.5 x 1.5, MF 1, 2, 4, 8 | bank units, band 15 at fast and hot |
 | RP*0..3 | res_xhigh_po 0.35 / 34 | plate DC path |
 | MB1P / MB1N, MDP / MDN | 16 / 8, L = 0.15 | buffer input and dummy at the ring inverter's size |
 | MB2P / MB2N | 4 / 2, L = 0.15 | CK driver |
@@ -133,7 +133,7 @@ settle benches.
   band 0 stopped at 1.16 GHz there. 120 um keeps it 37 mV above.
 - The MSB's switch at 1.0 um for 8 units let band 8 run above band 7 at the window's top at ss. Switches of 0.8 and
   1.6 um for bits 2 and 3 keep about 0.2 um a unit, and the bands' centres then step by at least 2.3% at every corner
-  and crossing where they run (tuning bench).
+  and crossing where they run (tuning bench). The 1.5 um units of the floor's attempts needed about 0.27 um a unit.
 
 ## Attempts on the ring bias's release
 
@@ -186,8 +186,8 @@ bench run is named.
   3 meets the 12 ps row but not the 9 ps stretch, and leaves 1.2 ps for the extracted ring, so it was not kept.
 - The kept change moves band 15 by the bank alone. Larger units need wider switches, or bits 1 to 3 fall out of
   order at the window's top (1.6 um units with only bit 1's switch widened gave band 3 to 4 steps of 1.0% at ss and
-  -0.8% at fast and hot, tuning bench), and every micron of switch loads band 0 through the off plates. Units of 1.5 um with 0.2 to 0.3 um of
-  switch a unit keep band 0 at slow and cold above 1.2 GHz.
+  -0.8% at fast and hot, tuning bench), and every micron of switch loads band 0 through the off plates. Units of
+  1.5 um with about 0.27 um of switch a unit keep band 0 at slow and cold above 1.2 GHz.
 - The stall at ff with high passives stays open (signoff/pending). At that crossing band 3 runs from 0.84 GHz at the
   window's bottom, so a target of 0.6 to 1.2 GHz never needs bands 0 to 2 near the bottom, and the logic counts them
   only at the mid preset during the band search. That is an argument, not a run: a run of the band search and the
