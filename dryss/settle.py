@@ -41,7 +41,7 @@ def cold_setup(setup):
     folder.mkdir(exist_ok=True)
     header = folder / "header.spice"
     header.write_text(text.replace(temperatures[0], f".temp {COLD_TEMPERATURE}"))
-    return dataclasses.replace(setup, folder=folder, header=header.resolve(), netlist=setup.netlist.resolve(), log=setup.log)
+    return dataclasses.replace(setup, folder=folder, header=header.resolve(), netlist=setup.netlist.resolve())
 
 
 def doubled_wires(setup):

@@ -70,6 +70,9 @@ bench's own second case at ss, row bypass_release_cold.
 | gate's distance from its reference when BYPASS falls (uV) | 0.01 | 0.04 | 0.03 | 0.01 |
 | ring's move from the first band count to the end of the trim (ppm), at most 100 | 6.7 | 14.5 | 12.7 | 7.8 |
 
+- The settle bench's slow-and-cold case first stopped in its sensitivity runs: with the 1.5 um units band 8 at preset a
+  runs near 0.15 GHz there, and the 20 ns coarse run gave three edges. It now falls back to the longer coarse runs
+  that the tuning bench uses for a slow ring (`longer_coarse_frequency` in dryss/decks.py).
 - The first cut's transmission gate left the capacitor 12.5 mV short at slow and cold after the 16-cycle state
   (15650 ppm), and 98 uV short after 64 cycles (354 ppm), with a tail of 141 ns. The native switch finishes it in
   under 10 ns there (vco note, attempts on the release).

@@ -45,7 +45,9 @@ Without a retry the sequence takes about 1000 cycles to the release of the prese
   a settled ring. It falls with RST on the edge that starts the search. Every start of the sequence passes BIAS, in
   manual mode too. BIAS lasts 64 cycles (1.28 us). The bypassed filter settles with a time constant under 12 ns at
   every corner and at slow and cold (vco note), and the state is no longer because a band retry then already takes
-  the cold start to about 38 us against the 40 us row.
+  the cold start to about 38 us against the 40 us row. The trim_fail case waited a fixed 1500 cycles from reset for
+  the search, a failed trim, the retry and its failed trim, about 1470 cycles after BIAS, and ran out with the
+  longer state. It now waits 1500 cycles after BIAS.
 - Band search. A binary search over BAND at the mid preset keeps a trial bit while the 64-cycle count is at least 64,
   which leaves the slowest band that still reaches the target (code 0 is the fastest). One more count measures the
   neighbour of that band that the search did not count, and the band one code slower wins only when its count is
