@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
 # Arguments are refused before anything runs.
-ifneq ($(filter loop tuning settle blocks sampling unit model,$(MAKECMDGOALS)),)
+ifneq ($(filter loop tuning settle blocks sampling trim unit model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
 endif
@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks sampling tuning settle jitter model logic cases trim-tables stand-in test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks sampling trim tuning settle jitter model logic cases trim-tables stand-in test pytest signoff clean
 
 all: netlists
 
@@ -67,6 +67,9 @@ blocks: setup netlists
 
 sampling: setup netlists
 	$(PYTHON) -m dryss.bench sampling --corner $(CORNER)
+
+trim: setup netlists
+	$(PYTHON) -m dryss.bench trim --corner $(CORNER)
 
 # MODEL AND LOGIC
 # The model reads the corner's last blocks run, or else the committed parameter set of that corner.

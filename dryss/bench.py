@@ -1,4 +1,4 @@
-"""Command benches of Dryss: python3 -m dryss.bench loop|tuning|settle|blocks|sampling|jitter."""
+"""Command benches of Dryss: python3 -m dryss.bench loop|tuning|settle|blocks|sampling|jitter|trim."""
 
 import argparse
 import resource
@@ -14,6 +14,7 @@ BENCHES = {
     "blocks": lambda setup, options: blocks.blocks(setup),
     "sampling": lambda setup, options: sampling.sampling_bench(setup),
     "jitter": lambda setup, options: jitter.run(setup),
+    "trim": lambda setup, options: blocks.trim_law(setup),
 }
 
 

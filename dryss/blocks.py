@@ -5,7 +5,7 @@ import numpy as np
 
 from . import detector, logic, measure, model, spice, trim
 from .decks import (TRANSIENT_OPTIONS, BenchError, band_guesses, filter_values, oscillator_frequencies, sscp_codes)
-from .parameters import PRESETS, REFERENCE_HZ, TRIM_CYCLES, WINDOW, Band, Parameters
+from .parameters import PRESETS, REFERENCE_HZ, TRIM_CYCLES, TRIM_MAX, TRIM_MIN, WINDOW, Band, Parameters
 
 
 def pump_compliance(setup, vdc):
@@ -50,6 +50,23 @@ def pump_compliance(setup, vdc):
             "sscp_error_pct": measure.worst(errors[2:]),
             "helper_up_ua": abs(currents["i(vmeter_up)"]) * 1e6, "helper_down_ua": abs(currents["i(vmeter_down)"]) * 1e6,
             "sscp_sink_ua": abs(currents["i(vmeter_sink)"]) * 1e6, "sscp_source_ua": abs(currents["i(vmeter_source)"]) * 1e6}
+
+
+def trim_law(setup):
+    """The sscp's gain at TRIM 12 to 31 against the proportion to the code that the trim rule assumes, in codes.
+
+    The law's slope is the least-squares fit through zero, so no single code sets it."""
+    vdc = WINDOW[0] * setup.vdd + PRESETS["mid"] * (WINDOW[1] - WINDOW[0]) * setup.vdd
+    gm, gains = sscp_codes(setup, vdc)
+    codes = np.arange(TRIM_MIN, TRIM_MAX + 1)
+    measured = np.array(gains[TRIM_MIN:TRIM_MAX + 1])
+    slope = float(np.sum(measured * codes) / np.sum(codes ** 2))
+    errors = measured / slope - codes
+    steps = np.diff(measured) / slope
+    for code, error in zip(codes, errors):
+        print(f"TRIM {code:2d}: gain {measured[code - TRIM_MIN]:.4f} of code 16, {error:+.3f} codes from the law", file=sys.stderr)
+    return {"inl_lsb": float(np.max(abs(errors))), "inl_code": int(codes[np.argmax(abs(errors))]),
+            "step_min_lsb": float(steps.min()), "step_max_lsb": float(steps.max()), "sscp_gm_ua_per_v": gm * 1e6}
 
 
 def lock_level(band, presets, target):

@@ -146,10 +146,51 @@ def edges(table, node, vdd, edge="rise"):
 
 # OSCILLATOR SWEEPS
 
-def oscillator_deck(setup, n_value=24, m_value=4):
+# SCLK and DIV as the front's deck holds them. With DIV held low, the operating point failed every stepping method at ss
+# and fell back to the transient one, 20 s a deck.
+FRONT_LEVELS = ("vsclk sclk 0 dc 0", "vdiv div 0 dc {vdd}")
+
+
+def divider_front(setup):
+    """The divider's input stages, taken from the bench's own netlist, as subcircuit divider_front VDD VSS CK TAP NSTARVE.
+
+    These are the devices gated by CK or TAP, the devices that share their channels' nets, and the next stage, which
+    their outputs drive. The counters behind them load nothing that the ring sees."""
+    found = re.search(r"(?ims)^\.subckt divider\b.*?^\.ends\b", setup.netlist.read_text())
+    if not found:
+        raise BenchError(f"{setup.netlist} has no divider subcircuit")
+    devices = [line.split() for line in re.sub(r"\n\+", " ", found[0]).splitlines()[1:]]
+    devices = [fields for fields in devices if len(fields) > 5 and fields[0][0] in "XxMm" and re.search(r"fet", fields[5], re.I)]
+    supplies = {"vdd", "vss"}
+    chosen = [fields for fields in devices if fields[2].lower() in ("ck", "tap")]
+    nets = {net.lower() for fields in chosen for net in (fields[1], fields[3])} - supplies
+    # Devices that share a channel net with the input devices, such as the matched stage's starving nfet
+    while grown := [fields for fields in devices if fields not in chosen and {fields[1].lower(), fields[3].lower()} & nets]:
+        chosen += grown
+        nets |= {net.lower() for fields in grown for net in (fields[1], fields[3])} - supplies
+    if not chosen:
+        raise BenchError(f"the divider in {setup.netlist} has no device gated by CK or TAP")
+    if floating := {fields[2] for fields in chosen} - {"CK", "TAP", "NSTARVE", "VDD", "VSS"} - {net.upper() for net in nets}:
+        raise BenchError(f"the divider's input stages have gates on {', '.join(sorted(floating))}, which its front cannot drive")
+    loads = [fields for fields in devices if fields not in chosen and fields[2].lower() in nets]
+    return [".subckt divider_front VDD VSS CK TAP NSTARVE", *(" ".join(fields) for fields in chosen + loads),
+            ".ends divider_front"]
+
+
+def oscillator_deck(setup, n_value=24, m_value=4, divider="whole"):
     """The vco with its real loads: divider, sampler tap (tracking), dcc input, and the pfd that biases the divider's
-    matched stage."""
+    matched stage.
+
+    With divider="front" only the divider's input stages load CK and TAP, SCLK is held low, so the sampler holds, and
+    DIV high. Frequency sweeps take that deck at about half the CPU, and read the ring within 50 ppm of the whole
+    divider's deck at the window's top (loop_cpu_time note)."""
     vdd = setup.vdd
+    if divider == "whole":
+        divider_lines = ["xdivider vdd 0 ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst nstarve div pulse divider"]
+    elif divider == "front":
+        divider_lines = divider_front(setup) + ["xdivider vdd 0 ck tap nstarve divider_front", *FRONT_LEVELS]
+    else:
+        raise ValueError(f"divider must be whole or front, not {divider!r}")
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}",
             "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco",
@@ -157,7 +198,7 @@ def oscillator_deck(setup, n_value=24, m_value=4):
             # bias's filter (about 8 us). BYPASS stays high and holds the filter's capacitor on its reference, the value
             # that it settles to in the product.
             "vbypass bypass 0 dc {vdd}",
-            "xdivider vdd 0 ck tap sclk n4 n3 n2 n1 n0 m2 m1 m0 rst nstarve div pulse divider",
+            *divider_lines,
             # The pfd and the disabled helper pump load DIV and SCLK as in the core.
             "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin nstarve pfd",
             "xhelper vdd 0 nbias helper_off up dn vctrl helper_cp", "vhelper_off helper_off 0 dc 0",
@@ -168,10 +209,10 @@ def oscillator_deck(setup, n_value=24, m_value=4):
     return body + [setup.ring_start(""), TRANSIENT_OPTIONS, OSCILLATOR_SHUNT_OPTION]
 
 
-def oscillator_runs(setup, points, name):
+def oscillator_runs(setup, points, name, divider="front"):
     """One transient per (band, vctrl, step, stop); returns the rising CK edges of each."""
     vdd = setup.vdd
-    body = oscillator_deck(setup) + [".control"]
+    body = oscillator_deck(setup, divider=divider) + [".control"]
     for index, (band, vctrl, step, stop) in enumerate(points):
         for bit in range(4):
             body.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0.0}")
@@ -187,7 +228,7 @@ def oscillator_runs(setup, points, name):
     return found
 
 
-def oscillator_frequencies(setup, points, name, timing=None, stalled=False):
+def oscillator_frequencies(setup, points, name, timing=None, stalled=False, divider="front"):
     """Frequencies at (band, vctrl) points at 50 steps a cycle. Without a known (step, stop), a coarse run finds each
     frequency first. With stalled set, a point that gives fewer than ten edges reads 0 instead of failing."""
     if timing and isinstance(timing, list):
@@ -195,7 +236,7 @@ def oscillator_frequencies(setup, points, name, timing=None, stalled=False):
     elif timing:
         fine = [(band, vctrl, *timing) for band, vctrl in points]
     else:
-        coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for band, vctrl in points], f"{name}_coarse")
+        coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9) for band, vctrl in points], f"{name}_coarse", divider)
         fine = []
         for (band, vctrl), rising in zip(points, coarse):
             if len(rising) < 4:
@@ -203,7 +244,7 @@ def oscillator_frequencies(setup, points, name, timing=None, stalled=False):
             guess = measure.frequency(rising[1:])
             fine.append((band, vctrl, spice.maxstep(guess), 3e-9 + 16 / guess))
     found = []
-    for (band, vctrl), rising in zip(points, oscillator_runs(setup, fine, name)):
+    for (band, vctrl), rising in zip(points, oscillator_runs(setup, fine, name, divider)):
         if len(rising) < 10 and stalled:
             found.append(0.0)
             continue

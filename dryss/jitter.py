@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from . import corners, measure, model, spice
-from .decks import OSCILLATOR_SHUNT_OPTION, ROOT, TRANSIENT_OPTIONS, bit_sources, wrdata_block
-from .parameters import Parameters
+from .decks import OSCILLATOR_SHUNT_OPTION, ROOT, TRANSIENT_OPTIONS, bit_sources, divider_front, wrdata_block
+from .parameters import WINDOW, Parameters
 from .phase_noise import GROUPS, PASSES, combine, through_loop, write_sources
 
 BOLTZMANN = 1.380649e-23
@@ -27,6 +27,16 @@ TAP_CROSSINGS = 3  # tap crossings read after each kick, all before the next kic
 BIAS_STEP = 5e-3  # PB or NB moved either way for the ring's sensitivity to it
 BIAS_CYCLES = 8  # ring cycles at each step
 SOURCES_COMMAND = "python3 -m dryss.bench jitter --corner ss"
+SECANT_RUNS = 3  # short ring runs at most, to set VCTRL
+SECANT_TOLERANCE = 1e-3  # relative frequency error that ends the secant
+SECANT_START = 3e-9  # ring start transient, skipped
+SECANT_CYCLES = 10  # target cycles read after the start
+SECANT_DRIFT = 2e-4  # largest relative change from the first half of a run's cycles to the second
+FREQUENCY_LIMIT = 5e-3  # largest relative error of the kicked run's ring
+# The ring deck's operating point falls back to ngspice's transient one, whose 200 ns of ring cycles cost about 20 s a
+# run. The secant's runs cut it to 60 ns. At ss that read the ring up to about 100 ppm slow against 200 ns, and 20 ns
+# read it 0.16% slow and still rising.
+SECANT_OPTRAN = "optran 1 1 1 5n 60n 0"
 
 
 class JitterError(ValueError):
@@ -152,8 +162,8 @@ def write_spectra(path, frequencies, sources):
 # DECKS
 
 def ring_deck(setup, band, vctrl):
-    """The vco with what loads its ring, CK and TAP: the sampler and the pfd held still with REF and DIV low, the
-    dcc, and the divider's two input stages as kit devices (the counters behind them load nothing that the ring sees)."""
+    """The vco with what loads its ring, CK and TAP: the sampler and the pfd held still with REF and DIV low, the dcc,
+    and the divider's input stages taken from its netlist (the counters behind them load nothing that the ring sees)."""
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco",
@@ -163,14 +173,9 @@ def ring_deck(setup, band, vctrl):
             "xsspd vdd 0 ref tap sclk vs vdc sspd", "vref ref 0 dc 0",
             "xpfd vdd 0 sclk div vctrl band3 band2 band1 band0 nbias up dn inwin nstarve pfd", "vdiv div 0 dc 0",
             "xdcc vdd 0 nbias ck en far farb dccout dcc", "vfar far 0 dc 0", "vfarb farb 0 dc {vdd}",
-            # Divider inputs: the CK inverter with the next one as its load, and the matched stage on TAP with its TAPI
-            # inverter, at the divider's sizes.
-            "xdck_p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2", "xdck_n ckb ck 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1",
-            "xdckp_p ckp ckb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2", "xdckp_n ckp ckb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1",
-            "xdtap_p tapb tap vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.7",
-            "xdtap_n tapb tap tapb_s 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5",
-            "xdtap_s tapb_s nstarve 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1.5",
-            "xdtapi_p tapi tapb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2", "xdtapi_n tapi tapb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1",
+            # The kicked runs start from the transient operating point's 200 ns of ring cycles, settled, which DIV
+            # held low brings about. With DIV high the operating point converges and the ring starts unsettled.
+            *divider_front(setup), "xdivider vdd 0 ck tap nstarve divider_front",
             f"vctrl vctrl 0 dc {vctrl:.6f}"]
     body += bit_sources("band", band, 4, vdd)
     return body + [setup.ring_start("")]
@@ -357,20 +362,87 @@ def measure_line(log, name):
     return float(found[-1])
 
 
+# VCTRL
+
+def ring_frequency(setup, band, vctrl, name):
+    """Frequency of the loaded ring at vctrl, from R1's rising crossings after its start, at 50 steps a cycle of the
+    target."""
+    step = spice.maxstep(TARGET_HZ)
+    stop = SECANT_START + SECANT_CYCLES / TARGET_HZ
+    body = ring_deck(setup, band, vctrl)
+    body += [TRANSIENT_OPTIONS, OSCILLATOR_SHUNT_OPTION, f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control",
+             SECANT_OPTRAN, "run"]
+    setup.simulate(name, "\n".join(body + wrdata_block(f"{name}.txt", ["v(xvco.r1)"]) + [".endc"]))
+    table = measure.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(xvco.r1)"])
+    rising = measure.crossings(table["time"], table["v(xvco.r1)"], setup.vdd / 2, "rise")
+    rising = rising[rising > SECANT_START]
+    if len(rising) < 6:
+        raise JitterError(f"{name}: the ring gave {len(rising)} rising edges after {SECANT_START * 1e9:.0f} ns at VCTRL "
+                          f"{vctrl:.4f} V")
+    half = len(rising) // 2
+    drift = measure.frequency(rising[half:]) / measure.frequency(rising[:half + 1]) - 1
+    if abs(drift) > SECANT_DRIFT:
+        raise JitterError(f"{name}: the ring moved {drift * 100:+.3f}% from the first half of its cycles to the second at "
+                          f"VCTRL {vctrl:.4f} V, still settling from its start")
+    return measure.frequency(rising)
+
+
+def secant_vctrl(setup, band, vctrl, kvco):
+    """VCTRL that puts the simulated ring at TARGET_HZ, by a secant from the parameter set's lock point and Kvco.
+
+    Returns the VCTRL of the run nearest the target, its frequency and the number of runs. The parameter set comes
+    from the blocks bench, so its lock point misses a ring that differs from the one it was fitted on."""
+    low, high = WINDOW[0] * setup.vdd, WINDOW[1] * setup.vdd
+    slope = kvco
+    points = []
+    while True:
+        if not low <= vctrl <= high:
+            raise JitterError(f"the secant asks VCTRL {vctrl:.4f} V for {TARGET_HZ / 1e9:.1f} GHz, outside the tuning "
+                              f"window {low:.3f} to {high:.3f} V")
+        found = ring_frequency(setup, band, vctrl, f"vctrl{len(points)}")
+        error = found / TARGET_HZ - 1
+        print(f"{setup.corner}: secant run {len(points)}, VCTRL {vctrl:.4f} V, ring {found / 1e9:.5f} GHz "
+              f"({error * 100:+.3f}%)", file=sys.stderr)
+        points.append((vctrl, found))
+        if abs(error) <= SECANT_TOLERANCE or len(points) == SECANT_RUNS:
+            break
+        if len(points) > 1:
+            (first_v, first_hz), (last_v, last_hz) = points[-2:]
+            slope = (last_hz - first_hz) / (last_v - first_v)
+        if not slope > 0:
+            raise JitterError(f"the ring's frequency does not rise with VCTRL near {vctrl:.4f} V ({slope:.4e} Hz/V)")
+        vctrl -= (found - TARGET_HZ) / slope
+    vctrl, found = min(points, key=lambda point: abs(point[1] - TARGET_HZ))
+    error = found / TARGET_HZ - 1
+    if abs(error) > FREQUENCY_LIMIT:
+        raise JitterError(f"after {len(points)} secant runs the ring is {error * 100:+.3f}% from {TARGET_HZ / 1e9:.1f} GHz "
+                          f"at best, at VCTRL {vctrl:.4f} V")
+    if abs(error) > SECANT_TOLERANCE:
+        print(f"{setup.corner}: the secant ends {error * 100:+.3f}% from target, outside its "
+              f"{SECANT_TOLERANCE * 100:.1f}%", file=sys.stderr)
+    return vctrl, found, len(points)
+
+
 # ESTIMATE
 
 def estimate(setup, parameters_path, temperature_c):
     """rms jitter from 10 kHz to 25 MHz at 1.2 GHz and N = 24, a model estimate from .noise and the impulse
-    sensitivity function, with the loop's transfer from the fitted parameters at parameters_path.
+    sensitivity function, with the loop's transfer from the fitted parameters at parameters_path. VCTRL comes from a
+    secant on the simulated ring, started at the parameter set's lock point.
 
     Returns the figures, the offsets, each group's output phase noise in lock, and each group's open-loop spectrum."""
     vdd = setup.vdd
     kelvin = temperature_c + 273.15
     parameters, codes, loop = loop_for(parameters_path)
     band, m_value, trim_code = codes["band"], codes["m"], codes["trim"]
-    vctrl, kvco = model.lock_point(parameters, band, TARGET_HZ)
-    print(f"{setup.corner}: band {band}, VCTRL {vctrl:.4f} V, M {m_value}, TRIM {trim_code} from {parameters_path}",
+    start, kvco = model.lock_point(parameters, band, TARGET_HZ)
+    print(f"{setup.corner}: band {band}, VCTRL {start:.4f} V, M {m_value}, TRIM {trim_code} from {parameters_path}",
           file=sys.stderr)
+
+    # VCTRL
+    vctrl, secant_hz, vctrl_runs = secant_vctrl(setup, band, start, kvco)
+    print(f"{setup.corner}: VCTRL {vctrl:.4f} V from the secant ({vctrl_runs} of at most {SECANT_RUNS} runs), "
+          f"{start:.4f} V from the model", file=sys.stderr)
 
     # SENSITIVITIES
     plan, tables = kicked_runs(setup, band, vctrl, TARGET_HZ)
@@ -378,6 +450,11 @@ def estimate(setup, parameters_path, temperature_c):
     ring_plus = measure.crossings(plus["time"], plus["v(xvco.r1)"], vdd / 2, "rise")
     ring_minus = measure.crossings(minus["time"], minus["v(xvco.r1)"], vdd / 2, "rise")
     ring_hz = measure.frequency(ring_plus[ring_plus < plan[0][1]][1:])
+    ring_offset = ring_hz / TARGET_HZ - 1
+    if abs(ring_offset) > FREQUENCY_LIMIT:
+        raise JitterError(f"the kicked run's ring is at {ring_hz / 1e9:.5f} GHz, {ring_offset * 100:+.3f}% from "
+                          f"{TARGET_HZ / 1e9:.1f} GHz, beyond {FREQUENCY_LIMIT * 100:.1f}% (the secant read "
+                          f"{secant_hz / 1e9:.5f} GHz at VCTRL {vctrl:.4f} V)")
     period = 1 / ring_hz
     grid = np.arange(NOISE_PHASES) / NOISE_PHASES
     # The tap's kicks move the ring a little as well, through the tap stage's gate to R3, so TAP has an ISF too.
@@ -429,6 +506,7 @@ def estimate(setup, parameters_path, temperature_c):
     sscp = (duty * sscp_white + duty ** 2 * sscp_rest) / kpd ** 2
     c1, c2, resistance = parameters.filter_c1_f, parameters.filter_c2_f, parameters.filter_r_ohm
     divider = (c1 / (c1 + c2)) ** 2 / (1 + (2 * math.pi * frequencies * resistance * c1 * c2 / (c1 + c2)) ** 2)
+    # The filter resistor's noise takes the model's Kvco, as the loop's transfer does.
     resistor = kvco ** 2 * 4 * BOLTZMANN * kelvin * resistance * divider / frequencies ** 2
 
     reference = reference_buffer_time_noise(setup, tap_level, parameters.reference_hz, frequencies) * to_phase
@@ -439,7 +517,8 @@ def estimate(setup, parameters_path, temperature_c):
     sources = through_loop(open_loop, PASSES, loop, frequencies)
     rms_ps, shares = combine(sources, frequencies, ring_hz)
     floor_ps, _ = combine(through_loop({"tap": floor_phase}, PASSES, loop, frequencies), frequencies, ring_hz)
-    found = {"rms_ps": rms_ps, "ring_hz": ring_hz, "band": band, "vctrl_v": vctrl,
+    found = {"rms_ps": rms_ps, "ring_hz": ring_hz, "ring_offset_pct": ring_offset * 100, "band": band, "vctrl_v": vctrl,
+             "vctrl_runs": vctrl_runs,
              "ring_isf_rms": float(np.mean([np.sqrt(np.mean(gammas[node] ** 2)) for node in RING_NODES])),
              "tap_floor_ps": floor_ps,
              "pb_mhz_per_v": sensitivities["pb"] / 1e6, "nb_mhz_per_v": sensitivities["nb"] / 1e6,

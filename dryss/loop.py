@@ -78,7 +78,7 @@ def trim_codes(setup, band, n_value, target):
     levels = [WINDOW[0] * vdd + PRESETS[name] * (WINDOW[1] - WINDOW[0]) * vdd for name in ("a", "b")]
     # The presets lie far from the target with a wide band, so the runs are sized for 0.6 to 1.6 times it.
     step, stop = spice.maxstep(1.6 * target), 3e-9 + 28 / target
-    low, high = oscillator_frequencies(setup, [(band, level) for level in levels], "trim", (step, stop))
+    low, high = oscillator_frequencies(setup, [(band, level) for level in levels], "trim", (step, stop), divider="whole")
     counts = [int(256 * frequency / (n_value * REFERENCE_HZ)) for frequency in (low, high)]
     try:
         m_value, trim_value = trim.trim_rule(counts[1] - counts[0], n_value)
@@ -152,7 +152,7 @@ def loop(setup, n_value):
     settled_vctrl = cycle_average(table, "v(xdut.vctrl)", stop - SETTLED_CYCLES / REFERENCE_HZ, stop)
     start_ppm = (vctrl - settled_vctrl) * kvco / target * 1e6
 
-    # MODEL FROM THE SAME STEP AND START
+    # MODEL FROM THE SAME FIRST ERROR AND START
     # The detector's gain and weights are the blocks bench's, measured end to end at this corner and committed with
     # the parameters, scaled to this run's M and TRIM. The filter, the local Kvco and the delay from the sample to the
     # pump come from this run's own decks.
@@ -164,9 +164,14 @@ def loop(setup, n_value):
         kpd=kpd, kvco_hz_per_v=kvco, resistance=resistance, c1=c1, c2=c2,
         delay_s=pulse_delay(setup, table, stop) + 0.5 * m_value / target, reference_hz=REFERENCE_HZ, ring_hz=target,
         weights=parameters.weights(n_value))
-    predicted = sampled_loop.step(applied, start_ppm, len(errors))
+    # The transistor loop settles several ps from the placement where the held sample equals VDC, which the linear model
+    # cannot have. So the model starts from the closed run's first error against where that run settles, and the gap
+    # is a share of that error. Its first error is minus the step it is given.
+    first_error = errors[0] - np.mean(errors[-model.ALIGN_SAMPLES:])
+    predicted = sampled_loop.step(-first_error, start_ppm, len(errors))
     np.savetxt(setup.folder / "model_phase_error_ps.txt", predicted * 1e12, fmt="%.4f")
-    found["step_error_pct"] = model.step_error_pct(predicted, errors, applied)
+    found["step_error_pct"] = model.step_error_pct(predicted, errors, first_error)
+    found["first_error_ps"] = first_error * 1e12
     return found | {
         "step_applied_ps": applied * 1e12, "held_slope_mv_per_ps": slope * 1e-12 * 1e3,
         "kpd_ua_per_rad": kpd * 1e6, "first_share": parameters.weights(n_value)[0], "band": band, "kvco_mhz_per_v": kvco / 1e6, "vctrl_v": vctrl,

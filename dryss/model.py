@@ -317,7 +317,10 @@ def step_response(parameters, n_value, band, m_value, trim_code, step_s, residua
     return loop.step(step_s, residual_ppm, cycles)
 
 
-def step_error_pct(model_errors, transistor_errors, step_s, tail=10):
+ALIGN_SAMPLES = 10  # last samples on whose mean the model and transistor records are aligned
+
+
+def step_error_pct(model_errors, transistor_errors, step_s, tail=ALIGN_SAMPLES):
     """Largest gap between the two runs as a percentage of the step.
 
     The transistor run settles to its lock-point offset, not zero, so both runs are aligned on the mean of their

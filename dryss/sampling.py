@@ -121,7 +121,7 @@ def lock_vctrl(setup, n_value, band, vctrl, kvco, tag, tolerance_ppm=200, runs=3
     step, stop = spice.maxstep(1.3 * target), 3e-9 + 16 / target
     history = []
     for attempt in range(runs):
-        frequency = oscillator_frequencies(setup, [(band, vctrl)], f"{tag}lock{attempt}", (step, stop))[0]
+        frequency = oscillator_frequencies(setup, [(band, vctrl)], f"{tag}lock{attempt}", (step, stop), divider="whole")[0]
         history.append((vctrl, frequency))
         if abs(frequency - target) / target < tolerance_ppm * 1e-6:
             return vctrl

@@ -44,20 +44,61 @@ def cold_setup(setup):
     return dataclasses.replace(setup, folder=folder, header=header.resolve(), netlist=setup.netlist.resolve())
 
 
+# Ring nets whose parasitic capacitance the doubled-wire case doubles. An extracted netlist keeps these names.
+RING_NETS = ("R1", "R2", "R3", "TAP")
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def spice_value(text):
+    """A plain SPICE number with an optional scale letter, or None for an expression."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnu]?)f?", text.strip().lower())
+    return float(found[1]) * SCALE.get(found[2], 1.0) if found else None
+
+
+def parasitic_cards(subcircuit, nets):
+    """The capacitor cards of a subcircuit that touch any of the nets, as (first node, second node, farads).
+
+    In the schematic these cards are the estimated wire loads, the drawn stage's stand-in and its plate couplings. In an
+    extracted netlist they are the parasitics. The bank's MIM capacitors are subcircuit instances and are not counted."""
+    wanted = {net.lower() for net in nets}
+    cards = []
+    for line in re.sub(r"\n\+", " ", subcircuit).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise BenchError(f"capacitor card {line.strip()!r} has no value")
+        value, multiplier = spice_value(fields[3]), 1.0
+        for extra in fields[4:]:
+            key, _, number = extra.partition("=")
+            if key.lower() == "m":
+                multiplier = spice_value(number)
+        if value is None or multiplier is None:
+            raise BenchError(f"capacitor card {line.strip()!r} has a value that the bench cannot read")
+        if {fields[1].lower(), fields[2].lower()} & wanted:
+            cards.append((fields[1], fields[2], value * multiplier))
+    return cards
+
+
 def doubled_wires(setup):
-    """Band 0 at the window's top with the vco's estimated wire loads doubled, a stand-in for the drawn ring's wiring."""
+    """Band 0 at the window's top with the parasitic capacitance on R1, R2, R3 and TAP doubled, a copy of each capacitor
+    card on those nets added beside it."""
     text = setup.netlist.read_text()
     vco = re.search(r"(?ims)^\.subckt vco\b.*?^\.ends\b", text)
     if not vco:
         raise BenchError(f"{setup.netlist} has no vco subcircuit")
-    doubled, count = re.subn(r"(?im)^(CW\w*\s+\S+\s+\S+\s+)([\d.]+)f\b", lambda found: f"{found[1]}{2 * float(found[2]):g}f", vco[0])
-    if count < 4:
-        raise BenchError(f"found {count} wire-load capacitors in the vco, expected the ring's three and the tap's")
+    cards = parasitic_cards(vco[0], RING_NETS)
+    totals = {net: sum(value for first, second, value in cards if net.lower() in (first.lower(), second.lower()))
+              for net in RING_NETS}
+    if missing := [net for net, total in totals.items() if total <= 0]:
+        raise BenchError(f"found no capacitance on {', '.join(missing)} in the vco")
+    added = [f"cdoubled{index} {first} {second} {value * 1e15:.4f}f" for index, (first, second, value) in enumerate(cards)]
+    body = vco[0][:vco[0].rfind("\n")]
     netlist = setup.folder / "cells_doubled_wires.spice"
-    netlist.write_text(text.replace(vco[0], doubled))
+    netlist.write_text(text.replace(vco[0], body + "\n" + "\n".join(added) + "\n.ends"))
     loaded = dataclasses.replace(setup, netlist=netlist)
     found = oscillator_frequencies(loaded, [(0, WINDOW[1] * setup.vdd)], "doubled_wires")
-    return {"fmax_doubled_wires_ghz": found[0] / 1e9}
+    return {"fmax_doubled_wires_ghz": found[0] / 1e9} | {f"doubled_{net.lower()}_ff": total * 1e15 for net, total in totals.items()}
 
 
 def band_settle(setup, before=7, after=8, step_time=100e-9):
@@ -72,7 +113,7 @@ def band_settle(setup, before=7, after=8, step_time=100e-9):
     if len(coarse) < 4:
         raise BenchError(f"the oscillator gave {len(coarse)} edges at band {before}, VCTRL {vctrl:.3f} V")
     fastest = measure.frequency(coarse[1:])
-    body = [line for line in oscillator_deck(setup) if not line.startswith(("vband", "vctrl "))]
+    body = [line for line in oscillator_deck(setup, divider="front") if not line.startswith(("vband", "vctrl "))]
     body.append(f"vctrl vctrl 0 dc {vctrl:.6f}")
     for bit in range(4):
         old, new = (vdd if (code >> bit) & 1 else 0.0 for code in (before, after))
@@ -136,7 +177,7 @@ def bypass_release(setup, band=8, delta=5e-3):
     excursion = float(np.max(np.abs(gate[inside] - start)))
 
     # SENSITIVITY
-    body = [line for line in oscillator_deck(setup) if not line.startswith(("vbypass", "vband", "vctrl "))]
+    body = [line for line in oscillator_deck(setup, divider="front") if not line.startswith(("vbypass", "vband", "vctrl "))]
     body += ["vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f}", "vgate xvco.vg 0 dc 0"]
     body += bit_sources("band", band, 4, vdd)
     coarse = oscillator_runs(setup, [(band, vctrl, 30e-12, 20e-9)], "bypass_coarse")[0]

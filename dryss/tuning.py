@@ -1,10 +1,13 @@
+import dataclasses
 import re
 
-from .decks import BenchError, band_guesses, oscillator_deck, oscillator_frequencies
+from .decks import ROOT, BenchError, band_guesses, oscillator_deck, oscillator_frequencies
 from .parameters import WINDOW
 
-# Devices whose saturation the window's ends must keep: the ring bias's floor and the V-to-I.
+# Devices whose saturation the window's ends must keep: the ring bias's floor and the V-to-I. An extracted netlist
+# renumbers devices, so their operating point comes from a deck that holds the vco's own schematic netlist.
 MARGIN_DEVICES = {"floor": "xmfl.msky130_fd_pr__nfet_01v8", "v2i": "xmv.msky130_fd_pr__nfet_01v8_lvt"}
+SCHEMATIC_VCO = ROOT / "build" / "netlist" / "vco.spice"
 
 
 def tuning(setup):
@@ -34,15 +37,31 @@ def tuning(setup):
             "span_min_pct": min(spans), "band_step_min_pct": min(steps), "stalled_points": stalled} | bias_margins(setup, (low, high))
 
 
+def schematic_vco(setup):
+    """The bench's cells with the vco taken from its schematic netlist, whatever the bench was given."""
+    if not SCHEMATIC_VCO.exists():
+        raise BenchError(f"no {SCHEMATIC_VCO} for the margins' schematic deck: run make netlists")
+    pattern = r"(?ims)^\.subckt vco\b.*?^\.ends\b[^\n]*"
+    schematic = re.search(pattern, SCHEMATIC_VCO.read_text())
+    text = setup.netlist.read_text()
+    if not schematic or not re.search(pattern, text):
+        raise BenchError(f"no vco subcircuit in {SCHEMATIC_VCO} or {setup.netlist}")
+    netlist = setup.folder / "cells_schematic_vco.spice"
+    netlist.write_text(re.sub(pattern, lambda _: schematic[0], text, count=1))
+    return dataclasses.replace(setup, netlist=netlist)
+
+
 def bias_margins(setup, levels):
-    """Drain-source voltage above saturation of the floor and the V-to-I at band 0, at both ends of the window."""
+    """Drain-source voltage above saturation of the floor and the V-to-I at band 0, at both ends of the window, from
+    the vco's schematic."""
+    schematic = schematic_vco(setup)
     found = {}
     for name, vctrl in zip(("low", "high"), levels):
-        body = [line for line in oscillator_deck(setup) if not line.startswith("vctrl ")]
+        body = [line for line in oscillator_deck(schematic, divider="front") if not line.startswith("vctrl ")]
         body += [f"vctrl vctrl 0 dc {vctrl:.6f}", ".control", "op"]
         body += [f"print @m.xvco.{device}[{quantity}]" for device in MARGIN_DEVICES.values() for quantity in ("vds", "vdsat")]
         body += [".endc"]
-        log = setup.simulate(f"margins_{name}", "\n".join(body))
+        log = schematic.simulate(f"margins_{name}_schematic", "\n".join(body))
         for label, device in MARGIN_DEVICES.items():
             values = {}
             for quantity in ("vds", "vdsat"):
@@ -50,5 +69,5 @@ def bias_margins(setup, levels):
                 if not match:
                     raise BenchError(f"the operating point printed no {quantity} for {device}")
                 values[quantity] = float(match[1])
-            found[f"{label}_margin_{name}_v"] = values["vds"] - values["vdsat"]
+            found[f"{label}_margin_{name}_schematic_v"] = values["vds"] - values["vdsat"]
     return found

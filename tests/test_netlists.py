@@ -1,0 +1,91 @@
+from types import SimpleNamespace
+
+import pytest
+
+from dryss.decks import BenchError, divider_front
+from dryss.settle import RING_NETS, parasitic_cards, spice_value
+
+SCHEMATIC_VCO = """.subckt vco VDD VSS NBIAS BYPASS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP
+XC1 R1S0 MID sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+CL10 R1 R1S0 0.6f m=1
+CW1 R1 VSS 3f m=1
+CL1 R1 VSS 15f m=1
+CW2 R2 VSS 3f m=1
+CW3 R3 VSS 3f m=1
+CWT TAP VSS 3f m=1
+.ends
+"""
+
+# Capacitor cards as Magic's C-only extraction writes them: numbered names, other nets by position, pF values.
+EXTRACTED_VCO = """.subckt vco VDD VSS NBIAS BYPASS VCTRL BAND3 BAND2 BAND1 BAND0 CK TAP
+X0 R2 R1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3p pd=2.2u as=0.3p ps=2.2u w=1u l=0.15u
+C0 R1 VSS 0.0094p
+C1 R1 a_120_340# 0.35f
+C2 R2 VSS 9.9f
+C3 R3
++ VSS 4.9f m=2
+C4 TAP R3 1e-15
+.ends
+"""
+
+DIVIDER = """.subckt divider VDD VSS CK TAP SCLK N4 N3 N2 N1 N0 M2 M1 M0 RST NSTARVE DIV PULSE
+XMP1 CKB CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMN1 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
++ nf=1
+XMP46 TAPB TAP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.7 nf=1
+XMN59 TAPB TAP tapb_s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1
+XMN101 tapb_s NSTARVE VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.5 nf=1
+XMP80 CKP CKB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMN102 CKP CKB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMN5 Q CKP D VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+.ends
+"""
+
+
+def totals(text):
+    cards = parasitic_cards(text, RING_NETS)
+    return {net: sum(value for first, second, value in cards if net.lower() in (first.lower(), second.lower()))
+            for net in RING_NETS}
+
+
+def test_spice_values():
+    assert spice_value("3f") == pytest.approx(3e-15)
+    assert spice_value("0.0094p") == pytest.approx(9.4e-15)
+    assert spice_value("1e-15") == pytest.approx(1e-15)
+    assert spice_value("2fF") == pytest.approx(2e-15)
+    assert spice_value("{cw}") is None
+    assert spice_value("1meg") is None
+
+
+def test_schematic_cards_leave_out_the_mim_bank():
+    found = totals(SCHEMATIC_VCO)
+    assert found["R1"] == pytest.approx(18.6e-15)
+    assert found["TAP"] == pytest.approx(3e-15)
+
+
+def test_extracted_cards_count_couplings_on_both_nets():
+    found = totals(EXTRACTED_VCO)
+    assert found["R1"] == pytest.approx(9.75e-15)
+    assert found["R3"] == pytest.approx(10.8e-15)
+    assert found["TAP"] == pytest.approx(1e-15)
+
+
+def test_unreadable_capacitor_fails():
+    with pytest.raises(BenchError):
+        parasitic_cards(".subckt vco R1 VSS\nC9 R1 VSS {cw}\n.ends\n", RING_NETS)
+
+
+def test_divider_front_keeps_the_input_stages(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER)
+    lines = divider_front(SimpleNamespace(netlist=netlist))
+    names = {line.split()[0] for line in lines[1:-1]}
+    assert names == {"XMP1", "XMN1", "XMP46", "XMN59", "XMN101", "XMP80", "XMN102"}
+    assert lines[0] == ".subckt divider_front VDD VSS CK TAP NSTARVE"
+
+
+def test_divider_front_refuses_an_undriven_gate(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER.replace("XMN101 tapb_s NSTARVE", "XMN101 tapb_s HOLD"))
+    with pytest.raises(BenchError):
+        divider_front(SimpleNamespace(netlist=netlist))

@@ -159,10 +159,11 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 |---|---|
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
 | `make tuning CORNER=ff` | every band at the window's edges on the loaded vco, band order, and the floor's and V-to-I's saturation margins; also takes the crossings ss_cold, ff_hot, ss_low_passives and ff_high_passives (`python3 -m dryss.bench tuning --corner ff_hot`) |
-| `make settle CORNER=ff` | the ring's settling after a band step, band 0 with the vco's wire loads doubled, and the ring's move after BYPASS falls |
+| `make settle CORNER=ff` | the ring's settling after a band step, band 0 with the parasitic capacitance on the ring's nodes and the tap doubled, and the ring's move after BYPASS falls |
 | `make jitter` | the jitter estimate at ss from .noise and the ISF, and the plot of phase noise by source |
 | `make blocks CORNER=tt` | what the model needs at a corner (bands at the presets, the detector end to end, pumps, filter), the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
 | `make sampling CORNER=tt` | the sampler's and divider's timing: PULSE's margin to tracking, e0 and the retiming margin at N = 12 and 24 |
+| `make trim CORNER=tt` | the sscp's gain at every trim code against the proportion to the code that the trim rule assumes |
 | `make model N=12 CORNER=tt` | the model at one N from the corner's last blocks run, or else from tests/cases/: band, codes, bandwidth, peaking, jitter (model estimate from the jitter bench's source spectra at ss) and lock time |
 | `make logic` | the logic bench, RTL under Icarus around the plant |
 | `make cases` | copies the three corners' fitted parameters and the jitter bench's source spectra into tests/cases/ |

@@ -7,9 +7,10 @@ silent in a transient, so every figure here is an estimate and is labelled so.
 ## Method
 
 The `jitter` bench (dryss/jitter.py, `make jitter`, `python3 -m dryss.bench jitter --corner ss`) works at N = 24 on
-the band and VCTRL that the model puts at 1.2 GHz, with the loop's codes from the trim rule. The loop's transfer comes
-from the fitted parameters of the ss blocks bench that the project commits (tests/cases/parameters_ss.json, `make
-cases`), as the logic bench's plants do. At tt and ff the bench prints no estimate, since the row is judged at ss only.
+the band that the model puts at 1.2 GHz, with the loop's codes from the trim rule and VCTRL set on the simulated ring
+(last section). The loop's transfer comes from the fitted parameters of the ss blocks bench that the project commits
+(tests/cases/parameters_ss.json, `make cases`), as the logic bench's plants do. At tt and ff the bench prints no
+estimate, since the row is judged at ss only.
 
 - Ring sensitivity. One pair of transients at 200 steps a cycle takes 20 kicks of 2 fC (10 ps wide) on each ring
   node R1, R2 and R3 and on TAP, the nodes taking turns three cycles apart, and each node's kicks stepping through
@@ -262,3 +263,38 @@ The row's 12 ps and the 9 ps stretch are met. The free ring reads -93.3 dBc/Hz a
 -91.2 with the bias chain. Two scratch runs of this bench on the attempts on the floor in the vco note, with the
 committed parameter set of the time, gave 17.5 ps with no degeneration on the starving nfets and 10.8 ps with half of
 it, against 8.97 ps for the same bench on the ring they started from.
+
+## VCTRL from the simulated ring
+
+The parameter set's lock point put this bench's ring at 1.210 GHz on the schematic (section above), and an extracted
+oscillator would run far from 1.2 GHz there. So the bench starts at that lock point and sets VCTRL by a secant on the
+ring it simulates. Each step runs the kicked runs' ring deck without kicks for 11.3 ns at 50 steps a cycle of
+1.2 GHz, reads R1's rising crossings after the first 3 ns, and moves VCTRL by the frequency error over Kvco (the
+parameter set's Kvco first, then the secant's slope). It stops within 0.1% of 1.2 GHz or after three runs. Every later
+deck takes the secant's VCTRL, and the filter resistor's noise keeps the model's Kvco, as the loop's transfer does.
+
+- The bench stops when the secant asks for a VCTRL outside the tuning window, when a run's ring moves by more than
+  0.02% from the first half of its cycles to the second, or when the nearest run is more than 0.5% from 1.2 GHz.
+- After the kicked runs it stops when their ring is more than 0.5% from 1.2 GHz. It prints `vctrl_runs` and
+  `ring_offset_pct`, the kicked runs' offset.
+- The ring deck's operating point falls back to ngspice's transient one. The secant's runs cut that from 200 to
+  60 ns, about 9 s a run instead of 23, and read the ring up to about 100 ppm slow against 200 ns. With 20 ns the ring
+  read 0.16% slow and was still speeding up.
+- At 50 steps a cycle the secant reads the ring about 0.1% slow against the kicked runs' 200.
+
+From `python3 -m dryss.bench jitter --corner ss` on the schematic, in the work tree of this change, with seven other
+benches running beside it:
+
+| figure | model's VCTRL (section above) | secant |
+|---|---|---|
+| VCTRL | 0.9257 V | 0.9148 V, 2 runs |
+| ring in the kicked runs | 1.210 GHz | 1.2005 GHz (+0.043%) |
+| rms jitter, 10 kHz to 25 MHz | 8.83 ps | **9.02 ps** |
+| CPU | | 404.5 s, 18 s of it in the secant |
+
+- The first secant run read 1.2092 GHz (+0.77%) and the second 1.1992 GHz (-0.064%). The old point, 0.8% off, would
+  now stop the bench.
+- The estimate rose 2%. At the lower VCTRL the ring and bias groups' open-loop phase noise rose by about 2% and 4% in
+  power against tests/cases/jitter_sources_ss.csv, and the same phase is about 0.8% more time at 1.2005 GHz than at
+  1.210 GHz.
+- The same run with the full 200 ns operating point gave 9.03 ps at VCTRL 0.9147 V, and its secant took 46 s.
