@@ -390,3 +390,75 @@ bias's release and the floor at the crossings, which were mended on the schemati
      - tuning bench at the crossings, and scratch runs of the two ends with the bare and the stand-in loads
      - fixed on the schematic; band 15 at fast and hot 0.543 GHz with the bare stage and 0.483 GHz with the stand-in,
        band 0 at slow and cold 1.208 GHz with the stand-in (crossings note); to be run again on the extracted ring
+
+The rows below make the benches ready for the drawn oscillator's extraction and mend the model's start, the faults and
+CI's CPU, on the schematic, before the layout key goes in. The figures come from the clean-clone `.ci/run` of commit
+83eb91e unless the row says otherwise.
+
+.. list-table:: Benches, model, faults and CPU before the extracted ring
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E3
+     - The model started from the placed step while the transistor loop settles 5 to 11 ps further on, so at ss it
+       compared a 19.2 ps step with a record that starts 28.8 ps from where it settles: 45.9%.
+     - model_agreement missed by the comparison
+     - The model starts from the closed run's own first error against the mean of its last 10 samples, and from
+       its frequency offset, and the gap is a share of that error. step_applied keeps the placed step.
+     - loop bench at every corner, model_agreement
+     - open at ss; 12.1%, 20.1% and 8.7% at tt, ss and ff (45.9% at ss before), attempt 5 in the model_agreement
+       note; at ss the transistors now recover more slowly than the model after the fourth cycle
+   * - E4
+     - logic_failed is 1 without any fault while drift_out_of_band is a listed miss, so band_search_sign, judged on
+       it, could catch nothing.
+     - one of the faults void
+     - The fault is judged on logic_passed.
+     - faults stage
+     - fixed; the fault takes logic_passed to 6 against the row's 8 (27 without it)
+   * - F2
+     - The band-bit fault patched the vco's schematic alone, which the benches no longer simulate once the layout key
+       is given.
+     - a fault that would crash or pass
+     - The fault of a bit at the wrong weight moves to the sscp, which stays a schematic: TRIM2 and TRIM3 exchanged,
+       on the trim bench (a few seconds a corner), whose project row trim_law holds the sscp's gain within one code
+       of the proportion to TRIM that the trim rule assumes. The trim-mirror fault is judged on the same row instead
+       of bandwidth_low. The drawn bank is to get its own fault, an open connection under LVS, with the drawn
+       oscillator.
+     - faults stage
+     - fixed; trim_law 0.54 to 0.89 codes without a fault, 4.17 with the exchanged bits and 6.40 to 6.47 with the
+       legs at half weight (sscp note)
+   * - F1
+     - The tuning bench read the floor's and the V-to-I's operating points inside the vco, and the settle bench
+       doubled capacitors whose names begin with CW, which an extracted netlist renumbers or lacks.
+     - six rows stop once the layout key is given
+     - The margins come from a deck whose vco is the project's own schematic netlist, printed as
+       ``*_margin_*_schematic_v``. The doubled-wire case adds a copy of every capacitor card that touches R1, R2, R3 or
+       TAP. The frequency sweeps take the divider's input stages from its netlist by its port names.
+     - tuning and settle benches; unit tests of the card reader and of the input stages on schematic-like and
+       extraction-like netlists (tests/test_netlists.py)
+     - fixed; on the schematic the doubled case now doubles the stand-in, its plate couplings and the wire load,
+       26.6 fF a node, and fmax_doubled_wires reads 1.132 GHz at ss (1.337 with the wire load alone doubled), open
+       until the drawn oscillator's extraction replaces the stand-in (stand_in note)
+   * - F3
+     - The jitter bench took VCTRL from the committed ss parameter set and never checked the ring's frequency.
+     - an estimate at the wrong frequency on the extracted ring
+     - A secant of up to three short runs sets VCTRL on the ring that the bench simulates, and the bench stops when
+       the kicked runs' ring is more than 0.5% from 1.2 GHz.
+     - jitter bench at ss
+     - fixed; at the model's VCTRL the secant's first run read the ring 0.76% fast, and at its 0.9149 V the kicked
+       runs read it 0.043% fast; the estimate is 9.04 ps against 8.83 (jitter note), and the stretch goal of 9 ps is
+       missed by 0.04 ps
+   * - E5
+     - The clean-clone run took 154 CPU minutes and 41 minutes of wall time, over the 110 that keep a 2-core CI
+       within its 120, before the extracted ring adds to every bench that holds the vco.
+     - CI may land nothing on a 2-core machine
+     - Each circuit fault reruns the trim bench. The frequency sweeps carry the divider's input stages only, about
+       40% less CPU a deck and within 50 ppm at the window's top.
+     - the clean-clone run's CPU (loop_cpu_time note)
+     - fixed; 89.5 CPU minutes and 14 minutes 53 s of wall time on 8 cores; the faults stage 48 s

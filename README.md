@@ -35,43 +35,44 @@ node stands in for the drawn ring on the schematic. The whole drawn oscillator i
 
 Every transistor figure comes from the schematic: transistor cells with the stand-in load of one drawn and extracted
 vco stage on every ring node, estimated wire loads elsewhere, and no layout of the whole. Lock time, bandwidth and
-peaking come from the model fitted to the blocks bench at each corner. The figures come from runs of each bench at
-its corner in the work tree of the commit that carries this README, `python3 -m dryss.bench
-tuning|settle|blocks|sampling|loop|jitter --corner C` (what `make tuning`, `make settle`, `make blocks`, `make
-sampling`, `make loop` and `make jitter` run) and `python3 -m dryss.logic`, the benches that signoff runs. "open"
+peaking come from the model fitted to the blocks bench at each corner. The figures come from the benches as signoff
+ran them in the clean-clone `.ci/run` of commit 83eb91e (build/signoff/dryss/spec/values.csv), that is `python3 -m
+dryss.bench tuning|settle|blocks|sampling|loop|jitter|trim` at each corner (what `make tuning`, `make settle`, `make
+blocks`, `make sampling`, `make loop`, `make jitter` and `make trim` run) and `python3 -m dryss.logic`. "open"
 rows stand in signoff/pending with their reasons. The limits are the specification's, and the project's own rows are
 marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.233 | 0.217 | 0.283 | met |
+| range_low (GHz) | at most 0.6 | 0.233 | 0.217 | 0.282 | met |
 | range_high (GHz) | at least 1.2 | 1.700 | 1.386 | 2.292 | met |
 | band_overlap (%) | at least 3 | 96.7 | 72.6 | 24.3 | met |
 | band_order, least step between band centres (%, project row) | at least 2 | 4.57 | 4.91 | 3.34 | met |
-| band_settle (ppm, project row) | at most 20 | 0.23 | 1.16 | 0.35 | met |
-| bypass_release (ppm, project row) | at most 100 | 3.98 | 34.5 | 1.32 | met |
-| bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 | | 6.70 | | met |
-| fmax_doubled_wires (GHz, project row) | at least 1.2 | 1.640 | 1.337 | 2.211 | met |
+| band_settle (ppm, project row) | at most 20 | 0.04 | 0.88 | 0.33 | met |
+| bypass_release (ppm, project row) | at most 100 | 3.98 | 34.5 | 1.31 | met |
+| bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 | | 6.71 | | met |
+| fmax_doubled_wires, every capacitor card on the ring's nets doubled (GHz, project row) | at least 1.2 | 1.389 | 1.132 | 1.874 | open (ss) |
+| trim_law, the sscp's gain from proportion to TRIM (codes, project row) | at most 1 | 0.67 | 0.89 | 0.54 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
 | pulse_in_hold (ps, project row) | at least 100 | 485 | 405 | 530 | met |
 | lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.9 | 7.1 | 0.7 | met |
 | retiming_margin (ps, project row) | at least 100 | 175.5 | 235.7 | 129.7 | met |
 | lock_time_n12 (us, model and RTL) | at most 40 | 23.65 | 23.15 | 23.51 | met |
-| lock_time_n24 (us, model and RTL) | at most 40 | 23.39 | 26.35 | 23.83 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.62 | 1.70 | 2.16 | met |
-| bandwidth_high (MHz, model) | at most 4 | 2.94 | 2.26 | 2.54 | met |
-| peaking (dB, model) | at most 1.5 | 1.05 | 0.92 | 1.38 | met |
-| lock_typical (ps) | at most 10 | 1.10 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 0.62 | | | met |
-| lock (ps) | at most 10 | 1.10 | 2.94 | 1.02 | met |
-| lock_frequency (ppm) | at most 100 | 0.62 | 0.56 | 1.77 | met |
+| lock_time_n24 (us, model and RTL) | at most 40 | 23.39 | 26.35 | 23.85 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.62 | 1.70 | 2.26 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.94 | 2.26 | 2.61 | met |
+| peaking (dB, model) | at most 1.5 | 1.05 | 0.92 | 1.40 | met |
+| lock_typical (ps) | at most 10 | 1.09 | | | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.67 | | | met |
+| lock (ps) | at most 10 | 1.09 | 2.66 | 1.02 | met |
+| lock_frequency (ppm) | at most 100 | 0.67 | 0.30 | 1.77 | met |
 | spur (dBc) | at most -35 | -66.5 | -57.9 | -72.7 | met |
 | step_applied (ps, project row) | 17 to 23 | 19.8 | 19.2 | 19.5 | met |
-| model_agreement (%) | at most 20 | 15.6 | 45.9 | 6.7 | open (ss) |
+| model_agreement, from the transistors' first error (%) | at most 20 | 12.1 | 20.1 | 8.7 | open (ss) |
 | power (mW) | at most 20 | 10.00 | 9.03 | 12.00 | met (tt row) |
-| logic_failed, logic_passed | 0, at least 8 | 1 failed, 27 passed | | | open (drift_out_of_band) |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 8.83 | | met |
-| jitter_stretch (ps) | at most 9 | | 8.83 | | met |
+| logic_failed, logic_passed | 0, at least 8 | 1 failed, 27 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 9.04 | | met |
+| jitter_stretch (ps) | at most 9 | | 9.04 | | missed (stretch, gates nothing) |
 | duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
 
@@ -80,32 +81,33 @@ Jitter at ss by source group, a model estimate from .noise and the ISF on the sc
 
 | group | ps alone | share |
 |---|---|---|
-| ring devices | 6.50 | 54.2% |
-| bias chain, with the NB path | 5.37 | 37.0% |
-| filter resistor | 2.33 | 7.0% |
-| sscp | 0.89 | 1.0% |
+| ring devices | 6.63 | 53.7% |
+| bias chain, with the NB path | 5.55 | 37.7% |
+| filter resistor | 2.35 | 6.7% |
+| sscp | 0.90 | 1.0% |
 | dcc and spine | 0.81 | 0.8% |
 | tap, sampler, reference buffer | under 0.06 each | under 0.01% |
-| total | 8.83 | |
+| total | 9.04 | |
 
 Other figures of the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| floor's margin above saturation, window's bottom and top (V) | 0.958, 0.475 | 0.817, 0.374 | 1.101, 0.562 | tuning |
-| V-to-I's margin above saturation, window's bottom and top (V) | 1.210, 0.105 | 1.128, 0.100 | 1.307, 0.110 | tuning |
+| floor's margin above saturation, window's bottom and top, schematic deck (V) | 0.958, 0.475 | 0.817, 0.384 | 1.101, 0.562 | tuning |
+| V-to-I's margin above saturation, window's bottom and top, schematic deck (V) | 1.210, 0.105 | 1.128, 0.110 | 1.307, 0.110 | tuning |
 | precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 8.2, 0.02 | 11.9, 0.01 (9.5, 0.01 at -40 C) | 5.8, 0.07 | settle |
 | detector Kpd measured at N = 24 / 12 (uA/rad) | 0.140 / 0.191 | 0.122 / 0.154 | 0.116 / 0.134 | blocks |
 | measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.81 / 0.81 | 0.82 / 0.83 | 0.76 / 0.82 | blocks |
-| first pulse's share of the settled charge, N = 24 / 12 | 0.01 / 0.02 | 0.02 / 0.03 | 0.04 / 0.11 | blocks |
+| first pulse's share of the settled charge, N = 24 / 12 | 0.01 / 0.02 | 0.02 / 0.03 | 0.04 / -0.07 | blocks |
 | codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 29 / 2, 19 | 3, 29 / 2, 23 | 2, 22 / 1, 24 | blocks |
-| detector fit, rms of the charge at N = 24 / 12 (%) | 1.4 / 1.0 | 1.3 / 1.8 | 1.0 / 0.8 | blocks |
+| detector fit, rms of the charge at N = 24 / 12 (%) | 1.4 / 1.0 | 1.3 / 1.8 | 1.0 / 0.9 | blocks |
 | sscp output at code 16 (uA/V) | 1.39 | 1.19 | 1.65 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
 | band, M and TRIM of the loop run | 1, 2, 29 | 0, 5, 17 | 7, 2, 22 | loop |
 | local Kvco and chord between presets a and b (MHz/V) | 1461, 1320 | 956, 940 | 1786, 1680 | loop |
-| open-loop residual and drift between its two reference periods (ppm) | -10.7, +18.0 | +2.9, +14.9 | +12.0, +64.7 | loop |
-| CPU time of the bench in the clean-clone run (s): tuning, settle, blocks, sampling, loop | 153, 271, 532, 230, 576 | 200, 262, 486, 221, 554 | 260, 406, 624, 330, 641 | all |
+| open-loop residual and drift between its two reference periods (ppm) | -9.2, +19.7 | +2.4, +14.8 | +12.0, +64.7 | loop |
+| closed run's first error against where it settles (ps) | -21.9 | -28.8 | -18.6 | loop |
+| CPU time of the bench in the clean-clone run (s): tuning, settle, blocks, sampling, loop, trim | 100, 163, 425, 179, 525, 2 | 91, 173, 412, 190, 570, 2 (jitter 370) | 160, 259, 551, 307, 609, 3 | all |
 
 - The vco has a ring bias of its own: two copies of the floor at twice its current, filtered at about 17 kHz into the
   floor's gate, bypassed and precharged while BYPASS is high, and 1:1 degenerated starving mirrors
@@ -133,9 +135,21 @@ Other figures of the same runs:
   transistors against the model, and VCTRL) and phase_noise_ss.png (phase noise in lock by source, model estimate),
   made by `python3 -m dryss.plots` from the work-tree runs' bench folders, and doc/plots/vco_stage.png, the drawn
   stage, from `make stand-in`.
-- The clean-clone `.ci/run` of commit 5f9301e on this 8-core machine, with nothing else running, gave the same figures
-  to the last digit, SIGNOFF OPEN with every failure on signoff/pending, and took 154 CPU minutes and 41 minutes of
-  wall time, over the 110 CPU minutes that a 2-core machine needs (doc/notes/loop_cpu_time.md).
+- The frequency sweeps (tuning, settle, the blocks bench's bands, the band searches) carry only the divider's input
+  stages, taken from its netlist, and read the ring within 50 ppm of the whole divider at the window's top
+  (doc/notes/loop_cpu_time.md). The bands at ff moved by up to about 400 ppm at the window's bottom, and with them
+  the model's bandwidth and peaking at ff and the detector's first share at ff and N = 12.
+- The benches read nets, not devices, so that they run on an extracted vco: the margins come from a deck with the
+  vco's own schematic, the doubled-wire case copies every capacitor card on R1, R2, R3 and TAP (which on the
+  schematic doubles the stand-in too, doc/notes/stand_in.md), and the jitter bench sets VCTRL by a secant on its own
+  ring and stops when it runs more than 0.5% from 1.2 GHz.
+- The model of the loop bench starts from the closed run's own first error against where it settles
+  (doc/notes/model_agreement.md, attempt 5).
+- The faults: band_search_sign on logic_passed (6 with the fault), and trim_mirror_ratio and trim_bit_weight on
+  trim_law (6.47 and 4.17 codes), each on a short bench.
+- The clean-clone `.ci/run` of commit 83eb91e on this 8-core machine, with an empty HOME and nothing else running,
+  gave SIGNOFF OPEN with every failure on signoff/pending and took 89.5 CPU minutes and 14 minutes 53 s of wall time,
+  under the 110 CPU minutes that a 2-core machine needs (doc/notes/loop_cpu_time.md).
 
 ## Using it
 

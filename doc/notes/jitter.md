@@ -282,18 +282,23 @@ deck takes the secant's VCTRL, and the filter resistor's noise keeps the model's
   read 0.16% slow and was still speeding up.
 - At 50 steps a cycle the secant reads the ring about 0.1% slow against the kicked runs' 200.
 
-From `python3 -m dryss.bench jitter --corner ss` on the schematic, in the work tree of this change, with seven other
-benches running beside it:
+The ring deck's divider input stages are now taken from the divider's own netlist (`divider_front` in dryss/decks.py),
+the devices gated by CK or TAP and the stage that they drive, where the deck used to write them out by hand at the
+divider's sizes without their junction areas.
 
-| figure | model's VCTRL (section above) | secant |
-|---|---|---|
-| VCTRL | 0.9257 V | 0.9148 V, 2 runs |
-| ring in the kicked runs | 1.210 GHz | 1.2005 GHz (+0.043%) |
-| rms jitter, 10 kHz to 25 MHz | 8.83 ps | **9.02 ps** |
-| CPU | | 404.5 s, 18 s of it in the secant |
+From `python3 -m dryss.bench jitter --corner ss` on the schematic, in the work tree of this change, the first run with
+seven other benches running beside it and the hand-written stages, the second alone with the stages from the netlist:
 
-- The first secant run read 1.2092 GHz (+0.77%) and the second 1.1992 GHz (-0.064%). The old point, 0.8% off, would
+| figure | model's VCTRL (section above) | secant, hand-written stages | secant, stages from the netlist |
+|---|---|---|---|
+| VCTRL | 0.9257 V | 0.9148 V, 2 runs | 0.9149 V, 2 runs |
+| ring in the kicked runs | 1.210 GHz | 1.2005 GHz (+0.043%) | 1.2005 GHz (+0.043%) |
+| rms jitter, 10 kHz to 25 MHz | 8.83 ps | 9.02 ps | **9.04 ps** |
+| CPU | 342 s (clean-clone run) | 404.5 s, 18 s of it in the secant | 370.7 s |
+
+- The first secant run read 1.2092 GHz (+0.77%) and the second 1.1993 GHz (-0.06%). The old point, 0.8% off, would
   now stop the bench.
+- The stretch goal of 9 ps is now missed by 0.04 ps. It gates nothing, and the row's 12 ps holds.
 - The estimate rose 2%. At the lower VCTRL the ring and bias groups' open-loop phase noise rose by about 2% and 4% in
   power against tests/cases/jitter_sources_ss.csv, and the same phase is about 0.8% more time at 1.2005 GHz than at
   1.210 GHz.

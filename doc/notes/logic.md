@@ -262,6 +262,10 @@ tests/faults/band_search_sign.patch keeps a trial bit when the count is below 64
 bench fails 23 of its 28 cases. Every cold start ends in NO_BAND, and the boundary case's search picks band 15. The tree
 without the patch passes all 28.
 
+With the ring bias's parameter sets the tree without the patch passes 27 and fails drift_out_of_band (below), so
+logic_failed fails with or without the fault and could catch nothing. The fault is judged on logic_passed (at least 8)
+instead. Applied to a scratch copy of the tree and run with `python3 -m dryss.logic`, it gives 6 passed and 22 failed.
+
 Before the vco's redesign, on the 25-case bench, we also ran three other altered copies once to see that the bench
 notices. With the rule search keeping the last code on a tie, trim_rule_every_delta reports 765 of 13377 pairs
 different. With PSEL left out of the reset, both reset tests fail. With the helper never enabled, 19 cases fail.

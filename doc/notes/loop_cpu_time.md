@@ -217,3 +217,58 @@ took 992 s of wall time and the faults stage 1409 s. The benches' own CPU in tha
 - The whole run is 16 CPU minutes over the 138 of the design review's E5 run and 44 over the 110 that a 2-core
   machine needs. The longer closed run and the cold case account for a few minutes of it at most; we have not
   measured where the rest comes from. The cut to the budget is not made in this change.
+
+## Faults on the trim bench, sweeps on the divider's input stages
+
+Three changes cut the run to the budget before the extracted ring adds to every bench that holds the vco.
+
+- The two circuit faults rerun the trim bench, a few seconds a corner, instead of the blocks bench (trim-mirror fault,
+  2067 CPU s in the last run) and the tuning bench (band-bit fault, 804 s). The band-bit fault on the vco became a trim
+  bit fault on the sscp (sscp note, Trim law). The logic's fault reruns the logic bench, under a minute.
+- The frequency sweeps (tuning, the settle bench's band step, doubled wires and release sensitivity, the blocks
+  bench's bands, and the band search and Kvco runs of the loop and sampling benches) carry only the divider's input
+  stages, taken from the divider's own netlist by `divider_front` in dryss/decks.py: the devices gated by CK or TAP,
+  the devices on their channels' nets (the matched stage's starving nfet), and the inverters that they drive. SCLK is
+  held low and DIV high. The counters behind those stages load nothing that the ring sees and were two thirds of an
+  oscillator deck's 391 MOSFETs. The runs that set a ring on N times the reference before a whole-divider deck (the
+  sampling bench's lock runs, the loop bench's trim counts) keep the whole divider.
+- The jitter bench's ring deck takes the same input stages from the netlist instead of writing them out by hand.
+
+With DIV held low, as the jitter bench's deck has it, the front deck's operating point failed every stepping method at
+ss and fell back to the transient one, 20 s a deck. DIV high converges in under a second. Eight points (bands 0, 5, 10
+and 15 at both ends of the window) from `oscillator_frequencies` in a scratch harness on the schematic, the two
+decks side by side:
+
+| corner | CPU, whole divider (s) | CPU, input stages (s) | frequency against the whole divider (ppm) |
+|---|---|---|---|
+| tt | 69.0 | 42.8 (DIV low) | -34 to +16 |
+| ss | 67.1 | 37.4 | -46 to +13 |
+| ff | 118.8 | 73.4 | -375 to +330 at the window's bottom, -21 to +4 at its top |
+
+At ff the points at the window's bottom differ most. There the 16-period runs start from an operating point that
+differs between the two decks, and the ring's start transient is still in them (ring_start note).
+
+The clean-clone `.ci/run` of commit 83eb91e, with an empty HOME on this 8-core machine with nothing else running, took
+89.5 CPU minutes (5293 s of user and 74 s of system time) and 14 minutes 53 s of wall time. The spec stage took 798 s
+of wall time and the faults stage 48 s. The benches' own CPU (`cpu_seconds`, their ngspice and Icarus children) in
+that run, in seconds, against the run of 5f9301e:
+
+| bench | tt | ss | ff | together | run of 5f9301e |
+|---|---|---|---|---|---|
+| tuning | 100 | 91 | 160 | 350 | 613 |
+| settle | 163 | 173 | 259 | 595 | 939 |
+| blocks | 425 | 412 | 551 | 1388 | 1642 |
+| sampling | 179 | 190 | 307 | 676 | 781 |
+| loop | 525 | 570 | 609 | 1703 | 1771 |
+| jitter | | 370 | | 370 | 342 |
+| trim | 2 | 2 | 3 | 6 | |
+| faults: trim bench twice | | | | 12 | 2871 (tuning and blocks) |
+
+- The benches took 5100 s together, against 8959 s. The rest of the run's 5368 s is pytest, the netlists, the logic
+  bench (which prints no CPU figure) and signoff.
+- The loop bench gained least: its closed run of the whole core is 70% of it and did not change.
+- With the bands read on the input stages, the blocks bench's fitted bands at ff moved by up to about 400 ppm at the
+  window's bottom, and the model's figures there with them: bandwidth 2.26 to 2.61 MHz and peaking 1.40 dB at ff,
+  against 2.16 to 2.54 MHz and 1.38 dB. The committed parameter sets in tests/cases/ are still those of the whole
+  divider's runs.
+- At 89.5 minutes, 20.5 remain under the 110 that keep a 2-core CI within its 120 minutes, for the extracted ring.

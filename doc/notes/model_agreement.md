@@ -117,3 +117,30 @@ loop --corner tt|ss|ff` in the work tree of this note's commit:
 These are not attempts on the row: the comparison is the same, and the ring and the run length changed. At ss the
 transistor record starts 29 ps from where it settles and the model from the placed 19.2 ps, as the design review's
 E3 describes, and the row stays on signoff/pending at ss.
+
+## Attempt 5: the model started from the transistors' own first error
+
+The transistor loop settles 5 to 11 ps on the ring's lagging side of the placement where the held sample equals VDC,
+an offset that the linear model cannot have. Started from the placed step, the model compared a smaller step with a
+larger one. The bench now reads the closed run's first error against the mean of its last 10 samples, where it
+settles, starts the model from that error (the model's first error is minus the step it is given) and from the run's
+own frequency offset, and takes the largest gap as a share of that first error. step_applied keeps the placed step.
+
+| corner | largest gap, from the placed step | from the first error | first error (ps) | step applied (ps) | band, M, TRIM |
+|---|---|---|---|---|---|
+| tt | 15.6% | 12.1% | -21.9 | 19.8 | 1, 2, 29 |
+| ss | 45.9% | 20.1% | -28.8 | 19.2 | 0, 5, 17 |
+| ff | 6.7% | 8.7% | -18.6 | 19.5 | 7, 2, 22 |
+
+From `python3 -m dryss.bench loop --corner tt|ss|ff` on the schematic in the work tree of the change (the band search
+runs on the divider's input stages there, loop_cpu_time note). The first column is the same records compared from the
+placed step, recomputed from the last clean-clone run's records with the bench's own SampledLoop, which gave the
+bench's printed figures back to 0.005 ps.
+
+- The row is met at tt and ff and missed at ss by 0.1 points. It stays on signoff/pending at ss.
+- At ss the model recovers faster from the fourth cycle on. By cycle 8 it has closed 20 of the 29 ps where the
+  transistors have closed 14, it crosses zero at cycle 13 and overshoots by 3 ps, while the transistors creep over
+  their last 9 ps for about 14 cycles. The largest gap, 7.6 ps, lies at cycle 14 (the last clean-clone run's ss
+  record, recomputed as above). A slower transistor loop at ss, not the start, now sets the figure.
+- Aligned on the last 20 samples instead of 10 the ss figure reads 19.8%. We kept 10, the alignment of the earlier
+  attempts, and did not count the other as an attempt.

@@ -209,3 +209,35 @@ the later weights grow at tt and ss.
   within 0.4% across the window, so the bench now averages settled transients (`make blocks`, pump_error_pct 3.06%
   at tt, set by the helper pump). The cell itself is unchanged; which DC states are reachable in silicon is not
   known yet.
+
+## Trim law
+
+The trim rule picks TRIM as if the sscp's gain were proportional to the code (dryss/trim.py), so the trim bench
+(`make trim`, `python3 -m dryss.bench trim`) measures the output at every code around VDC, as the blocks bench does,
+and compares codes 12 to 31 with that proportion. The law's slope is the least-squares fit through zero, and the
+error of each code is read in codes. The project row trim_law allows one code.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| largest error from the law (codes), trim_law | 0.67 | 0.89 | 0.54 |
+| code with the largest error | 16 | 16 | 16 |
+| least and largest step between adjacent codes (codes) | 0.58, 1.63 | 0.42, 1.87 | 0.68, 1.48 |
+| CPU of the bench (s) | 2.9 | 2.5 | 3.2 |
+
+From `python3 -m dryss.bench trim --corner tt|ss|ff` on the schematic in the work tree of the change. Code 16, the
+first with the 16-unit legs alone, lies 0.5 to 0.9 codes above the law at every corner: the step from 15 to 16 is 1.5
+to 1.9 codes and the next 0.4 to 0.7. The DAC stays monotonic.
+
+Two faults are planted on it, each a patch on the sscp's schematic that the faults stage applies to a copy:
+
+| fault | what the patch does | trim_law over tt, ss and ff (codes) |
+|---|---|---|
+| trim_mirror_ratio | the 16-unit legs M17 and M22 drawn with 8 units | 6.40 to 6.47 |
+| trim_bit_weight | TRIM2 and TRIM3 exchanged on the trim switches | 4.17 |
+
+From the faults stage of the clean-clone `.ci/run` of commit 83eb91e, where each fault's three corners took 6 to 7 s of
+CPU together.
+
+The first used to be judged on bandwidth_low, which reran the blocks bench with its detector runs at every corner,
+about 34 CPU minutes in the last clean-clone run. The second takes the place of the band-bit fault on the vco's
+schematic, which the benches no longer see once they simulate the drawn oscillator's extraction.

@@ -109,3 +109,24 @@ then drawn again at the ring's final sizes (inverters 16 and 8 um, starving devi
 0.42, 0.8 and 1.6 um), and (a) came to 15 fF, which the schematic now carries. The bank's units then grew from 1.3
 to 1.5 um, with switches of 0.42, 0.56, 1.06 and 2.12 um, to hold band 15 at fast and hot (vco note). (a) stayed at
 9.94 fF and the couplings to the plates grew by about a fifth, to 0.6, 1.2, 2.3 and 4.5 fF with the margin.
+
+## Doubled wires on the stand-in
+
+The extracted netlist keeps the ring's net names but has no wire-load capacitors of its own name, so the settle
+bench's doubled-wire case no longer picks the CW capacitors. It adds a copy of every capacitor card in the vco that
+touches R1, R2, R3 or TAP, beside the card, and runs band 0 at the window's top. On an extraction those cards are the
+parasitics. On the schematic they are the stand-in (a), its plate couplings (b) and the 3 fF wire load, 26.6 fF a
+node, where the case used to double the 3 fF alone. The bank's MIM capacitors are subcircuit instances and stay as
+they are.
+
+| band 0 at the window's top (GHz) | tt | ss | ff |
+|---|---|---|---|
+| 3 fF wire load doubled (clean-clone run of 5f9301e) | 1.640 | 1.337 | 2.211 |
+| every capacitor card on the ring's nets doubled | 1.389 | 1.132 | 1.874 |
+| every card doubled, but (b) added to ground (scratch) | 1.275 | 1.038 | 1.721 |
+
+From the settle bench's doubled_wires function run alone on the schematic in the work tree of the change (`settle`
+bench's function, scratch harness). The second row is what fmax_doubled_wires prints now. The row misses 1.2 GHz at
+ss by 6% and stays on signoff/pending with that figure. The stand-in already carries one and a half times the drawn
+stage's extracted load, so the case doubles three times that load, and the drawn oscillator's own extraction decides.
+We have made no attempt on the ring for it.

@@ -51,7 +51,7 @@ its reference `VREF`, the plates `R1S0`..`TAPS3` and their bias `MID`.
   across VDD with a 50 fF MIM bypass (L1).
 - Loads. R1 carries the buffer's first inverter, R3 the tap stage, R2 a dummy inverter of the same size. Each ring
   node and TAP carries the stand-in load of the drawn stage, 15 fF to VSS and 0.6, 1.3, 2.5 and 5.0 fF to the plates of
-  bits 0 to 3, and a further 3 fF wire load that the settle bench doubles.
+  bits 0 to 3, and a further 3 fF wire load. The settle bench's doubled-wire case doubles all of these (stand_in note).
 - Buffer and tap. First buffer inverter at the ring inverter's size, second inverter pfet 4 um, nfet 2 um. The tap is
   a ring stage on the same PB and NB with its own bank.
 
