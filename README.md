@@ -133,8 +133,9 @@ Other figures of the same runs:
   settles and needs about 30 reference cycles to get there (doc/notes/loop_closure.md).
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges), lock_tt.png, lock_ss.png and lock_ff.png (the step,
   transistors against the model, and VCTRL) and phase_noise_ss.png (phase noise in lock by source, model estimate),
-  made by `python3 -m dryss.plots` from the work-tree runs' bench folders, and doc/plots/vco_stage.png, the drawn
-  stage, from `make stand-in`.
+  made by `python3 -m dryss.plots` from the bench folders of the clean-clone run of 83eb91e (phase_noise_ss.png from a
+  work-tree jitter run of the same design, 9.04 ps), and doc/plots/vco_stage.png, the drawn stage, from `make
+  stand-in`.
 - The frequency sweeps (tuning, settle, the blocks bench's bands, the band searches) carry only the divider's input
   stages, taken from its netlist, and read the ring within 50 ppm of the whole divider at the window's top
   (doc/notes/loop_cpu_time.md). The bands at ff moved by up to about 400 ppm at the window's bottom, and with them
