@@ -146,6 +146,19 @@ def edges(table, node, vdd, edge="rise"):
 
 # OSCILLATOR SWEEPS
 
+# NETLIST TEXT
+
+def subcircuit(text, name):
+    """The block of a netlist from ".subckt NAME" to its ".ends" line, or None."""
+    found = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b[^\n]*", text)
+    return found[0] if found else None
+
+
+def joined_lines(block):
+    """A netlist block's lines, with continuation lines joined to the card they continue."""
+    return re.sub(r"\n\+", " ", block).splitlines()
+
+
 # SCLK and DIV as the front's deck holds them. With DIV held low, the operating point failed every stepping method at ss
 # and fell back to the transient one, 20 s a deck.
 FRONT_LEVELS = ("vsclk sclk 0 dc 0", "vdiv div 0 dc {vdd}")
@@ -156,10 +169,10 @@ def divider_front(setup):
 
     These are the devices gated by CK or TAP, the devices that share their channels' nets, and the next stage, which
     their outputs drive. The counters behind them load nothing that the ring sees."""
-    found = re.search(r"(?ims)^\.subckt divider\b.*?^\.ends\b", setup.netlist.read_text())
+    found = subcircuit(setup.netlist.read_text(), "divider")
     if not found:
         raise BenchError(f"{setup.netlist} has no divider subcircuit")
-    devices = [line.split() for line in re.sub(r"\n\+", " ", found[0]).splitlines()[1:]]
+    devices = [line.split() for line in joined_lines(found)[1:]]
     devices = [fields for fields in devices if len(fields) > 5 and fields[0][0] in "XxMm" and re.search(r"fet", fields[5], re.I)]
     supplies = {"vdd", "vss"}
     chosen = [fields for fields in devices if fields[2].lower() in ("ck", "tap")]

@@ -4,8 +4,8 @@ import re
 import numpy as np
 
 from . import measure, spice
-from .decks import (BenchError, TRANSIENT_OPTIONS, bit_sources, edges, longer_coarse_frequency, oscillator_deck,
-                    oscillator_frequencies, oscillator_runs, wrdata_block)
+from .decks import (BenchError, TRANSIENT_OPTIONS, bit_sources, edges, joined_lines, longer_coarse_frequency,
+                    oscillator_deck, oscillator_frequencies, oscillator_runs, subcircuit, wrdata_block)
 from .parameters import PRESETS, REFERENCE_HZ, WINDOW
 
 # The logic's sequence after BYPASS falls: the band search's first count starts after its 8 settle cycles, and the
@@ -55,14 +55,14 @@ def spice_value(text):
     return float(found[1]) * SCALE.get(found[2], 1.0) if found else None
 
 
-def parasitic_cards(subcircuit, nets):
+def parasitic_cards(block, nets):
     """The capacitor cards of a subcircuit that touch any of the nets, as (first node, second node, farads).
 
     In the schematic these cards are the estimated wire loads, the drawn stage's stand-in and its plate couplings. In an
     extracted netlist they are the parasitics. The bank's MIM capacitors are subcircuit instances and are not counted."""
     wanted = {net.lower() for net in nets}
     cards = []
-    for line in re.sub(r"\n\+", " ", subcircuit).splitlines():
+    for line in joined_lines(block):
         fields = line.split()
         if not fields or not fields[0].lower().startswith("c"):
             continue
@@ -84,18 +84,18 @@ def doubled_wires(setup):
     """Band 0 at the window's top with the parasitic capacitance on R1, R2, R3 and TAP doubled, a copy of each capacitor
     card on those nets added beside it."""
     text = setup.netlist.read_text()
-    vco = re.search(r"(?ims)^\.subckt vco\b.*?^\.ends\b", text)
+    vco = subcircuit(text, "vco")
     if not vco:
         raise BenchError(f"{setup.netlist} has no vco subcircuit")
-    cards = parasitic_cards(vco[0], RING_NETS)
+    cards = parasitic_cards(vco, RING_NETS)
     totals = {net: sum(value for first, second, value in cards if net.lower() in (first.lower(), second.lower()))
               for net in RING_NETS}
     if missing := [net for net, total in totals.items() if total <= 0]:
         raise BenchError(f"found no capacitance on {', '.join(missing)} in the vco")
     added = [f"cdoubled{index} {first} {second} {value * 1e15:.4f}f" for index, (first, second, value) in enumerate(cards)]
-    body = vco[0][:vco[0].rfind("\n")]
+    body = vco[:vco.rfind("\n")]
     netlist = setup.folder / "cells_doubled_wires.spice"
-    netlist.write_text(text.replace(vco[0], body + "\n" + "\n".join(added) + "\n.ends"))
+    netlist.write_text(text.replace(vco, body + "\n" + "\n".join(added) + "\n.ends"))
     loaded = dataclasses.replace(setup, netlist=netlist)
     found = oscillator_frequencies(loaded, [(0, WINDOW[1] * setup.vdd)], "doubled_wires")
     return {"fmax_doubled_wires_ghz": found[0] / 1e9} | {f"doubled_{net.lower()}_ff": total * 1e15 for net, total in totals.items()}

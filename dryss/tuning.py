@@ -1,7 +1,7 @@
 import dataclasses
 import re
 
-from .decks import ROOT, BenchError, band_guesses, oscillator_deck, oscillator_frequencies
+from .decks import ROOT, BenchError, band_guesses, oscillator_deck, oscillator_frequencies, subcircuit
 from .parameters import WINDOW
 
 # Devices whose saturation the window's ends must keep: the ring bias's floor and the V-to-I. An extracted netlist
@@ -41,13 +41,13 @@ def schematic_vco(setup):
     """The bench's cells with the vco taken from its schematic netlist, whatever the bench was given."""
     if not SCHEMATIC_VCO.exists():
         raise BenchError(f"no {SCHEMATIC_VCO} for the margins' schematic deck: run make netlists")
-    pattern = r"(?ims)^\.subckt vco\b.*?^\.ends\b[^\n]*"
-    schematic = re.search(pattern, SCHEMATIC_VCO.read_text())
+    schematic = subcircuit(SCHEMATIC_VCO.read_text(), "vco")
     text = setup.netlist.read_text()
-    if not schematic or not re.search(pattern, text):
+    given = subcircuit(text, "vco")
+    if not schematic or not given:
         raise BenchError(f"no vco subcircuit in {SCHEMATIC_VCO} or {setup.netlist}")
     netlist = setup.folder / "cells_schematic_vco.spice"
-    netlist.write_text(re.sub(pattern, lambda _: schematic[0], text, count=1))
+    netlist.write_text(text.replace(given, schematic, 1))
     return dataclasses.replace(setup, netlist=netlist)
 
 

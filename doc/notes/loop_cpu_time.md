@@ -272,3 +272,6 @@ that run, in seconds, against the run of 5f9301e:
   against 2.16 to 2.54 MHz and 1.38 dB. The committed parameter sets in tests/cases/ are still those of the whole
   divider's runs.
 - At 89.5 minutes, 20.5 remain under the 110 that keep a 2-core CI within its 120 minutes, for the extracted ring.
+- The clean-clone `.ci/run` of commit 36c2ab6 (the same design with its notes and plots), again with an empty HOME on
+  this idle 8-core machine, took 89.6 CPU minutes (5304 s of user and 71 s of system time) and 14 minutes 44 s of wall
+  time, with the same row figures.
