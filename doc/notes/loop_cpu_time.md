@@ -274,4 +274,6 @@ that run, in seconds, against the run of 5f9301e:
 - At 89.5 minutes, 20.5 remain under the 110 that keep a 2-core CI within its 120 minutes, for the extracted ring.
 - The clean-clone `.ci/run` of commit 36c2ab6 (the same design with its notes and plots), again with an empty HOME on
   this idle 8-core machine, took 89.6 CPU minutes (5304 s of user and 71 s of system time) and 14 minutes 44 s of wall
-  time, with the same row figures.
+  time, with the same row figures. The run of commit c97eea0, which shares the netlist readers between benches and
+  changes no deck, took 91.9 CPU minutes (5445 s of user and 72 s of system time) and 14 minutes 59 s of wall time on
+  the same idle machine, again with the same row figures. The 2.5% between these runs is the spread of the machine.
