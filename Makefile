@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks sampling trim tuning settle jitter model logic cases trim-tables stand-in test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks sampling trim tuning settle jitter model logic cases trim-tables drawing layout test pytest signoff clean
 
 all: netlists
 
@@ -47,25 +47,25 @@ unit: setup $(DRAWN)
 	@test -n "$(CELL)" || { echo "usage: make unit CELL=name CORNER=tt"; exit 2; }
 	$(PYTHON) -m dryss.unit $(CELL) $(CORNER)
 
-loop: setup netlists
+loop: setup netlists drawing
 	$(PYTHON) -m dryss.bench loop --corner $(CORNER) --n $(N)
 
-tuning: setup netlists
+tuning: setup netlists drawing
 	$(PYTHON) -m dryss.bench tuning --corner $(CORNER)
 
-settle: setup netlists
+settle: setup netlists drawing
 	$(PYTHON) -m dryss.bench settle --corner $(CORNER)
 
 # The jitter row is judged at ss, so the estimate runs there.
-jitter: setup netlists
+jitter: setup netlists drawing
 	$(PYTHON) -m dryss.bench jitter --corner ss
 	$(PYTHON) -m dryss.plots phase-noise build/jitter/ss ss
 
-blocks: setup netlists
+blocks: setup netlists drawing
 	$(PYTHON) -m dryss.bench blocks --corner $(CORNER)
 	@echo "fitted parameters: build/blocks/$(CORNER)/parameters.json"
 
-sampling: setup netlists
+sampling: setup netlists drawing
 	$(PYTHON) -m dryss.bench sampling --corner $(CORNER)
 
 trim: setup netlists
@@ -95,22 +95,40 @@ trim-tables: setup
 	$(PYTHON) -m dryss.trim_tables --write-tables tests/cases/parameters_tt.json tests/cases/parameters_ss.json tests/cases/parameters_ff.json
 
 # LAYOUT
-# One ring stage drawn, checked and extracted by Magic (layout/vco.tcl), the parasitic capacitance of its nets and the
-# stand-in load a ring node, and its picture. Magic reads /dev/null so that it never waits at its prompt.
-stand-in: setup
+# The vco drawn by Magic (layout/vco.tcl) into build/layout. Magic reads /dev/null so that it never waits at its prompt.
+# The benches of the core simulate signoff's extraction of it with the parallel fingers folded (dryss/layout.py).
+drawing: build/layout/vco.spice
+
+build/layout/vco.spice: build/layout/vco.mag build/netlist/vco.spice dryss/layout.py | setup
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) -m dryss.layout build/extracted/vco.spice --fold $@
+
+build/layout/vco.mag: layout/vco.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl \
-	  < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
-	$(PYTHON) -m dryss.layout build/layout
-	$${PYTHON_EXE:?needs a Python with the klayout module} -m dryss.layout build/layout --render doc/plots/vco_stage.png
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# The drawn vco signed off on its own (DRC, LVS, extraction and vco_top), where its capacitance sits, its picture, and
+# the tuning and loop benches at tt on its extraction.
+layout: setup netlists drawing
+	@echo "layout: signoff/vco.toml, DRC in Magic and KLayout, LVS, extraction, vco_top at tt, ss and ff"
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/vco.toml
+	@echo "layout: where the extracted capacitance sits"
+	$(PYTHON) -m dryss.layout build/extracted/vco.spice
+	$${PYTHON_EXE:?needs a Python with the klayout module} -m dryss.layout --render build/layout/vco.gds doc/plots/vco_layout.png
+	@echo "layout: tuning bench at tt on the extracted vco"
+	$(MAKE) --no-print-directory tuning CORNER=tt
+	@echo "layout: loop bench at tt on the extracted vco"
+	$(MAKE) --no-print-directory loop CORNER=tt
 
 # TESTS
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # signoff runs the benches with the venv's python, so it comes first on PATH.
-signoff: setup netlists
+signoff: setup netlists drawing
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/vco.toml
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/dryss.toml
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending

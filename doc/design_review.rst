@@ -462,3 +462,52 @@ CI's CPU, on the schematic, before the layout key goes in. The figures come from
        40% less CPU a deck and within 50 ppm at the window's top.
      - the clean-clone run's CPU (loop_cpu_time note)
      - fixed; 89.5 CPU minutes and 14 minutes 53 s of wall time on 8 cores; the faults stage 48 s
+
+The drawn oscillator
+--------------------
+
+The whole vco is drawn (layout/vco.tcl) and signed off alone by signoff/vco.toml, and every bench that holds the vco
+simulates its extraction through the layout key in signoff/dryss.toml. The figures come from work-tree runs of the
+benches on the design as committed, named in the extraction note, unless the row says otherwise.
+
+.. list-table:: Review findings checked on the extracted ring
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L6
+     - Band 0 had no margin for the drawn ring's wiring.
+     - range_high after extraction
+     - A stronger band 0, checked again on the extracted ring.
+     - vco_top in signoff/vco.toml, range_high and band_overlap in the tuning bench at every corner
+     - met; the first assembly gave 1.168 GHz at ss on the vco alone. The CK buffer moved under the ring row, R3's
+       return went inside the row, and the CK buffer's first stage and its dummy went from 16/8 to 8/4 um (attempts
+       1 to 5, extraction note): vco_top 1.738, 1.400 and 2.383 GHz and range_high 1.736, 1.397 and 2.381 GHz at tt,
+       ss and ff, band_overlap at least 44%
+   * - D3
+     - Doubled wires were a milder stand-in than extraction.
+     - the ring's speed after drawing
+     - The drawn ring's own extraction replaces the stand-in and the wire estimate on the schematic.
+     - tuning and settle benches on the extracted ring
+     - fixed; a ring node carries 23 to 27 fF of extracted wiring, and the ring runs at 0.67 to 0.68 of its bare
+       schematic at band 0's top and 0.79 to 0.83 at band 15's bottom. The doubled-wire case now doubles that
+       extraction and reads 1.131 GHz at ss, which stays open (fmax_doubled_wires)
+   * - F4
+     - The stand-in's margin held band 15 under 0.6 GHz at fast and hot; a bare stage's load gave 0.667 GHz.
+     - range_low at fast and hot
+     - The crossings' tuning bench runs on the extracted ring.
+     - tuning bench at ff_hot
+     - fixed; band 15 at the window's bottom reads 0.492 GHz at ff_hot on the extracted ring, and band 0 at its top
+       1.210 GHz at ss_cold (crossings note)
+   * - F1
+     - Benches read devices that the extracted netlist renumbers.
+     - six rows stop on the extracted ring
+     - Benches read nets only.
+     - tuning, settle, blocks, sampling, loop and jitter benches on the extracted ring
+     - fixed; every bench runs on the extraction. The tuning deck's operating point at ss first landed with VG at
+       6.55 V, and VG and VREF now get a .nodeset at 0.6 of VDD (extraction note)

@@ -52,11 +52,20 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
-def netlist(folder="build/netlist", cells=CELLS):
-    """Every leaf cell's xschem netlist as one text."""
+# Drawn cells and the extraction that the benches simulate in place of their schematic, as signoff/dryss.toml gives it.
+EXTRACTED = {"vco": "build/layout/vco.spice"}
+
+
+def netlist(folder="build/netlist", cells=CELLS, extracted=None):
+    """Every leaf cell's xschem netlist as one text, with the drawn cells' extraction in place of their schematic when
+    extracted gives the project's root."""
     parts = []
     for cell in cells:
         path = Path(folder, f"{cell}.spice")
+        if extracted is not None and cell in EXTRACTED:
+            path = Path(extracted, EXTRACTED[cell])
+            if not path.exists():
+                raise CornerError(f"{path} is missing: run make drawing")
         if not path.exists():
             raise CornerError(f"{path} is missing: run make netlists")
         parts.append(path.read_text())

@@ -51,7 +51,7 @@ class Setup:
         (folder / "header.spice").write_text(corners.header(corner_name))
         drawn = [cell for cell in corners.CELLS if cell not in behavioural]
         setup = cls(folder, folder / "header.spice", folder / "cells.spice", settings["vdd"], corner_name, frozenset(behavioural))
-        setup.netlist.write_text(corners.netlist(ROOT / "build/netlist", drawn))
+        setup.netlist.write_text(corners.netlist(ROOT / "build/netlist", drawn, extracted=ROOT))
         setup.mix(setup.netlist.read_text())
         return setup
 
@@ -78,6 +78,14 @@ class Setup:
         """The sampler's hold capacitor, which VS follows only once a cycle through the transfer gate."""
         return "v(xdut.vs)" if "sspd" in self.behavioural else "v(xdut.xsspd.hold)"
 
+    def ring_bias_nodeset(self, prefix=""):
+        """A guide for the ring bias's reference and filter node, near where they settle at every corner.
+
+        Without it the operating point of the tuning deck at ss, with the extracted vco's parallel fingers folded, landed
+        with VG at 6.55 V and VREF at 0.57 V, and the ring ran from the wrong bias."""
+        level = 0.6 * self.vdd
+        return f".nodeset v({prefix}xvco.vg)={level:.6f} v({prefix}xvco.vref)={level:.6f}"
+
     def ring_start(self, prefix, sample=None):
         """Initial conditions: a kick for the ring, and values for the sampler's isolated nodes.
 
@@ -93,6 +101,7 @@ class Setup:
             lines.append(f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0")
         else:
             lines.append(f".ic v({prefix}xvco.r1)={self.vdd:.6f}")
+            lines.append(self.ring_bias_nodeset(prefix))
         # With the ring's first node held high the spine's far end sits at a rail at time zero, and the dcc's
         # integrator started saturated and held the spine still for 0.7 us. Its averages start at mid-supply instead.
         if prefix and "dcc" not in self.behavioural:

@@ -229,7 +229,8 @@ def forced_ring_noise(setup, band, vctrl, points):
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", "vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f}"]
     body += bit_sources("band", band, 4, vdd) + held_probes(KICKED, points[0])
-    body += [f"vheld_pb xvco.pb 0 dc {points[0]['pb']:.6f}", f"vheld_nb xvco.nb 0 dc {points[0]['nb']:.6f}"]
+    body += [f"vheld_pb xvco.pb 0 dc {points[0]['pb']:.6f}", f"vheld_nb xvco.nb 0 dc {points[0]['nb']:.6f}",
+             setup.ring_bias_nodeset()]
     return held_noise(setup, "ring_noise", body, KICKED, points, {name: f"vheld_{name}" for name in (*KICKED, "pb", "nb")})
 
 
@@ -316,7 +317,7 @@ def bias_frequency_noise(setup, band, vctrl, sensitivities):
     vdd = setup.vdd
     body = [setup.includes(top=False), "vvdd vdd 0 {vdd}", "vbias_en en 0 dc {vdd}", "xbias vdd 0 en nbias pbias bias",
             "xvco vdd 0 nbias bypass vctrl band3 band2 band1 band0 ck tap vco", "vbypass bypass 0 dc 0", f"vctrl vctrl 0 dc {vctrl:.6f} ac 1"]
-    body += bit_sources("band", band, 4, vdd)
+    body += bit_sources("band", band, 4, vdd) + [setup.ring_bias_nodeset()]
     return summed_noise(setup, "bias_noise", body, {f"xvco.{node}": value for node, value in sensitivities.items()}, "vctrl")
 
 

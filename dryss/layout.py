@@ -1,14 +1,12 @@
 import argparse
-import math
 import re
 import sys
 from collections import Counter, defaultdict
 from pathlib import Path
 
-NETS = ["OUT", "IN", "PS", "NS", "S0", "S1", "S2", "S3"]
-PLATES = ["S0", "S1", "S2", "S3"]
-GROUND = {"VSS", "VSUBS"}
-MARGIN = 1.5
+RING_NODES = ["R1", "R2", "R3", "TAP"]
+OTHER_NETS = ["CK", "PB", "NB", "VG", "VREF", "MID"]
+GROUND = {"VSS", "VSUBS", "0"}
 VALUE = re.compile(r"^(-?[\d.]+(?:e[-+]?\d+)?)([afpn]?)$", re.I)
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "": 1e15}
 
@@ -62,57 +60,85 @@ def per_net(capacitors):
     return to_net
 
 
-def read_drc(path):
-    if not path.exists():
-        raise LayoutError(f"no DRC report {path}")
-    lines = path.read_text().splitlines()
-    count = next((int(line.split()[1]) for line in lines if line.startswith("count ")), None)
-    if count is None:
-        raise LayoutError(f"{path} holds no DRC count")
-    return lines, count
+def plate_of(node, net):
+    """True where the net is one of the node's bank plates (R1S0 to R1S3 for R1)."""
+    return re.fullmatch(f"{node}S[0-3]", net, re.I) is not None
 
 
-def report(folder):
-    capacitors, devices = read_netlist(folder / "vco_stage.spice")
-    drc_lines, count = read_drc(folder / "drc.txt")
+def report(path):
+    capacitors, devices = read_netlist(path)
     to_net = per_net(capacitors)
-    print(f"vco_stage, extracted layout of one ring stage, {drc_lines[0].removeprefix('stage ')}")
-    print(f"Magic DRC errors: {count}")
-    for line in drc_lines[2:]:
-        print(f"  {line}")
+    names = {net.upper(): net for net in to_net}
+    print(f"vco, extracted layout ({path}): {len(devices)} devices, {len(capacitors)} parasitic capacitors")
     print("\n| device | count | W (um) | L (um) |\n|---|---|---|---|")
     for (model, width, length), number in sorted(Counter(devices).items()):
         # A fixed-width resistor carries its width in its name only.
         width = width or model.rsplit("_", 1)[-1].replace("p", ".")
         print(f"| {model.removeprefix('sky130_fd_pr__')} | {number} | {width} | {length} |")
-    print("\n| net | to VSS and substrate (fF) | to other nets (fF) | total (fF) | largest couplings (fF) |")
-    print("|---|---|---|---|---|")
-    for net in NETS:
-        if net not in to_net:
+    print("\n| net | to VSS and substrate (fF) | to its plates (fF) | to other nets (fF) | total (fF) | largest couplings (fF) |")
+    print("|---|---|---|---|---|---|")
+    for net in RING_NODES + OTHER_NETS:
+        if net not in names:
             raise LayoutError(f"net {net} is not in the extracted netlist")
-        ground = sum(value for other, value in to_net[net].items() if other in GROUND)
-        others = sorted(((value, other) for other, value in to_net[net].items() if other not in GROUND), reverse=True)
-        total = ground + sum(value for value, _ in others)
+        couplings = to_net[names[net]]
+        ground = sum(value for other, value in couplings.items() if other.upper() in GROUND)
+        plates = sum(value for other, value in couplings.items() if plate_of(net, other))
+        others = sorted(((value, other) for other, value in couplings.items()
+                         if other.upper() not in GROUND and not plate_of(net, other)), reverse=True)
+        rest = sum(value for value, _ in others)
         largest = ", ".join(f"{other} {value:.2f}" for value, other in others[:3])
-        print(f"| {net} | {ground:.2f} | {total - ground:.2f} | {total:.2f} | {largest} |")
-    plates = {plate: to_net["OUT"].get(plate, 0.0) for plate in PLATES}
-    ground = sum(value for other, value in to_net["OUT"].items() if other in GROUND)
-    rest = sum(to_net["OUT"].values()) - ground - sum(plates.values())
-    print("\nOUT to other nets: " + ", ".join(f"{plate} {value:.2f}" for plate, value in plates.items())
-          + f", everything else {rest:.2f} fF")
-    # A ring node is one stage's OUT and the next stage's IN. Its load splits into the part that loads it at every
-    # code and the couplings to the plates, which load it through each plate's switch.
-    node = sum(value for net in ("OUT", "IN") for other, value in to_net[net].items() if other not in PLATES)
-    print(f"stand-in (a) a ring node to VSS and the other nets, OUT + IN without the plates: {node:.2f} fF, "
-          f"x {MARGIN} = {node * MARGIN:.2f} fF, rounded up {math.ceil(node * MARGIN)} fF")
-    print(f"stand-in (b) a ring node to each plate, OUT's coupling x {MARGIN} (rounded up): " + ", ".join(
-        f"{plate} {value * MARGIN:.2f} ({math.ceil(value * MARGIN * 10) / 10:.1f})" for plate, value in plates.items())
-        + " fF")
-    return 1 if count else 0
+        print(f"| {net} | {ground:.2f} | {plates:.2f} | {rest:.2f} | {ground + plates + rest:.2f} | {largest} |")
+    return 0
+
+
+def fold(source, target):
+    """signoff's extraction with each group of parallel fingers as one device with m.
+
+    Fingers of one model, W and L between the same nets are one BSIM4 device times m, once each net's junction area
+    and perimeter are shared evenly among them, so the fold changes no figure and ngspice evaluates one device a group
+    instead of up to 20. Other lines pass unchanged."""
+    if not source.exists():
+        raise LayoutError(f"no extracted netlist {source}: run signoff extract signoff/vco.toml vco")
+    lines = source.read_text().replace("\n+", " ").splitlines()
+    groups, kept = {}, []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and "fet_" in line:
+            drain, gate, source_net, bulk, model = fields[1:6]
+            sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            key = (frozenset([drain, source_net]), gate, bulk, model, sizes["w"], sizes["l"])
+            if key not in groups:
+                groups[key] = {"name": fields[0], "drain": drain, "source": source_net, "fingers": []}
+                kept.append(key)
+            # Junction area and perimeter on the group's drain net and on its source net, whichever way the finger
+            # lies.
+            same = drain == groups[key]["drain"]
+            on_drain = (sizes["ad"], sizes["pd"]) if same else (sizes["as"], sizes["ps"])
+            on_source = (sizes["as"], sizes["ps"]) if same else (sizes["ad"], sizes["pd"])
+            groups[key]["fingers"].append([float(value) for value in on_drain + on_source])
+        else:
+            kept.append(line)
+    folded = []
+    for item in kept:
+        if isinstance(item, str):
+            folded.append(item)
+            continue
+        _, gate, bulk, model, width, length = item
+        group = groups[item]
+        count = len(group["fingers"])
+        area_d, perimeter_d, area_s, perimeter_s = (sum(finger[index] for finger in group["fingers"]) / count
+                                                    for index in range(4))
+        folded.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} ad={area_d:.8g} "
+                      f"pd={perimeter_d:.8g} as={area_s:.8g} ps={perimeter_s:.8g} w={width} l={length} m={count}")
+    target.write_text("* signoff's extraction of the vco with parallel fingers folded, written by python3 -m dryss.layout --fold\n"
+                      + "\n".join(folded) + "\n")
+    fingers = sum(len(group["fingers"]) for group in groups.values())
+    print(f"folded {fingers} transistor fingers into {len(groups)} devices: {target}")
+    return 0
 
 
 def render(gds, png):
-    """A picture of the stage from its GDS, with KLayout's Python module."""
+    """A picture of the vco from its GDS, with KLayout's Python module."""
     import klayout.lay as lay
 
     if not gds.exists():
@@ -132,21 +158,25 @@ def render(gds, png):
     view.set_config("text-color", "#000000")
     view.set_config("default-text-size", "0.6")
     # Room on both sides for the pin names at the edges.
-    view.zoom_box(view.active_cellview().cell.dbbox().enlarged(2.0, 0.5))
-    view.save_image(str(png), 440, 800)
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
+    view.save_image(str(png), 900, round(900 * box.height() / box.width()))
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dryss.layout")
-    parser.add_argument("folder", nargs="?", default="build/layout", help="where layout/vco.tcl wrote the stage")
-    parser.add_argument("--render", metavar="PNG", help="draw the stage's GDS into this picture instead")
+    parser.add_argument("netlist", nargs="?", default="build/extracted/vco.spice",
+                        help="the vco's extraction, from signoff extract signoff/vco.toml vco")
+    parser.add_argument("--render", nargs=2, metavar=("GDS", "PNG"), help="draw the GDS into this picture instead")
+    parser.add_argument("--fold", metavar="TARGET", help="write the netlist with parallel fingers folded here instead")
     options = parser.parse_args(arguments)
-    folder = Path(options.folder)
     try:
         if options.render:
-            render(folder / "vco_stage.gds", Path(options.render))
+            render(Path(options.render[0]), Path(options.render[1]))
             return 0
-        return report(folder)
+        if options.fold:
+            return fold(Path(options.netlist), Path(options.fold))
+        return report(Path(options.netlist))
     except LayoutError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

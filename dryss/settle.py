@@ -156,7 +156,7 @@ def bypass_release(setup, band=8, delta=5e-3):
             f"vbypass bypass 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
             *[f"vheld_{node} xvco.{node} 0 dc {vdd / 2:.6f}" for node in ("r1", "r2", "r3")], "vheld_tap tap 0 dc {vdd / 2}",
             *bit_sources("band", band, 4, vdd),
-            ".ic v(xvco.vg)=0", TRANSIENT_OPTIONS, f".tran 1n {last + 100e-9:.6e} 0 1n", ".control", "run"]
+            ".ic v(xvco.vg)=0", f".nodeset v(xvco.vref)={0.6 * vdd:.6f}", TRANSIENT_OPTIONS, f".tran 1n {last + 100e-9:.6e} 0 1n", ".control", "run"]
     body += wrdata_block("bypass.txt", ["v(xvco.vg)", "v(xvco.vref)"]) + [".endc"]
     setup.simulate("bypass_bias", "\n".join(body))
     table = measure.read_wrdata(setup.folder / "bypass.txt", ["time", "v(xvco.vg)", "v(xvco.vref)"])

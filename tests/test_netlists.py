@@ -2,6 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from dryss import layout
 from dryss.decks import BenchError, divider_front
 from dryss.settle import RING_NETS, parasitic_cards, spice_value
 
@@ -89,3 +90,38 @@ def test_divider_front_refuses_an_undriven_gate(tmp_path):
     netlist.write_text(DIVIDER.replace("XMN101 tapb_s NSTARVE", "XMN101 tapb_s HOLD"))
     with pytest.raises(BenchError):
         divider_front(SimpleNamespace(netlist=netlist))
+
+
+# FOLDED FINGERS
+# Three fingers of one device between PS and PSS, the middle one turned round as Magic writes shared diffusions, a
+# finger of another width beside them, and a capacitor card.
+FINGERS = """.subckt vco VDD VSS
+X0 PS PB PSS VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=5.8 ps=40.58 w=20 l=0.35
+X1 PSS PB PS VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=0.35
+X2 PS PB PSS VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29
++ as=2.9 ps=20.29 w=20 l=0.35
+X3 PS PB PSS VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=5 as=1 ps=5 w=4 l=0.35
+C0 PS VSS 1.5e-15
+.ends
+"""
+
+
+def test_fold_keeps_each_net_junction(tmp_path):
+    source, target = tmp_path / "vco.spice", tmp_path / "folded.spice"
+    source.write_text(FINGERS)
+    layout.fold(source, target)
+    devices = [line.split() for line in target.read_text().splitlines() if line.startswith("X")]
+    assert len(devices) == 2
+    folded = dict(field.split("=") for field in devices[0][6:])
+    assert devices[0][1:5] == ["PS", "PB", "PSS", "VDD"] and folded["m"] == "3" and folded["w"] == "20"
+    # PS holds 2.9 + 2.9 + 2.9 um2 and PSS 5.8 + 2.9 + 2.9 um2 over the three fingers.
+    assert float(folded["ad"]) * 3 == pytest.approx(8.7)
+    assert float(folded["as"]) * 3 == pytest.approx(11.6)
+    assert float(folded["ps"]) * 3 == pytest.approx(81.16)
+    assert dict(field.split("=") for field in devices[1][6:])["m"] == "1"
+    assert "C0 PS VSS 1.5e-15" in target.read_text()
+
+
+def test_fold_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(layout.LayoutError):
+        layout.fold(tmp_path / "none.spice", tmp_path / "folded.spice")

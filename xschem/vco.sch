@@ -305,7 +305,7 @@ C {lab_pin.sym} 720 170 0 1 {name=l128 lab=NSS1}
 C {lab_pin.sym} 720 230 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 700 200 0 0 {name=l130 lab=VSS}
 T {matches RND} 760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 360 0 0 {name=C10 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 360 0 0 {name=C10 model=cap_mim_m3_1 W=1.65 L=1.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 330 0 1 {name=l131 lab=R1}
 C {lab_pin.sym} 720 390 0 1 {name=l132 lab=R1S0}
 T {top plate on the node, units sized for band 15 at fast and hot} 760 350 0 0 0.2 0.2 {}
@@ -323,11 +323,7 @@ C {lab_pin.sym} 720 570 0 1 {name=l137 lab=R1S0}
 C {lab_pin.sym} 720 630 0 1 {name=l138 lab=MID}
 C {lab_pin.sym} 700 600 0 0 {name=l139 lab=VSS}
 T {DC path for the off plate} 760 590 0 0 0.2 0.2 {}
-C {capa.sym} 1000 360 0 0 {name=CL10 m=1 value=0.6f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1000 330 0 0 {name=l140 lab=R1}
-C {lab_pin.sym} 1000 390 0 0 {name=l141 lab=R1S0}
-T {stand-in, node to plate} 1020 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 720 0 0 {name=C11 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 720 0 0 {name=C11 model=cap_mim_m3_1 W=1.65 L=1.65 MF=2 spiceprefix=X}
 C {lab_pin.sym} 720 690 0 1 {name=l142 lab=R1}
 C {lab_pin.sym} 720 750 0 1 {name=l143 lab=R1S1}
 C {sky130_fd_pr/nfet_01v8.sym} 700 840 0 0 {name=MS11 W=0.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -342,10 +338,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 720 960 0 0 {name=RP11 W=0.35 L=34 model=res_x
 C {lab_pin.sym} 720 930 0 1 {name=l148 lab=R1S1}
 C {lab_pin.sym} 720 990 0 1 {name=l149 lab=MID}
 C {lab_pin.sym} 700 960 0 0 {name=l150 lab=VSS}
-C {capa.sym} 1000 720 0 0 {name=CL11 m=1 value=1.2f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1000 690 0 0 {name=l151 lab=R1}
-C {lab_pin.sym} 1000 750 0 0 {name=l152 lab=R1S1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1080 0 0 {name=C12 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1080 0 0 {name=C12 model=cap_mim_m3_1 W=1.65 L=1.65 MF=4 spiceprefix=X}
 C {lab_pin.sym} 720 1050 0 1 {name=l153 lab=R1}
 C {lab_pin.sym} 720 1110 0 1 {name=l154 lab=R1S2}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MS12 W=1.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -360,10 +353,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 720 1320 0 0 {name=RP12 W=0.35 L=34 model=res_
 C {lab_pin.sym} 720 1290 0 1 {name=l159 lab=R1S2}
 C {lab_pin.sym} 720 1350 0 1 {name=l160 lab=MID}
 C {lab_pin.sym} 700 1320 0 0 {name=l161 lab=VSS}
-C {capa.sym} 1000 1080 0 0 {name=CL12 m=1 value=2.3f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1000 1050 0 0 {name=l162 lab=R1}
-C {lab_pin.sym} 1000 1110 0 0 {name=l163 lab=R1S2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1440 0 0 {name=C13 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1440 0 0 {name=C13 model=cap_mim_m3_1 W=1.65 L=1.65 MF=8 spiceprefix=X}
 C {lab_pin.sym} 720 1410 0 1 {name=l164 lab=R1}
 C {lab_pin.sym} 720 1470 0 1 {name=l165 lab=R1S3}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1560 0 0 {name=MS13 W=2.12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -378,17 +368,6 @@ C {sky130_fd_pr/res_xhigh_po.sym} 720 1680 0 0 {name=RP13 W=0.35 L=34 model=res_
 C {lab_pin.sym} 720 1650 0 1 {name=l170 lab=R1S3}
 C {lab_pin.sym} 720 1710 0 1 {name=l171 lab=MID}
 C {lab_pin.sym} 700 1680 0 0 {name=l172 lab=VSS}
-C {capa.sym} 1000 1440 0 0 {name=CL13 m=1 value=4.5f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1000 1410 0 0 {name=l173 lab=R1}
-C {lab_pin.sym} 1000 1470 0 0 {name=l174 lab=R1S3}
-C {capa.sym} 1000 -160 0 0 {name=CW1 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 -190 0 0 {name=l175 lab=R1}
-C {lab_pin.sym} 1000 -130 0 0 {name=l176 lab=VSS}
-T {wire load} 1020 -170 0 0 0.2 0.2 {}
-C {capa.sym} 1000 80 0 0 {name=CL1 m=1 value=15f footprint=1206 device="stand-in load"}
-C {lab_pin.sym} 1000 50 0 0 {name=l177 lab=R1}
-C {lab_pin.sym} 1000 110 0 0 {name=l178 lab=VSS}
-T {stand-in, drawn stage} 1020 70 0 0 0.2 0.2 {}
 T {RING STAGE 2} 1360 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1420 -400 0 0 {name=RPS2 W=2 L=0.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 -430 0 1 {name=l179 lab=VDD}
@@ -430,7 +409,7 @@ C {sky130_fd_pr/res_high_po.sym} 1420 200 0 0 {name=RNS2 W=2 L=0.51 model=res_hi
 C {lab_pin.sym} 1420 170 0 1 {name=l198 lab=NSS2}
 C {lab_pin.sym} 1420 230 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 1400 200 0 0 {name=l200 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 360 0 0 {name=C20 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 360 0 0 {name=C20 model=cap_mim_m3_1 W=1.65 L=1.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l201 lab=R2}
 C {lab_pin.sym} 1420 390 0 1 {name=l202 lab=R2S0}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=MS20 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -445,10 +424,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 1420 600 0 0 {name=RP20 W=0.35 L=34 model=res_
 C {lab_pin.sym} 1420 570 0 1 {name=l207 lab=R2S0}
 C {lab_pin.sym} 1420 630 0 1 {name=l208 lab=MID}
 C {lab_pin.sym} 1400 600 0 0 {name=l209 lab=VSS}
-C {capa.sym} 1700 360 0 0 {name=CL20 m=1 value=0.6f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1700 330 0 0 {name=l210 lab=R2}
-C {lab_pin.sym} 1700 390 0 0 {name=l211 lab=R2S0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 720 0 0 {name=C21 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 720 0 0 {name=C21 model=cap_mim_m3_1 W=1.65 L=1.65 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1420 690 0 1 {name=l212 lab=R2}
 C {lab_pin.sym} 1420 750 0 1 {name=l213 lab=R2S1}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 840 0 0 {name=MS21 W=0.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -463,10 +439,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 1420 960 0 0 {name=RP21 W=0.35 L=34 model=res_
 C {lab_pin.sym} 1420 930 0 1 {name=l218 lab=R2S1}
 C {lab_pin.sym} 1420 990 0 1 {name=l219 lab=MID}
 C {lab_pin.sym} 1400 960 0 0 {name=l220 lab=VSS}
-C {capa.sym} 1700 720 0 0 {name=CL21 m=1 value=1.2f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1700 690 0 0 {name=l221 lab=R2}
-C {lab_pin.sym} 1700 750 0 0 {name=l222 lab=R2S1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1080 0 0 {name=C22 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1080 0 0 {name=C22 model=cap_mim_m3_1 W=1.65 L=1.65 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1420 1050 0 1 {name=l223 lab=R2}
 C {lab_pin.sym} 1420 1110 0 1 {name=l224 lab=R2S2}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MS22 W=1.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -481,10 +454,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 1420 1320 0 0 {name=RP22 W=0.35 L=34 model=res
 C {lab_pin.sym} 1420 1290 0 1 {name=l229 lab=R2S2}
 C {lab_pin.sym} 1420 1350 0 1 {name=l230 lab=MID}
 C {lab_pin.sym} 1400 1320 0 0 {name=l231 lab=VSS}
-C {capa.sym} 1700 1080 0 0 {name=CL22 m=1 value=2.3f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1700 1050 0 0 {name=l232 lab=R2}
-C {lab_pin.sym} 1700 1110 0 0 {name=l233 lab=R2S2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1440 0 0 {name=C23 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1440 0 0 {name=C23 model=cap_mim_m3_1 W=1.65 L=1.65 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1420 1410 0 1 {name=l234 lab=R2}
 C {lab_pin.sym} 1420 1470 0 1 {name=l235 lab=R2S3}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1560 0 0 {name=MS23 W=2.12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -499,15 +469,6 @@ C {sky130_fd_pr/res_xhigh_po.sym} 1420 1680 0 0 {name=RP23 W=0.35 L=34 model=res
 C {lab_pin.sym} 1420 1650 0 1 {name=l240 lab=R2S3}
 C {lab_pin.sym} 1420 1710 0 1 {name=l241 lab=MID}
 C {lab_pin.sym} 1400 1680 0 0 {name=l242 lab=VSS}
-C {capa.sym} 1700 1440 0 0 {name=CL23 m=1 value=4.5f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 1700 1410 0 0 {name=l243 lab=R2}
-C {lab_pin.sym} 1700 1470 0 0 {name=l244 lab=R2S3}
-C {capa.sym} 1700 -160 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1700 -190 0 0 {name=l245 lab=R2}
-C {lab_pin.sym} 1700 -130 0 0 {name=l246 lab=VSS}
-C {capa.sym} 1700 80 0 0 {name=CL2 m=1 value=15f footprint=1206 device="stand-in load"}
-C {lab_pin.sym} 1700 50 0 0 {name=l247 lab=R2}
-C {lab_pin.sym} 1700 110 0 0 {name=l248 lab=VSS}
 T {RING STAGE 3} 2060 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2120 -400 0 0 {name=RPS3 W=2 L=0.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2120 -430 0 1 {name=l249 lab=VDD}
@@ -549,7 +510,7 @@ C {sky130_fd_pr/res_high_po.sym} 2120 200 0 0 {name=RNS3 W=2 L=0.51 model=res_hi
 C {lab_pin.sym} 2120 170 0 1 {name=l268 lab=NSS3}
 C {lab_pin.sym} 2120 230 0 1 {name=l269 lab=VSS}
 C {lab_pin.sym} 2100 200 0 0 {name=l270 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 360 0 0 {name=C30 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 360 0 0 {name=C30 model=cap_mim_m3_1 W=1.65 L=1.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 1 {name=l271 lab=R3}
 C {lab_pin.sym} 2120 390 0 1 {name=l272 lab=R3S0}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=MS30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -564,10 +525,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2120 600 0 0 {name=RP30 W=0.35 L=34 model=res_
 C {lab_pin.sym} 2120 570 0 1 {name=l277 lab=R3S0}
 C {lab_pin.sym} 2120 630 0 1 {name=l278 lab=MID}
 C {lab_pin.sym} 2100 600 0 0 {name=l279 lab=VSS}
-C {capa.sym} 2400 360 0 0 {name=CL30 m=1 value=0.6f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 2400 330 0 0 {name=l280 lab=R3}
-C {lab_pin.sym} 2400 390 0 0 {name=l281 lab=R3S0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 720 0 0 {name=C31 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 720 0 0 {name=C31 model=cap_mim_m3_1 W=1.65 L=1.65 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2120 690 0 1 {name=l282 lab=R3}
 C {lab_pin.sym} 2120 750 0 1 {name=l283 lab=R3S1}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 840 0 0 {name=MS31 W=0.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -582,10 +540,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2120 960 0 0 {name=RP31 W=0.35 L=34 model=res_
 C {lab_pin.sym} 2120 930 0 1 {name=l288 lab=R3S1}
 C {lab_pin.sym} 2120 990 0 1 {name=l289 lab=MID}
 C {lab_pin.sym} 2100 960 0 0 {name=l290 lab=VSS}
-C {capa.sym} 2400 720 0 0 {name=CL31 m=1 value=1.2f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 2400 690 0 0 {name=l291 lab=R3}
-C {lab_pin.sym} 2400 750 0 0 {name=l292 lab=R3S1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1080 0 0 {name=C32 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1080 0 0 {name=C32 model=cap_mim_m3_1 W=1.65 L=1.65 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2120 1050 0 1 {name=l293 lab=R3}
 C {lab_pin.sym} 2120 1110 0 1 {name=l294 lab=R3S2}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MS32 W=1.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -600,10 +555,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2120 1320 0 0 {name=RP32 W=0.35 L=34 model=res
 C {lab_pin.sym} 2120 1290 0 1 {name=l299 lab=R3S2}
 C {lab_pin.sym} 2120 1350 0 1 {name=l300 lab=MID}
 C {lab_pin.sym} 2100 1320 0 0 {name=l301 lab=VSS}
-C {capa.sym} 2400 1080 0 0 {name=CL32 m=1 value=2.3f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 2400 1050 0 0 {name=l302 lab=R3}
-C {lab_pin.sym} 2400 1110 0 0 {name=l303 lab=R3S2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1440 0 0 {name=C33 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1440 0 0 {name=C33 model=cap_mim_m3_1 W=1.65 L=1.65 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2120 1410 0 1 {name=l304 lab=R3}
 C {lab_pin.sym} 2120 1470 0 1 {name=l305 lab=R3S3}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1560 0 0 {name=MS33 W=2.12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -618,15 +570,6 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2120 1680 0 0 {name=RP33 W=0.35 L=34 model=res
 C {lab_pin.sym} 2120 1650 0 1 {name=l310 lab=R3S3}
 C {lab_pin.sym} 2120 1710 0 1 {name=l311 lab=MID}
 C {lab_pin.sym} 2100 1680 0 0 {name=l312 lab=VSS}
-C {capa.sym} 2400 1440 0 0 {name=CL33 m=1 value=4.5f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 2400 1410 0 0 {name=l313 lab=R3}
-C {lab_pin.sym} 2400 1470 0 0 {name=l314 lab=R3S3}
-C {capa.sym} 2400 -160 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -190 0 0 {name=l315 lab=R3}
-C {lab_pin.sym} 2400 -130 0 0 {name=l316 lab=VSS}
-C {capa.sym} 2400 80 0 0 {name=CL3 m=1 value=15f footprint=1206 device="stand-in load"}
-C {lab_pin.sym} 2400 50 0 0 {name=l317 lab=R3}
-C {lab_pin.sym} 2400 110 0 0 {name=l318 lab=VSS}
 T {TAP STAGE} 2760 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2820 -400 0 0 {name=RPST W=2 L=0.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2820 -430 0 1 {name=l319 lab=VDD}
@@ -668,7 +611,7 @@ C {sky130_fd_pr/res_high_po.sym} 2820 200 0 0 {name=RNST W=2 L=0.51 model=res_hi
 C {lab_pin.sym} 2820 170 0 1 {name=l338 lab=NSST}
 C {lab_pin.sym} 2820 230 0 1 {name=l339 lab=VSS}
 C {lab_pin.sym} 2800 200 0 0 {name=l340 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 360 0 0 {name=CT0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 360 0 0 {name=CT0 model=cap_mim_m3_1 W=1.65 L=1.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2820 330 0 1 {name=l341 lab=TAP}
 C {lab_pin.sym} 2820 390 0 1 {name=l342 lab=TAPS0}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MST0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -683,10 +626,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2820 600 0 0 {name=RPT0 W=0.35 L=34 model=res_
 C {lab_pin.sym} 2820 570 0 1 {name=l347 lab=TAPS0}
 C {lab_pin.sym} 2820 630 0 1 {name=l348 lab=MID}
 C {lab_pin.sym} 2800 600 0 0 {name=l349 lab=VSS}
-C {capa.sym} 3100 360 0 0 {name=CLT0 m=1 value=0.6f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 3100 330 0 0 {name=l350 lab=TAP}
-C {lab_pin.sym} 3100 390 0 0 {name=l351 lab=TAPS0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 720 0 0 {name=CT1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 720 0 0 {name=CT1 model=cap_mim_m3_1 W=1.65 L=1.65 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2820 690 0 1 {name=l352 lab=TAP}
 C {lab_pin.sym} 2820 750 0 1 {name=l353 lab=TAPS1}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 840 0 0 {name=MST1 W=0.56 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -701,10 +641,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2820 960 0 0 {name=RPT1 W=0.35 L=34 model=res_
 C {lab_pin.sym} 2820 930 0 1 {name=l358 lab=TAPS1}
 C {lab_pin.sym} 2820 990 0 1 {name=l359 lab=MID}
 C {lab_pin.sym} 2800 960 0 0 {name=l360 lab=VSS}
-C {capa.sym} 3100 720 0 0 {name=CLT1 m=1 value=1.2f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 3100 690 0 0 {name=l361 lab=TAP}
-C {lab_pin.sym} 3100 750 0 0 {name=l362 lab=TAPS1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 1080 0 0 {name=CT2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 1080 0 0 {name=CT2 model=cap_mim_m3_1 W=1.65 L=1.65 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2820 1050 0 1 {name=l363 lab=TAP}
 C {lab_pin.sym} 2820 1110 0 1 {name=l364 lab=TAPS2}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MST2 W=1.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -719,10 +656,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2820 1320 0 0 {name=RPT2 W=0.35 L=34 model=res
 C {lab_pin.sym} 2820 1290 0 1 {name=l369 lab=TAPS2}
 C {lab_pin.sym} 2820 1350 0 1 {name=l370 lab=MID}
 C {lab_pin.sym} 2800 1320 0 0 {name=l371 lab=VSS}
-C {capa.sym} 3100 1080 0 0 {name=CLT2 m=1 value=2.3f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 3100 1050 0 0 {name=l372 lab=TAP}
-C {lab_pin.sym} 3100 1110 0 0 {name=l373 lab=TAPS2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 1440 0 0 {name=CT3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 1440 0 0 {name=CT3 model=cap_mim_m3_1 W=1.65 L=1.65 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2820 1410 0 1 {name=l374 lab=TAP}
 C {lab_pin.sym} 2820 1470 0 1 {name=l375 lab=TAPS3}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1560 0 0 {name=MST3 W=2.12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -737,17 +671,8 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2820 1680 0 0 {name=RPT3 W=0.35 L=34 model=res
 C {lab_pin.sym} 2820 1650 0 1 {name=l380 lab=TAPS3}
 C {lab_pin.sym} 2820 1710 0 1 {name=l381 lab=MID}
 C {lab_pin.sym} 2800 1680 0 0 {name=l382 lab=VSS}
-C {capa.sym} 3100 1440 0 0 {name=CLT3 m=1 value=4.5f footprint=1206 device="stand-in coupling"}
-C {lab_pin.sym} 3100 1410 0 0 {name=l383 lab=TAP}
-C {lab_pin.sym} 3100 1470 0 0 {name=l384 lab=TAPS3}
-C {capa.sym} 3100 -160 0 0 {name=CWT m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3100 -190 0 0 {name=l385 lab=TAP}
-C {lab_pin.sym} 3100 -130 0 0 {name=l386 lab=VSS}
-C {capa.sym} 3100 80 0 0 {name=CLT m=1 value=15f footprint=1206 device="stand-in load"}
-C {lab_pin.sym} 3100 50 0 0 {name=l387 lab=TAP}
-C {lab_pin.sym} 3100 110 0 0 {name=l388 lab=VSS}
 T {CK BUFFER, DUMMY AND PLATE MID-SUPPLY} 3560 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=MB1P W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=MB1P W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -755,8 +680,8 @@ C {lab_pin.sym} 3580 -400 0 0 {name=l389 lab=R1}
 C {lab_pin.sym} 3620 -430 0 1 {name=l390 lab=VDD}
 C {lab_pin.sym} 3620 -370 0 1 {name=l391 lab=CKB}
 C {lab_pin.sym} 3620 -400 0 1 {name=l392 lab=VDD}
-T {ring inverter's size, R1's gate load} 3660 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -280 0 0 {name=MB1N W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {half a ring inverter, a light load on R1} 3660 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -280 0 0 {name=MB1N W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -781,7 +706,7 @@ C {lab_pin.sym} 3580 -40 0 0 {name=l401 lab=CKB}
 C {lab_pin.sym} 3620 -70 0 1 {name=l402 lab=CK}
 C {lab_pin.sym} 3620 -10 0 1 {name=l403 lab=VSS}
 C {lab_pin.sym} 3620 -40 0 1 {name=l404 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 80 0 0 {name=MDP W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3600 80 0 0 {name=MDP W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -790,7 +715,7 @@ C {lab_pin.sym} 3620 50 0 1 {name=l406 lab=VDD}
 C {lab_pin.sym} 3620 110 0 1 {name=l407 lab=DUMMY}
 C {lab_pin.sym} 3620 80 0 1 {name=l408 lab=VDD}
 T {dummy, R2 sees R1's gate load} 3660 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MDN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MDN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -10,8 +10,8 @@ duty-cycle corrector drives a tapered buffer into a 1 pF clock spine. The supply
 Every analog block is a transistor-level xschem leaf schematic on the kit's devices (xschem/), and the level above
 them is hand-written SPICE (spice/dryss.spice). The control logic is synthesisable SystemVerilog (rtl/), and a
 phase-domain model in Python (dryss/model.py) gives the loop's bandwidth, peaking, step response and, with the RTL
-around it, the lock time. One vco stage with its bank column is drawn and extracted (layout/vco.tcl), and its load a
-node stands in for the drawn ring on the schematic. The whole drawn oscillator is not built yet (see signoff/pending).
+around it, the lock time. The oscillator with its band bank is drawn in Magic (layout/vco.tcl) and signed off alone
+(signoff/vco.toml), and every bench that holds the vco simulates its extraction.
 
 ```
                  +-----------+  VS, VDC  +---------+  ISS   +-------------+  VCTRL  +---------+  CK  +-----+    +-------+
@@ -173,7 +173,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | target | what it does |
 |---|---|
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
-| `make tuning CORNER=ff` | every band at the window's edges on the loaded vco, band order, and the floor's and V-to-I's saturation margins; also takes the crossings ss_cold, ff_hot, ss_low_passives and ff_high_passives (`python3 -m dryss.bench tuning --corner ff_hot`) |
+| `make tuning CORNER=ff` | every band at the window's edges on the loaded, extracted vco, band order, and the floor's and V-to-I's saturation margins; also takes the crossings ss_cold, ff_hot, ss_low_passives and ff_high_passives (`python3 -m dryss.bench tuning --corner ff_hot`) |
 | `make settle CORNER=ff` | the ring's settling after a band step, band 0 with the parasitic capacitance on the ring's nodes and the tap doubled, and the ring's move after BYPASS falls |
 | `make jitter` | the jitter estimate at ss from .noise and the ISF, and the plot of phase noise by source |
 | `make blocks CORNER=tt` | what the model needs at a corner (bands at the presets, the detector end to end, pumps, filter), the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
@@ -185,13 +185,15 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make trim-tables` | writes the trim rule's tables from tests/cases/ |
 | `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
-| `make stand-in` | draws one vco stage with its bank column in Magic (layout/vco.tcl), extracts it and prints its load a node |
+| `make drawing` | draws the vco in Magic (layout/vco.tcl) into build/layout, extracts it with `signoff extract` and folds its parallel fingers into the netlist that the benches simulate (build/layout/vco.spice) |
+| `make layout` | the drawing, then `signoff run signoff/vco.toml` (DRC in Magic and KLayout, LVS, extraction, vco_top), where the extracted capacitance sits, the picture doc/plots/vco_layout.png, and the tuning and loop benches at tt on the extracted vco |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of
 signoff/dryss.toml at the typical, slow and fast corners and holds each figure to the specification's limits, which
-signoff/dryss.limits.toml carries unchanged. Only a last line of SIGNOFF PASS is signed off. A run whose failures
+signoff/dryss.limits.toml carries unchanged. signoff/vco.toml signs off the drawn oscillator alone (DRC, LVS,
+extraction and vco_top against signoff/vco.limits.toml), and `make test` runs both. Only a last line of SIGNOFF PASS is signed off. A run whose failures
 are all listed in signoff/pending ends SIGNOFF OPEN, which is not a sign-off. signoff/pending names every row not met
 yet and every part of the specification not built yet, each with its reason.
 
@@ -267,9 +269,10 @@ prints each case and then `failed` and `passed`. A failing case stays in the lis
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | the core's top level, and behavioural stand-ins used only while closing the loop |
-| dryss/ | one module a bench (tuning, settle, blocks, sampling, loop, jitter) with their deck helpers (decks.py) and the detector measurement, measurement code, corner and crossing set-up, the stand-in's extraction reader (layout.py), plots, the model and its jitter from source spectra, the trim rule and its table generator, the plant and the logic runner |
+| dryss/ | one module a bench (tuning, settle, blocks, sampling, loop, jitter) with their deck helpers (decks.py) and the detector measurement, measurement code, corner and crossing set-up, the extraction's reader, fold and picture (layout.py), plots, the model and its jitter from source spectra, the trim rule and its table generator, the plant and the logic runner |
 | benches/unit/ | one unit bench per block |
-| layout/ | vco.tcl, Magic Tcl that draws one vco stage with its bank column for the stand-in load (`make stand-in`), the start of the drawn oscillator |
+| layout/ | vco.tcl, Magic Tcl that draws the vco: four ring stages with their bank columns, the CK buffer, the ring bias, its filter and the mid-supply divider (`make drawing`) |
+| benches/ | vco_top.sp, the deck of signoff/vco.toml's row on the vco alone |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | rtl/ | control logic in SystemVerilog, and the trim tables generated by dryss/trim.py |
 | tests/ | pytest cases of the measurement code, the model, the trim rule and the plant |
@@ -279,4 +282,5 @@ prints each case and then `failed` and `passed`. A failing case stays in the lis
 | doc/ | design review table, notes, plots |
 
 Python packages: numpy, scipy, control, matplotlib, cocotb and pytest from PyPI (requirements.txt). ngspice 45,
-xschem, Icarus Verilog 13, Magic, KLayout's Python module (for `make stand-in`) and signoff come with the machine.
+xschem, Icarus Verilog 13, Magic, Netgen, KLayout and its Python module (for `make layout`'s picture) and signoff come
+with the machine.

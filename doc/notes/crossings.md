@@ -99,3 +99,22 @@ start. In a scratch run of the cell alone after a 20 ns supply ramp, PBIAS and N
 for 2 us. The start-up device M7 ran from PBIAS to NBIAS, so its kick needed a pfet's and an nfet's gate voltage in
 series, about 1.9 V there. M7 now pulls PBIAS to VSS. The cell then starts at every corner and crossing, with NBIAS at
 0.791 V at ss, -40 C and 0.776 to 0.788 V elsewhere, as before (bias note).
+
+## Range at the crossings on the extracted ring
+
+The tuning bench at each crossing on the drawn vco's extraction (`python3 -m dryss.bench tuning --corner C`, work-tree
+runs of the design as committed with the drawn oscillator, 1.65 um bank units and the CK buffer's first stage at
+8/4 um).
+
+| crossing | band 0 at the top (GHz) | band 15 at the bottom (GHz) | least band step (%) |
+|---|---|---|---|
+| ss_cold | 1.2099 | 0.0944 | 3.18 |
+| ff_hot | 1.9743 | 0.4924 | 2.65 |
+| ss_low_passives | 1.5175 | 0.3640 | 2.37 |
+| ff_high_passives | 2.1651 | 0.1610 | bands 0 and 1 stall at the bottom |
+
+- Band 15 at fast and hot stays under 0.6 GHz with the drawn ring's own load, which the stand-in and the bare stage
+  only bounded (F4 in the design review).
+- Band 0 at slow and cold passes 1.2 GHz by 0.8%, the thinnest margin of the range at any corner or crossing.
+- At ff with high passives, -40 C and 1.89 V, band 0 and band 1 still stop at the window's bottom (two stalled
+  points, three on the schematic with the stand-in), so E2 stays open as listed.

@@ -303,3 +303,23 @@ seven other benches running beside it and the hand-written stages, the second al
   power against tests/cases/jitter_sources_ss.csv, and the same phase is about 0.8% more time at 1.2005 GHz than at
   1.210 GHz.
 - The same run with the full 200 ns operating point gave 9.03 ps at VCTRL 0.9147 V, and its secant took 46 s.
+
+## Estimate on the extracted ring
+
+The bench now simulates the drawn vco's extraction (extraction note), on the parameter sets written again from blocks
+runs of it. `make jitter` in the work tree of the design as committed, a model estimate from .noise and the ISF:
+band 0 at ss, VCTRL 0.9203 V from the secant in two runs, the kicked runs' ring 0.042% under 1.2 GHz.
+
+| group | ps alone | share |
+|---|---|---|
+| ring devices | 6.53 | 51.9% |
+| bias chain, with the NB path | 5.64 | 38.8% |
+| filter resistor | 2.48 | 7.5% |
+| sscp | 0.93 | 1.1% |
+| dcc and spine | 0.81 | 0.8% |
+| tap, sampler, reference buffer | under 0.06 each | under 0.01% |
+| total | 9.07 | |
+
+- The jitter row (12 ps) is met. The stretch goal of 9 ps is missed by 0.07 ps, against 0.04 on the schematic with the
+  stand-in.
+- The free-running ring reads -93.1 dBc/Hz at 1 MHz from its own devices and -90.8 dBc/Hz with its bias.

@@ -290,3 +290,10 @@ With the bank's 1.5 um units (vco note), the search picks band 1 at tt and N = 2
 band 1's (1.700 against 1.611 GHz, tuning bench at tt in the work tree). The logic bench on the sets written again
 from that schematic still fails the case (27 passed, 1 failed, `python3 -m dryss.logic` in the work tree), and it
 stays a listed miss.
+
+On the drawn oscillator's extraction, with the sets written again from blocks runs of the extracted ring at tt, ss
+and ff (`python3 -m dryss.bench blocks --corner C` in the work tree), the search still picks band 1 at tt and
+N = 24, and band 0's top lies 4.8% above band 1's (1.736 against 1.657 GHz, tuning bench at tt on the extraction).
+The logic bench fails the case again (27 passed, 1 failed, `python3 -m dryss.logic` in the work tree), and it stays a
+listed miss. Cold starts pick bands 13 and 1 at tt, 9 and 0 at ss, and 15 and 7 at ff for N = 12 and 24, with lock
+times from 21.3 to 26.4 us.

@@ -130,3 +130,9 @@ bench's function, scratch harness). The second row is what fmax_doubled_wires pr
 ss by 6% and stays on signoff/pending with that figure. The stand-in already carries one and a half times the drawn
 stage's extracted load, so the case doubles three times that load, and the drawn oscillator's own extraction decides.
 We have made no attempt on the ring for it.
+
+## The stand-in retired
+
+The stand-in loads, the plate couplings and the wire estimates left the vco's schematic when the drawn oscillator's
+extraction went into every bench that holds the vco (extraction note). The stage cell of this note is now one of the
+four stages of the drawn vco, and `make stand-in` went with it.

@@ -75,11 +75,11 @@ its reference `VREF`, the plates `R1S0`..`TAPS3` and their bias `MID`.
 | RPD, RPN, RPS* | res_high_po 2 / 0.8 | about 0.1 V of degeneration at the window's top |
 | MND, MNS* | 24 / 0.3 | NB diode and the starving nfets, 1:1 |
 | RND, RNS* | res_high_po 2 / 0.51 | about 0.1 V of degeneration |
-| MP*, MN* | 16 / 0.15, 8 / 0.15 | inverter, minimum length for band 0 speed under the stand-in load |
+| MP*, MN* | 16 / 0.15, 8 / 0.15 | inverter, minimum length for band 0 speed on the drawn ring |
 | MS*0..3 | 0.42, 0.56, 1.06, 2.12 / 0.15 | bank switches, about 0.27 um a unit above bit 0 |
-| C*0..3 | 1.5 x 1.5, MF 1, 2, 4, 8 | bank units, band 15 at fast and hot |
+| C*0..3 | 1.65 x 1.65, MF 1, 2, 4, 8 | bank units, band 15 at fast and hot and a 2% band step at ff on the drawn ring |
 | RP*0..3 | res_xhigh_po 0.35 / 34 | plate DC path |
-| MB1P / MB1N, MDP / MDN | 16 / 8, L = 0.15 | buffer input and dummy at the ring inverter's size |
+| MB1P / MB1N, MDP / MDN | 8 / 4, L = 0.15 | buffer input and its dummy on R2, half the ring inverter for band 0's speed |
 | MB2P / MB2N | 4 / 2, L = 0.15 | CK driver |
 
 ## Hazards for integration
@@ -89,8 +89,9 @@ its reference `VREF`, the plates `R1S0`..`TAPS3` and their bias `MID`.
 - A deck whose operating point falls back to ngspice's transient method cannot settle the 17 kHz filter in its
   200 ns. The oscillator decks hold BYPASS high for that reason, and the loop decks, whose operating point converges,
   hold it low.
-- The inverters stay at L = 0.15, not twice the minimum, because band 0 needs the speed under the stand-in load.
-- At ff with high passives, -40 C and 1.89 V, bands 0 to 2 stop oscillating at the window's bottom, and at ff the
+- The inverters stay at L = 0.15, not twice the minimum, because band 0 needs the speed on the drawn ring.
+- At ff with high passives, -40 C and 1.89 V, bands 0 and 1 stop oscillating at the window's bottom on the drawn
+  ring (bands 0 to 2 on the schematic with the stand-in), and at ff the
   fastest bands run there with a ring swing of a few hundred millivolts that CK's buffer restores (crossings note,
   attempts on the floor below).
 - MBN, MBN2 and their dummies are native 3.3 V devices (nfet_03v3_nvt), so the drawn cell needs their thick-oxide
@@ -326,3 +327,14 @@ The figures of the last two items come from a 40 ns run of the vco at the top of
 - NBIAS sees the gate of MFL, 5 / 1 um, 1.25 times the reference diode.
 - An extracted ring will run slower than these figures. The 3 fF wire loads are estimates. With them doubled, band 0 at the window's top at ss runs at 1.348 GHz (band_overlap.md, attempt 10).
 - Band 0's Kvco at ss falls 11.5% below its chord at the top of the window, outside the plan's ±8% (Band plan at tt).
+
+## The drawn ring
+
+The vco is drawn whole (layout/vco.tcl) and the benches simulate its extraction (extraction note). Two sizes changed
+on the way, each with the schematic and the drawing together.
+- The bank's MIM units went from 1.5 to 1.65 um, because the extracted node is heavier than the stand-in and the
+  least band step fell to 1.89% at ff against the project row's 2%. With 1.65 um it reads 2.25% (work-tree tuning
+  bench at ff).
+- The CK buffer's first stage and its dummy on R2 went from 16/8 to 8/4 um. Each ring node then drives one ring stage
+  and half an inverter, except R3, which drives the first stage and the tap. Band 0 at the window's top at ss gained
+  15% on the vco alone (vco_top, 1.208 to 1.393 GHz).
