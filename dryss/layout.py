@@ -91,6 +91,115 @@ def report(path):
     return 0
 
 
+def positional(fields):
+    """A device card's nets and model, without its name and parameters."""
+    return [field for field in fields[1:] if "=" not in field]
+
+
+def join_segments(lines, ports):
+    """Series segments of one poly resistor as one resistor of their summed length, and identical parallel resistors
+    as one with m.
+
+    A net joins two segments when it is no port and touches nothing but those two segments of one model, width and
+    substrate net. The parasitic capacitance of such an inner net moves to the chain's two ends in proportion to its
+    place along the chain. Each segment of the kit's poly resistor carries a voltage-dependent body that ngspice
+    evaluates at every iteration, so the long filter and delay resistors, drawn in 8 to 14 segments, cost more than
+    every transistor of the vco together."""
+    cards = [line.split() for line in lines]
+    uses = Counter(net for fields in cards if fields and fields[0][0] in "Xx" for net in positional(fields)[:-1])
+    segments = {}
+    for index, fields in enumerate(cards):
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        nets = positional(fields)
+        if len(nets) != 4 or "__res_" not in nets[-1]:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+        segments[index] = {"ends": nets[:2], "sub": nets[2], "kind": (nets[3], sizes.get("w"), nets[2]),
+                           "length": float(sizes["l"]), "sizes": sizes}
+    touching = defaultdict(list)
+    for index, segment in segments.items():
+        for net in segment["ends"]:
+            touching[net].append(index)
+    inner = {net for net, found in touching.items() if net not in ports and uses[net] == 2 and len(found) == 2
+             and segments[found[0]]["kind"] == segments[found[1]]["kind"] and found[0] != found[1]}
+    # CHAINS
+    chains, seen = [], set()
+    for index, segment in segments.items():
+        if index in seen or all(net in inner for net in segment["ends"]):
+            continue
+        start = next(net for net in segment["ends"] if net not in inner)
+        chain, net, current = [], start, index
+        while True:
+            seen.add(current)
+            near, far = segments[current]["ends"]
+            other = far if near == net else near
+            chain.append((current, net, other))
+            if other not in inner:
+                break
+            net = other
+            current = next(found for found in touching[net] if found != current)
+        chains.append(chain)
+    if seen != set(segments):
+        raise LayoutError("a ring of resistor segments has no end")
+    # INNER NETS' CAPACITANCE
+    place = {}
+    for chain in chains:
+        total = sum(segments[index]["length"] for index, _, _ in chain)
+        start, end = chain[0][1], chain[-1][2]
+        walked = 0.0
+        for index, _, far in chain[:-1]:
+            walked += segments[index]["length"]
+            place[far] = (start, end, walked / total)
+    moved = []
+    for fields in cards:
+        if fields and fields[0][0] in "Cc" and (fields[1] in place or fields[2] in place):
+            value = float(fields[3])
+            shares = [[(fields[1], 1.0)], [(fields[2], 1.0)]]
+            for side in (0, 1):
+                if fields[1 + side] in place:
+                    start, end, share = place[fields[1 + side]]
+                    shares[side] = [(start, 1 - share), (end, share)]
+            for first, one in shares[0]:
+                for second, two in shares[1]:
+                    if first != second and one * two > 0:
+                        moved.append(f"{fields[0]}_{first}_{second} {first} {second} {value * one * two:.6g}")
+    # CARDS
+    joined = {}
+    for chain in chains:
+        first = segments[chain[0][0]]
+        length = sum(segments[index]["length"] for index, _, _ in chain)
+        model, width, sub = first["kind"]
+        ends = (chain[0][1], chain[-1][2])
+        key = (frozenset(ends), sub, model, width, round(length, 4))
+        joined.setdefault(key, {"name": cards[chain[0][0]][0], "ends": ends, "length": length, "count": 0})
+        joined[key]["count"] += 1
+    out, placed = [], set()
+    first_of = {chain[0][0]: chain for chain in chains}
+    for index, fields in enumerate(cards):
+        if index in segments:
+            if index not in first_of:
+                continue
+            chain = first_of[index]
+            ends = (chain[0][1], chain[-1][2])
+            model, width, sub = segments[index]["kind"]
+            length = sum(segments[part]["length"] for part, _, _ in chain)
+            key = (frozenset(ends), sub, model, width, round(length, 4))
+            if key in placed:
+                continue
+            placed.add(key)
+            group = joined[key]
+            sizes = f" w={width}" if width else ""
+            out.append(f"{group['name']} {ends[0]} {ends[1]} {sub} {model}{sizes} l={length:.8g} m={group['count']}")
+        elif fields and fields[0][0] in "Cc" and (fields[1] in place or fields[2] in place):
+            continue
+        else:
+            out.append(lines[index])
+    ends_at = next(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
+    out[ends_at:ends_at] = moved
+    return out, len(segments), len({key for key in placed})
+
+
 def fold(source, target):
     """signoff's extraction with each group of parallel fingers as one device with m.
 
@@ -100,6 +209,10 @@ def fold(source, target):
     if not source.exists():
         raise LayoutError(f"no extracted netlist {source}: run signoff extract signoff/vco.toml vco")
     lines = source.read_text().replace("\n+", " ").splitlines()
+    header = next((line.split() for line in lines if line.lower().startswith(".subckt")), None)
+    if header is None:
+        raise LayoutError(f"{source} holds no subcircuit")
+    lines, pieces, resistors = join_segments(lines, set(header[2:]))
     groups, kept = {}, []
     for line in lines:
         fields = line.split()
@@ -133,7 +246,8 @@ def fold(source, target):
     target.write_text("* signoff's extraction of the vco with parallel fingers folded, written by python3 -m dryss.layout --fold\n"
                       + "\n".join(folded) + "\n")
     fingers = sum(len(group["fingers"]) for group in groups.values())
-    print(f"folded {fingers} transistor fingers into {len(groups)} devices: {target}")
+    print(f"folded {fingers} transistor fingers into {len(groups)} devices and {pieces} resistor segments into "
+          f"{resistors} resistors: {target}")
     return 0
 
 

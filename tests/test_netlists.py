@@ -125,3 +125,41 @@ def test_fold_keeps_each_net_junction(tmp_path):
 def test_fold_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(layout.LayoutError):
         layout.fold(tmp_path / "none.spice", tmp_path / "folded.spice")
+
+
+# JOINED SEGMENTS
+# A filter resistor in three segments with a capacitor on each inner net, two parallel copies of a degeneration
+# resistor, and a segment whose inner net also reaches a gate, which must stay apart.
+SEGMENTS = """.subckt vco VDD VSS VG VREF
+X0 VG a VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
+X1 b a VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
+X2 b VREF VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
+X3 VSS FR VSS sky130_fd_pr__res_high_po w=2 l=9
+X4 FR VSS VSS sky130_fd_pr__res_high_po w=2 l=9
+X5 VDD c VSS sky130_fd_pr__res_high_po w=2 l=1
+X6 c VREF VSS sky130_fd_pr__res_high_po w=2 l=1
+X7 VSS c VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1
+X8 VREF VREF FR VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=1
+C0 a VSS 4e-15
+C1 b VDD 2e-15
+.ends
+"""
+
+
+def test_join_segments_keeps_length_and_capacitance(tmp_path):
+    source, target = tmp_path / "vco.spice", tmp_path / "folded.spice"
+    source.write_text(SEGMENTS)
+    layout.fold(source, target)
+    text = target.read_text()
+    resistors = [line.split() for line in text.splitlines() if "__res_" in line]
+    filter_resistor = [fields for fields in resistors if "VG" in fields]
+    assert len(filter_resistor) == 1 and set(filter_resistor[0][1:3]) == {"VG", "VREF"}
+    assert "l=40" in filter_resistor[0] and "m=1" in filter_resistor[0]
+    assert [fields for fields in resistors if "FR" in fields][0][-1] == "m=2"
+    assert sum(1 for fields in resistors if "c" in fields[1:3]) == 2
+    # a sits a quarter along the chain from VG and b half way, so their capacitance splits between VG and VREF so.
+    capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in text.splitlines() if line.startswith("C")}
+    assert capacitors[("VG", "VSS")] == pytest.approx(3e-15)
+    assert capacitors[("VREF", "VSS")] == pytest.approx(1e-15)
+    assert capacitors[("VG", "VDD")] == pytest.approx(1e-15)
+    assert capacitors[("VREF", "VDD")] == pytest.approx(1e-15)

@@ -94,17 +94,26 @@ reads 1.131 GHz with the design as committed. A ring that passed 1.2 GHz with it
 6% more speed at ss, which we have not found without new inverter sizes and a new jitter estimate, so the row stays
 pending.
 
-## Folded fingers
+## Folded fingers and joined segments
 
-signoff's extraction gives each finger of a device as a transistor of its own: 154 transistors against the
-schematic's 60. The tuning bench at ss took 185 s of CPU on it against 119 s on the schematic. `python3 -m
-dryss.layout --fold` writes signoff's extraction again with each group of fingers of one model, W and L between the
-same nets as one device with m, each net's junction area and perimeter shared evenly among the group. signoff checks
-that netlist against the schematic and its own capacitance (the layout key's `extracted`).
+signoff's extraction gives each finger of a device as a transistor of its own, 146 against the schematic's 60, and
+each segment of a poly resistor as a resistor of its own, 63 against 33. The tuning bench at ss took 185 s of CPU on
+it against 119 s on the schematic (work-tree runs, the machine loaded alike). `python3 -m dryss.layout --fold` writes
+signoff's extraction again as the benches simulate it (build/layout/vco.spice, the layout key's `extracted`), which
+signoff checks against the schematic and its own capacitance.
 
-- The fold changes no figure. Band 0 at the window's top at ss read 1.20838 GHz on signoff's netlist and 1.20838 GHz
-  on the folded one (2.5 ppm apart), and 0.54224 GHz at the bottom on both, in the same deck.
-- The tuning bench at ss took 118 s on the folded netlist, as on the schematic.
+- Fingers of one model, W and L between the same nets become one device with m, each net's junction area and
+  perimeter shared evenly among them. In BSIM4 that is the same device, so the fold changes no figure: band 0 at the
+  window's top at ss read 1.20838 GHz on signoff's netlist and on the folded one (2.5 ppm apart), and 0.54224 GHz
+  at the bottom on both, in one deck (1.5 um units).
+- Series segments of one resistor become one resistor of their summed length, where the net between two segments
+  touches nothing else and is no port, and identical parallel resistors one with m. The parasitic capacitance of
+  an inner net moves to the chain's two ends in proportion to its place along it. This takes RF's 14 segments, RD's 8
+  and RM1's and RM2's 5 each to single resistors. Each segment of the kit's poly resistor has a voltage-dependent
+  body that ngspice evaluates at every iteration, and with the fingers folded alone the first clean-clone run took
+  135 CPU minutes. Band 0 at the window's top at ss read 1.3885255 GHz with the segments and 1.3885237 GHz with them
+  joined (1.3 ppm), in one deck of 60 ns that took 9.5 to 10.5 s of CPU with the segments, 7.2 to 7.6 s joined and
+  6.9 to 7.1 s on the bare schematic, on an idle machine.
 - The operating point of the tuning deck at ss once landed on the folded netlist with VG at 6.55 V and VREF at
   0.57 V, and the ring ran from that bias. The decks now give VG and VREF a .nodeset at 0.6 of VDD, near where they
   settle at every corner.

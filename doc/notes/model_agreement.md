@@ -144,3 +144,10 @@ bench's printed figures back to 0.005 ps.
   record, recomputed as above). A slower transistor loop at ss, not the start, now sets the figure.
 - Aligned on the last 20 samples instead of 10 the ss figure reads 19.8%. We kept 10, the alignment of the earlier
   attempts, and did not count the other as an attempt.
+
+## On the extracted ring
+
+With the drawn vco's extraction in every bench and the parameter sets written again from it, the loop bench of the
+first clean-clone run of the drawn design (commit 70e04b3) gave model_agreement 9.88, 7.21 and 7.15% at tt, ss and
+ff, with the model started from the closed run's first error as in attempt 5. The row is met at every corner and
+left signoff/pending.
