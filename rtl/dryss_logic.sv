@@ -39,6 +39,7 @@ module dryss_logic (
   localparam int FAR_LOW          = 32;  // mid counts beyond these, a factor of two, lie outside any band's window
   localparam int FAR_HIGH         = 128;
   localparam int COUNT_WIDTH      = 12;
+  localparam int COUNT_DELAY      = 1;   // decoded count's register
 
   // REGISTER ADDRESSES
   localparam logic [2:0] ADDR_CTRL   = 3'd0;
@@ -75,6 +76,7 @@ module dryss_logic (
   // DIVIDED COUNT INTO THE REFERENCE DOMAIN
   logic [COUNT_WIDTH-1:0] div_gray;
   logic [COUNT_WIDTH-1:0] div_gray_sync;
+  logic [COUNT_WIDTH-1:0] div_decoded;
   logic [COUNT_WIDTH-1:0] div_count;
   logic                   inwin_sync;
 
@@ -99,7 +101,16 @@ module dryss_logic (
   );
 
   for (genvar bit_index = 0; bit_index < COUNT_WIDTH; bit_index++) begin : gray_to_binary
-    assign div_count[bit_index] = ^(div_gray_sync >> bit_index);
+    assign div_decoded[bit_index] = ^(div_gray_sync >> bit_index);
+  end
+
+  // The decoded count has a register of its own, so no path runs from the synchroniser through the decode into a
+  // count's decision within one cycle.
+  always_ff @(posedge REF or negedge RST_N) begin
+    if (!RST_N)
+      div_count <= '0;
+    else
+      div_count <= div_decoded;
   end
 
   // REGISTERS
@@ -216,7 +227,10 @@ module dryss_logic (
   logic                   far_band;     // search result more than FIT_LIMIT off, the trim's window edges decide
   logic                   trim_fail;
   logic                   timed_out;
+  logic                   clock_run;    // the loop has acquired since the last start, EN_DCC stays high
 
+  // A count's window opens and closes COUNT_DELAY cycles after the settling, so it covers the same DIV edges as a count
+  // taken straight from the decode would.
   assign count_now = div_count - snapshot;
 
   function automatic logic [COUNT_WIDTH-1:0] distance(input logic [COUNT_WIDTH-1:0] count,
@@ -286,22 +300,27 @@ module dryss_logic (
       far_band      <= 1'b0;
       trim_fail     <= 1'b0;
       timed_out     <= 1'b0;
+      clock_run     <= 1'b0;
       loss_event    <= 1'b0;
     end else begin
       timer      <= timer + 9'd1;
       rule_start <= 1'b0;
       loss_event <= 1'b0;
 
+      // A start by register stops the dcc as reset does. The acquire time-out's own search keeps it running.
       if (write_ctrl && !REG_WDATA[0]) begin
-        state <= S_IDLE;
+        state     <= S_IDLE;
+        clock_run <= 1'b0;
       end else if (to_manual) begin
         // Manual mode passes the bias state too, so the ring bias's filter is precharged before the watch counts.
-        state <= S_BIAS;
-        timer <= '0;
+        state     <= S_BIAS;
+        timer     <= '0;
+        clock_run <= 1'b0;
       end else if (restart && (enable || write_ctrl)) begin
         state     <= S_BIAS;
         timer     <= '0;
         timed_out <= 1'b0;
+        clock_run <= 1'b0;
       end else begin
         case (state)
           S_IDLE: begin
@@ -312,8 +331,9 @@ module dryss_logic (
             if (timer == 9'(BIAS_CYCLES - 1)) begin
               timer <= '0;
               if (manual) begin
-                state    <= S_LOCKED;
-                snapshot <= div_count;
+                state     <= S_LOCKED;
+                snapshot  <= div_count;
+                clock_run <= 1'b1;
               end else begin
                 state       <= S_SEARCH;
                 band_found  <= '0;
@@ -328,9 +348,9 @@ module dryss_logic (
           end
 
           S_SEARCH: begin
-            if (timer == 9'(SEARCH_SETTLE))
+            if (timer == 9'(SEARCH_SETTLE + COUNT_DELAY))
               snapshot <= div_count;
-            if (timer == 9'(SEARCH_SETTLE + SEARCH_COUNT)) begin
+            if (timer == 9'(SEARCH_SETTLE + COUNT_DELAY + SEARCH_COUNT)) begin
               timer      <= '0;
               last_count <= count_now;
               if (search_done) begin
@@ -358,9 +378,9 @@ module dryss_logic (
           end
 
           S_TRIM_A: begin
-            if (timer == 9'(TRIM_SETTLE))
+            if (timer == 9'(TRIM_SETTLE + COUNT_DELAY))
               snapshot <= div_count;
-            if (timer == 9'(TRIM_SETTLE + TRIM_COUNT)) begin
+            if (timer == 9'(TRIM_SETTLE + COUNT_DELAY + TRIM_COUNT)) begin
               timer      <= '0;
               count_a    <= count_now;
               last_count <= count_now;
@@ -369,9 +389,9 @@ module dryss_logic (
           end
 
           S_TRIM_B: begin
-            if (timer == 9'(TRIM_SETTLE))
+            if (timer == 9'(TRIM_SETTLE + COUNT_DELAY))
               snapshot <= div_count;
-            if (timer == 9'(TRIM_SETTLE + TRIM_COUNT)) begin
+            if (timer == 9'(TRIM_SETTLE + COUNT_DELAY + TRIM_COUNT)) begin
               timer      <= '0;
               count_b    <= count_now;
               last_count <= count_now;
@@ -413,6 +433,7 @@ module dryss_logic (
               acquire_timer <= '0;
               inwin_run     <= '0;
               state         <= S_ACQUIRE;
+              clock_run     <= 1'b1;
             end
           end
 
@@ -455,7 +476,10 @@ module dryss_logic (
             timer <= '0;
           end
 
-          default: state <= S_IDLE;
+          default: begin
+            state     <= S_IDLE;
+            clock_run <= 1'b0;
+          end
         endcase
       end
     end
@@ -498,7 +522,7 @@ module dryss_logic (
       EN_BIAS   <= state != S_IDLE;
       EN_SSCP   <= acquiring || state == S_LOCKED;
       EN_HELPER <= acquiring;
-      EN_DCC    <= state == S_LOCKED;
+      EN_DCC    <= clock_run;
       BYPASS    <= state == S_IDLE || state == S_BIAS;
       RST       <= state == S_IDLE || state == S_BIAS;
       PRESET    <= !manual && !acquiring && state != S_LOCKED && state != S_IDLE;

@@ -67,6 +67,7 @@ class Bench:
         self.queue = []  # register accesses, (address, data, write)
         self.address = ADDRESS["STATUS"]
         self.status = Status(0)
+        self.status_fresh = False  # the status was read at the last edge, not held from an earlier one
         self.read_value = None
         self.outputs = Outputs()
         self.en_dcc = False
@@ -109,7 +110,8 @@ class Bench:
         self.en_dcc = bool(int(dut.EN_DCC.value))
         self.bypass = bool(int(dut.BYPASS.value))
         data = int(dut.REG_RDATA.value)
-        if self.address == ADDRESS["STATUS"]:
+        self.status_fresh = self.address == ADDRESS["STATUS"]
+        if self.status_fresh:
             self.status = Status(data)
             if self.status.locked and self.lock_ps is None:
                 self.lock_ps = edge_ps
@@ -178,6 +180,46 @@ class Bench:
 
     def window_periods(self):
         return self.plant.parameters.window(self.outputs.n)
+
+
+# DCC ENABLE
+
+class DccWatch:
+    """Judges EN_DCC in every period against the state of the period before. EN_DCC is high from the first ACQUIRE,
+    or LOCKED in manual mode, until IDLE or the BIAS state of a start by register. Call it from the bench's on_cycle,
+    and call started() just before a register write that starts the sequence."""
+
+    RUNNING = ("ACQUIRE", "HANDOVER", "LOCKED")
+
+    def __init__(self):
+        self.running = False
+        self.start_cycle = None
+        self.due = None  # (state, EN_DCC due at the next edge), None after a stale status
+        self.judged = []  # (period, state, EN_DCC) for every period judged
+
+    def started(self, bench):
+        self.start_cycle = bench.cycle
+
+    def __call__(self, bench):
+        if self.due is not None:
+            state, expected = self.due
+            assert bench.en_dcc == expected, \
+                f"EN_DCC {int(bench.en_dcc)} in period {bench.cycle}, after {state}, expected {int(expected)}"
+            self.judged.append((bench.cycle, state, expected))
+        self.due = None
+        if not bench.status_fresh:
+            return
+        state = bench.status.state
+        if state in self.RUNNING:
+            self.running = True
+        elif state == "IDLE" or (state == "BIAS" and self.start_cycle is not None and bench.cycle > self.start_cycle):
+            self.running = False
+            self.start_cycle = None
+        self.due = (state, self.running)
+
+    def states(self, value, since=0):
+        """States after which EN_DCC was judged at that value, from a period on."""
+        return {state for cycle, state, expected in self.judged if expected == value and cycle >= since}
 
 
 async def lock(bench, n_value=24, cycles=3000):

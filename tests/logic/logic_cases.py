@@ -1,13 +1,19 @@
 import copy
 
 import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
 
 from dryss import trim
-from harness import ADDRESS, STATES, Bench, corner_parameters, hold, lock, scaled_bands
+from harness import ADDRESS, STATES, Bench, DccWatch, Status, corner_parameters, hold, lock, scaled_bands
 
 CORNERS = ("tt", "ss", "ff")
 BIAS_CYCLES = 64
 ACQUIRE_TIMEOUT = 400
+SEARCH_STEP = 8 + 1 + 64 + 1  # settle, the decoded count's register, count, decision
+TRIM_STEP = 16 + 1 + 256 + 1
+CALIBRATION = ("BIAS", "SEARCH", "TRIM_A", "TRIM_B", "TRIM_RULE", "RETRY", "MID")
+RUNNING = ("ACQUIRE", "HANDOVER", "LOCKED")
 
 
 def case(name):
@@ -154,15 +160,34 @@ async def band_retry_end_code(dut):
     fastest.f_b_hz = 1.04 * fastest.f_mid_hz
     top = fastest.f_b_hz + (fastest.f_b_hz - fastest.f_mid_hz) * 0.15 / 0.35
     bench = Bench(dut, scaled_bands(parameters, 0.94 * 24 * parameters.reference_hz / top))
+    watch = DccWatch()
+    bench.on_cycle = watch
     await bench.start()
     released = await bench.run(1500, until=lambda b: b.status.state == "ACQUIRE")
     assert released, f"no acquire, status {bench.status}"
     assert bench.outputs.band == 0 and not bench.status.retried, f"band {bench.outputs.band}, status {bench.status}"
     bands = set()
-    bench.on_cycle = lambda b: bands.add(b.outputs.band) if b.status.state not in ("BIAS", "SEARCH") else None
+
+    def observe(bench_now):
+        watch(bench_now)
+        if bench_now.status.state not in ("BIAS", "SEARCH"):
+            bands.add(bench_now.outputs.band)
+
+    bench.on_cycle = observe
     timed_out = await bench.run(2 * ACQUIRE_TIMEOUT, until=lambda b: b.status.timed_out)
     assert timed_out and not bench.status.locked, f"status {bench.status}"
     assert bands == {0}, f"bands {sorted(bands)} after the search"
+
+    # The search after a time-out is the logic's own recovery, so the dcc keeps running through it.
+    bench.on_cycle = watch
+    since = bench.cycle
+    searched = await bench.run(BIAS_CYCLES + 6 * SEARCH_STEP, until=lambda b: b.status.state == "TRIM_A")
+    await bench.tick()
+    assert searched, f"no second search, status {bench.status}"
+    assert watch.states(True, since) >= {"BIAS", "SEARCH", "TRIM_A"} and not watch.states(False, since), \
+        f"EN_DCC high after {sorted(watch.states(True, since))}, low after {sorted(watch.states(False, since))}"
+    assert watch.states(False) >= set(CALIBRATION) and watch.states(True) >= {"ACQUIRE"}, \
+        f"EN_DCC low after {sorted(watch.states(False))}, high after {sorted(watch.states(True))}"
 
 
 def far_band_parameters(spread):
@@ -259,10 +284,13 @@ async def drift_out_of_band(dut):
 @case("loss_of_lock_recovery")
 async def loss_of_lock_recovery(dut):
     bench = Bench(dut, corner_parameters("tt"))
+    watch = DccWatch()
+    bench.on_cycle = watch
     await lock(bench, 24)
     await hold(bench, 64)
     assert await bench.read("LOSSES") == 0
     bench.plant.kick(0.25)
+    since = bench.cycle
     lost = await bench.run(200, until=lambda b: not b.status.locked)
     assert lost, "a 0.25 V kick on VCTRL was not seen as loss of lock"
     assert bench.outputs.en_helper or bench.status.state in ("ACQUIRE", "HANDOVER")
@@ -272,6 +300,83 @@ async def loss_of_lock_recovery(dut):
     losses = await bench.read("LOSSES")
     assert losses == 1, f"LOSSES {losses}, expected 1"
     await hold(bench)
+    # The dcc stays on from the first acquire through the loss and the relock.
+    assert watch.states(False) == set(CALIBRATION) and watch.states(True) == set(RUNNING), \
+        f"EN_DCC low after {sorted(watch.states(False))}, high after {sorted(watch.states(True))}"
+    assert watch.states(True, since) == set(RUNNING) and not watch.states(False, since), \
+        f"after the loss EN_DCC high after {sorted(watch.states(True, since))}, " \
+        f"low after {sorted(watch.states(False, since))}"
+
+
+# COUNT WINDOWS
+
+@case("count_windows")
+async def count_windows(dut):
+    # DIV runs at one edge a reference period, 7 ns after REF, with INWIN high, so every count equals the length of
+    # its window in reference cycles. COUNT must read 64 after each search step and lock watch and 256 after each
+    # trim count, and the steps must last their settling, the decoded count's register, the count and the decision.
+    # A count of exactly 64 keeps every trial bit, so the search ends on band 15 after four steps.
+    dut.RST_N.value = 0
+    dut.DIV.value = 0
+    dut.INWIN.value = 1
+    dut.REG_ADDR.value = ADDRESS["STATUS"]
+    dut.REG_WDATA.value = 0
+    dut.REG_WE.value = 0
+    Clock(dut.REF, 20, unit="ns").start()
+    await Timer(7, unit="ns")
+    Clock(dut.DIV, 20, unit="ns").start()
+    for _ in range(4):
+        await RisingEdge(dut.REF)
+    await Timer(10, unit="ns")
+    dut.RST_N.value = 1
+    trace = []  # (state, COUNT, BAND) each period
+    while len(trace) < 2000:
+        await RisingEdge(dut.REF)
+        await Timer(1, unit="ps")
+        dut.REG_ADDR.value = ADDRESS["STATUS"]
+        await Timer(1, unit="ps")
+        status = Status(int(dut.REG_RDATA.value))
+        dut.REG_ADDR.value = ADDRESS["COUNT"]
+        await Timer(1, unit="ps")
+        trace.append((status.state, int(dut.REG_RDATA.value), int(dut.BAND.value)))
+        if status.state == "LOCKED" and len([row for row in trace if row[0] == "LOCKED"]) == 4 * 64:
+            break
+
+    # STATE RUNS
+    runs = []
+    for state, _, _ in trace:
+        if runs and runs[-1][0] == state:
+            runs[-1][1] += 1
+        else:
+            runs.append([state, 1])
+
+    # COUNTS
+    begin = 0
+    for state, length in runs:
+        if state in ("SEARCH", "LOCKED"):
+            window = 64
+            ends = range(begin + SEARCH_STEP, begin + length + 1, SEARCH_STEP) if state == "SEARCH" \
+                else range(begin + 64, begin + length, 64)
+        elif state in ("TRIM_A", "TRIM_B"):
+            window = 256
+            ends = [begin + length]
+        else:
+            ends = []
+        for end in ends:
+            assert trace[end][1] == window, f"COUNT {trace[end][1]} after the window that ends in {state}, " \
+                                            f"period {end}, expected {window}"
+        begin += length
+
+    # STATE LENGTHS
+    lengths = {state: length for state, length in runs[:-1]}
+    order = [state for state, _ in runs]
+    assert order == ["BIAS", "SEARCH", "TRIM_A", "TRIM_B", "TRIM_RULE", "RETRY", "MID", "ACQUIRE", "HANDOVER",
+                     "LOCKED"], f"states {runs}"
+    assert lengths["SEARCH"] == 4 * SEARCH_STEP, f"SEARCH lasted {lengths['SEARCH']} periods, steps of {SEARCH_STEP}"
+    band = trace[lengths["BIAS"] + lengths["SEARCH"] + 1][2]
+    assert band == 15, f"search ended on band {band}"
+    assert lengths["TRIM_A"] == TRIM_STEP and lengths["TRIM_B"] == TRIM_STEP, f"states {runs}"
+    assert trace[-1][0] == "LOCKED", f"lock lost with DIV on target, states {runs}"
 
 
 # MANUAL MODE
@@ -279,23 +384,31 @@ async def loss_of_lock_recovery(dut):
 @case("manual_mode")
 async def manual_mode(dut):
     bench = Bench(dut, corner_parameters("tt"))
+    watch = DccWatch()
+    bench.on_cycle = watch
     await bench.start()
     await bench.run(20)
     await bench.write("BAND", 9)
     await bench.write("TRIM", 21)
+    watch.started(bench)
     await bench.write("PULSE", 7)
+    watch.started(bench)
+    since = bench.cycle
     await bench.write("CTRL", 0b011)
     entered = await bench.run(BIAS_CYCLES + 2, until=lambda b: b.status.state == "LOCKED")
     await bench.tick()
     status, outputs = bench.status, bench.outputs
     assert entered, f"manual mode did not enter LOCKED after the bias state, status {status}"
     assert (outputs.band, outputs.trim, outputs.m) == (9, 21, 7), f"codes {outputs}"
-    assert not outputs.preset and not outputs.en_helper and outputs.en_sscp, f"outputs {outputs}"
+    assert not outputs.preset and not outputs.en_helper and outputs.en_sscp and bench.en_dcc, f"outputs {outputs}"
     # Band 9 tops out far under 1.2 GHz, so the watch must see loss of lock and turn the helper on.
     lost = await bench.run(200, until=lambda b: b.outputs.en_helper)
     assert lost, f"loss-of-lock watch silent in manual mode, status {bench.status}"
     assert await bench.read("LOSSES") >= 1
     assert bench.outputs.band == 9 and bench.status.state != "SEARCH"
+    await bench.run(8)
+    assert watch.states(False) == {"BIAS"} and {"LOCKED", "ACQUIRE"} <= watch.states(True, since) <= set(RUNNING), \
+        f"EN_DCC low after {sorted(watch.states(False))}, high after {sorted(watch.states(True, since))}"
 
 
 # RING BIAS BYPASS
@@ -317,12 +430,12 @@ async def bypass_sequence(dut):
     # after a register write is stale and judges nothing.
     bench = Bench(dut, corner_parameters("tt"))
     trace = []  # (state or None, BYPASS, RST) each period
-    status_read = True
+    watch = DccWatch()
 
     def record(bench_now):
-        nonlocal status_read
-        trace.append((bench_now.status.state if status_read else None, bench_now.bypass, bench_now.outputs.rst))
-        status_read = bench_now.address == ADDRESS["STATUS"]
+        state = bench_now.status.state if bench_now.status_fresh else None
+        trace.append((state, bench_now.bypass, bench_now.outputs.rst))
+        watch(bench_now)
 
     bench.on_cycle = record
     await lock(bench, 24)
@@ -334,11 +447,13 @@ async def bypass_sequence(dut):
               ("manual restart", "PULSE", 3, "LOCKED"))
     for name, register, value, after in starts:
         begin = len(trace)
+        watch.started(bench)
         await bench.write(register, value)
         await bench.run(BIAS_CYCLES + 24)
         segments.append((name, begin, len(trace), after))
 
     # DISABLED
+    watch.started(bench)
     await bench.write("CTRL", 0b000)
     await bench.run(8)
 
@@ -361,3 +476,7 @@ async def bypass_sequence(dut):
             assert bypass == (state in ("IDLE", "BIAS")), f"BYPASS {int(bypass)} in period {cycle}, after {state}"
     missing = set(STATES) - {"NO_BAND"} - judged
     assert not missing, f"states never judged: {sorted(missing)}"
+
+    # DCC ENABLE
+    assert watch.states(False) == set(CALIBRATION) | {"IDLE"} and watch.states(True) == set(RUNNING), \
+        f"EN_DCC low after {sorted(watch.states(False))}, high after {sorted(watch.states(True))}"

@@ -12,8 +12,8 @@ def unknown_outputs(dut):
 
 @cocotb.test()
 async def reset_known_outputs(dut):
-    """Every output is known while reset is held and for 64 periods after it, BYPASS is high in reset, and every
-    register reads known."""
+    """Every output is known while reset is held and for 64 periods after it, BYPASS is high and EN_DCC low in
+    reset, and every register reads known."""
     dut.RST_N.value = 0
     dut.DIV.value = 0
     dut.INWIN.value = 0
@@ -32,6 +32,7 @@ async def reset_known_outputs(dut):
         unknown = unknown_outputs(dut)
         assert not unknown, f"unknown during reset: {', '.join(unknown)}"
         assert int(dut.BYPASS.value) == 1, "BYPASS low during reset"
+        assert int(dut.EN_DCC.value) == 0, "EN_DCC high during reset"
     await Timer(10, unit="ns")
     dut.RST_N.value = 1
     for cycle in range(64):

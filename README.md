@@ -259,6 +259,33 @@ synchroniser brings to the reference. doc/notes/logic.md has the ports and the s
 - Manual mode passes the bias state and enters the locked state with BAND, TRIM and M from the registers, the presets
   released, the helper off and the loss-of-lock watch running. The transistor loop run starts as manual mode does.
 
+Every output to the core is a flip-flop that follows the state one reference period late.
+
+| output | high in, or value | reset |
+|---|---|---|
+| EN_BIAS | every state but IDLE | low |
+| EN_SSCP | ACQUIRE, HANDOVER, LOCKED | low |
+| EN_HELPER | ACQUIRE, HANDOVER | low |
+| EN_DCC | from the first ACQUIRE (LOCKED in manual mode) until IDLE or a start by register, through loss of lock, relock and the search after an acquire time-out | low |
+| BYPASS | IDLE, BIAS | high |
+| RST | IDLE, BIAS | high |
+| PRESET | BIAS through MID, and NO_BAND, in automatic mode only | low |
+| PSEL[1:0] | 01 in TRIM_A, 10 in TRIM_B, TRIM_RULE and RETRY, 00 otherwise | 00 |
+| BAND[3:0] | the code under test in SEARCH, the search's result otherwise, the BAND register in manual mode | 8 |
+| M[2:0] | the trim's result, PULSE held to the cap for N in manual mode | default code |
+| TRIM[4:0] | the trim's result, the TRIM register in manual mode | default code |
+| N[4:0] | DIVN in every state | 24 |
+
+- EN_DCC. Once the loop has acquired, the core clock keeps running until the user starts the sequence again (a CTRL
+  write that restarts, enables, or enters or leaves manual mode, or a valid DIVN or any PULSE write) or disables the
+  logic. Through a loss of lock the dcc keeps its correction for the relock. After an acquire time-out the logic searches the band again on its own with EN_DCC high,
+  so the clock runs on, off frequency, while STATUS shows LOCKED low.
+- Before the first acquire EN_DCC is low, and the spine carries the dcc's uncorrected path. That is not a usable clock.
+  With EN low the dcc passes CK with its own distortion, and a 42% clock at 1.2 GHz leaves the spine's far end at
+  33.2% at tt and 40.6% at ff. At ss the same clock is swallowed and the spine stays low (0.00%). These figures are
+  the dcc note's `make unit CELL=dcc` runs on the schematic. Nothing may run from the spine before the first acquire.
+  The band search and the trim count DIV, and the divider is clocked from the ring's restoring buffer, not the spine.
+
 The logic bench (`make logic`, `python3 -m dryss.logic`) runs the RTL under Icarus with cocotb, around a
 large-signal plant (dryss/plant.py) stepped once a reference period from the parameter sets in tests/cases/. It
 prints each case and then `failed` and `passed`. A failing case stays in the list.
