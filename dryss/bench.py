@@ -4,11 +4,13 @@ import argparse
 import resource
 import sys
 
-from . import blocks, corners, jitter, logic, loop, measure, model, phase_noise, sampling, settle, spice, tuning
+from . import (blocks, corners, jitter, logic, loop, measure, model, phase_noise, sampling, settle, sources, spice,
+               tuning)
 from .decks import BenchError, Setup
 
 BENCHES = {
-    "loop": lambda setup, options: loop.loop(setup, options.n),
+    # signoff's run closes the loop at N = 24 and 12; make loop runs the one N that it is given.
+    "loop": lambda setup, options: loop.standalone(setup, options.n) if options.corner else loop.loop_bench(setup),
     "tuning": lambda setup, options: tuning.tuning(setup),
     "settle": lambda setup, options: settle.settle(setup),
     "blocks": lambda setup, options: blocks.blocks(setup),
@@ -38,14 +40,18 @@ def main(arguments=None):
         else:
             setup = Setup.from_environment(behavioural)
         found = BENCHES[options.bench](setup, options)
+        # A figure without a source fails the bench before any figure is printed.
+        labels = sources.labels(options.bench, found, setup.behavioural)
     except (BenchError, spice.SimulationError, measure.MeasureError, corners.CornerError, logic.LogicRunError,
-            jitter.JitterError, model.ModelError, phase_noise.PhaseNoiseError) as error:
+            jitter.JitterError, model.ModelError, phase_noise.PhaseNoiseError, sources.SourceError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    for line in labels:
+        print(line)
     if options.corner and options.bench == "loop":
-        print("\n".join(loop.verdict(found, options.corner)))
+        print("\n".join(loop.verdict(found, options.corner, options.n)))
     seconds = sum(spent for _, spent in setup.log)
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     # Only the loop decks ask ngspice for its usage, so the other benches have no such figure.

@@ -1,11 +1,17 @@
+import copy
+import math
 import re
 import sys
 
 import numpy as np
 
-from . import detector, logic, measure, model, spice, trim
-from .decks import (TRANSIENT_OPTIONS, BenchError, band_guesses, filter_values, oscillator_frequencies, sscp_codes)
-from .parameters import PRESETS, REFERENCE_HZ, TRIM_CYCLES, TRIM_MAX, TRIM_MIN, WINDOW, Band, Parameters
+from . import detector, logic, measure, model, sources, spice, trim
+from .decks import (ROOT, TRANSIENT_OPTIONS, BenchError, band_guesses, filter_values, oscillator_frequencies,
+                    sscp_codes)
+from .parameters import (PRESETS, REFERENCE_HZ, TRIM_CYCLES, TRIM_MAX, TRIM_MIN, TRIM_REFERENCE_CODE, WINDOW, Band,
+                         ParameterError, Parameters)
+
+CASES = ROOT / "tests" / "cases"
 
 
 def pump_compliance(setup, vdc):
@@ -55,7 +61,8 @@ def pump_compliance(setup, vdc):
 def trim_law(setup):
     """The sscp's gain at TRIM 12 to 31 against the proportion to the code that the trim rule assumes, in codes.
 
-    The law's slope is the least-squares fit through zero, so no single code sets it."""
+    The law's slope is the least-squares fit through zero, so no single code sets it. The model then runs on the
+    corner's committed parameter set with the measured law."""
     vdc = WINDOW[0] * setup.vdd + PRESETS["mid"] * (WINDOW[1] - WINDOW[0]) * setup.vdd
     gm, gains = sscp_codes(setup, vdc)
     codes = np.arange(TRIM_MIN, TRIM_MAX + 1)
@@ -65,8 +72,63 @@ def trim_law(setup):
     steps = np.diff(measured) / slope
     for code, error in zip(codes, errors):
         print(f"TRIM {code:2d}: gain {measured[code - TRIM_MIN]:.4f} of code 16, {error:+.3f} codes from the law", file=sys.stderr)
-    return {"inl_lsb": float(np.max(abs(errors))), "inl_code": int(codes[np.argmax(abs(errors))]),
-            "step_min_lsb": float(steps.min()), "step_max_lsb": float(steps.max()), "sscp_gm_ua_per_v": gm * 1e6}
+    found = {"inl_lsb": float(np.max(abs(errors))), "inl_code": int(codes[np.argmax(abs(errors))]),
+             "step_min_lsb": float(steps.min()), "step_max_lsb": float(steps.max()), "sscp_gm_ua_per_v": gm * 1e6}
+
+    # MODEL WITH THE MEASURED LAW
+    return found | trim_model(committed_parameters(setup.corner), gm, gains)
+
+
+def committed_parameters(corner, folder=CASES):
+    """The corner's committed parameter set, with the figures that the measured law is scaled by checked."""
+    path = folder / f"parameters_{corner}.json"
+    try:
+        parameters = Parameters.load(path)
+    except ParameterError as error:
+        raise BenchError(f"no model on the measured trim law: {error}") from error
+    if parameters.corner != corner:
+        raise BenchError(f"{path} holds the {parameters.corner!r} corner, not {corner}")
+    trims = [entry["trim"] for entry in parameters.detector.values()]
+    if not all(isinstance(code, int) and TRIM_MIN <= code <= TRIM_MAX for code in trims):
+        raise BenchError(f"{path}: the detector's trim codes {trims} are not codes {TRIM_MIN} to {TRIM_MAX}")
+    scales = [parameters.sscp_gm_s, parameters.sscp_code_gain[TRIM_REFERENCE_CODE]]
+    scales += [parameters.sscp_code_gain[code] for code in trims]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in scales):
+        raise BenchError(f"{path}: the sscp's Gm and code gains at codes 16 and {trims} must be positive numbers")
+    return parameters
+
+
+def measured_law(parameters, gm, gains):
+    """The set with the sscp's measured law in place of its code gains, in units of the set's gain at code 16.
+
+    The law keeps the measured Gm at code 16, not only the ratios to it, because a leg at the wrong weight can move
+    code 16 itself. The detector's records keep their gain per unit of code gain, so each moves with the law at its
+    own code."""
+    if len(gains) != len(parameters.sscp_code_gain) or not all(math.isfinite(gain) for gain in gains):
+        raise BenchError(f"the measured law has {len(gains)} codes or a non-finite gain")
+    scale = gm / parameters.sscp_gm_s * parameters.sscp_code_gain[TRIM_REFERENCE_CODE]
+    law = [float(gain) * scale for gain in gains]
+    fitted = copy.deepcopy(parameters)
+    for entry in fitted.detector.values():
+        entry["kpd_a_per_rad"] *= law[entry["trim"]] / parameters.sscp_code_gain[entry["trim"]]
+    fitted.sscp_code_gain = law
+    return fitted
+
+
+def trim_model(parameters, gm, gains):
+    """Bandwidth and peaking after trim over N = 12 to 24, as the blocks bench's model gives them, with the measured
+    law. The logic's band, counts and codes come from the set's bands, which the sscp does not move."""
+    swept = model.sweep(measured_law(parameters, gm, gains))
+    for row in swept["rows"]:
+        print(f"model, N = {row['n']:2d}: band {row['band']:2d}, M {row['m']}, TRIM {row['trim']:2d}, "
+              f"{row['bandwidth_hz'] / 1e6:.3f} MHz, {row['peaking_db']:.2f} dB", file=sys.stderr)
+    # An unstable loop has no bandwidth, and min() would pass over its nan, so its figures are left out and their
+    # rows fail as unmeasured.
+    unstable = [row["n"] for row in swept["rows"] if not math.isfinite(row["bandwidth_hz"])]
+    if unstable:
+        print(f"model figures not printed: the loop is unstable at N = {unstable} with the measured law", file=sys.stderr)
+        return {}
+    return {f"model_{name}": swept[name] for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db")}
 
 
 def lock_level(band, presets, target):
@@ -144,7 +206,7 @@ def blocks(setup):
         helper_current_a=(found["helper_up_ua"] + found["helper_down_ua"]) / 2 * 1e-6,
         window_periods={str(n): measured[n]["window_periods"] for n in (12, 24)},
         lock_offset_s=(measured[12]["lock_offset_s"] + measured[24]["lock_offset_s"]) / 2,
-        source=f"blocks bench at {setup.corner}, schematic")
+        source=sources.written("blocks", setup.corner, sources.SCHEMATIC))
     fitted.save(setup.folder / "parameters.json")
 
     # MODEL AT EVERY N

@@ -6,6 +6,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from .sources import labels
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic"
@@ -169,6 +171,7 @@ def main(arguments=None):
     failed = sum(1 for _, passed, _ in rows if not passed)
     print(f"failed = {failed}")
     print(f"passed = {len(rows) - failed}")
+    print("\n".join(labels("logic", ["failed", "passed"])))
     return 2 if broken else 0
 
 

@@ -12,6 +12,7 @@ from scipy.optimize import brentq, minimize_scalar
 
 from . import trim
 from .phase_noise import PhaseNoiseError, loop_jitter, read_sources
+from .sources import JITTER, labels, written_source
 from .parameters import N_VALUES, PRESETS, SEARCH_CYCLES, TRIM_CYCLES, WINDOW, ParameterError, Parameters
 
 BANDWIDTH_MIN_HZ = 1.5e6
@@ -387,6 +388,7 @@ def print_sweep(parameters):
     print(f"bandwidth_min_mhz = {found['bandwidth_min_mhz']:.3f}")
     print(f"bandwidth_max_mhz = {found['bandwidth_max_mhz']:.3f}")
     print(f"peaking_db = {found['peaking_db']:.3f}")
+    print("\n".join(labels("model", ["bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db"])))
 
 
 def main(arguments=None):
@@ -426,18 +428,22 @@ def main(arguments=None):
     print(f"bandwidth_mhz = {found['bandwidth_hz'] / 1e6:.3f}")
     print(f"peaking_db = {found['peaking_db']:.3f}")
     print(f"jitter_ps = {jitter_ps:.2f}")
-    print(f"jitter: model estimate from the jitter bench's source spectra at ss (schematic), scaled to {options.n} x "
-          f"{parameters.reference_hz / 1e6:g} MHz, through this loop")
+    print(f"jitter: {JITTER}, scaled to {options.n} x {parameters.reference_hz / 1e6:g} MHz, through this loop")
+    print(f"jitter spectra: {options.jitter_sources} ({written_source(options.jitter_sources)})")
     for name, share in shares.items():
         print(f"jitter_share_{name}_pct = {share * 100:.1f}")
+    printed = ["band", "delta", "m", "trim", "kvco_mhz_per_v", "bandwidth_mhz", "peaking_db", "jitter_ps"]
+    printed += [f"jitter_share_{name}_pct" for name in shares]
     from .logic import NoLock
 
     try:
         result = lock_time(options.parameters, options.n)
     except NoLock as error:
+        print("\n".join(labels("model", printed)))
         print(f"lock_time: no lock, {error}", file=sys.stderr)
         return 1
     print(f"lock_time_us = {result * 1e6:.2f}")
+    print("\n".join(labels("model", printed + ["lock_time_us"])))
     return 0
 
 

@@ -3,6 +3,7 @@ and loop benches write (build/tuning/tt and build/loop/tt from make, or signoff'
 phase-noise JITTER_FOLDER LABEL from the jitter bench's folder."""
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -11,6 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import measure
+from .sources import JITTER, MODEL, SCHEMATIC
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc/plots"
@@ -22,7 +24,9 @@ def tuning(folder, corner):
     for band, low, high in zip(table["band"], table["f_low_ghz"], table["f_high_ghz"]):
         axes.plot([0.28, 0.72], [low, high], color="tab:blue" if int(band) % 2 else "tab:orange", lw=1.2)
     axes.axhspan(0.6, 1.2, color="0.9", zorder=0)
-    axes.set(xlabel="VCTRL / VDD", ylabel="frequency (GHz)", title=f"vco bands at the window's edges, {corner}")
+    axes.set(xlabel="VCTRL / VDD", ylabel="frequency (GHz)",
+             title=f"vco bands at the window's edges, {corner}\n{SCHEMATIC}")
+    axes.title.set_fontsize(9)
     figure.tight_layout()
     figure.savefig(OUT / f"tuning_{corner}.png")
 
@@ -34,9 +38,9 @@ def lock(folder, corner):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     cycles = np.arange(len(errors))
     # Both runs are drawn against the mean of their last ten cycles, as the model agreement is judged.
-    top.plot(cycles, errors - np.mean(errors[-10:]), ".-", ms=3, lw=0.8, label="transistors")
+    top.plot(cycles, errors - np.mean(errors[-10:]), ".-", ms=3, lw=0.8, label=SCHEMATIC)
     model = np.loadtxt(folder / "model_phase_error_ps.txt")
-    top.plot(cycles, model - np.mean(model[-10:]), lw=0.8, label="model")
+    top.plot(cycles, model - np.mean(model[-10:]), lw=0.8, label=MODEL)
     top.legend(fontsize=7)
     top.set(ylabel="phase error (ps)", title=f"20 ps reference step, {corner}")
     bottom.plot(table["time"] * 50e6 - 0.75, table["v(xdut.vctrl)"] * 1e3, lw=0.6)
@@ -54,7 +58,7 @@ def phase_noise(folder, corner):
     total = 10 * np.log10(np.sum([10 ** (table[name] / 10) for name in names], axis=0))
     axes.semilogx(table["frequency_hz"], total, "k--", lw=1, label="total")
     axes.set(xlabel="offset (Hz)", ylabel="L(f) (dBc/Hz)", ylim=(max(total.min() - 60, -200), total.max() + 10),
-             title=f"phase noise in lock by source, {corner}, model estimate")
+             title=textwrap.fill(f"phase noise in lock by source, {corner}, {JITTER}", 64))
     axes.legend(fontsize=6, ncol=2)
     axes.title.set_fontsize(9)
     figure.tight_layout()

@@ -6,6 +6,22 @@ The benches of the core simulate the extracted vco through its layout key in sig
 names its run. "Extracted" means Magic's capacitance-only extraction of the drawn cell, as signoff makes it;
 "schematic" means the bare schematic, which no longer carries any stand-in or wire load.
 
+## Sources of the printed figures
+
+Every command bench prints, after its figures, one line "source of NAME: WORDS" for each of them from the table in
+dryss/sources.py, and fails without printing a figure when one has no entry. The table holds four sources: model,
+schematic with the extracted vco, extracted vco alone, and RTL around the model. The transistor figures of the benches
+that hold the core are the schematic with the extracted vco. The trim bench holds only the bias and the sscp and takes
+the same words, since every block it holds is its schematic. Bandwidth, peaking and every figure named model_ are the
+model's, lock time and the logic bench's counts are the RTL around the model, and the settle bench's parasitic sums on
+R1 to TAP are the extracted vco alone. Jitter reads "model estimate from .noise and the ISF on the schematic with the
+extracted vco", and step_error_pct "model against the schematic with the extracted vco". The tuning bench's bias
+margins add that their operating point comes from the vco's own schematic. A figure at one N (phase_pp_n12_ps) takes
+the source of its name without the N. The parameter sets and the jitter spectra carry the same words with their bench,
+corner and commit. The run's cpu_seconds and analysis_seconds carry no source, and the flow's figures have none yet,
+because the routed logic is none of the four. signoff's values.csv says "schematic" for every row, so the datasheet
+takes its labels from this table.
+
 ## What is drawn
 
 | cell | holds | size (um) |

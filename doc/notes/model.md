@@ -181,6 +181,8 @@ trim tables written from them, by
 - `make model N=12` also prints jitter, a model estimate from the jitter bench's open-loop source spectra at ss
   (tests/cases/jitter_sources_ss.csv, written by `make cases`). Each group's spectrum is scaled to N x 50 MHz, which
   keeps its time-jitter spectrum, and passed through the model's loop at that N (dryss/phase_noise.py).
+- The trim bench runs the same sweep on each committed set with the sscp's gain law just measured in place of the
+  set's code gains (sscp note, Model row), so a change to the sweep moves the row trim_bandwidth_low too.
 
 ## Detector at ff and N = 12 with the ring's own bias
 

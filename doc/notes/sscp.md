@@ -228,16 +228,50 @@ From `python3 -m dryss.bench trim --corner tt|ss|ff` on the schematic in the wor
 first with the 16-unit legs alone, lies 0.5 to 0.9 codes above the law at every corner: the step from 15 to 16 is 1.5
 to 1.9 codes and the next 0.4 to 0.7. The DAC stays monotonic.
 
-Two faults are planted on it, each a patch on the sscp's schematic that the faults stage applies to a copy:
+### Model row
 
-| fault | what the patch does | trim_law over tt, ss and ff (codes) |
+The bench then runs the model on the corner's committed parameter set (tests/cases/) with the law it has just measured
+in place of the set's code gains. The logic's band, counts and codes come from the set's bands, as in the blocks
+bench, and the loop runs with the measured gain at the code chosen. It prints the bandwidth range and the worst peaking
+over N = 12 to 24 as model_bandwidth_min_mhz, model_bandwidth_max_mhz and model_peaking_db. The project row
+trim_bandwidth_low holds the smallest of them to the specification's 1.5 MHz.
+
+- The law keeps the measured Gm at code 16, not only the ratios to it, because a fault on the 16-unit legs halves code
+  16 itself. Ratios alone would show that fault as a gain rise at every code.
+- The detector's records keep their gain per unit of code gain, so each moves with the law at its own code.
+- Without a fault the bench's Gm and ratios equal the set's at every corner to five digits, so the model gives the
+  set's own figures.
+- The model adds about 0.3 s of CPU a corner.
+
+Two faults are planted on the sscp, each a patch on its schematic that the faults stage applies to a copy:
+
+| fault | what the patch does | judged on |
 |---|---|---|
-| trim_mirror_ratio | the 16-unit legs M17 and M22 drawn with 8 units | 6.40 to 6.47 |
-| trim_bit_weight | TRIM2 and TRIM3 exchanged on the trim switches | 4.17 |
+| trim_mirror_ratio | the 16-unit legs M17 and M22 drawn with 8 units | trim_bandwidth_low |
+| trim_bit_weight | TRIM2 and TRIM3 exchanged on the trim switches | trim_law |
 
-From the faults stage of the clean-clone `.ci/run` of commit 83eb91e, where each fault's three corners took 6 to 7 s of
-CPU together.
+| run | figure | tt | ss | ff |
+|---|---|---|---|---|
+| no fault | model bandwidth (MHz) | 2.74 to 2.87 | 1.80 to 2.27 | 2.26 to 2.43 |
+| | model peaking (dB) | 1.04 | 0.89 | 1.39 |
+| trim_mirror_ratio | trim_law (codes) | 6.44 | 6.40 | 6.47 |
+| | Gm at code 16 (uA/V) | 0.730 | 0.631 | 0.860 |
+| | model bandwidth (MHz) | 1.27 to 2.84 | 1.02 to 2.27 | 1.07 to 2.36 |
+| | model peaking (dB) | 1.41 | 1.20 | 1.99 |
+| trim_bit_weight | trim_law (codes) | 4.17 | 4.17 | 4.17 |
+| | model bandwidth (MHz) | 2.27 to 3.43 | 1.62 to 2.75 | 1.87 to 2.90 |
+| | model peaking (dB) | 1.30 | 0.94 | 1.49 |
 
-The first used to be judged on bandwidth_low, which reran the blocks bench with its detector runs at every corner,
-about 34 CPU minutes in the last clean-clone run. The second takes the place of the band-bit fault on the vco's
-schematic, which the benches no longer see once they simulate the drawn oscillator's extraction.
+From `signoff sim signoff/dryss.toml trim --corner tt|ss|ff` on the work tree of the change and on copies of it with
+each patch applied and the sscp's netlist made again. The law is the schematic sscp's, the loop is the model's on the
+committed sets. Each corner took 2.5 to 4.1 s of ngspice CPU.
+
+- The mirror fault leaves 8 of code 16's 16 units, so Gm at code 16 falls to 0.52 to 0.53 of the set's. Every N whose
+  code is 16 or more loses gain, and the smallest bandwidth falls to 1.27, 1.02 and 1.07 MHz (N = 23, 23 and 18). N = 12
+  and 17 at tt keep theirs, because the rule picks TRIM 13 there. At ff the peaking passes 1.5 dB as well.
+- The bit fault moves a code by 4 up or down, so the loop gain spreads both ways but stays inside the specification at
+  every corner. Its closest figure is the peaking at ff, N = 13, 0.01 dB under 1.5, so it stays judged on trim_law.
+
+The mirror fault was once judged on bandwidth_low, which reran the blocks bench with its detector runs at every corner,
+about 34 CPU minutes in the clean-clone run of 83eb91e. The bit fault takes the place of the band-bit fault on the
+vco's schematic, which the benches no longer see once they simulate the drawn oscillator's extraction.
