@@ -30,6 +30,7 @@ class Setup:
     corner: str
     behavioural: frozenset = frozenset()
     log: list = field(default_factory=list)
+    tag: str = ""  # names the run in progress lines where two share a corner
 
     @classmethod
     def from_environment(cls, behavioural=frozenset()):
@@ -115,7 +116,7 @@ class Setup:
 
     def simulate(self, name, body, initial_conditions=False):
         spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        print(f"{self.corner}: {name} started, {spent:.0f} s of CPU so far", file=sys.stderr, flush=True)
+        print(f"{self.corner}{self.tag}: {name} started, {spent:.0f} s of CPU so far", file=sys.stderr, flush=True)
         log = spice.run(self.folder, name, body)
         if initial_conditions and "Transient op started" in log:
             raise BenchError(f"{name}: the operating point needed ngspice's transient fallback, which drops the initial "

@@ -1,6 +1,8 @@
+import dataclasses
 import math
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,13 +13,20 @@ from .decks import (ROOT, STEP_PS, SHUNT_OPTION, TRANSIENT_OPTIONS, BenchError, 
 from .parameters import PRESETS, REFERENCE_HZ, WINDOW, Parameters
 
 CLOSED_LOOP_S = 1.2e-6
-OPEN_LOOP_RUNS = 4
-OPEN_LOOP_PPM = 50
+OPEN_LOOP_RUNS = 5
+OPEN_LOOP_PPM = 20
 SETTLED_CYCLES = 40
 REFERENCE_DELAY = 15e-9  # first reference edge of the open-loop runs
-OPEN_WINDOWS = (25e-9, 45e-9, 65e-9)  # two reference periods, read once the ring has settled
+OPEN_START = 25e-9  # the open-loop runs read the ring from here, once its start is over
+OPEN_HALF_CYCLES = 24  # ring cycles in each half of the open-loop reading, at least
+KVCO_SPAN = 0.05  # chord of the band's curve about the expected lock point
 FIRST_EDGE_AFTER = 10e-9  # the placement reads the first sampling edge after this
 PLACEMENT_PAIRS = 2  # pairs of placement runs, the second about the first one's lock point
+BENCH_N = (24, 12)  # the loop bench closes the loop at both ends of the range
+# The ring's edges take about as long at 0.6 GHz as at 1.2 GHz, so the loop decks' step is set by the edges, not the
+# period. At 50 steps a 0.6 GHz cycle (33 ps) the ring's period scattered by 1.15 ps rms from cycle to cycle, against
+# 0.13 ps at 16.7 ps, and the closed loop at N = 12 wandered by about 3 ps (loop_closure note).
+LOOP_STEP = spice.maxstep(1.2e9)
 
 
 def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, name, m_value, trim_value, states=(),
@@ -26,7 +35,7 @@ def loop_deck(setup, n_value, band, vctrl, vdc, reference_delay, stop, closed, n
     closed."""
     vdd = setup.vdd
     frequency = n_value * REFERENCE_HZ
-    step = spice.maxstep(frequency)
+    step = min(spice.maxstep(frequency), LOOP_STEP)
     half = 0.5 / REFERENCE_HZ
     body = [setup.includes(), "vvdd vdd 0 {vdd}",
             f"vrefsource refsource 0 pulse(0 {{vdd}} {reference_delay:.6e} 200p 200p {half - 200e-12:.6e} {1 / REFERENCE_HZ:.6e})",
@@ -85,39 +94,69 @@ def trim_codes(setup, band, n_value, target):
     except trim.TrimFailure as error:
         raise BenchError(f"the trim fails at band {band}: counts {counts[0]} and {counts[1]} ({error})") from error
     chord = (high - low) / (levels[1] - levels[0])
-    return m_value, trim_value, {"trim_delta": counts[1] - counts[0], "kvco_chord_mhz_per_v": chord / 1e6}
+    return m_value, trim_value, {"trim_delta": counts[1] - counts[0], "kvco_chord_mhz_per_v": chord / 1e6}, \
+        list(zip(levels, (low, high)))
+
+
+def band_level(points, target, vdd):
+    """VCTRL where the quadratic through the band's measured points reaches the target, the root inside the window
+    nearest its middle."""
+    levels, frequencies = zip(*sorted(points))
+    curve = np.polyfit(levels, frequencies, 2)
+    roots = [root.real for root in np.roots(curve - np.array([0.0, 0.0, target])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if WINDOW[0] * vdd <= root <= WINDOW[1] * vdd]
+    if not inside:
+        raise BenchError(f"the band's curve does not reach {target / 1e9:.4f} GHz inside the tuning window")
+    return float(min(inside, key=lambda root: abs(root - PRESETS["mid"] * vdd)))
+
+
+def local_kvco(setup, band, level, target):
+    """Kvco as the chord of the band's curve over KVCO_SPAN about a level, on the vco with its loads."""
+    step, stop = spice.maxstep(1.3 * target), 3e-9 + 24 / target
+    low, high = oscillator_frequencies(setup, [(band, level - KVCO_SPAN / 2), (band, level + KVCO_SPAN / 2)],
+                                       "kvco_local", (step, stop))
+    return (high - low) / KVCO_SPAN
+
+
+def open_windows(n_value):
+    """Start, middle and end of the open-loop reading: two halves of whole reference periods, each holding at least
+    OPEN_HALF_CYCLES ring cycles, so that one reading resolves about 10 ppm at either end of the range."""
+    half = math.ceil(OPEN_HALF_CYCLES / n_value) / REFERENCE_HZ
+    return OPEN_START, OPEN_START + half, OPEN_START + 2 * half
 
 
 def loop(setup, n_value):
     target = n_value * REFERENCE_HZ
     vdd = setup.vdd
-    band, kvco, _ = choose_band(setup, target, vdd)
+    band, _, mids = choose_band(setup, target, vdd)
+    m_value, trim_value, trimmed, preset_points = trim_codes(setup, band, n_value, target)
+    # The quadratic through presets a, mid and b misses the slope near the lock point by up to about 12% (1058 against
+    # 930 MHz/V at tt, N = 12), so Kvco is measured again about the level where that quadratic reaches the target.
+    level = band_level(preset_points + [(PRESETS["mid"] * vdd, mids[band])], target, vdd)
+    kvco = local_kvco(setup, band, level, target)
     if kvco <= 0:
         raise BenchError(f"the oscillator's gain at band {band} is {kvco / 1e6:.1f} MHz/V, not positive")
-    m_value, trim_value, trimmed = trim_codes(setup, band, n_value, target)
 
     # OPEN LOOP
-    # The first run gives the bank's state and VDC to every later run. Each run waits out what remains of the start
-    # transient before the ring is read (ring_start note). The corrections by the secant go on until the ring is
-    # within 50 ppm, because the tail of a larger offset outlasts the closed run where Kvco sags near the window's top.
-    vctrl, vdc, states, history = PRESETS["mid"] * vdd, None, [], []
-    windows = OPEN_WINDOWS
+    # The first run gives the bank's state and VDC to every later run. Each run reads the ring once its start is over
+    # (ring_start note). Each correction takes Kvco from the band's measured curve, because a secant between runs a
+    # fraction of a millivolt apart reads the runs' scatter, not the ring. The corrections go on until the ring is
+    # within 20 ppm, because the tail of a larger offset outlasts the closed run.
+    vctrl, vdc, states, history = level, None, [], []
+    windows = open_windows(n_value)
     for attempt in range(OPEN_LOOP_RUNS):
         table = loop_deck(setup, n_value, band, vctrl, vdc, REFERENCE_DELAY, windows[-1], False, f"open{attempt}",
                           m_value, trim_value, states, () if states else bank_vectors(band, "xdut."))
         frequency, drift = open_loop_frequency(setup, table, windows)
-        print(f"{setup.corner}: open{attempt} at VCTRL {vctrl:.5f} V, {(frequency - target) / target * 1e6:+.1f} ppm, "
-              f"drift {drift:+.1f} ppm between its two reference periods", file=sys.stderr)
+        print(f"{setup.corner}, N = {n_value}: open{attempt} at VCTRL {vctrl:.5f} V, "
+              f"{(frequency - target) / target * 1e6:+.1f} ppm, drift {drift:+.1f} ppm between its two halves",
+              file=sys.stderr)
         history.append((vctrl, frequency))
         vdc = tap_average(table, windows[0])
         if not states:
             states = bank_states(table, band, windows[1], windows[2], "xdut.")
         if abs(frequency - target) / target < OPEN_LOOP_PPM * 1e-6 or attempt == OPEN_LOOP_RUNS - 1:
             break
-        if len(history) > 1:
-            (v0, f0), (v1, f1) = history[-2:]
-            if f1 != f0 and v1 != v0:
-                kvco = (f1 - f0) / (v1 - v0)
         vctrl += (target - frequency) / kvco
         if not WINDOW[0] * vdd <= vctrl <= WINDOW[1] * vdd:
             raise BenchError(f"band {band} needs VCTRL = {vctrl:.3f} V, outside the tuning window")
@@ -138,7 +177,7 @@ def loop(setup, n_value):
         slope = (held[1] - held[0]) / (STEP_PS * 1e-12)
         if slope <= 0:
             raise BenchError(f"the held sample falls as the reference moves later ({slope * 1e-12 * 1e3:.3f} mV/ps)")
-        print(f"{setup.corner}: placement {pair}: held sample {(held[0] - vdc) * 1e3:+.2f} mV from VDC, "
+        print(f"{setup.corner}, N = {n_value}: placement {pair}: held sample {(held[0] - vdc) * 1e3:+.2f} mV from VDC, "
               f"{slope * 1e-12 * 1e3:.3f} mV/ps", file=sys.stderr)
         lock_delay -= (held[0] - vdc) / slope
 
@@ -178,6 +217,37 @@ def loop(setup, n_value):
         "open_loop_residual_ppm": residual_ppm, "open_loop_drift_ppm": drift, "closed_start_ppm": start_ppm,
         "open_loop_runs": len(history),
         "m": m_value, "trim": trim_value} | trimmed
+
+
+UNITS = ("mhz_per_v", "ua_per_rad", "mv_per_ps", "ps", "ppm", "pct", "dbc", "mw", "v")
+
+
+def named_for(name, n_value):
+    """A figure's name at N: N = 12 carries n12 before the unit, every other N keeps the specification's names, which
+    are N = 24's."""
+    if n_value not in BENCH_N[1:]:
+        return name
+    unit = next((unit for unit in UNITS if name.endswith("_" + unit)), None)
+    return f"{name[:-len(unit) - 1]}_n{n_value}_{unit}" if unit else f"{name}_n{n_value}"
+
+
+def loop_bench(setup):
+    """The closed loop at N = 24 and 12 side by side, each in a run folder of its own."""
+    setups = {n_value: setup if n_value == BENCH_N[0] else
+              dataclasses.replace(setup, folder=setup.folder / f"n{n_value}", tag=f", N = {n_value}", log=[])
+              for n_value in BENCH_N}
+    with ThreadPoolExecutor(len(setups)) as pool:
+        runs = {n_value: pool.submit(loop, each, n_value) for n_value, each in setups.items()}
+        found = {n_value: run.result() for n_value, run in runs.items()}
+    for n_value, each in setups.items():
+        if each is not setup:
+            setup.log += each.log
+    return {named_for(name, n_value): value for n_value in BENCH_N for name, value in found[n_value].items()}
+
+
+def standalone(setup, n_value):
+    """One N, as make loop runs it, with the figures named as the loop bench names them."""
+    return {named_for(name, n_value): value for name, value in loop(setup, n_value).items()}
 
 
 def cycle_average(table, vector, begin, end):
@@ -237,13 +307,20 @@ def figures(setup, table, target, stop):
     } | found
 
 
-def verdict(found, corner_name, bench="loop"):
-    """Lines that hold a standalone run's figures to the specification's rows at that corner."""
-    limits = tomllib.loads((ROOT / "signoff/dryss.limits.toml").read_text())
-    lines, met = [], {}
-    for row in limits["spec"]:
+def verdict(found, corner_name, n_value=BENCH_N[0], bench="loop"):
+    """Lines that hold a standalone run's figures to the rows at that corner: the specification's, and the project's
+    own rows at N = 12."""
+    rows = [row for path in ("signoff/dryss.limits.toml", "signoff/dryss.toml")
+            for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
+    lock_rows = (named_for("lock", n_value), named_for("lock_frequency", n_value))
+    lines = [] if n_value in BENCH_N else [f"N = {n_value}: the rows below are N = 24's, held here to this run's figures"]
+    met = {}
+    at_n = f"_n{n_value}" if n_value in BENCH_N[1:] else None
+    for row in rows:
         owner, _, figure = row["figure"].partition(".")
         if owner != bench or row.get("stretch") or corner_name not in row.get("corners", [corner_name]):
+            continue
+        if any(f"_n{other}" in figure for other in BENCH_N[1:]) != bool(at_n):
             continue
         value = found.get(figure)
         bounds = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
@@ -252,9 +329,9 @@ def verdict(found, corner_name, bench="loop"):
             continue
         met[row["name"]] = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
         lines.append(f"{row['name']:24s} {value:10.4g} {row.get('unit', ''):4s} {bounds:14s} {'met' if met[row['name']] else 'MISSED'}")
-    if not {"lock", "lock_frequency"} <= met.keys():
-        lines.append(f"locked at {corner_name}: no, the lock rows were not measured")
+    if not set(lock_rows) <= met.keys():
+        lines.append(f"locked at {corner_name}, N = {n_value}: no, the rows {' and '.join(lock_rows)} were not measured")
     else:
-        locked = met["lock"] and met["lock_frequency"]
-        lines.append(f"locked at {corner_name}: {'yes' if locked else 'no'}, by the rows lock and lock_frequency")
+        locked = all(met[name] for name in lock_rows)
+        lines.append(f"locked at {corner_name}, N = {n_value}: {'yes' if locked else 'no'}, by the rows {' and '.join(lock_rows)}")
     return lines

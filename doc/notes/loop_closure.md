@@ -123,3 +123,49 @@ tap's slope there (held dV/dphi about 0.19 V/rad against 0.34 at tt), and the co
   locked (5.61 ps).
 - The lock-transient plots (doc/plots/lock_tt.png, lock_ss.png, lock_ff.png) show the transistors' step against the
   model's.
+
+## The loop at N = 12
+
+The loop bench closes the loop at N = 24 and N = 12 side by side, each in a run folder of its own, and prints the
+N = 12 figures with n12 before the unit (phase_pp_n12_ps). lock_n12, lock_frequency_n12 and model_agreement_n12 hold
+them to the lock rows' limits as project rows.
+
+The first `make loop CORNER=tt N=12` on the extracted ring (commit 114bc87, rerun here in the work tree) missed lock:
+10.67 ps over the last 40 cycles, the record still creeping by about 0.3 ps a cycle and wandering by a few ps on top.
+Its open-loop readings scattered by 50 to 100 ppm, and the secant over 0.07 mV gave a Kvco of 454 MHz/V against the
+band's 930.
+
+### Cause of the wander
+
+The loop decks took their step as 50 steps a ring cycle, 33 ps at 0.6 GHz. The ring's edges take about as long in a
+slow band as in a fast one, so at N = 12 an edge spanned only a few steps, and the ring's period carried a numerical
+error from cycle to cycle. Found on two copies of the last open-loop deck of that run (tt, band 13, VCTRL held, pumps
+off, 305 ns), read over the last 200 ns:
+
+| step | period, mean (ps) | period, cycle to cycle (ps rms) | 20 ns windows against their mean (ppm) |
+|---|---|---|---|
+| 33.3 ps (50 a cycle) | 1666.46 | 1.15 | -36 to +52 |
+| 16.7 ps (100 a cycle) | 1664.78 | 0.125 | -17 to +24 |
+
+- The 1.15 ps of scatter a cycle is not the ring's: the same deck at half the step has a tenth of it. Over a
+  reference period of 12 cycles it moves the sampled phase by a few ps, which the loop then corrects, and that is the
+  wander of the closed run. The open-loop readings' scatter of 50 to 100 ppm over one reference period is the same
+  error read over 12 cycles.
+- The coarse step also reads the ring 0.1% slow. Every deck of one run shares the step, so this moves no figure of
+  the loop, but it is why the open-loop runs and the closed run must share it.
+- No slow start of the band showed in the 305 ns run at 16.7 ps: its 20 ns windows from 25 ns on agree within the
+  scatter above, with no trend.
+
+### Fix
+
+- Every loop deck's step is at most 16.7 ps (50 steps a cycle at 1.2 GHz), whatever N.
+- The open-loop reading is two halves of whole reference periods, each of at least 24 ring cycles (two reference
+  periods at N = 12), read from 25 ns.
+- Kvco for the corrections and for the model is the chord of the band's curve over 50 mV about the level where the
+  quadratic through presets a, mid and b reaches the target, measured on the vco with its loads. The open-loop runs
+  start at that level and stop within 20 ppm of the target (50 ppm before).
+
+`python3 -m dryss.bench loop --corner tt --n 12` with the finer step and the longer reading (Kvco still from that
+quadratic, 930.7 MHz/V) locked: 1.35 ps and 1.21 ppm, the open loop ending -12.4 ppm off with a drift of 1.7 ppm
+between its halves. The record rises smoothly from 106.6 ps, overshoots to 130.0 ps at cycle 12 and settles to
+124.6 ps, with no wander.
