@@ -32,19 +32,24 @@ def tuning(folder, corner):
 
 
 def lock(folder, corner):
-    folder = Path(folder)
-    errors = np.loadtxt(folder / "phase_error_ps.txt")
-    table = measure.read_wrdata(folder / "closed.txt", ["time", "v(xdut.vctrl)"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
-    cycles = np.arange(len(errors))
-    # Both runs are drawn against the mean of their last ten cycles, as the model agreement is judged.
-    top.plot(cycles, errors - np.mean(errors[-10:]), ".-", ms=3, lw=0.8, label=SCHEMATIC)
-    model = np.loadtxt(folder / "model_phase_error_ps.txt")
-    top.plot(cycles, model - np.mean(model[-10:]), lw=0.8, label=MODEL)
-    top.legend(fontsize=7)
+    # The loop bench keeps N = 12 in a folder of its own inside N = 24's.
+    runs = [(24, Path(folder))] + [(12, Path(folder) / "n12")] * (Path(folder) / "n12" / "phase_error_ps.txt").exists()
+    for n_value, run in runs:
+        errors = np.loadtxt(run / "phase_error_ps.txt")
+        model = np.loadtxt(run / "model_phase_error_ps.txt")
+        table = measure.read_wrdata(run / "closed.txt", ["time", "v(xdut.vctrl)"])
+        cycles = np.arange(len(errors))
+        # Both runs are drawn against the mean of their last ten cycles, as the model agreement is judged.
+        top.plot(cycles, errors - np.mean(errors[-10:]), ".-", ms=3, lw=0.8, label=f"N = {n_value}, {SCHEMATIC}")
+        top.plot(cycles, model - np.mean(model[-10:]), lw=0.8, label=f"N = {n_value}, {MODEL}")
+        vctrl = table["v(xdut.vctrl)"]
+        bottom.plot(table["time"] * 50e6 - 0.75, (vctrl - np.mean(vctrl[-len(vctrl) // 10:])) * 1e3, lw=0.6,
+                    label=f"N = {n_value}")
+    top.legend(fontsize=6)
     top.set(ylabel="phase error (ps)", title=f"20 ps reference step, {corner}")
-    bottom.plot(table["time"] * 50e6 - 0.75, table["v(xdut.vctrl)"] * 1e3, lw=0.6)
-    bottom.set(xlabel="reference cycle", ylabel="VCTRL (mV)")
+    bottom.legend(fontsize=6)
+    bottom.set(xlabel="reference cycle", ylabel="VCTRL, from its end (mV)")
     figure.tight_layout()
     figure.savefig(OUT / f"lock_{corner}.png")
 
