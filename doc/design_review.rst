@@ -511,3 +511,88 @@ benches on the design as committed, named in the extraction note, unless the row
      - tuning, settle, blocks, sampling, loop and jitter benches on the extracted ring
      - fixed; every bench runs on the extraction. The tuning deck's operating point at ss first landed with VG at
        6.55 V, and VG and VREF now get a .nodeset at 0.6 of VDD (extraction note)
+
+The loop at N = 12, the core clock and the labels
+-------------------------------------------------
+
+The review of the drawn oscillator back in the loop (G1 to G8) ran the loop at N = 12 for the first time and read the
+logic, the faults and the labels. The figures below come from the clean-clone run that the README's Results name,
+unless the row says otherwise.
+
+.. list-table:: Findings of the review of the drawn oscillator in the loop
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - Every bench that holds the vco simulates its extraction, but the parameter sets, ``make model`` and the jitter
+       spectra said "schematic", and signoff's values.csv says "schematic" for every row.
+     - figures labelled by the wrong source
+     - One table of sources in the project (dryss/sources.py): model; schematic with the extracted vco; extracted vco
+       alone; RTL around the model. Every bench prints a source line for each figure and stops on a figure with
+       none. The parameter sets and the jitter spectra carry their source.
+     - tests/test_sources.py (jitter, range, spur and lock-time labels, every row's figure covered, an unknown figure
+       refused)
+     - fixed; signoff's own column is signoff's and still reads "schematic", so the README and the datasheet take
+       their labels from the project's table
+   * - G2
+     - Band 0 at slow and cold passes 1.2 GHz by 0.8%, and fmax_doubled_wires reads 1.131 GHz at ss.
+     - range_high with no margin at a crossing
+     - Up to three recorded attempts at band 0's speed before the range sweep.
+     - the range sweep and the crossings' tuning runs
+     - open; belongs to the range sweep's part, fmax_doubled_wires on signoff/pending
+   * - G3
+     - ``make loop N=12`` missed lock at tt (10.67 ps) and the model was 22 to 38% off at N = 12. The open-loop
+       readings scattered by 50 to 100 ppm and a secant over 0.07 mV gave half the band's Kvco.
+     - the bottom of the range not shown on transistors
+     - The loop decks' step is at most 16.7 ps at any N, because at 33 ps the ring's period carried 1.15 ps of
+       numerical scatter a cycle, which was the wander. The open-loop reading spans at least 24 ring cycles a half,
+       Kvco is measured about the lock point, and the loop bench closes N = 12 beside N = 24 with three project rows.
+     - loop bench at tt, ss and ff: lock_n12, lock_frequency_n12, model_agreement_n12 (loop_closure and
+       model_agreement notes)
+     - lock_n12 0.99, 2.36 and 0.54 ps at tt, ss and ff; model_agreement_n12 13.0, 20.05 and 17.4%, open at ss
+       after two recorded attempts
+   * - G4
+     - EN_DCC was high only in the locked state, and the dcc's uncorrected path swallows a 42% clock at ss, so every
+       loss of lock stopped the core clock.
+     - the core clock stops when the loop unlocks
+     - EN_DCC rises at the first acquire and stays high through loss of lock, relock and the logic's own search after
+       an acquire time-out. It is low before the first acquire and after a start by register.
+     - logic bench: loss-of-lock, manual, bypass and band-retry cases check EN_DCC every cycle; reset test
+     - fixed; the README's pins table says what the spine carries before the first acquire
+   * - G5
+     - The planned duty bench costs 30 to 70 CPU minutes and could read an unsettled corrector.
+     - duty rows judged on unsettled runs, or CI over time
+     - One ngspice session a sample, VC started near its settled value, a failure when VC moves more than 2 mV over
+       the last 50 cycles.
+     - the duty bench
+     - open; belongs to the duty bench's part (signoff/pending)
+   * - G6
+     - The duty budget leaves out the spine's far-end receiver, and the dcc's own set point is 1.3% off at ss.
+     - duty_high at ss with mismatch
+     - A duty budget over spread, input pair and receiver, and a receiver sized for matching.
+     - the duty bench
+     - open; belongs to the duty bench's part
+   * - G7
+     - The band search's count path had +2.53 ns before placement at the slow corner and -2.58 ns under another
+       mapping, and the DIV-domain flip-flops are untimed unless the flow declares DIV.
+     - negative slack after routing
+     - The decoded count has a register of its own, shared by both snapshots, and each count's window moves by that
+       cycle. The flow declares DIV as a clock of its own.
+     - logic bench (count_windows case), the logic note's mapping and timing run
+     - register fixed; the count path now starts at the register, +4.54 ns in the same mapping and timing run
+       (+3.74 before, logic note); DIV's clock belongs to the flow's part
+   * - G8
+     - Both circuit faults were judged on trim_law, a transistor figure, so no fault moved a row of the model.
+     - the specification's fault on a model row missing
+     - The trim bench runs the model on the corner's committed set with the sscp's law it has just measured, and
+       prints the bandwidth and peaking over N = 12 to 24. trim_mirror_ratio is judged on the new project row
+       trim_bandwidth_low (at least 1.5 MHz).
+     - faults stage
+     - fixed; the mirror fault takes the least bandwidth to 1.26, 1.02 and 1.07 MHz at tt, ss and ff (2.65, 1.80 and
+       2.25 without it), sscp note; trim_bit_weight stays on trim_law, because it moves no model row past a limit

@@ -33,124 +33,121 @@ around it, the lock time. The oscillator with its band bank is drawn in Magic (l
 
 ## Results
 
-Every transistor figure comes from the schematic: transistor cells with the stand-in load of one drawn and extracted
-vco stage on every ring node, estimated wire loads elsewhere, and no layout of the whole. Lock time, bandwidth and
-peaking come from the model fitted to the blocks bench at each corner. The figures come from the benches as signoff
-ran them in the clean-clone `.ci/run` of commit 83eb91e (build/signoff/dryss/spec/values.csv), that is `python3 -m
-dryss.bench tuning|settle|blocks|sampling|loop|jitter|trim` at each corner (what `make tuning`, `make settle`, `make
-blocks`, `make sampling`, `make loop`, `make jitter` and `make trim` run) and `python3 -m dryss.logic`. "open"
-rows stand in signoff/pending with their reasons. The limits are the specification's, and the project's own rows are
-marked so.
+Every figure comes from the clean-clone `.ci/run` of commit f0df1ff (its build/signoff/dryss/spec/values.csv and each
+bench's command.log), that is `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter|trim` at each corner
+(what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop`, `make jitter` and `make trim` run) and
+`python3 -m dryss.logic`. Each bench prints the source of every figure from the project's table of sources
+(dryss/sources.py), and the rows below carry it. The transistor figures come from the schematic of every block with
+the drawn vco's extraction in its place ("schematic with the extracted vco"). Bandwidth and peaking come from the model
+fitted to the blocks bench at each corner, lock time from the RTL around the model, and jitter is a model estimate.
+signoff's own values.csv labels every row "schematic", which is its column, not ours. "open" rows stand in
+signoff/pending with their reasons. The limits are the specification's, and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.6 | 0.233 | 0.217 | 0.282 | met |
-| range_high (GHz) | at least 1.2 | 1.700 | 1.386 | 2.292 | met |
-| band_overlap (%) | at least 3 | 96.7 | 72.6 | 24.3 | met |
-| band_order, least step between band centres (%, project row) | at least 2 | 4.57 | 4.91 | 3.34 | met |
-| band_settle (ppm, project row) | at most 20 | 0.04 | 0.88 | 0.33 | met |
-| bypass_release (ppm, project row) | at most 100 | 3.98 | 34.5 | 1.31 | met |
-| bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 | | 6.71 | | met |
-| fmax_doubled_wires, every capacitor card on the ring's nets doubled (GHz, project row) | at least 1.2 | 1.389 | 1.132 | 1.874 | open (ss) |
+| range_low (GHz) | at most 0.6 | 0.233 | 0.212 | 0.291 | met |
+| range_high (GHz) | at least 1.2 | 1.736 | 1.397 | 2.381 | met |
+| band_overlap (%) | at least 3 | 127.9 | 92.3 | 44.3 | met |
+| band_order, least step between band centres (%, project row) | at least 2 | 2.87 | 3.47 | 2.51 | met |
+| band_settle (ppm, project row) | at most 20 | 0.25 | 1.00 | 0.03 | met |
+| bypass_release (ppm, project row) | at most 100 | 22.2 | 61.9 | 22.0 | met |
+| bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 |  | 24.8 |  | met |
+| fmax_doubled_wires, every capacitor card on the ring's nets doubled (GHz, project row) | at least 1.2 | 1.405 | 1.131 | 1.922 | open (ss) |
 | trim_law, the sscp's gain from proportion to TRIM (codes, project row) | at most 1 | 0.67 | 0.89 | 0.54 | met |
+| trim_bandwidth_low, least bandwidth over N with the measured trim law (MHz, model, project row) | at least 1.5 | 2.65 | 1.80 | 2.25 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 485 | 405 | 530 | met |
-| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.9 | 7.1 | 0.7 | met |
-| retiming_margin (ps, project row) | at least 100 | 175.5 | 235.7 | 129.7 | met |
-| lock_time_n12 (us, model and RTL) | at most 40 | 23.65 | 23.15 | 23.51 | met |
-| lock_time_n24 (us, model and RTL) | at most 40 | 23.39 | 26.35 | 23.85 | met |
-| bandwidth_low (MHz, model) | at least 1.5 | 2.62 | 1.70 | 2.26 | met |
-| bandwidth_high (MHz, model) | at most 4 | 2.94 | 2.26 | 2.61 | met |
-| peaking (dB, model) | at most 1.5 | 1.05 | 0.92 | 1.40 | met |
-| lock_typical (ps) | at most 10 | 1.09 | | | met |
-| lock_frequency_typical (ppm) | at most 100 | 0.67 | | | met |
-| lock (ps) | at most 10 | 1.09 | 2.66 | 1.02 | met |
-| lock_frequency (ppm) | at most 100 | 0.67 | 0.30 | 1.77 | met |
-| spur (dBc) | at most -35 | -66.5 | -57.9 | -72.7 | met |
-| step_applied (ps, project row) | 17 to 23 | 19.8 | 19.2 | 19.5 | met |
-| model_agreement, from the transistors' first error (%) | at most 20 | 12.1 | 20.1 | 8.7 | open (ss) |
-| power (mW) | at most 20 | 10.00 | 9.03 | 12.00 | met (tt row) |
-| logic_failed, logic_passed | 0, at least 8 | 1 failed, 27 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 | | 9.04 | | met |
-| jitter_stretch (ps) | at most 9 | | 9.04 | | missed (stretch, gates nothing) |
+| pulse_in_hold (ps, project row) | at least 100 | 482 | 405 | 531 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.5 | 7.8 | 2.7 | met |
+| retiming_margin (ps, project row) | at least 100 | 197.7 | 265.2 | 155.5 | met |
+| lock_time_n12 (us, RTL around the model) | at most 40 | 22.97 | 22.85 | 23.61 | met |
+| lock_time_n24 (us, RTL around the model) | at most 40 | 23.37 | 26.83 | 23.45 | met |
+| bandwidth_low (MHz, model) | at least 1.5 | 2.65 | 1.80 | 2.25 | met |
+| bandwidth_high (MHz, model) | at most 4 | 2.83 | 2.25 | 2.42 | met |
+| peaking (dB, model) | at most 1.5 | 1.03 | 0.89 | 1.39 | met |
+| lock_typical (ps) | at most 10 | 0.96 |  |  | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.03 |  |  | met |
+| lock, N = 24 (ps) | at most 10 | 0.96 | 1.47 | 3.04 | met |
+| lock_frequency, N = 24 (ppm) | at most 100 | 0.03 | 1.48 | 4.77 | met |
+| lock_n12 (ps, project row) | at most 10 | 0.99 | 2.36 | 0.54 | met |
+| lock_frequency_n12 (ppm, project row) | at most 100 | 0.61 | 1.89 | 0.63 | met |
+| spur, N = 24 (dBc) | at most -35 | -63.8 | -53.4 | -68.5 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.5 | 19.3 | 19.3 | met |
+| model_agreement, N = 24, from the transistors' first error (%, model against transistors) | at most 20 | 10.6 | 7.1 | 8.3 | met |
+| model_agreement_n12 (%, model against transistors, project row) | at most 20 | 13.0 | 20.05 | 17.4 | open (ss) |
+| power (mW) | at most 20 | 9.98 |  |  | met |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 |  | 9.08 |  | met |
+| jitter_stretch (ps, model estimate) | at most 9 |  | 9.08 |  | missed (stretch, gates nothing) |
+| logic_failed, logic_passed (RTL around the model) | 0, at least 8 | 1 failed, 28 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
 | duty cycle | | | | | open: bench not written |
 | flow rows | | | | | open: flow not written |
 
-Jitter at ss by source group, a model estimate from .noise and the ISF on the schematic (`python3 -m dryss.bench jitter
---corner ss`, doc/notes/jitter.md):
+Jitter at ss by source group, a model estimate from .noise and the ISF on the schematic with the extracted vco
+(`python3 -m dryss.bench jitter --corner ss` in the same run, doc/notes/jitter.md):
 
 | group | ps alone | share |
 |---|---|---|
-| ring devices | 6.63 | 53.7% |
-| bias chain, with the NB path | 5.55 | 37.7% |
-| filter resistor | 2.35 | 6.7% |
-| sscp | 0.90 | 1.0% |
+| ring devices | 6.52 | 51.6% |
+| bias chain, with the NB path | 5.68 | 39.2% |
+| filter resistor | 2.47 | 7.4% |
+| sscp | 0.93 | 1.0% |
 | dcc and spine | 0.81 | 0.8% |
 | tap, sampler, reference buffer | under 0.06 each | under 0.01% |
-| total | 9.04 | |
+| total | 9.08 | |
 
-Other figures of the same runs:
+Other figures of the same run, schematic with the extracted vco unless the row says otherwise:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| floor's margin above saturation, window's bottom and top, schematic deck (V) | 0.958, 0.475 | 0.817, 0.384 | 1.101, 0.562 | tuning |
-| V-to-I's margin above saturation, window's bottom and top, schematic deck (V) | 1.210, 0.105 | 1.128, 0.110 | 1.307, 0.110 | tuning |
-| precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 8.2, 0.02 | 11.9, 0.01 (9.5, 0.01 at -40 C) | 5.8, 0.07 | settle |
-| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.140 / 0.191 | 0.122 / 0.154 | 0.116 / 0.134 | blocks |
-| measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.81 / 0.81 | 0.82 / 0.83 | 0.76 / 0.82 | blocks |
-| first pulse's share of the settled charge, N = 24 / 12 | 0.01 / 0.02 | 0.02 / 0.03 | 0.04 / -0.07 | blocks |
-| codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 29 / 2, 19 | 3, 29 / 2, 23 | 2, 22 / 1, 24 | blocks |
-| detector fit, rms of the charge at N = 24 / 12 (%) | 1.4 / 1.0 | 1.3 / 1.8 | 1.0 / 0.9 | blocks |
+| floor's margin above saturation, window's bottom and top, deck with the vco's own schematic (V) | 0.958, 0.475 | 0.817, 0.384 | 1.101, 0.562 | tuning |
+| V-to-I's margin above saturation, window's bottom and top, deck with the vco's own schematic (V) | 1.210, 0.105 | 1.128, 0.110 | 1.307, 0.110 | tuning |
+| precharge's tail time constant (ns) and the gate's distance from its reference when BYPASS falls (uV) | 8.5, 0.02 | 12.3, 0.06 (9.8, 0.02 at -40 C) | 6.0, 0.01 | settle |
+| detector Kpd measured at N = 24 / 12 (uA/rad) | 0.123 / 0.188 | 0.119 / 0.154 | 0.105 / 0.128 | blocks |
+| measured over Gm x gain(TRIM) x dV/dphi x M/N, N = 24 / 12 | 0.82 / 0.84 | 0.83 / 0.81 | 0.75 / 0.81 | blocks |
+| first pulse's share of the settled charge, N = 24 / 12 | 0.02 / 0.08 | 0.01 / 0.04 | 0.01 / 0.02 | blocks |
+| codes of the detector runs, M and TRIM at N = 24 / 12 | 2, 28 / 3, 13 | 3, 28 / 2, 24 | 2, 22 / 1, 25 | blocks |
+| detector fit, rms of the charge at N = 24 / 12 (%) | 1.4 / 0.8 | 1.3 / 1.8 | 0.9 / 0.8 | blocks |
 | sscp output at code 16 (uA/V) | 1.39 | 1.19 | 1.65 | blocks |
 | filter R (kOhm) and C1 (pF), fitted | 8.00, 120.5 | 9.58, 134.7 | 6.69, 106.8 | blocks |
-| band, M and TRIM of the loop run | 1, 2, 29 | 0, 5, 17 | 7, 2, 22 | loop |
-| local Kvco and chord between presets a and b (MHz/V) | 1461, 1320 | 956, 940 | 1786, 1680 | loop |
-| open-loop residual and drift between its two reference periods (ppm) | -9.2, +19.7 | +2.4, +14.8 | +12.0, +64.7 | loop |
-| closed run's first error against where it settles (ps) | -21.9 | -28.8 | -18.6 | loop |
-| CPU time of the bench in the clean-clone run (s): tuning, settle, blocks, sampling, loop, trim | 100, 163, 425, 179, 525, 2 | 91, 173, 412, 190, 570, 2 (jitter 370) | 160, 259, 551, 307, 609, 3 | all |
+| band, M and TRIM of the loop run, N = 24 / 12 | 1, 2, 28 / 13, 3, 13 | 0, 3, 28 / 9, 2, 24 | 7, 2, 22 / 15, 1, 25 | loop |
+| Kvco about the lock point and chord between presets a and b, N = 24 / 12 (MHz/V) | 1590, 1427 / 1059, 930 | 963, 1018 / 920, 801 | 1874, 1779 / 1482, 1387 | loop |
+| open-loop residual and drift between its two halves, N = 24 / 12 (ppm) | +2.7, +2.2 / +3.9, +0.5 | -11.1, +4.0 / -14.2, +0.6 | -5.9, +20.7 / -4.9, -11.9 | loop |
+| closed run's first error against where it settles, N = 24 / 12 (ps) | -21.9 / -17.9 | -29.1 / -21.9 | -19.1 / -15.7 | loop |
+| spur and power at N = 12 (dBc, mW) | -78.9, 7.32 | -82.9, 6.40 | -72.0, 7.74 | loop |
+| CPU time of the bench in the clean-clone run (s): tuning, settle, blocks, sampling, loop, trim | 315, 469, 1346, 534, 3454, 3 | 301, 457, 1300, 547, 3088, 3 (jitter 970) | 520, 574, 1665, 757, 3555, 4 | all |
 
-- The vco has a ring bias of its own: two copies of the floor at twice its current, filtered at about 17 kHz into the
-  floor's gate, bypassed and precharged while BYPASS is high, and 1:1 degenerated starving mirrors
-  (doc/notes/vco.md). The bypass switch is a native nfet with a half-size dummy, and a small native switch with its
-  own dummy settles what is left 50 to 110 ns later, so the precharge finishes and the release holds at slow and cold
-  too. Its ring is sized for the extracted load of one drawn stage times 1.5 (doc/notes/stand_in.md), and its bank's
-  1.5 um units keep band 15 under 0.6 GHz at fast and hot with a bare drawn stage's load.
-- The sscp carries a 2 x 2 um MIM from VS to XB, so that a VS step no longer reaches the output through M7's
-  gate-drain capacitance the wrong way first (doc/notes/sscp.md). The blocks bench reads the detector's phase from CK
-  and fits a record placed about the lock point (doc/notes/model.md).
-- The committed parameter sets in tests/cases/ come from blocks runs of this schematic at the trim tables then in
-  force, and `make trim-tables` wrote the tables from them. The blocks rows above come from a second blocks run at
-  each corner, which measures the detector at the new tables' codes. Every corner shares a span of loop gain at every N.
-- The tuning bench also ran at the specification's crossings (doc/notes/crossings.md): range holds at slow and cold
-  (1.208 GHz) and fast and hot at low supply (0.483 GHz, and 0.543 GHz with a bare drawn stage's load), in work-tree
-  runs on the schematic. At ff with high passives, -40 C and 1.89 V, bands 0 to 2 stop oscillating at the window's
-  bottom, which stays open after three recorded attempts (vco note). The ring bias's release moves the ring by
-  6.7 to 14.5 ppm at the four crossings.
-- The loop runs at N = 24 in manual mode at the codes that the trim rule gives for the 256-cycle counts the bench
-  reads at presets a and b, from the band bank's settled state. The reference is placed with two pairs of short runs,
-  the second about the first pair's lock point, because the held sample is not linear over the 27 ps that the tap's
-  crossing missed the lock point by at ss. The closed run lasts 1.2 us, because at ss it starts 29 ps from where it
-  settles and needs about 30 reference cycles to get there (doc/notes/loop_closure.md).
-- Plots: doc/plots/tuning_tt.png (bands at the window's edges), lock_tt.png, lock_ss.png and lock_ff.png (the step,
-  transistors against the model, and VCTRL) and phase_noise_ss.png (phase noise in lock by source, model estimate),
-  made by `python3 -m dryss.plots` from the bench folders of the clean-clone run of 83eb91e (phase_noise_ss.png from a
-  work-tree jitter run of the same design, 9.04 ps), and doc/plots/vco_stage.png, the drawn stage, from `make
-  stand-in`.
-- The frequency sweeps (tuning, settle, the blocks bench's bands, the band searches) carry only the divider's input
-  stages, taken from its netlist, and read the ring within 50 ppm of the whole divider at the window's top
-  (doc/notes/loop_cpu_time.md). The bands at ff moved by up to about 400 ppm at the window's bottom, and with them
-  the model's bandwidth and peaking at ff and the detector's first share at ff and N = 12.
-- The benches read nets, not devices, so that they run on an extracted vco: the margins come from a deck with the
-  vco's own schematic, the doubled-wire case copies every capacitor card on R1, R2, R3 and TAP (which on the
-  schematic doubles the stand-in too, doc/notes/stand_in.md), and the jitter bench sets VCTRL by a secant on its own
-  ring and stops when it runs more than 0.5% from 1.2 GHz.
-- The model of the loop bench starts from the closed run's own first error against where it settles
-  (doc/notes/model_agreement.md, attempt 5).
-- The faults: band_search_sign on logic_passed (6 with the fault), and trim_mirror_ratio and trim_bit_weight on
-  trim_law (6.47 and 4.17 codes), each on a short bench.
-- The clean-clone `.ci/run` of commit 83eb91e on this 8-core machine, with an empty HOME and nothing else running,
-  gave SIGNOFF OPEN with every failure on signoff/pending and took 89.5 CPU minutes and 14 minutes 53 s of wall time,
-  under the 110 CPU minutes that a 2-core machine needs (doc/notes/loop_cpu_time.md).
+- The vco is drawn in Magic (layout/vco.tcl) and signed off alone by signoff/vco.toml: SIGNOFF PASS in the same run
+  (DRC in Magic and KLayout, LVS, extraction, vco_top, the bank_open fault), 20818 um2. Every bench that holds the
+  vco simulates its extraction with the parallel fingers and resistor segments folded (doc/notes/extraction.md).
+- The loop bench closes the loop at N = 24 and N = 12 side by side at every corner, in manual mode at the codes that
+  the trim rule gives for the 256-cycle counts the bench reads at presets a and b, from the band bank's settled state.
+  Every loop deck steps at most 16.7 ps, because at N = 12 the ring's edges span too few steps of 50 a cycle and the
+  period took 1.15 ps of numerical scatter a cycle, which was the wander that the first run at N = 12 showed
+  (doc/notes/loop_closure.md). Kvco comes from the band's curve about the lock point.
+- The model agrees with the transistors within 20% at N = 24 at every corner and at N = 12 at tt and ff. At ss and
+  N = 12 it is 20.05%, open after two recorded attempts (doc/notes/model_agreement.md): the transistors recover faster
+  than the model over the first six cycles at every corner.
+- The logic keeps EN_DCC high from the first acquire through loss of lock and relock (Control logic below), and the
+  decoded divided count has a register of its own (doc/notes/logic.md). Both moved the lock times by under 2 us.
+- The faults, each on a short bench: band_search_sign on logic_passed (6 with the fault), trim_mirror_ratio on the
+  model row trim_bandwidth_low (1.26, 1.02 and 1.07 MHz at tt, ss and ff, with the sscp's law measured with the fault
+  and the model run on the corner's committed set), trim_bit_weight on trim_law (4.17 codes).
+- The committed parameter sets in tests/cases/ were written again by the blocks bench of the extracted design, with
+  their source. The trim tables stay as written from the sets before; on the new sets the generator would move TARGET
+  by 0.2 to 3.5% (doc/notes/model.md).
+- The tuning bench also ran at the specification's crossings on the extracted ring (doc/notes/crossings.md): band 0
+  at slow and cold reaches 1.210 GHz, band 15 at fast and hot 0.492 GHz. At ff with high passives, -40 C and 1.89 V,
+  bands 0 and 1 stop oscillating at the window's bottom, which stays open after three recorded attempts (vco note).
+- Plots: doc/plots/tuning_tt.png (bands at the window's edges), lock_tt.png, lock_ss.png and lock_ff.png (the step at
+  N = 24 and 12, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the bench folders of
+  the same run; phase_noise_ss.png (phase noise in lock by source, model estimate) from a work-tree `make jitter` of the
+  same design (9.09 ps); vco_layout.png, the drawn vco, from `make layout`.
+- The clean-clone `.ci/run` of commit f0df1ff on this 8-core machine, with an empty HOME and nothing else running,
+  passed with SIGNOFF PASS for the vco and SIGNOFF OPEN for the core, every failure on signoff/pending. It took 343
+  CPU minutes (20460 s of user and 117 s of system time) and 50 minutes 16 s of wall time, over the 150 CPU minutes
+  and 30 minutes that we aim at. The machine lost 16% of its time to steal during the run, and the benches other
+  than the loop took 2.9 times their CPU in the run of 83eb91e (89.5 CPU minutes on an idle machine then). Scaled by
+  that ratio, an estimate and not a measurement, the run would take about 118 CPU minutes there, the loop benches
+  about 58 of them against 28 at N = 24 alone (doc/notes/loop_cpu_time.md).
 
 ## Using it
 
@@ -158,11 +155,13 @@ Set-up and the main job, on a machine with ngspice, xschem, signoff and the SKY1
 
     make loop
 
-It makes a Python venv (.venv) with the packages of requirements.txt, netlists the schematics, and runs the closed
-loop on transistors at `CORNER=tt` and `N=24`. It prints each stage as it starts and the closed run's simulated time
-every 100 ns, then its figures, then each of the specification's loop rows at that corner against its limit, and last
-whether the loop locked. A corner other than tt, ss and ff, or an N outside 12 to 24, is refused before anything
-runs.
+It makes a Python venv (.venv) with the packages of requirements.txt, netlists the schematics, draws and extracts the
+vco, and runs the closed loop on transistors at `CORNER=tt` and `N=24`. It prints each stage as it starts and the
+closed run's simulated time every 100 ns, then its figures with the source of each, then each loop row at that
+corner against its limit, and last whether the loop locked. `N=12` is held to the project's rows lock_n12,
+lock_frequency_n12 and model_agreement_n12, and any other N to the specification's rows, which are N = 24's. A corner
+other than tt, ss and ff, or an N outside 12 to 24, is refused before anything runs. In `signoff run` the loop bench
+closes the loop at N = 24 and N = 12 side by side at every corner.
 
 The tests, which CI runs through `.ci/run`:
 
@@ -172,13 +171,13 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 
 | target | what it does |
 |---|---|
-| `make loop CORNER=ss N=24` | closed loop on transistors at a corner |
+| `make loop CORNER=ss N=24` | closed loop on transistors at a corner and one N |
 | `make tuning CORNER=ff` | every band at the window's edges on the loaded, extracted vco, band order, and the floor's and V-to-I's saturation margins; also takes the crossings ss_cold, ff_hot, ss_low_passives and ff_high_passives (`python3 -m dryss.bench tuning --corner ff_hot`) |
 | `make settle CORNER=ff` | the ring's settling after a band step, band 0 with the parasitic capacitance on the ring's nodes and the tap doubled, and the ring's move after BYPASS falls |
 | `make jitter` | the jitter estimate at ss from .noise and the ISF, and the plot of phase noise by source |
 | `make blocks CORNER=tt` | what the model needs at a corner (bands at the presets, the detector end to end, pumps, filter), the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
 | `make sampling CORNER=tt` | the sampler's and divider's timing: PULSE's margin to tracking, e0 and the retiming margin at N = 12 and 24 |
-| `make trim CORNER=tt` | the sscp's gain at every trim code against the proportion to the code that the trim rule assumes |
+| `make trim CORNER=tt` | the sscp's gain at every trim code against the proportion to the code that the trim rule assumes, and the model's bandwidth and peaking over N on the corner's committed parameter set with that measured law |
 | `make model N=12 CORNER=tt` | the model at one N from the corner's last blocks run, or else from tests/cases/: band, codes, bandwidth, peaking, jitter (model estimate from the jitter bench's source spectra at ss) and lock time |
 | `make logic` | the logic bench, RTL under Icarus around the plant |
 | `make cases` | copies the three corners' fitted parameters and the jitter bench's source spectra into tests/cases/ |

@@ -169,3 +169,18 @@ off, 305 ns), read over the last 200 ns:
 quadratic, 930.7 MHz/V) locked: 1.35 ps and 1.21 ppm, the open loop ending -12.4 ppm off with a drift of 1.7 ppm
 between its halves. The record rises smoothly from 106.6 ps, overshoots to 130.0 ps at cycle 12 and settles to
 124.6 ps, with no wander.
+
+With every part of the fix, from `python3 -m dryss.bench loop --corner tt|ss|ff --n 12` in the work tree (the
+schematic with the extracted vco):
+
+| corner | lock_n12 (ps) | lock_frequency_n12 (ppm) | band, M, TRIM | open loop: runs, last offset, drift between halves (ppm) | Kvco, and chord a to b (MHz/V) |
+|---|---|---|---|---|---|
+| tt | 0.99 | 0.61 | 13, 3, 13 | 3, +3.9, +0.5 | 1059, 930 |
+| ss | 2.36 | 1.89 | 9, 2, 24 | 2, -14.2, +0.6 | 920, 801 |
+| ff | 0.54 | 0.63 | 15, 1, 25 | 3, -4.9, -11.9 | 1482, 1387 |
+
+- At ff with M = 1 the review saw a cycle-to-cycle wander of about 2 ps and 7.96 ps over the last 40 cycles. With the
+  16.7 ps step the same codes give 0.54 ps, so the short pulse of one ring cycle caused no limit cycle there. The
+  wander was the step's.
+- At ff the quadratic through the presets put the first open-loop run 3.9% off the target (band 15 is curved at the
+  window's top), and the local Kvco brought it within 407 ppm in one correction and within 5 ppm in two.

@@ -277,3 +277,36 @@ that run, in seconds, against the run of 5f9301e:
   time, with the same row figures. The run of commit c97eea0, which shares the netlist readers between benches and
   changes no deck, took 91.9 CPU minutes (5445 s of user and 72 s of system time) and 14 minutes 59 s of wall time on
   the same idle machine, again with the same row figures. The 2.5% between these runs is the spread of the machine.
+
+## The loop at N = 12
+
+The loop bench now closes the loop at N = 24 and N = 12 side by side, two ngspice runs at once in run folders of their
+own, and every loop deck steps at most 16.7 ps (loop_closure note). At N = 12 that is twice the points of the 33 ps
+step before, so the N = 12 closed run of 1.2 us costs about as much as N = 24's, and its open-loop runs read 105 ns.
+
+The clean-clone `.ci/run` of commit f0df1ff, with an empty HOME on this 8-core machine with nothing else running, took
+343 CPU minutes (20460 s of user and 117 s of system time) and 50 minutes 16 s of wall time. The spec stage took
+2776 s of wall time and the faults stage 90 s. The benches' own CPU (`cpu_seconds`) in that run, in seconds:
+
+| bench | tt | ss | ff | together | run of 83eb91e |
+|---|---|---|---|---|---|
+| tuning | 315 | 301 | 520 | 1136 | 350 |
+| settle | 469 | 457 | 574 | 1500 | 595 |
+| blocks | 1346 | 1300 | 1665 | 4311 | 1388 |
+| sampling | 534 | 547 | 757 | 1838 | 676 |
+| loop, N = 24 and 12 | 3454 | 3088 | 3555 | 10097 | 1704 (N = 24 alone) |
+| jitter | | 970 | | 970 | 370 |
+| trim | 3 | 3 | 4 | 10 | 6 |
+
+- This machine was slower than the one of the run of 83eb91e. top showed 16% of its time stolen during the run, and
+  a tuning bench at tt alone on the idle machine afterwards took 161 s of CPU, against 315 s inside the run and 100 s in
+  the run of 83eb91e. The benches other than the loop, whose decks did not grow, took 2.9 times their CPU of that run.
+- Scaled by that ratio the run would take about 118 CPU minutes and the loop benches about 58 (28 in the run of
+  83eb91e). This is an estimate, not a measurement on an idle machine of the earlier kind, which this session did not
+  have.
+- As measured here the run is over the 150 CPU minutes that keep a 2-core CI within its 120 and over the 30 minutes of
+  wall time. The loop bench is the largest part, and a cut would come from the N = 12 run's length (its record settles
+  within about 30 of its 60 reference cycles) or from the open-loop runs. Neither was made in this change.
+- An earlier clean-clone run of the previous commit, 114bc87, on this machine with three other workers' simulations
+  beside it, took 249 CPU minutes and 67 minutes of wall time, where the design review measured 88 CPU minutes and 15
+  minutes on an idle machine.

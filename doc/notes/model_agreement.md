@@ -151,3 +151,39 @@ With the drawn vco's extraction in every bench and the parameter sets written ag
 first clean-clone run of the drawn design (commit 70e04b3) gave model_agreement 9.88, 7.21 and 7.15% at tt, ss and
 ff, with the model started from the closed run's first error as in attempt 5. The row is met at every corner and
 left signoff/pending.
+
+## At N = 12
+
+The loop bench now closes the loop at N = 12 as well and prints model_agreement_n12, a project row with the same
+comparison and limit. The model is built as at N = 24: the detector's gain and weights at N = 12 from the committed
+parameter set, scaled to the run's M and TRIM, the filter fitted in the bench, the delay measured on the closed run,
+and Kvco from the bench.
+
+The first `make loop N=12` on the extracted ring (commit 114bc87) gave 27.3, 22.2 and 37.7% at tt, ss and ff. Its
+runs had not settled (loop_closure note): the open loop stopped up to 121 ppm off, the model took a Kvco of 454 MHz/V
+from a secant over 0.07 mV, and the 33 ps step put a few ps of numerical wander on the transistor record.
+
+| attempt | what changed | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| 1 | loop decks at 16.7 ps, open-loop reading over 24 ring cycles a half to 20 ppm, Kvco the chord over 50 mV about the lock point | 13.0% | 19.5% (20.05% on the new parameter set) | 17.4% | `python3 -m dryss.bench loop --corner tt|ss|ff --n 12` in the work tree |
+| 2 | the detector at N = 12 measured with the 16.7 ps step too (scratch, ss only), not adopted | | 22.4% | | the blocks bench's detector function on the ss set's band and codes, and the ss record of attempt 1 |
+
+- Attempt 1 is the bench measuring the loop properly, not a change of the model. Kvco at the lock point is 1059, 920
+  and 1482 MHz/V at tt, ss and ff, 14%, 15% and 7% above the chord between presets a and b, so the model had been
+  given too little loop gain. The ss figure of 19.5% used the set that was committed then. The parameter sets written
+  again for the labels (extraction note) read the ss detector at N = 12 2% lower, which recomputed on the same record
+  gives 20.05%.
+- In every record the transistors recover faster than the model over the first six cycles. Fitted to the records with
+  everything else held, a loop gain of about 1.3 times the model's at tt (before the local Kvco) and 1.2 times at ss
+  brings the gap to 12 and 15%. Starting the weights' second tap at once (the first two merged) gives 14.6% at ss, so
+  the missing part acts within the first sample or two.
+- Attempt 2 asked whether the blocks bench's detector, which at N = 12 still runs at 33 ps, is the term. It is not: with
+  16.7 ps the ss detector reads 0.142 against 0.154 uA/rad (7.8% lower, same weights), which takes the model further
+  from the transistors. The blocks bench keeps its step, so the committed sets do not change, and the finding stands
+  against the detector's end-to-end measurement at N = 12, whose held VCTRL and the closed loop's moving one differ.
+- The row is met at tt and ff and missed at ss by about 0.05 points. It stays on signoff/pending with these figures.
+  The next step is the same end-to-end charge measurement with VCTRL free on the filter, which would show whether a
+  path through VCTRL's movement adds gain in the first samples.
+- Noticed and left for the next step: the model of the blocks bench takes Kvco from the quadratic through the three
+  presets, whose slope at the lock point is 928 MHz/V at tt and N = 12 against the 1059 measured there. Its bandwidth
+  at N = 12 is therefore low by about that ratio where the band is curved, which no row judges yet.
