@@ -315,12 +315,12 @@ def verdict(found, corner_name, n_value=BENCH_N[0], bench="loop"):
     lock_rows = (named_for("lock", n_value), named_for("lock_frequency", n_value))
     lines = [] if n_value in BENCH_N else [f"N = {n_value}: the rows below are N = 24's, held here to this run's figures"]
     met = {}
-    at_n = f"_n{n_value}" if n_value in BENCH_N[1:] else None
+    at_twelve = n_value in BENCH_N[1:]
     for row in rows:
         owner, _, figure = row["figure"].partition(".")
         if owner != bench or row.get("stretch") or corner_name not in row.get("corners", [corner_name]):
             continue
-        if any(f"_n{other}" in figure for other in BENCH_N[1:]) != bool(at_n):
+        if any(f"_n{other}" in figure for other in BENCH_N[1:]) != at_twelve:
             continue
         value = found.get(figure)
         bounds = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
