@@ -147,7 +147,8 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   and 30 minutes that we aim at. The machine lost 16% of its time to steal during the run, and the benches other
   than the loop took 2.9 times their CPU in the run of 83eb91e (89.5 CPU minutes on an idle machine then). Scaled by
   that ratio, an estimate and not a measurement, the run would take about 118 CPU minutes there, the loop benches
-  about 58 of them against 28 at N = 24 alone (doc/notes/loop_cpu_time.md).
+  about 58 of them against 28 at N = 24 alone (doc/notes/loop_cpu_time.md). A second clean-clone run, of fd84307,
+  gave the same figures in 333 CPU minutes and 48 minutes 56 s.
 
 ## Using it
 

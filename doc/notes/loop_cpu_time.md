@@ -310,3 +310,7 @@ The clean-clone `.ci/run` of commit f0df1ff, with an empty HOME on this 8-core m
 - An earlier clean-clone run of the previous commit, 114bc87, on this machine with three other workers' simulations
   beside it, took 249 CPU minutes and 67 minutes of wall time, where the design review measured 88 CPU minutes and 15
   minutes on an idle machine.
+
+The clean-clone `.ci/run` of commit fd84307 (a tidier verdict in the loop module and the documents, the same decks),
+again with an empty HOME on this machine with nothing else running, gave the same figures and verdicts and took 333
+CPU minutes (19871 s of user and 132 s of system time) and 48 minutes 56 s of wall time.
