@@ -58,6 +58,16 @@ def scaled_bands(parameters, factor):
 
 # BENCH
 
+def reset_inputs(dut, inwin=0):
+    """Reset held, DIV low and the register port idle on STATUS."""
+    dut.RST_N.value = 0
+    dut.DIV.value = 0
+    dut.INWIN.value = inwin
+    dut.REG_ADDR.value = ADDRESS["STATUS"]
+    dut.REG_WDATA.value = 0
+    dut.REG_WE.value = 0
+
+
 class Bench:
     """The logic under test around the plant, one plant step a reference period."""
 
@@ -80,12 +90,7 @@ class Bench:
 
     async def start(self, reset_cycles=4):
         dut = self.dut
-        dut.RST_N.value = 0
-        dut.DIV.value = 0
-        dut.INWIN.value = 0
-        dut.REG_ADDR.value = ADDRESS["STATUS"]
-        dut.REG_WDATA.value = 0
-        dut.REG_WE.value = 0
+        reset_inputs(dut)
         Clock(dut.REF, REFERENCE_PERIOD_PS, unit="ps").start()
         for _ in range(reset_cycles):
             await RisingEdge(dut.REF)

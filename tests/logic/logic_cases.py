@@ -5,7 +5,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
 from dryss import trim
-from harness import ADDRESS, STATES, Bench, DccWatch, Status, corner_parameters, hold, lock, scaled_bands
+from harness import (ADDRESS, STATES, Bench, DccWatch, Status, corner_parameters, hold, lock, reset_inputs,
+                     scaled_bands)
 
 CORNERS = ("tt", "ss", "ff")
 BIAS_CYCLES = 64
@@ -316,12 +317,7 @@ async def count_windows(dut):
     # its window in reference cycles. COUNT must read 64 after each search step and lock watch and 256 after each
     # trim count, and the steps must last their settling, the decoded count's register, the count and the decision.
     # A count of exactly 64 keeps every trial bit, so the search ends on band 15 after four steps.
-    dut.RST_N.value = 0
-    dut.DIV.value = 0
-    dut.INWIN.value = 1
-    dut.REG_ADDR.value = ADDRESS["STATUS"]
-    dut.REG_WDATA.value = 0
-    dut.REG_WE.value = 0
+    reset_inputs(dut, inwin=1)
     Clock(dut.REF, 20, unit="ns").start()
     await Timer(7, unit="ns")
     Clock(dut.DIV, 20, unit="ns").start()

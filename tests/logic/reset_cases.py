@@ -2,7 +2,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from harness import ADDRESS, OUTPUTS
+from harness import ADDRESS, OUTPUTS, reset_inputs
 
 
 def unknown_outputs(dut):
@@ -14,12 +14,7 @@ def unknown_outputs(dut):
 async def reset_known_outputs(dut):
     """Every output is known while reset is held and for 64 periods after it, BYPASS is high and EN_DCC low in
     reset, and every register reads known."""
-    dut.RST_N.value = 0
-    dut.DIV.value = 0
-    dut.INWIN.value = 0
-    dut.REG_ADDR.value = ADDRESS["STATUS"]
-    dut.REG_WDATA.value = 0
-    dut.REG_WE.value = 0
+    reset_inputs(dut)
     await Timer(1, unit="ns")
     await ReadOnly()
     unknown = unknown_outputs(dut)
