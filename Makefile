@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks sampling trim tuning settle jitter model logic cases trim-tables drawing layout test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks sampling trim tuning settle jitter model logic flow cases trim-tables drawing layout test pytest signoff clean
 
 all: netlists
 
@@ -80,6 +80,11 @@ model: setup
 
 logic: setup
 	$(PYTHON) -m dryss.logic
+
+# The logic through the kit's OpenROAD flow into build/flow, then timed one corner at a time on its extracted wires.
+flow: setup
+	@echo "flow: rtl/ through OpenROAD-flow-scripts on sky130hd into build/flow, about 20 minutes on 2 cores"
+	$(PYTHON) -m dryss.flow
 
 # The logic bench's plants, copied from the blocks runs at every corner to tests/cases/parameters_CORNER.json, and
 # the jitter bench's open-loop source spectra at ss, copied to tests/cases/jitter_sources_ss.csv for make model.

@@ -272,10 +272,10 @@ redesigned for K2, K3 and K8 with those fixes.
        (slack -12.8 ns).
      - flow_setup_slow, once the flow exists
      - Register between the lane products, their errors and the compare, and compare the four lanes at once.
-     - one synthesis and timing run at the slow Liberty corner (logic note), until the flow times the routed block
-     - fixed before placement; the trim's worst path has +5.65 ns of slack and the whole logic's +2.53 ns, on the
-       band search's count path, which depends on how abc maps the rest (logic note); the logic bench passes 27 of
-       27, and 28 of 28 with the BYPASS case
+     - flow bench (flow_setup_slow), on the routed layout with its extracted wires
+     - fixed; the routed logic has +0.480 ns of setup slack at the slow Liberty corner with the 5% derate, on the
+       register read port, and no trim path is among the worst; the band search's count path has +2.37 ns
+       (`python3 -m dryss.flow` in the work tree, logic note, Flow)
    * - K2, D1
      - The bias chain set 94% of the jitter estimate at ss (31.8 of 32.7 ps): the floor copied the bias cell's noise
        through its gate and 1:6 mirrors copied PB's noise into every stage; the planned 1:2 mirrors still gave 4.1 ps.
@@ -584,9 +584,11 @@ unless the row says otherwise.
      - negative slack after routing
      - The decoded count has a register of its own, shared by both snapshots, and each count's window moves by that
        cycle. The flow declares DIV as a clock of its own.
-     - logic bench (count_windows case), the logic note's mapping and timing run
-     - register fixed; the count path now starts at the register, +4.54 ns in the same mapping and timing run
-       (+3.74 before, logic note); DIV's clock belongs to the flow's part
+     - logic bench (count_windows case), flow bench (flow_setup_slow, flow_hold_fast)
+     - fixed; the count path starts at the register, +2.37 ns after routing at the slow corner (+4.54 before
+       placement); the flow's constraints declare DIV as a 5 ns clock asynchronous to REF and bound the Gray count
+       into div_sync.first by name, with +1.38 ns on the DIV counter and 0.84 of the 5 ns bound used
+       (`python3 -m dryss.flow` in the work tree, logic note, Flow)
    * - G8
      - Both circuit faults were judged on trim_law, a transistor figure, so no fault moved a row of the model.
      - the specification's fault on a model row missing

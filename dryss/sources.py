@@ -12,8 +12,10 @@ SOURCES = {
     "schematic": "schematic with the extracted vco",
     "extracted": "extracted vco alone",
     "rtl": "RTL around the model",
+    "routed": "routed layout of the logic with its extracted wires",
 }
-MODEL, SCHEMATIC, EXTRACTED, RTL = (SOURCES[key] for key in ("model", "schematic", "extracted", "rtl"))
+MODEL, SCHEMATIC, EXTRACTED, RTL, ROUTED = (SOURCES[key]
+                                            for key in ("model", "schematic", "extracted", "rtl", "routed"))
 
 # LABELS MADE OF THE SOURCES' WORDS
 # Random jitter is a model estimate, whatever simulations feed it, so its label says that first.
@@ -22,6 +24,8 @@ COMPARISON = f"{MODEL} against the {SCHEMATIC}"
 # The tuning bench reads the bias devices' operating point from a deck that swaps the vco's schematic back in, because
 # the extraction renumbers its devices.
 MARGIN = f"{SCHEMATIC}, except the vco's own schematic for this operating point"
+# The logic's power rests on an assumed activity rather than a simulation, so its label gives it.
+POWER = f"{ROUTED}, at the typical corner with 0.1 transitions a REF cycle on each data input"
 
 # FIGURES BY BENCH
 # Benches without the vco (trim, duty) take SCHEMATIC too: every block they hold is its schematic.
@@ -58,6 +62,10 @@ FIGURES["jitter"] |= {"band": MODEL} | dict.fromkeys(["rms_ps", "tap_floor_ps", 
 FIGURES["jitter"] |= {f"{kind}_{group}_{unit}": JITTER for kind, unit in (("share", "pct"), ("alone", "ps"))
                       for group in GROUPS}
 FIGURES["logic"] = {"failed": RTL, "passed": RTL}
+# python3 -m dryss.flow: slack at the slow and fast corners, power at the typical one
+FIGURES["flow"] = dict.fromkeys(["route_violations", "antenna_violations", "setup_slack_slow_ns",
+                                 "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns", "area_um2",
+                                 "cells", "flip_flops"], ROUTED) | {"power_mw": POWER}
 # make model, the model at one N or over N from a committed parameter set and the committed jitter spectra
 FIGURES["model"] = dict.fromkeys(["band", "delta", "m", "trim", "kvco_mhz_per_v", "bandwidth_mhz", "peaking_db",
                                   "bandwidth_min_mhz", "bandwidth_max_mhz"], MODEL)

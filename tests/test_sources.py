@@ -11,9 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = "schematic with the extracted vco"
 JITTER = "model estimate from .noise and the ISF on the schematic with the extracted vco"
 
-# The routed logic's figures come from none of the four sources, so the flow has no entry yet.
-UNCOVERED = {"flow"}
-
 
 def spec_figures():
     figures = set()
@@ -23,16 +20,10 @@ def spec_figures():
     return sorted(figures)
 
 
-def covered(figure):
-    if figure.partition(".")[0] in UNCOVERED:
-        return pytest.param(figure, marks=pytest.mark.xfail(strict=True, raises=sources.SourceError,
-                                                            reason="listed miss: no source for the routed logic"))
-    return figure
-
-
 # TABLE
-def test_the_table_holds_the_four_sources():
-    assert list(sources.SOURCES.values()) == ["model", SCHEMATIC, "extracted vco alone", "RTL around the model"]
+def test_the_table_holds_the_five_sources():
+    assert list(sources.SOURCES.values()) == ["model", SCHEMATIC, "extracted vco alone", "RTL around the model",
+                                              "routed layout of the logic with its extracted wires"]
 
 
 def test_jitter_is_a_model_estimate_on_the_extracted_vco():
@@ -76,7 +67,7 @@ def test_model_prefix_is_the_model():
     assert sources.source("trim", "inl_lsb") == SCHEMATIC
 
 
-@pytest.mark.parametrize("figure", [covered(figure) for figure in spec_figures()])
+@pytest.mark.parametrize("figure", spec_figures())
 def test_every_row_figure_has_a_source(figure):
     bench_name, _, name = figure.partition(".")
     label = sources.source(bench_name, name)

@@ -79,7 +79,12 @@ signoff/pending with their reasons. The limits are the specification's, and the 
 | jitter_stretch (ps, model estimate) | at most 9 |  | 9.08 |  | missed (stretch, gates nothing) |
 | logic_failed, logic_passed (RTL around the model) | 0, at least 8 | 1 failed, 28 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
 | duty cycle | | | | | open: bench not written |
-| flow rows | | | | | open: flow not written |
+| flow_route, detailed-route violations of the logic (routed layout) | at most 0 | 0 | | | met |
+| flow_antenna, antenna violations of the logic (routed layout) | at most 0 | 0 | | | met |
+| flow_setup_slow, setup slack at the slow Liberty corner with a 5% derate (ns, routed layout) | at least 0 | +0.480 | | | met |
+| flow_hold_slow, hold slack at the slow corner (ns, routed layout) | at least 0 | +0.548 | | | met |
+| flow_setup_fast, setup slack at the fast Liberty corner (ns, routed layout) | at least 0 | +2.885 | | | met |
+| flow_hold_fast, hold slack at the fast corner (ns, routed layout) | at least 0 | +0.193 | | | met |
 
 Jitter at ss by source group, a model estimate from .noise and the ISF on the schematic with the extracted vco
 (`python3 -m dryss.bench jitter --corner ss` in the same run, doc/notes/jitter.md):
@@ -181,6 +186,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make trim CORNER=tt` | the sscp's gain at every trim code against the proportion to the code that the trim rule assumes, and the model's bandwidth and peaking over N on the corner's committed parameter set with that measured law |
 | `make model N=12 CORNER=tt` | the model at one N from the corner's last blocks run, or else from tests/cases/: band, codes, bandwidth, peaking, jitter (model estimate from the jitter bench's source spectra at ss) and lock time |
 | `make logic` | the logic bench, RTL under Icarus around the plant |
+| `make flow` | the logic through the kit's stock OpenROAD flow on sky130hd into build/flow (flow/run.sh), timed at the slow and fast Liberty corners on its extracted wires, with its area, cells and power |
 | `make cases` | copies the three corners' fitted parameters and the jitter bench's source spectra into tests/cases/ |
 | `make trim-tables` | writes the trim rule's tables from tests/cases/ |
 | `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
@@ -290,6 +296,25 @@ The logic bench (`make logic`, `python3 -m dryss.logic`) runs the RTL under Icar
 large-signal plant (dryss/plant.py) stepped once a reference period from the parameter sets in tests/cases/. It
 prints each case and then `failed` and `passed`. A failing case stays in the list.
 
+The logic goes through the kit's stock OpenROAD flow on sky130hd by one script, flow/run.sh (`make flow`,
+`python3 -m dryss.flow`), with REF at 20 ns and DIV as a 5 ns clock of its own, asynchronous to REF, whose crossing
+into the synchroniser is bounded by name (doc/notes/logic.md, Flow). It is routed with no violation and times with
+positive slack at both Liberty corners with a 5% derate. Figures of the routed layout with its extracted wires, from
+`python3 -m dryss.flow` in the work tree on 0cec1b8 with the flow added and the RTL unchanged:
+
+| figure | value |
+|---|---|
+| area of the cells (um2) | 52640, 45% of a 344 by 344 um core |
+| cells, of which flip-flops | 5486, 560 |
+| worst setup slack, slow and fast corners (ns) | +0.480, +2.885 (REG_ADDR to REG_RDATA through the read mux) |
+| worst hold slack, slow and fast corners (ns) | +0.548, +0.193 |
+| power at the typical corner (mW) | 3.34, with 0.1 transitions a REF cycle on each data input and DIV at 20 ns |
+| CPU and wall time of the flow (min) | 31.3 and 17.4 on 2 cores |
+
+The power is OpenSTA's estimate from an assumed activity, not a simulation of the sequence. Of it, 1.20 mW is the
+clock trees and 1.23 mW the flip-flops. That is over the plan's 0.5 mW for the logic. It sits outside the power row,
+which is judged on the transistors, and with it the PLL draws about 13.3 mW at tt against the 20 mW row.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -298,6 +323,7 @@ prints each case and then `failed` and `passed`. A failing case stays in the lis
 | spice/ | the core's top level, and behavioural stand-ins used only while closing the loop |
 | dryss/ | one module a bench (tuning, settle, blocks, sampling, loop, jitter) with their deck helpers (decks.py) and the detector measurement, measurement code, corner and crossing set-up, the extraction's reader, fold and picture (layout.py), plots, the model and its jitter from source spectra, the trim rule and its table generator, the plant and the logic runner |
 | benches/unit/ | one unit bench per block |
+| flow/ | the logic's OpenROAD flow script, its settings, constraints and timing session |
 | layout/ | vco.tcl, Magic Tcl that draws the vco: four ring stages with their bank columns, the CK buffer, the ring bias, its filter and the mid-supply divider (`make drawing`) |
 | benches/ | vco_top.sp, the deck of signoff/vco.toml's row on the vco alone |
 | signoff/ | sign-off configuration, the locked limits, the pending list |

@@ -206,8 +206,8 @@ come from the RTL around the plant model (dryss/plant.py), not from a transistor
 
 28 of 29 cases pass. drift_out_of_band fails as described below (drift_out_of_band with the ring bias) and stays in
 as a listed miss. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it
-to 5036 generic cells with 552 flip-flops. No flow has been run, and the timing below is from the mapped netlist
-alone.
+to 5036 generic cells with 552 flip-flops. The timing in the two sections below is from the mapped netlist alone,
+and that of the routed block is under Flow.
 
 Earlier runs of the same bench, for the record. On the sets of the ring with its own bias, the native bypass switch
 and the 1.5 um bank units, before the drawn oscillator, it gave 23.65, 23.15 and 23.51 us at N = 12 and 23.39, 26.35
@@ -267,8 +267,7 @@ either way. Every lock stays under 25 us against the 40 us limit.
   register, below).
 - Simulation. trim_rule_every_delta runs slower in Icarus, 44 s of CPU against 20 s before, since every lane's
   registers and compares are evaluated each cycle. The whole bench took 71 s against 41 s.
-- Placement. These figures are a pre-placement estimate. They stand only until the OpenROAD flow times the routed
-  block, and that flow is not written yet.
+- Placement. These figures are a pre-placement estimate, which the routed block's timing (Flow, below) replaces.
 
 ## Count register
 
@@ -306,8 +305,8 @@ Yosys took 5 s of CPU and OpenSTA 1 s for each.
 - Flip-flops. The count register adds 12 and the dcc enable 1. Synthesis also drops two bits of the trim rule's
   products as constant that it kept before, so 541 becomes 552.
 - DIV domain. The 24 flip-flops clocked by DIV, the Gray counter's binary and Gray registers, are untimed here, since
-  only REF is declared. The flow's constraints are to declare DIV as a clock of its own, asynchronous to REF, and to
-  except the synchroniser's first stage by name. That is the OpenROAD flow's part and is not built here.
+  only REF is declared. The flow's constraints declare DIV as a clock of its own, asynchronous to REF, and except
+  the synchroniser's first stage by name (Flow, below).
 
 Lock times from `python3 -m dryss.model --n N --parameters tests/cases/parameters_CORNER.json`, before and after,
 on the sets of the drawn oscillator's extraction. They come from the RTL around the plant model.
@@ -325,6 +324,122 @@ starts that logged each state's first cycle, it took 41 to 286 cycles before and
 N = 24, and at ss and N = 12 it grew from 41 to 122. Every lock stays under 27 us against the 40 us limit. Each
 model run took about 4.5 s of CPU, and the whole logic bench 79 s before and 80 s after, on a machine with a load
 near 8.
+
+## Flow
+
+flow/run.sh takes rtl/ through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME) on sky130hd, from Yosys to the
+routed and filled layout (`make finish`), with every output in the work folder that it is given. It then times the
+routed block in three OpenROAD sessions of flow/timing.tcl, one Liberty corner each. `python3 -m dryss.flow` (or
+`make flow`) runs it in $SIGNOFF_DIR, or in build/flow by hand, and prints the figures. The flow's own `make lvs`
+fails as installed, so the script does not call it.
+
+| setting (flow/config.mk) | value | why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | Yosys's built-in read_slang reads the SystemVerilog |
+| SYNTH_ARGS | -noabc | without it the flow maps adders on sky130hd to slow ripple chains |
+| CORNERS | slow fast, ss_100C_1v60 and ff_n40C_1v95 from the kit's Liberty folder | the flow repairs setup and hold at the two corners that the timing judges |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.2 ns, 0.1 ns | margin over the repairs' estimated wires |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.6 | a core of 344 by 344 um |
+| OR_SEED | 1 | the flow's only seed |
+| NUM_CORES | 2 | |
+| TMPDIR (flow/run.sh) | /tmp | Yosys's abc hangs under a long TMPDIR |
+
+- Timing. Each session loads one Liberty file, reads the final layout (6_final.odb) and flow/dryss_logic.sdc,
+  extracts the wires with OpenRCX and sky130A's calibre rules (max RC at slow, min at fast, nominal at typical),
+  writes the SPEF and reads it back, and propagates the clocks. The SDC carries the derate of 1.05 late and 0.95
+  early on every cell and wire, so the flow's repairs see it too. Each session prints check_setup, the worst setup
+  and hold slack with their paths, and the cells over Liberty's slew, capacitance and fanout limits.
+- Layout and power. The typical session (tt_025C_1v80, nominal wires) adds the area, the cell usage, the antenna
+  check and the power.
+- Route violations are the entries of the detailed router's report (5_route_drc.rpt). A clean route leaves it empty,
+  so the bench also requires the router's last count in its log to agree.
+- Cells are the standard cells less fill, tap and antenna diodes. Flip-flops are report_cell_usage's sequential cells.
+- Power is OpenSTA's vectorless estimate at the typical corner, with 0.1 transitions a REF cycle on every data input
+  carried through the logic, and DIV at 20 ns as in lock. It comes from an assumed activity, not from a simulation of
+  the sequence.
+- Failures. A missing report, an unparsed line, a tool's error or a non-zero exit anywhere in the script makes the
+  bench exit non-zero with the file named, and print no figure. tests/test_flow.py checks the parsers on excerpts of
+  this run's reports (tests/cases/flow/).
+
+### Constraints
+
+flow/dryss_logic.sdc names ports and the flattened instances of the final netlist.
+
+| item | constraint |
+|---|---|
+| REF | clock of 20 ns |
+| DIV | clock of 5 ns, asynchronous to REF (set_clock_groups -asynchronous -allow_paths) |
+| Gray count into div_sync.first[0] to [11] | set_max_delay 5 ns -ignore_clock_latency from DIV to div_sync.first*, no hold check |
+| RST_N into the DIV domain | false path |
+| REG_ADDR, REG_WDATA, REG_WE, RST_N | input delay of 8 ns max and 1 ns min against REF |
+| INWIN | input delay of 0 against REF, set_max_delay 5 ns to inwin_sync_flops.first, no hold check |
+| REG_RDATA | output delay of 8 ns max and 0 min against REF |
+| BAND, N, M, TRIM, EN_*, BYPASS, RST, PRESET, PSEL | output delay of 10 ns max and 0 min against REF |
+| every input, every output | driven by a buf_2, loaded with 20 fF |
+| every cell and wire | derate of 1.05 late and 0.95 early |
+
+- DIV's period. The logic sees its fastest DIV when the band search counts band 0 at N = 12. Band 0 reaches 2.381 GHz
+  at the window's top at ff on the extracted vco (extraction note), so DIV runs at most 198 MHz, a period of 5.04 ns,
+  and the search counts it at the mid preset, below that top. A 5 ns clock therefore times the flip-flops clocked by
+  DIV at their worst. The layout has 23 of them, the RTL's 24 less the Gray register's top bit (below).
+- Clock groups. REF and DIV come from different oscillators. We keep the paths between them timed (-allow_paths)
+  because a clock group cuts a path as a false path does, and would override the synchroniser's bound. Each crossing
+  is then excepted by name.
+- Synchroniser. One DIV period from the clock pins of the count's registers to the first stage keeps the Gray bits'
+  skew under one count, so the REF side never samples two bits in transit. Synthesis merges the top bit of the Gray
+  register with the binary one, which is the same value, so the path to div_sync.first[11] starts at
+  div_counter.binary[11].
+- Reset into the DIV domain. RST holds the divider from reset through the 64 cycles of BIAS, and holds DIV low
+  (divider note), so DIV is still when RST_N releases the DIV flip-flops. The recovery check against DIV is
+  therefore excepted.
+- Register port and reset. The register port and the release of RST_N come from REF-domain logic beside the block
+  (a host interface and the chip's reset synchroniser). We give that logic 8 ns for its clock-to-output, any logic
+  behind it and the wire, 40% of the cycle, and 1 ns for its fastest clock-to-output, which sets the hold checks on
+  the inputs against our clock tree.
+- REG_RDATA. The read mux is combinational from REG_ADDR (Ports, above), and the reader in the REF domain needs the
+  data 8 ns before its edge. With the 8 ns on REG_ADDR that leaves 4 ns for the mux, the block's worst setup path.
+- Controls to the analog core. The core takes them as levels, with no clock of its own, and needs none sooner than
+  the next REF edge. We leave it half a cycle for the wire across the core, and the rest to the block.
+- INWIN. The pfd sets it at its window edge or reset, near REF's edges but not timed to them, so it goes through a
+  two-flop synchroniser. Its input delay names REF only so that check_setup finds every port constrained, and its
+  only timing is a bound of one DIV period from the port to the first stage.
+- Loads. A buf_2 drives each input and 20 fF loads each output, a short wire and a few gates at the block's edge.
+
+### Results
+
+Run: `python3 -m dryss.flow` in the work tree of commit 0cec1b8 with local changes (the flow, its constraints and
+bench new, the RTL unchanged), and `signoff sim signoff/dryss.toml flow` on the same tree, which gave the same ten
+figures and met the six rows. The figures come from the routed layout of the logic with its extracted wires, timed
+one corner at a time. The bench's refusal of a session that printed a warning came after both runs, and its parsers
+as committed give the same ten figures from both runs' reports.
+
+| figure | result | row |
+|---|---|---|
+| route violations | 0 | flow_route, at most 0 |
+| antenna violations | 0, after the flow's repair put in one diode | flow_antenna, at most 0 |
+| setup slack at slow (ns) | +0.480, REG_ADDR[1] to REG_RDATA[4] | flow_setup_slow, at least 0 |
+| hold slack at slow (ns) | +0.548, RST_N's removal at inwin_run[4] | flow_hold_slow, at least 0 |
+| setup slack at fast (ns) | +2.885, REG_ADDR[1] to REG_RDATA[4] | flow_setup_fast, at least 0 |
+| hold slack at fast (ns) | +0.193, div_sync.first[3] to div_sync.q[3] | flow_hold_fast, at least 0 |
+| area (um2) | 52640, 45% of the core | |
+| cells | 5486 | |
+| flip-flops | 560 | |
+| power at typical (mW) | 3.34, of which 1.23 sequential, 0.91 combinational and 1.20 the clock trees | |
+| CPU, wall (min) | 31.3 (1852 s user, 27 s system), 17.4; under signoff 31.5 and 17.5 | |
+
+- Every row is met at the first run, so the RTL needed no change and no attempt is recorded.
+- Other paths at slow. The worst path between registers is the band search's count path, div_count[0] to far_band,
+  with +2.37 ns (18.54 ns arrival), against +4.54 ns before placement (count register, above). The DIV counter's
+  increment and Gray encode have +1.38 ns of their 5 ns, and the Gray crossing takes 0.84 ns of its 5 ns bound. No
+  path of the trim rule's pipeline is among the three worst REF endpoints. check_setup is clean in all three
+  sessions, and no cell breaks a slew, capacitance or fanout limit.
+- Without the derate the worst setup slack at slow is +0.65 ns (OpenSTA on the same layout and SPEF, derate unset).
+- Flip-flops. The flow's synthesis keeps 560, against 552 from the Yosys script of the count register's run. We have
+  not traced the 8.
+- Time. Detailed routing takes 22.7 of the 31.3 CPU minutes (12.0 minutes of wall time). The machine carried other
+  runs, with a load average of 1.5 to 3 on 8 cores.
+- A first run of flow/run.sh into a scratch folder, with INWIN's input delay named against DIV instead of REF, gave
+  the same ten figures in 35.1 CPU minutes and 19.5 minutes of wall time.
 
 ## Failures found with the redesigned vco
 
