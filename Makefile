@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
 # Arguments are refused before anything runs.
-ifneq ($(filter loop tuning settle blocks sampling trim unit model,$(MAKECMDGOALS)),)
+ifneq ($(filter loop tuning settle blocks sampling trim duty unit model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
 endif
@@ -21,7 +21,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks sampling trim tuning settle jitter model logic flow cases trim-tables drawing layout test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks sampling trim duty tuning settle jitter model logic flow cases trim-tables drawing layout test pytest signoff clean
 
 all: netlists
 
@@ -70,6 +70,11 @@ sampling: setup netlists drawing
 
 trim: setup netlists
 	$(PYTHON) -m dryss.bench trim --corner $(CORNER)
+
+# The duty bench at one corner without mismatch, each case's progress as it ends. signoff runs its mismatch samples.
+duty: setup netlists
+	@echo "duty: dcc and spine at $(CORNER), 0.6 and 1.2 GHz with 42% and 58% inputs, about a minute of CPU"
+	$(PYTHON) -m dryss.duty --corner $(CORNER)
 
 # MODEL AND LOGIC
 # The model reads the corner's last blocks run, or else the committed parameter set of that corner.

@@ -48,7 +48,8 @@ TRANSISTOR = {
     "jitter": ["ring_hz", "ring_offset_pct", "vctrl_v", "vctrl_runs", "ring_isf_rms", "pb_mhz_per_v", "nb_mhz_per_v",
                "dcc_rise_ps_per_mv", "hold_noise_uv"],
     "trim": ["inl_lsb", "inl_code", "step_min_lsb", "step_max_lsb", "sscp_gm_ua_per_v"],
-    "duty": ["duty_min_pct", "duty_max_pct"],
+    "duty": ["duty_min_pct", "duty_max_pct", "input_duty_min_pct", "input_duty_max_pct", "vc_drift_mv",
+             "dcc_power_uw", "spine_power_mw"],
 }
 FIGURES = {bench: dict.fromkeys(names, SCHEMATIC) for bench, names in TRANSISTOR.items()}
 FIGURES["loop"] |= {"step_error_pct": COMPARISON, "kpd_ua_per_rad": MODEL, "first_share": MODEL}

@@ -50,7 +50,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l16 lab=VDD}
 C {lab_pin.sym} 420 -400 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 420 -370 0 1 {name=l18 lab=VC}
 T {L = 4 um for load matching} 580 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -240 0 0 {name=M1 W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -240 0 0 {name=M1 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,8 +58,8 @@ C {lab_pin.sym} 380 -240 0 0 {name=l19 lab=SENSEB_AVG}
 C {lab_pin.sym} 420 -270 0 1 {name=l20 lab=MIRROR}
 C {lab_pin.sym} 420 -240 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 420 -210 0 1 {name=l22 lab=TAIL}
-T {16 um2 each for input matching} 580 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -80 0 0 {name=M2 W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {16 um2 each for matching, wide for gm} 580 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -80 0 0 {name=M2 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 420 -110 0 1 {name=l24 lab=VC}
 C {lab_pin.sym} 420 -80 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 420 -50 0 1 {name=l26 lab=TAIL}
 T {lvt for headroom at 0.9 V input} 580 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=M5 W=0.84 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=M5 W=1.68 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 380 80 0 0 {name=l27 lab=NBIAS}
 C {lab_pin.sym} 420 50 0 1 {name=l28 lab=TAIL}
 C {lab_pin.sym} 420 80 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 420 110 0 1 {name=l30 lab=TAIL_SWITCH}
-T {4.2 uA tail, slews VC at 2 V/us} 580 70 0 0 0.2 0.2 {}
+T {8.4 uA tail, slews VC at 4 V/us} 580 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -87,9 +87,18 @@ C {lab_pin.sym} 420 240 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 420 270 0 1 {name=l34 lab=VSS}
 T {cuts the tail in reset} 580 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C3 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 370 0 1 {name=l35 lab=VC}
+C {lab_pin.sym} 400 370 0 1 {name=l35 lab=VCAP}
 C {lab_pin.sym} 400 430 0 1 {name=l36 lab=VSS}
 T {2 pF sets loop bandwidth} 580 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 560 0 0 {name=RZ L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 530 0 1 {name=l101 lab=VC}
+C {lab_pin.sym} 400 590 0 1 {name=l102 lab=VCAP}
+C {lab_pin.sym} 380 560 0 0 {name=l103 lab=VSS}
+T {15 kOhm zero, damps the ring at 58% in} 580 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 720 0 0 {name=CP W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 690 0 1 {name=l104 lab=VC}
+C {lab_pin.sym} 400 750 0 1 {name=l105 lab=VSS}
+T {50 fF, filters ripple through RZ} 580 710 0 0 0.2 0.2 {}
 T {MID REFERENCE AND RESET} 980 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -560 0 0 {name=R3 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -590 0 1 {name=l37 lab=VDD}

@@ -84,7 +84,7 @@ C {lab_pin.sym} 1820 -220 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1820 -190 0 1 {name=l32 lab=VSS}
 T {P/N ratio trimmed for equal far-end delays} 1980 -230 0 0 0.2 0.2 {}
 T {FAR-END RECEIVER} -20 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=M9 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=M9 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,8 +92,8 @@ C {lab_pin.sym} -20 40 0 0 {name=l33 lab=FAR}
 C {lab_pin.sym} 20 10 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 20 40 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 70 0 1 {name=l36 lab=OUTB}
-T {P/N ratio centres far duty over corners} 180 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {wide for matching, short: a long pfet cannot reach VDD/2} 180 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M10 W=4.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,4 +101,4 @@ C {lab_pin.sym} -20 200 0 0 {name=l37 lab=FAR}
 C {lab_pin.sym} 20 170 0 1 {name=l38 lab=OUTB}
 C {lab_pin.sym} 20 200 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=l40 lab=VSS}
-T {twice minimum for threshold matching} 180 190 0 0 0.2 0.2 {}
+T {long for matching, W centres far duty at ss and ff} 180 190 0 0 0.2 0.2 {}
