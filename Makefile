@@ -73,7 +73,7 @@ trim: setup netlists
 
 # The duty bench at one corner without mismatch, each case's progress as it ends. signoff runs its mismatch samples.
 duty: setup netlists
-	@echo "duty: dcc and spine at $(CORNER), 0.6 and 1.2 GHz with 42% and 58% inputs, about a minute of CPU"
+	@echo "duty: dcc and spine at $(CORNER), 0.6 and 1.2 GHz with 42% and 58% inputs, about 40 s of CPU"
 	$(PYTHON) -m dryss.duty --corner $(CORNER)
 
 # MODEL AND LOGIC

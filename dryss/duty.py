@@ -15,7 +15,7 @@ BENCH = "duty"
 CELLS = ["bias", "dcc", "spine"]
 
 # CASES
-# The dcc's required correction range (S4) is 42% to 58%, wider than the CK buffer's own duty.
+# The dcc must correct 42% to 58% (design review, S4), wider than the CK buffer's own 50.2 to 50.7%.
 INPUT_DUTIES = (0.42, 0.58)
 FREQUENCIES = (0.6e9, 1.2e9)
 JUDGED_CYCLES = 50

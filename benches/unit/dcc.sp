@@ -75,7 +75,8 @@ foreach tag 1200_42 1200_58 600_42 1200_42_enable_low
   let twin = mean(win*dt)
   let duty_far = 100*thigh/twin
   * FAR-END EDGES, 10 TO 90%, AND SETTLING OF VC TO 10 MV
-  let vcfinal = v(xdcc.vc)[npts-1]
+  * Settling is read on VCAP, C3's side of RZ, because VC itself carries tens of mV of ripple at the clock rate.
+  let vcfinal = v(xdcc.vcap)[npts-1]
   if ten < 1e-3
     let vlow = 0.2*vh
     let vhigh = 1.8*vh
@@ -85,7 +86,7 @@ foreach tag 1200_42 1200_58 600_42 1200_42_enable_low
     let tfs = far_fall_start_$tag
     meas tran far_rise_$tag trig v(far) val=$&vlow rise=1 td=$&t0 targ v(far) val=$&vhigh rise=1 td=$&trs
     meas tran far_fall_$tag trig v(far) val=$&vhigh fall=1 td=$&t0 targ v(far) val=$&vlow fall=1 td=$&tfs
-    let vcerr = abs(v(xdcc.vc) - vcfinal)
+    let vcerr = abs(v(xdcc.vcap) - vcfinal)
     meas tran settle_$tag when vcerr=0.01 cross=last
   end
   * SUPPLY CURRENT, LAST 20 CYCLES
@@ -96,7 +97,7 @@ foreach tag 1200_42 1200_58 600_42 1200_42_enable_low
   let p_dcc_uw = idd_dcc_ua*v(vdd_ref)[0]
   let p_spine_mw = idd_spine_ma*v(vdd_ref)[0]
   echo "duty_far_$tag = $&duty_far"
-  echo "vc_final_$tag = $&vcfinal"
+  echo "vcap_final_$tag = $&vcfinal"
   echo "idd_dcc_ua_$tag = $&idd_dcc_ua"
   echo "idd_spine_ma_$tag = $&idd_spine_ma"
   echo "p_dcc_uw_$tag = $&p_dcc_uw"

@@ -8,9 +8,11 @@ averages, which is 50% duty whatever VDD is.
 
 - Averaging. R1 with C1 and R2 with C2 (50 kOhm, 0.53 pF, 26 ns) filter SENSE and SENSEB into SENSE_AVG and
   SENSEB_AVG. A 2% duty error gives 72 mV between them.
-- Integrator. A five-transistor OTA (M1 to M5) drives C3 (2.1 pF) at VC. SENSE_AVG is on the output side, so a high
-  far-end duty pulls VC down. The pair is nfet_01v8_lvt, W = 2 um, L = 8 um, sized for matching, and lvt keeps the tail
-  in saturation with the inputs near 0.9 V. The 4.2 uA tail and the long pair keep gm low, so C3 stays small.
+- Integrator. A five-transistor OTA (M1 to M5) drives C3 (2.1 pF) through RZ (15 kOhm) at VC, with CP (50 fF) from VC
+  to ground. SENSE_AVG is on the output side, so a high far-end duty pulls VC down. The pair is nfet_01v8_lvt, W = 8 um,
+  L = 2 um: 16 um2 each for matching, wide for gm, and lvt keeps the 8.4 uA tail in saturation with the inputs near
+  0.9 V. RZ puts a zero near the averaging pole, which damps the loop where VC settles low and the loop gain is highest.
+  CP filters the ripple that reaches VC through RZ.
 - Edge correction. Two inverting stages, each with a footed pull-down. M13, gated by VC, sets how fast STAGE1 falls, and
   so when CK's rising edge reaches the output. M16, gated by the fixed VMID, does the same for the falling edge in
   STAGE2. M16 is narrower than M13 so that the two delays match when VC = VMID. Raising VC speeds the rising edge and
@@ -19,11 +21,15 @@ averages, which is 50% duty whatever VDD is.
 - Mid reference. R3 and R4 set VMID = 0.6 VDD (1.08 V at tt), decoupled by C4. VMID gates M16 and is VC's reset value.
 
 The feet have L = 1 um so that the delay follows VC smoothly. The delay is still steep below VMID and flat above it, so
-the loop gain moves with the operating point. The loop is slowest where VC settles high, at 0.6 GHz with a 42% input
-at ff.
+the loop gain moves by more than ten times with the operating point. With a 58% input at 1.2 GHz VC settles near 1.0 V,
+where the loop is fastest, and with a 42% input at 0.6 GHz at ff it settles between 1.45 and 1.65 V, where it is slowest.
+
+VC carries 13 to 44 mV of ripple at the clock rate. FOOT1 swings about 0.9 V each cycle and couples through M13's
+gate-drain capacitance, and only CP and M13's own gate hold VC against RZ. VCAP, C3's side of RZ, moves by 0.25 mV
+(tt, 58% at 1.2 GHz). The ripple repeats every cycle, so the loop sets VCAP to take it in.
 
 With EN low, M6 cuts the OTA's tail and M9 with M10 tie VC to VMID. OUT then follows CK without correction, apart from the
-corrector's own distortion at VMID, which roughly doubles the input's duty error at 1.2 GHz at tt (42% in, 33% out). At
+corrector's own distortion at VMID, which roughly doubles the input's duty error at 1.2 GHz at tt (42% in, 36% out). At
 ss a 42% input at 1.2 GHz is swallowed and OUT stays low while EN is low. When EN rises the integrator starts from VMID.
 
 ## Ports
@@ -32,15 +38,16 @@ ss a 42% input at 1.2 GHz is swallowed and OUT stays low while EN is low. When E
 |---|---|---|
 | VDD | supply | |
 | VSS | supply | |
-| NBIAS | input | 20 uA reference, mirrored by M5 at 4.2 uA |
+| NBIAS | input | 20 uA reference, mirrored by M5 at 8.4 uA |
 | CK | input | oscillator clock, rail to rail |
 | EN | input | high runs the loop. Low holds VC at VMID |
 | SENSE | input | spine far end (spine FAR) |
 | SENSEB | input | far-end complement (spine OUTB) |
 | OUT | output | corrected clock to the spine's IN |
 
-Internal nodes that the loop bench may want for .ic: xdcc.vc (settles between 0.95 and 1.35 V), xdcc.vmid (0.6 VDD),
-xdcc.sense_avg and xdcc.senseb_avg (near VDD/2).
+Internal nodes that the loop bench may want for .ic: xdcc.vc (settles between 0.9 and 1.65 V), xdcc.vmid (0.6 VDD),
+xdcc.sense_avg and xdcc.senseb_avg (near VDD/2). VCAP needs none: with VC held at the operating point, RZ carries no
+current and VCAP equals VC.
 
 ## Sizes
 
@@ -48,11 +55,13 @@ xdcc.sense_avg and xdcc.senseb_avg (near VDD/2).
 |---|---|---|
 | R1, R2 | res_high_po_0p35, L = 50 um | 50 kOhm, 26 ns with C1, C2 |
 | C1, C2 | cap_mim_m3_1, 16 x 16 um | 0.53 pF, ripple of tens of mV |
-| M1, M2 | nfet_01v8_lvt, W = 2 um, L = 8 um | 16 um2 each for offset, lvt for headroom |
+| M1, M2 | nfet_01v8_lvt, W = 8 um, L = 2 um | 16 um2 each for offset, wide for gm, lvt for headroom |
 | M3, M4 | pfet_01v8, W = 8 um, L = 4 um | mirror node near VC, long L for matching |
-| M5 | nfet_01v8, W = 0.84 um, L = 1 um | 4.2 uA tail from NBIAS |
+| M5 | nfet_01v8, W = 1.68 um, L = 1 um | 8.4 uA tail from NBIAS |
 | M6 | nfet_01v8, W = 1 um, L = 0.15 um | cuts the tail when EN is low |
 | C3 | cap_mim_m3_1, 32 x 32 um | 2.1 pF, sets the loop bandwidth |
+| RZ | res_high_po_0p35, L = 15 um | 15 kOhm, zero at 32 ns with C3, near the averaging pole |
+| CP | cap_mim_m3_1, 5 x 5 um | 50 fF, ripple through RZ. 200 fF left the loop ringing at ss |
 | R3, R4 | res_high_po_0p35, L = 80 um, 120 um | VMID = 0.6 VDD at 9 uA |
 | C4 | cap_mim_m3_1, 20 x 20 um | 0.8 pF, holds VMID against kicks from M16 |
 | M7, M8 | pfet 0.84 um, nfet 0.42 um | EN inverter |
@@ -65,28 +74,31 @@ xdcc.sense_avg and xdcc.senseb_avg (near VDD/2).
 
 L = 0.15 um unless given. 20 MOSFETs.
 
-## Results
+## Unit bench
 
-Runs `make unit CELL=dcc CORNER=tt`, `CORNER=ss` and `CORNER=ff`. The bench feeds CK through 50 Ohm with 30 ps
-edges, holds EN low for 20 ns, and closes the loop through the spine and the five-section wire. Duty is measured at
-VDD/2 at the far end over the last 20 cycles. Settling is the last time VC is more than 10 mV from its final value.
-The last case keeps EN low.
+Runs `make unit CELL=dcc CORNER=tt`, `CORNER=ss` and `CORNER=ff` on the schematic, without mismatch. The bench feeds CK
+through 50 Ohm with 30 ps edges, holds EN low for 20 ns, and closes the loop through the spine and the five-section wire.
+Duty is measured at VDD/2 at the far end over the last 20 cycles. Settling is the last time VCAP is more than 10 mV from
+its final value, from the start of the run. The last case keeps EN low.
 
 | case | figure | tt | ss | ff |
 |---|---|---|---|---|
-| 1.2 GHz, 42% in | far-end duty, % | 49.89 | 50.55 | 49.21 |
-| | settling, ns | 255 | 572 | 239 |
-| 1.2 GHz, 58% in | far-end duty, % | 50.00 | 51.09 | 49.14 |
-| | settling, ns | 333 | 465 | 287 |
-| 0.6 GHz, 42% in | far-end duty, % | 49.73 | 50.56 | 49.41 |
-| | settling, ns | 719 | 501 | 1137 |
-| 1.2 GHz, 42% in, EN low | far-end duty, % | 33.22 | 0.00 | 40.60 |
-| 1.2 GHz, 42% in | dcc power, uW | 116 | 100 | 134 |
-| 0.6 GHz, 42% in | dcc power, uW | 73 | 65 | 82 |
+| 1.2 GHz, 42% in | far-end duty, % | 49.51 | 50.39 | 49.31 |
+| | settling, ns | 143 | 207 | 130 |
+| 1.2 GHz, 58% in | far-end duty, % | 49.56 | 50.45 | 49.38 |
+| | settling, ns | 115 | 136 | 97 |
+| 0.6 GHz, 42% in | far-end duty, % | 49.64 | 50.14 | 49.49 |
+| | settling, ns | 251 | 280 | 293 |
+| 1.2 GHz, 42% in, EN low | far-end duty, % | 35.72 | 0.00 | 41.91 |
+| 1.2 GHz, 42% in | dcc power, uW | 122 | 106 | 141 |
+| 0.6 GHz, 42% in | dcc power, uW | 79 | 71 | 89 |
+
+Before the changes below the same bench gave 255 to 1137 ns of settling (1137 at ff and 0.6 GHz) and 116, 100 and
+134 uW, and the EN-low case read 33.22% at tt and 40.60% at ff.
 
 Correction range. The bench corrects 42% and 58% at 1.2 GHz (67 ps either way) and 42% at 0.6 GHz (133 ps) at every
-corner. An open-loop sweep with VC forced (a design run, not a committed bench, 1.2 GHz, 50% input, VC from 0.95 to
-1.7 V) gives the reach of the corrector at the far end:
+corner. An open-loop sweep with VC forced (a design run on the schematic before the changes below, not a committed
+bench, 1.2 GHz, 50% input, VC from 0.95 to 1.7 V) gave the reach of the corrector at the far end:
 
 | corner | far-end duty reached | as edge shift |
 |---|---|---|
@@ -95,15 +107,123 @@ corner. An open-loop sweep with VC forced (a design run, not a committed bench, 
 | ff | 28% to 71% | -180 ps to +171 ps |
 
 The ff corner sets the range: about 170 ps either way, which is input duty from about 30% to 70% at 1.2 GHz and from
-about 40% to 60% at 0.6 GHz. At ff with a 42% input at 0.6 GHz VC settles at 1.53 V, close to the top of its range. A
-stalled output reads as 0% or 100% at the sense inputs, which drives VC back into range, so the loop recovers from
-either end (the ss runs start from a stalled output at VMID and settle).
+about 40% to 60% at 0.6 GHz. At ff with a 42% input at 0.6 GHz VC settles at 1.52 V without mismatch and at up to 1.63 V
+in the duty bench's samples, close to the top of its range. A stalled output reads as 0% or 100% at the sense inputs,
+which drives VC back into range, so the loop recovers from either end (the ss runs start from a stalled output at VMID
+and settle).
 
-Offset. A DC run of the OTA alone with the kit's mismatch models (tt_mm, 16 seeds, VC held at 1.1 V) gave input offsets
-from -6.3 mV to +2.5 mV, of which about -3 mV is systematic, from the different drain voltages of M3 and M4. 6.3 mV
-between SENSE_AVG and SENSEB_AVG is 0.18% of duty. This was a design run and is not a committed bench.
+## Duty bench
 
-The 0.6 GHz case with a 58% input is left out of the bench to keep it under two minutes of CPU.
+`python3 -m dryss.duty` is a command bench of signoff/dryss.toml (cells bias, dcc and spine) for the rows duty_low and
+duty_high, eight mismatch samples at tt, ss and ff. `make duty CORNER=tt` runs it by hand without mismatch.
+
+- Circuit. The bias cell makes NBIAS, with EN high. CK comes from a pulse source through 1 kOhm, about the output
+  resistance of the vco's CK buffer (pfet 4 um, nfet 2 um, 0.6 to 0.9 mA at 0.9 V across it at tt), with the buffer's
+  10 to 90% edges: 47 and 37 ps at tt, 57 and 49 at ss, 39 and 30 at ff near 1.2 GHz, 4 to 9 ps slower near 0.6 GHz
+  (oscillator deck with the divider's front and the dcc on CK, extracted vco, a design run). The spine drives the
+  five-section 200 Ohm, 1 pF wire of spice/dryss.spice, and the dcc senses its far end and the receiver's output. The
+  dcc, the spine and the bias have a supply each, so that their power is read apart.
+- Cases. 0.6 and 1.2 GHz, each with a 42% and a 58% input, the dcc's required correction range. These are wider than
+  the CK buffer's own duty, 50.16 to 50.71% in the design review's locked loop runs without mismatch. One ngspice
+  session runs a sample's four cases, switched by alterparam and reset.
+- Start values. VC, SENSE_AVG, SENSEB_AVG and VMID start where each case settles, from a table in the bench by corner and
+  case. The table comes from nominal runs, `python3 -m dryss.duty --corner C --starts`, 2 us a case from VC at VMID, and
+  must be made again whenever the dcc, the spine or the bias changes. A sample then settles from its own mismatch only.
+- Length. The 42% case at 0.6 GHz runs 500 cycles, the 58% case at 0.6 GHz 150, and each 1.2 GHz case 200. The last 50
+  cycles of each are judged. In the same runs with whole waveforms stored, the slowest sample was within 2 mV from 275,
+  100 and 125 cycles on.
+- The 2 mV rule. VC is averaged over each of the last 50 cycles. When the largest and smallest of these differ by more
+  than 2 mV in any case, the bench prints which case and exits 1, so the rows get no value.
+- Figures. duty_min_pct and duty_max_pct: far-end duty at VDD/2 over the last 50 cycles, the worst of both frequencies
+  and both inputs. input_duty_min_pct and input_duty_max_pct: the same at the dcc's CK pin, the range that the bench
+  shows to be corrected. vc_drift_mv: VC's largest move over any case. dcc_power_uw and spine_power_mw: supply power at
+  1.2 GHz over the last 50 cycles, the worse of the two inputs. A missing case or figure fails the bench.
+- Numerics. 75 steps a cycle at the default reltol. At 50 steps a cycle VC sat in a numerical limit cycle of 2 to 4 mV
+  with a 42% input at 0.6 GHz at ff, 40 mV from where it settled at 75 or 100 steps, because 2 mV of VC is about 0.005%
+  of duty there. reltol = 3e-4 instead scattered the far end's high time by 10 ps from cycle to cycle (ff, 58% at
+  0.6 GHz). At 75 and 100 steps the high time held within 0.04 ps.
+- Mismatch through reset. A sample keeps its mismatch across alterparam and reset. With the header of signoff's tt
+  sample 3, `python3 -m dryss.duty --repeat` ran the 42% case at 0.6 GHz first and again after the other three: far end
+  49.6633% and VC 1.25819 V both times, as in signoff's own run of that sample, against 49.6629% and VC 1.29395 V with
+  the mismatch switched off in the same deck.
+- CPU. The three signoff runs below took 320, 298 and 335 s of user CPU for their 8 samples at tt, ss and ff (signoff
+  with 5 cores, /usr/bin/time), 15.9 CPU minutes for the 24 samples, 36 to 42 s a sample, at a 5-minute load average
+  of 2.5 with these runs. `make duty CORNER=tt` takes 40 s.
+
+## Duty bench results
+
+Runs `signoff sim signoff/dryss.toml duty --corner tt`, `--corner ss` and `--corner ff` on the committed design, the
+schematic with mismatch, 8 fixed seeds at each corner. Ranges are over the 8 samples.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty_low: lowest far-end duty, % | 49.45 | 50.04 | 49.24 |
+| duty_high: highest far-end duty, % | 49.88 | 50.72 | 49.82 |
+| input duty at CK, % | 42.01 to 58.03 | 41.97 to 58.01 | 42.03 to 58.03 |
+| VC's largest move over the last 50 cycles, mV | 0.54 | 0.28 | 0.19 |
+| dcc power at 1.2 GHz, worse input, uW | 121 to 123 | 105 to 106 | 141 to 142 |
+| spine power at 1.2 GHz, worse input, mW | 5.24 to 5.25 | 4.71 | 5.85 |
+
+| far-end duty by case, % | tt | ss | ff |
+|---|---|---|---|
+| 0.6 GHz, 42% in | 49.57 to 49.82 | 50.03 to 50.33 | 49.42 to 49.71 |
+| 0.6 GHz, 58% in | 49.65 to 49.88 | 50.13 to 50.38 | 49.58 to 49.81 |
+| 1.2 GHz, 42% in | 49.45 to 49.75 | 50.35 to 50.66 | 49.24 to 49.51 |
+| 1.2 GHz, 58% in | 49.50 to 49.79 | 50.40 to 50.72 | 49.31 to 49.57 |
+
+Both rows are met at every corner. The samples' standard deviation is 0.08 to 0.13% in each case. SENSEB_AVG settles
+above SENSE_AVG by the OTA's offset, -1.2 to +12.8 mV over all samples and cases, with a mean of +2.7 to +8.6 mV that
+grows with VC (M3 and M4 at different drain voltages) and a spread of 2.5 to 2.7 mV from sample to sample.
+
+## Duty budget
+
+At 1.2 GHz, where the far-end edges take the largest share of the period. A duty error d needs 2 VDD d between the
+averages, 36 mV per 1% at 1.8 V.
+
+| term | before | now |
+|---|---|---|
+| nominal far-end duty, no mismatch, worst corner | 51.31% (ss, 58% in), 51.09% in the unit bench | 50.49% (ss, 58% in), 49.32% (ff, 42% in) |
+| OTA offset, one sigma | about 2.5 mV, 0.07% | 2.6 mV, 0.07% |
+| receiver threshold, one sigma | 12.5 mV, 0.29% | 2.6 mV, 0.06% |
+| both, three sigma | 0.90% | 0.28% |
+| nominal and three sigma | 52.21%, over 52 | 50.77% and 49.04% |
+
+- Nominal spread. From this bench's start runs without mismatch: before the changes 49.92 to 49.93% at tt, 51.29 to
+  51.31% at ss and 49.20 to 49.24% at ff at 1.2 GHz. Now 49.54 to 49.71% at tt, 50.13 to 50.49% at ss and 49.32 to
+  49.66% at ff over the four cases.
+- OTA offset. Before: a DC run of the old OTA alone (tt_mm, 16 seeds, VC held at 1.1 V, a design run) gave -6.3 to
+  +2.5 mV, about 2.5 mV of sigma. Now: the spread of the averages' difference over the duty bench's samples, above.
+- Receiver. The inverter's DC threshold with its input tied to its output, 400 instances with mismatch at each corner (a
+  design run): 12.4 to 12.5 mV of sigma before, 2.5 to 2.7 mV now. It sits outside the loop. With the old receiver the
+  far-end duty at 1.2 GHz moved by 0.024% per mV of threshold across the corners (threshold 45.7 mV above VDD/2 at ss and
+  42.5 mV below at ff, far end 51.31% and 49.24%).
+- Mismatch inside the loop, such as M13 against M16, moves VC and not the duty: VC spreads over 1.455 to 1.634 V at ff
+  with a 42% input at 0.6 GHz.
+
+The worst of the 8 samples, 50.72% at ss and 49.24% at ff, lies inside the budget's 50.77% and 49.04%.
+
+## Receiver
+
+The far-end receiver in the spine cell (M9, M10) went from a 2.4/0.15 um pfet and a 0.84/0.15 um nfet to an 8/0.15 um
+pfet and a 4.5/0.3 um nfet, for matching, and its nfet's width centres the far-end duty between ss and ff: 50.49% and
+49.32% at 1.2 GHz, against 51.31% and 49.20% before. It adds 16 fF to the far end (the spine note gives the sizes, the
+sweep and the load).
+
+## Attempts
+
+The bench's first runs failed its own rule. Each attempt below was run with `signoff sim signoff/dryss.toml duty` on the
+schematic with mismatch, 8 fixed seeds a corner.
+
+| attempt | change | figures | run |
+|---|---|---|---|
+| first cut | the design as it was, the bench at 50 steps a cycle | tt: far end 49.57 to 50.41%, VC still ringing with a 58% input at 1.2 GHz, 2.45 mV over the last 50 cycles (seed 7). The run also failed on the table of sources, which did not list the new figures yet | tt, 450 and 650 cycles |
+| 1 | RZ (15 kOhm) in series with C3 and CP (50 fF) at VC, with the receiver resized | tt 49.48 to 49.90%, ss 49.87 to 50.80%. ff failed the rule: 8.23 and 7.86 mV with a 42% input at 0.6 GHz (seeds 4 and 6) | tt, ss, ff, 500 cycles a case |
+| 2 | input pair from W = 2, L = 8 um to W = 8, L = 2 um, the same area, about four times the gm | tt 49.46 to 49.83%, ss 49.99 to 50.74%, ff 49.23 to 49.80%, VC within 1.88 mV. Reruns of single samples showed that ff seed 8 sat in the numerical limit cycle, and that at reltol = 1e-4 seed 6 still moved 3.1 mV over the last 50 of 550 cycles | tt, ss, ff, 750 and 400 cycles |
+| 3 | tail from 4.2 to 8.4 uA (M5 W = 1.68 um), the bench at 75 steps a cycle | the results above | tt, ss, ff, 500, 150 and 200 cycles |
+
+Without RZ the loop rang where VC settles low: from a start 20 mV off, at ss with a 58% input at 1.2 GHz, VC still moved
+5.5 mV over 50 cycles after 500 (nominal design runs). RZ alone at 14 kOhm damped it within 200 cycles, and CP of
+200 fF let it overshoot by 60% again. The pair and the tail speed the slow end, which RZ leaves as it was.
 
 ## Design failures
 
@@ -115,3 +235,8 @@ The 0.6 GHz case with a 58% input is left out of the bench to keep it under two 
   receiver's threshold on the slow edges. Fix: the receiver's P/N ratio in the spine cell.
 - A narrow OTA load (W = 2 um, L = 8 um) put the mirror node far below VC, and the mismatch run gave offsets from -5 to
   -17 mV. Cause: the different drain voltages of M3 and M4. Fix: a wide load, W = 8 um, L = 4 um.
+- VC rang for microseconds with a 58% input at 1.2 GHz, and crept for microseconds with a 42% input at 0.6 GHz at ff.
+  Cause: the loop gain moves by more than ten times with VC, and the averaging pole left the fast end lightly damped.
+  Fix: the zero of RZ with C3, and four times the pair's gm and twice the tail for the slow end (Attempts).
+- The far-end duty sat 1.3% high at ss and the worst of eight samples could pass 52%. Cause: the receiver's threshold
+  moves with the corner and had 12.5 mV of sigma. Fix: a receiver sized for matching and centred at ss and ff.
