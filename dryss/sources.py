@@ -13,9 +13,10 @@ SOURCES = {
     "extracted": "extracted vco alone",
     "rtl": "RTL around the model",
     "routed": "routed layout of the logic with its extracted wires",
+    "blocks": "schematic of blocks without the vco",
 }
-MODEL, SCHEMATIC, EXTRACTED, RTL, ROUTED = (SOURCES[key]
-                                            for key in ("model", "schematic", "extracted", "rtl", "routed"))
+MODEL, SCHEMATIC, EXTRACTED, RTL, ROUTED, BLOCKS = (SOURCES[key] for key in ("model", "schematic", "extracted", "rtl",
+                                                                             "routed", "blocks"))
 
 # LABELS MADE OF THE SOURCES' WORDS
 # Random jitter is a model estimate, whatever simulations feed it, so its label says that first.
@@ -28,7 +29,6 @@ MARGIN = f"{SCHEMATIC}, except the vco's own schematic for this operating point"
 POWER = f"{ROUTED}, at the typical corner with 0.1 transitions a REF cycle on each data input"
 
 # FIGURES BY BENCH
-# Benches without the vco (trim, duty) take SCHEMATIC too: every block they hold is its schematic.
 TRANSISTOR = {
     "loop": ["phase_pp_ps", "frequency_error_ppm", "spur_dbc", "power_mw", "phase_first_ps", "lock_offset_ps",
              "first_error_ps", "step_applied_ps", "held_slope_mv_per_ps", "band", "kvco_mhz_per_v", "vctrl_v",
@@ -47,11 +47,15 @@ TRANSISTOR = {
                  "pulse_margin_ps", "lock_offset_max_ps", "retiming_margin_ps"],
     "jitter": ["ring_hz", "ring_offset_pct", "vctrl_v", "vctrl_runs", "ring_isf_rms", "pb_mhz_per_v", "nb_mhz_per_v",
                "dcc_rise_ps_per_mv", "hold_noise_uv"],
+}
+# Benches that hold no vco
+WITHOUT_VCO = {
     "trim": ["inl_lsb", "inl_code", "step_min_lsb", "step_max_lsb", "sscp_gm_ua_per_v"],
     "duty": ["duty_min_pct", "duty_max_pct", "input_duty_min_pct", "input_duty_max_pct", "vc_drift_mv",
              "dcc_power_uw", "spine_power_mw"],
 }
 FIGURES = {bench: dict.fromkeys(names, SCHEMATIC) for bench, names in TRANSISTOR.items()}
+FIGURES |= {bench: dict.fromkeys(names, BLOCKS) for bench, names in WITHOUT_VCO.items()}
 FIGURES["loop"] |= {"step_error_pct": COMPARISON, "kpd_ua_per_rad": MODEL, "first_share": MODEL}
 FIGURES["tuning"] |= {f"{device}_margin_{end}_schematic_v": MARGIN
                       for device in ("floor", "v2i") for end in ("low", "high")}

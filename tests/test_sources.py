@@ -21,9 +21,10 @@ def spec_figures():
 
 
 # TABLE
-def test_the_table_holds_the_five_sources():
+def test_the_table_holds_the_six_sources():
     assert list(sources.SOURCES.values()) == ["model", SCHEMATIC, "extracted vco alone", "RTL around the model",
-                                              "routed layout of the logic with its extracted wires"]
+                                              "routed layout of the logic with its extracted wires",
+                                              "schematic of blocks without the vco"]
 
 
 def test_jitter_is_a_model_estimate_on_the_extracted_vco():
@@ -64,7 +65,12 @@ def test_every_loop_figure_at_n12_has_its_source(figure):
 
 def test_model_prefix_is_the_model():
     assert sources.source("trim", "model_bandwidth_min_mhz") == "model"
-    assert sources.source("trim", "inl_lsb") == SCHEMATIC
+    assert sources.source("trim", "inl_lsb") == "schematic of blocks without the vco"
+
+
+@pytest.mark.parametrize("figure", ["duty_min_pct", "duty_max_pct", "spine_power_mw"])
+def test_duty_is_the_schematic_without_the_vco(figure):
+    assert sources.source("duty", figure) == "schematic of blocks without the vco"
 
 
 @pytest.mark.parametrize("figure", spec_figures())
@@ -100,7 +106,7 @@ def test_a_bench_prints_each_source_after_its_figures(monkeypatch, capsys):
     code, printed = run_bench(monkeypatch, capsys, {"inl_lsb": 0.5, "model_peaking_db": 1.0})
     lines = printed.out.splitlines()
     assert code == 0
-    assert lines[:4] == ["inl_lsb = 0.5", "model_peaking_db = 1", f"source of inl_lsb: {SCHEMATIC}",
+    assert lines[:4] == ["inl_lsb = 0.5", "model_peaking_db = 1", "source of inl_lsb: schematic of blocks without the vco",
                          "source of model_peaking_db: model"]
     assert not any(" = " in line for line in lines if line.startswith("source of "))
 
