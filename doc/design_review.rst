@@ -114,8 +114,10 @@ the README's Results name; a finding stays open until its test or run exists and
      - spine duty rows
      - The duty bench drives the dcc with the worst duty of the vco's CK buffer, above and below 50%, and the dcc's
        required correction range is 42% to 58% at 1.2 GHz.
-     - dcc unit bench at 42% and 58%; duty bench
-     - dcc unit bench built; duty bench not built yet, listed
+     - dcc unit bench at 42% and 58%; duty bench (duty_low, duty_high)
+     - fixed; the duty bench drives the dcc at 42% and 58% at 0.6 and 1.2 GHz through 1 kOhm with the CK buffer's
+       edges, and prints the input duty it corrected (41.97 to 58.03%) beside the far-end duty, 49.24 to 50.72% over
+       eight mismatch samples at tt, ss and ff (`signoff sim signoff/dryss.toml duty` at each corner, dcc note)
 
 The first whole-transistor loop was reviewed again from its netlists and waveforms (L1 to L10), and the plan as
 changed was read once more (C1 to C5). The status column gives the figures of the design as it stands, all on the
@@ -555,8 +557,8 @@ unless the row says otherwise.
        Kvco is measured about the lock point, and the loop bench closes N = 12 beside N = 24 with three project rows.
      - loop bench at tt, ss and ff: lock_n12, lock_frequency_n12, model_agreement_n12 (loop_closure and
        model_agreement notes)
-     - lock_n12 0.99, 2.36 and 0.54 ps at tt, ss and ff; model_agreement_n12 13.0, 20.05 and 17.4%, open at ss
-       after two recorded attempts
+     - lock_n12 1.02, 2.38 and 1.25 ps at tt, ss and ff; model_agreement_n12 13.9, 19.98 and 16.9% in the
+       clean-clone run of 68f1d6b (20.05% at ss before the dcc changed), met by 0.02 points at ss
    * - G4
      - EN_DCC was high only in the locked state, and the dcc's uncorrected path swallows a 42% clock at ss, so every
        loss of lock stopped the core clock.
@@ -571,13 +573,18 @@ unless the row says otherwise.
      - One ngspice session a sample, VC started near its settled value, a failure when VC moves more than 2 mV over
        the last 50 cycles.
      - the duty bench
-     - open; belongs to the duty bench's part (signoff/pending)
+     - fixed; one session a sample with its four cases, each started from a table of where it settles, 75 steps a
+       cycle, and a failure when VC moves more than 2 mV over a case's last 50 cycles; the largest move is 0.54 mV
+       and the bench takes 15.9 CPU minutes for 24 samples (`signoff sim`, dcc note). Getting there took a zero in
+       the integrator, a wider input pair and twice the tail, three recorded attempts
    * - G6
      - The duty budget leaves out the spine's far-end receiver, and the dcc's own set point is 1.3% off at ss.
      - duty_high at ss with mismatch
      - A duty budget over spread, input pair and receiver, and a receiver sized for matching.
-     - the duty bench
-     - open; belongs to the duty bench's part
+     - the duty bench, the dcc note's duty budget
+     - fixed; the receiver is an 8/0.15 um pfet and a 4.5/0.3 um nfet, its threshold sigma 2.6 mV (12.5 before), and
+       it centres the nominal far end at 50.49% at ss and 49.32% at ff (51.31 and 49.20 before); nominal and three
+       sigma give 50.77% and 49.04%, and the worst of eight samples is 50.72% at ss and 49.24% at ff
    * - G7
      - The band search's count path had +2.53 ns before placement at the slow corner and -2.58 ns under another
        mapping, and the DIV-domain flip-flops are untimed unless the flow declares DIV.

@@ -33,8 +33,12 @@ around it, the lock time. The oscillator with its band bank is drawn in Magic (l
 
 ## Results
 
-Every figure comes from the clean-clone `.ci/run` of commit f0df1ff (its build/signoff/dryss/spec/values.csv and each
-bench's command.log), that is `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter|trim` at each corner
+The rows of the table below come from the clean-clone `.ci/run` of commit 68f1d6b (its
+build/signoff/dryss/spec/values.csv and each bench's command.log), the design with the flow, the duty bench and the
+changed dcc and spine receiver. In that run the jitter bench stopped on the changed dcc (a kick on VC that the new RZ
+and CP no longer absorb), so the jitter rows come from a work-tree run of the mended bench, named at the jitter table.
+The tables after the results table are from the clean-clone run of commit f0df1ff, before the dcc changed, unless
+they say otherwise. Both runs are `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter|trim` at each corner
 (what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop`, `make jitter` and `make trim` run) and
 `python3 -m dryss.logic`. Each bench prints the source of every figure from the project's table of sources
 (dryss/sources.py), and the rows below carry it. The transistor figures come from the schematic of every block with
@@ -48,37 +52,38 @@ signoff/pending with their reasons. The limits are the specification's, and the 
 | range_low (GHz) | at most 0.6 | 0.233 | 0.212 | 0.291 | met |
 | range_high (GHz) | at least 1.2 | 1.736 | 1.397 | 2.381 | met |
 | band_overlap (%) | at least 3 | 127.9 | 92.3 | 44.3 | met |
-| band_order, least step between band centres (%, project row) | at least 2 | 2.87 | 3.47 | 2.51 | met |
-| band_settle (ppm, project row) | at most 20 | 0.25 | 1.00 | 0.03 | met |
+| band_order, least step between band centres (%, project row) | at least 2 | 2.87 | 3.47 | 2.52 | met |
+| band_settle (ppm, project row) | at most 20 | 0.29 | 1.01 | 0.03 | met |
 | bypass_release (ppm, project row) | at most 100 | 22.2 | 61.9 | 22.0 | met |
 | bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 |  | 24.8 |  | met |
 | fmax_doubled_wires, every capacitor card on the ring's nets doubled (GHz, project row) | at least 1.2 | 1.405 | 1.131 | 1.922 | open (ss) |
 | trim_law, the sscp's gain from proportion to TRIM (codes, project row) | at most 1 | 0.67 | 0.89 | 0.54 | met |
 | trim_bandwidth_low, least bandwidth over N with the measured trim law (MHz, model, project row) | at least 1.5 | 2.65 | 1.80 | 2.25 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
-| pulse_in_hold (ps, project row) | at least 100 | 482 | 405 | 531 | met |
-| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.5 | 7.8 | 2.7 | met |
+| pulse_in_hold (ps, project row) | at least 100 | 482 | 405 | 526 | met |
+| lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.5 | 7.8 | 3.2 | met |
 | retiming_margin (ps, project row) | at least 100 | 197.7 | 265.2 | 155.5 | met |
 | lock_time_n12 (us, RTL around the model) | at most 40 | 22.97 | 22.85 | 23.61 | met |
 | lock_time_n24 (us, RTL around the model) | at most 40 | 23.37 | 26.83 | 23.45 | met |
 | bandwidth_low (MHz, model) | at least 1.5 | 2.65 | 1.80 | 2.25 | met |
 | bandwidth_high (MHz, model) | at most 4 | 2.83 | 2.25 | 2.42 | met |
 | peaking (dB, model) | at most 1.5 | 1.03 | 0.89 | 1.39 | met |
-| lock_typical (ps) | at most 10 | 0.96 |  |  | met |
-| lock_frequency_typical (ppm) | at most 100 | 0.03 |  |  | met |
-| lock, N = 24 (ps) | at most 10 | 0.96 | 1.47 | 3.04 | met |
-| lock_frequency, N = 24 (ppm) | at most 100 | 0.03 | 1.48 | 4.77 | met |
-| lock_n12 (ps, project row) | at most 10 | 0.99 | 2.36 | 0.54 | met |
-| lock_frequency_n12 (ppm, project row) | at most 100 | 0.61 | 1.89 | 0.63 | met |
-| spur, N = 24 (dBc) | at most -35 | -63.8 | -53.4 | -68.5 | met |
-| step_applied (ps, project row) | 17 to 23 | 19.5 | 19.3 | 19.3 | met |
-| model_agreement, N = 24, from the transistors' first error (%, model against transistors) | at most 20 | 10.6 | 7.1 | 8.3 | met |
-| model_agreement_n12 (%, model against transistors, project row) | at most 20 | 13.0 | 20.05 | 17.4 | open (ss) |
-| power (mW) | at most 20 | 9.98 |  |  | met |
+| lock_typical (ps) | at most 10 | 1.06 |  |  | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.35 |  |  | met |
+| lock, N = 24 (ps) | at most 10 | 1.06 | 1.32 | 1.06 | met |
+| lock_frequency, N = 24 (ppm) | at most 100 | 0.35 | 1.49 | 0.65 | met |
+| lock_n12 (ps, project row) | at most 10 | 1.02 | 2.38 | 1.25 | met |
+| lock_frequency_n12 (ppm, project row) | at most 100 | 0.62 | 1.91 | 1.85 | met |
+| spur, N = 24 (dBc) | at most -35 | -63.4 | -53.3 | -67.1 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.5 | 19.4 | 19.3 | met |
+| model_agreement, N = 24, from the transistors' first error (%, model against transistors) | at most 20 | 10.3 | 7.1 | 15.3 | met |
+| model_agreement_n12 (%, model against transistors, project row) | at most 20 | 13.9 | 19.98 | 16.9 | met, by 0.02 at ss |
+| power (mW) | at most 20 | 10.05 |  |  | met |
 | jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 |  | 9.08 |  | met |
 | jitter_stretch (ps, model estimate) | at most 9 |  | 9.08 |  | missed (stretch, gates nothing) |
 | logic_failed, logic_passed (RTL around the model) | 0, at least 8 | 1 failed, 28 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
-| duty cycle | | | | | open: bench not written |
+| duty_low, far-end duty after correction, 0.6 and 1.2 GHz, 42% and 58% in, worst of 8 mismatch samples (%, schematic of blocks without the vco) | at least 48 | 49.45 | 50.04 | 49.24 | met |
+| duty_high, as duty_low (%) | at most 52 | 49.88 | 50.72 | 49.82 | met |
 | flow_route, detailed-route violations of the logic (routed layout) | at most 0 | 0 | | | met |
 | flow_antenna, antenna violations of the logic (routed layout) | at most 0 | 0 | | | met |
 | flow_setup_slow, setup slack at the slow Liberty corner with a 5% derate (ns, routed layout) | at least 0 | +0.480 | | | met |
@@ -128,9 +133,20 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   Every loop deck steps at most 16.7 ps, because at N = 12 the ring's edges span too few steps of 50 a cycle and the
   period took 1.15 ps of numerical scatter a cycle, which was the wander that the first run at N = 12 showed
   (doc/notes/loop_closure.md). Kvco comes from the band's curve about the lock point.
-- The model agrees with the transistors within 20% at N = 24 at every corner and at N = 12 at tt and ff. At ss and
-  N = 12 it is 20.05%, open after two recorded attempts (doc/notes/model_agreement.md): the transistors recover faster
-  than the model over the first six cycles at every corner.
+- The model agrees with the transistors within 20% at N = 24 and N = 12 at every corner. At ss and N = 12 it is
+  19.98% in the run of 68f1d6b (20.05% in the run of f0df1ff, before the dcc changed), met by 0.02 points after two
+  recorded attempts (doc/notes/model_agreement.md): the transistors recover faster than the model over the first six
+  cycles at every corner, and that term is not found.
+- The duty bench (`python3 -m dryss.duty`, cells bias, dcc and spine, schematic with mismatch, 8 fixed seeds a corner)
+  drives the dcc at 42% and 58% at 0.6 and 1.2 GHz through 1 kOhm with the CK buffer's edges, the dcc's required
+  correction range against the CK buffer's own 50.2 to 50.7%. The far end settles between 49.24 and 50.72% over every
+  case and sample, VC moves at most 0.54 mV over a case's last 50 cycles (the bench fails above 2 mV), and the bench
+  took 22 CPU minutes for its 24 samples in the run of 68f1d6b. Meeting the 2 mV rule took a zero in the dcc's
+  integrator, a wider input pair and twice its tail current, and the spine's receiver was sized for matching (dcc and
+  spine notes, with the duty budget).
+- Power by block at 1.2 GHz at tt: the dcc draws 0.12 mW and the spine buffer with its 1 pF wire 5.25 mW (duty bench,
+  the worse input, run of 68f1d6b), 5.37 of the loop's 10.05 mW, and the logic about 3.3 mW more (flow estimate,
+  Control logic below).
 - The logic keeps EN_DCC high from the first acquire through loss of lock and relock (Control logic below), and the
   decoded divided count has a register of its own (doc/notes/logic.md). Both moved the lock times by under 2 us.
 - The faults, each on a short bench: band_search_sign on logic_passed (6 with the fault), trim_mirror_ratio on the
@@ -154,6 +170,10 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   that ratio, an estimate and not a measurement, the run would take about 118 CPU minutes there, the loop benches
   about 58 of them against 28 at N = 24 alone (doc/notes/loop_cpu_time.md). A second clean-clone run, of fd84307,
   gave the same figures in 333 CPU minutes and 48 minutes 56 s.
+- The clean-clone `.ci/run` of commit 68f1d6b, with the flow and the duty bench, took 429 CPU minutes and 62 minutes
+  50 s, and failed: SIGNOFF PASS for the vco, SIGNOFF FAIL for the core, because the jitter bench stopped on the
+  changed dcc. Every other failure in it was on signoff/pending. The jitter bench was mended afterwards and run alone
+  in the work tree; no clean-clone run of the mended tree has been made.
 
 ## Using it
 
@@ -189,6 +209,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make flow` | the logic through the kit's stock OpenROAD flow on sky130hd into build/flow (flow/run.sh), timed at the slow and fast Liberty corners on its extracted wires, with its area, cells and power |
 | `make cases` | copies the three corners' fitted parameters and the jitter bench's source spectra into tests/cases/ |
 | `make trim-tables` | writes the trim rule's tables from tests/cases/ |
+| `make duty CORNER=tt` | the dcc and spine with the 1 pF wire at 0.6 and 1.2 GHz with 42% and 58% inputs, without mismatch (signoff runs eight mismatch samples a corner): far-end duty, the input duty corrected, VC's last move, dcc and spine power |
 | `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
 | `make drawing` | draws the vco in Magic (layout/vco.tcl) into build/layout, extracts it with `signoff extract` and folds its parallel fingers into the netlist that the benches simulate (build/layout/vco.spice) |
@@ -288,7 +309,7 @@ Every output to the core is a flip-flop that follows the state one reference per
   so the clock runs on, off frequency, while STATUS shows LOCKED low.
 - Before the first acquire EN_DCC is low, and the spine carries the dcc's uncorrected path. That is not a usable clock.
   With EN low the dcc passes CK with its own distortion, and a 42% clock at 1.2 GHz leaves the spine's far end at
-  33.2% at tt and 40.6% at ff. At ss the same clock is swallowed and the spine stays low (0.00%). These figures are
+  35.7% at tt and 41.9% at ff. At ss the same clock is swallowed and the spine stays low (0.00%). These figures are
   the dcc note's `make unit CELL=dcc` runs on the schematic. Nothing may run from the spine before the first acquire.
   The band search and the trim count DIV, and the divider is clocked from the ring's restoring buffer, not the spine.
 
@@ -300,7 +321,8 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd by one script, 
 `python3 -m dryss.flow`), with REF at 20 ns and DIV as a 5 ns clock of its own, asynchronous to REF, whose crossing
 into the synchroniser is bounded by name (doc/notes/logic.md, Flow). It is routed with no violation and times with
 positive slack at both Liberty corners with a 5% derate. Figures of the routed layout with its extracted wires, from
-`python3 -m dryss.flow` in the work tree on 0cec1b8 with the flow added and the RTL unchanged:
+`python3 -m dryss.flow` in the work tree on 0cec1b8 with the flow added and the RTL unchanged, and the same figures in
+the clean-clone run of 68f1d6b:
 
 | figure | value |
 |---|---|
@@ -321,7 +343,7 @@ which is judged on the transistors, and with it the PLL draws about 13.3 mW at t
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | the core's top level, and behavioural stand-ins used only while closing the loop |
-| dryss/ | one module a bench (tuning, settle, blocks, sampling, loop, jitter) with their deck helpers (decks.py) and the detector measurement, measurement code, corner and crossing set-up, the extraction's reader, fold and picture (layout.py), plots, the model and its jitter from source spectra, the trim rule and its table generator, the plant and the logic runner |
+| dryss/ | one module a bench (tuning, settle, blocks, sampling, loop, jitter, duty, flow) with their deck helpers (decks.py) and the detector measurement, measurement code, corner and crossing set-up, the extraction's reader, fold and picture (layout.py), plots, the model and its jitter from source spectra, the trim rule and its table generator, the plant and the logic runner |
 | benches/unit/ | one unit bench per block |
 | flow/ | the logic's OpenROAD flow script, its settings, constraints and timing session |
 | layout/ | vco.tcl, Magic Tcl that draws the vco: four ring stages with their bank columns, the CK buffer, the ring bias, its filter and the mid-supply divider (`make drawing`) |

@@ -314,3 +314,27 @@ The clean-clone `.ci/run` of commit f0df1ff, with an empty HOME on this 8-core m
 The clean-clone `.ci/run` of commit fd84307 (a tidier verdict in the loop module and the documents, the same decks),
 again with an empty HOME on this machine with nothing else running, gave the same figures and verdicts and took 333
 CPU minutes (19871 s of user and 132 s of system time) and 48 minutes 56 s of wall time.
+
+## The flow and the duty bench
+
+The clean-clone `.ci/run` of commit 68f1d6b, with an empty HOME on this 8-core machine, with the dcc's unit bench
+and a trim and a duty bench run by hand beside it in its first minutes, took 429 CPU minutes (25577 s of user
+and 183 s of system time) and 62 minutes 50 s of wall time.
+It failed: the jitter bench stopped on the changed dcc (jitter note), so the jitter bench's CPU is missing from it.
+The benches' own CPU (`cpu_seconds`, the flow's from its stage log) in that run, in seconds:
+
+| bench | tt | ss | ff | together |
+|---|---|---|---|---|
+| tuning | 283 | 270 | 496 | 1049 |
+| settle | 443 | 450 | 496 | 1389 |
+| blocks | 1469 | 1412 | 1835 | 4716 |
+| sampling | 607 | 600 | 792 | 1999 |
+| loop, N = 24 and 12 | 3749 | 3496 | 4083 | 11328 |
+| duty, 8 samples a corner | 459 | 435 | 424 | 1318 |
+| flow, no corner | | | | 2157 |
+| trim | 3 | 3 | 4 | 10 |
+
+- The duty bench adds 22 CPU minutes and the flow 36, against 15.9 and 31.3 in their own runs on a lighter load.
+- The flow started about 35 minutes into the spec stage, behind the loop benches, and its detailed route ran last,
+  so it set the run's end. Its 17.5 minutes of wall time alone would fit beside the loop benches if it started first.
+- The run is further over the 150 CPU minutes and the 30 minutes of wall time than before. No cut was made.

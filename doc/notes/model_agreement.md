@@ -182,6 +182,10 @@ from a secant over 0.07 mV, and the 33 ps step put a few ps of numerical wander 
   from the transistors. The blocks bench keeps its step, so the committed sets do not change, and the finding stands
   against the detector's end-to-end measurement at N = 12, whose held VCTRL and the closed loop's moving one differ.
 - The row is met at tt and ff and missed at ss by about 0.05 points. It stays on signoff/pending with these figures.
+- In the clean-clone run of 68f1d6b, with the dcc's integrator and the spine's receiver changed (dcc note) and the model
+  and loop bench unchanged, the row reads 13.9, 19.98 and 16.9% at tt, ss and ff, and 10.3, 7.1 and 15.3% at N = 24.
+  The dcc loads CK and the supply differently, and that moved the ss gap under 20% by 0.02 points. It is met at every
+  corner in that run, so its pending row came out, but the margin is nothing and the missing term is still not found.
   The next step is the same end-to-end charge measurement with VCTRL free on the filter, which would show whether a
   path through VCTRL's movement adds gain in the first samples.
 - Noticed and left for the next step: the model of the blocks bench takes Kvco from the quadratic through the three
