@@ -613,7 +613,9 @@ SPINE_NODES = {"stage1": "xdcc.stage1", "stage2": "xdcc.stage2", "buffer": "xdcc
                "drive1": "xspine.drive1", "drive2": "xspine.drive2", "drive3": "xspine.drive3", "near": "spine_near"}
 SPINE_CHARGES = {"stage1": 0.1e-15, "stage2": 0.1e-15, "buffer": 0.1e-15, "dcc_out": 0.2e-15, "drive1": 0.3e-15,
                  "drive2": 1e-15, "drive3": 4e-15, "near": 10e-15}
-DCC_SLOW = {"vc": "xdcc.vc", "vmid": "xdcc.vmid"}  # VC sets the far end's rising edge and VMID its falling edge
+# VC sets the far end's rising edge and VMID its falling edge. VC's kick goes onto C3's side of RZ, the integrator's
+# state, because on VC itself only CP holds the charge and the spike stalls the far end.
+DCC_SLOW = {"vc": "xdcc.vcap", "vmid": "xdcc.vmid"}
 SLOW_CHARGE = 10e-15
 SLOW_KICKS = 1  # on each slow node, after the fast kicks
 SLOW_SPACING = 30e-9

@@ -79,8 +79,8 @@ signoff/pending with their reasons. The limits are the specification's, and the 
 | model_agreement, N = 24, from the transistors' first error (%, model against transistors) | at most 20 | 10.3 | 7.1 | 15.3 | met |
 | model_agreement_n12 (%, model against transistors, project row) | at most 20 | 13.9 | 19.98 | 16.9 | met, by 0.02 at ss |
 | power (mW) | at most 20 | 10.05 |  |  | met |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 |  | 9.08 |  | met |
-| jitter_stretch (ps, model estimate) | at most 9 |  | 9.08 |  | missed (stretch, gates nothing) |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate, work-tree run after 68f1d6b) | at most 12 |  | 9.11 |  | met |
+| jitter_stretch (ps, model estimate, the same run) | at most 9 |  | 9.11 |  | missed (stretch, gates nothing) |
 | logic_failed, logic_passed (RTL around the model) | 0, at least 8 | 1 failed, 28 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
 | duty_low, far-end duty after correction, 0.6 and 1.2 GHz, 42% and 58% in, worst of 8 mismatch samples (%, schematic of blocks without the vco) | at least 48 | 49.45 | 50.04 | 49.24 | met |
 | duty_high, as duty_low (%) | at most 52 | 49.88 | 50.72 | 49.82 | met |
@@ -92,17 +92,18 @@ signoff/pending with their reasons. The limits are the specification's, and the 
 | flow_hold_fast, hold slack at the fast corner (ns, routed layout) | at least 0 | +0.193 | | | met |
 
 Jitter at ss by source group, a model estimate from .noise and the ISF on the schematic with the extracted vco
-(`python3 -m dryss.bench jitter --corner ss` in the same run, doc/notes/jitter.md):
+(`python3 -m dryss.bench jitter --corner ss` in the work tree of b0c48d2 with the bench's dcc kick on C3's side of RZ,
+600 s of CPU, doc/notes/jitter.md):
 
 | group | ps alone | share |
 |---|---|---|
-| ring devices | 6.52 | 51.6% |
-| bias chain, with the NB path | 5.68 | 39.2% |
+| ring devices | 6.56 | 51.8% |
+| bias chain, with the NB path | 5.68 | 38.9% |
 | filter resistor | 2.47 | 7.4% |
 | sscp | 0.93 | 1.0% |
-| dcc and spine | 0.81 | 0.8% |
+| dcc and spine | 0.82 | 0.8% |
 | tap, sampler, reference buffer | under 0.06 each | under 0.01% |
-| total | 9.08 | |
+| total | 9.11 | |
 
 Other figures of the same run, schematic with the extracted vco unless the row says otherwise:
 
@@ -160,8 +161,8 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   bands 0 and 1 stop oscillating at the window's bottom, which stays open after three recorded attempts (vco note).
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges), lock_tt.png, lock_ss.png and lock_ff.png (the step at
   N = 24 and 12, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the bench folders of
-  the same run; phase_noise_ss.png (phase noise in lock by source, model estimate) from a work-tree `make jitter` of the
-  same design (9.09 ps); vco_layout.png, the drawn vco, from `make layout`.
+  the same run; phase_noise_ss.png (phase noise in lock by source, model estimate) from the work-tree jitter run of the
+  changed dcc named at the jitter table (9.11 ps), by `python3 -m dryss.plots phase-noise build/jitter/ss ss`; vco_layout.png, the drawn vco, from `make layout`.
 - The clean-clone `.ci/run` of commit f0df1ff on this 8-core machine, with an empty HOME and nothing else running,
   passed with SIGNOFF PASS for the vco and SIGNOFF OPEN for the core, every failure on signoff/pending. It took 343
   CPU minutes (20460 s of user and 117 s of system time) and 50 minutes 16 s of wall time, over the 150 CPU minutes

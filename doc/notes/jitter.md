@@ -55,8 +55,10 @@ estimate, since the row is judged at ss only.
   and read against the crossing before the kick, since the chain's delay passes a cycle. `.noise` at 24 phases gives
   each node's noise current as for the ring, with CK, VC and VMID held, and each edge's time noise follows as for the
   tap, with every clock edge an independent sample.
-- The dcc's loop. A kick on the integrator's output VC gives the far end's rising edge per volt of VC, and one on
-  VMID its falling edge per volt of VMID. Both give how much the far end's average and its complement's move per
+- The dcc's loop. A kick on the integrator's capacitor (VCAP, C3's side of RZ) gives the far end's rising edge per
+  volt of VC, and one on VMID its falling edge per volt of VMID. The kick went onto VC itself until the dcc got RZ
+  and CP. There only CP's 50 fF holds the charge, and the spike moved the far end's edges by over 40 ps, so that a
+  cycle of the reading held no edge and the bench stopped (clean-clone run of 68f1d6b). Both give how much the far end's average and its complement's move per
   second of the edge's shift. With those gains a linear stand-in for the clock path closes the dcc's loop in `.noise`
   and `.ac`. The noise of the integrator, the sense resistors and VMID reaches the rising edge through that loop, the
   rising edge's own noise passes 1 - L and the falling edge's passes L, with L the loop's correction of the rising
