@@ -44,13 +44,13 @@ class Setup:
         return setup
 
     @classmethod
-    def standalone(cls, bench, corner_name, behavioural=frozenset()):
-        """The files that signoff would give, written under build/ for a run from make."""
+    def standalone(cls, bench, corner_name, behavioural=frozenset(), cells=corners.CELLS):
+        """The files that signoff would give, written under build/ for a run from make, with the bench's cells."""
         settings = corners.corner(corner_name)
         folder = ROOT / "build" / bench / (corner_name + ("-behavioural-" + "-".join(sorted(behavioural)) if behavioural else ""))
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(corners.header(corner_name))
-        drawn = [cell for cell in corners.CELLS if cell not in behavioural]
+        drawn = [cell for cell in cells if cell not in behavioural]
         setup = cls(folder, folder / "header.spice", folder / "cells.spice", settings["vdd"], corner_name, frozenset(behavioural))
         setup.netlist.write_text(corners.netlist(ROOT / "build/netlist", drawn, extracted=ROOT))
         setup.mix(setup.netlist.read_text())

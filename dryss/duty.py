@@ -260,16 +260,6 @@ def start_values(setup):
     return lines
 
 
-def standalone(corner_name):
-    """The files that signoff would give, without mismatch, under build/duty/CORNER."""
-    settings = corners.corner(corner_name)
-    folder = ROOT / "build" / BENCH / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(corners.header(corner_name))
-    (folder / "cells.spice").write_text(corners.netlist(ROOT / "build/netlist", CELLS))
-    return Setup(folder, folder / "header.spice", folder / "cells.spice", settings["vdd"], corner_name)
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dryss.duty")
     parser.add_argument("--corner", help="run outside signoff at this corner, without mismatch")
@@ -277,7 +267,7 @@ def main(arguments=None):
     parser.add_argument("--repeat", action="store_true", help="run the first case again in the same session and compare")
     options = parser.parse_args(arguments)
     try:
-        setup = standalone(options.corner) if options.corner else Setup.from_environment()
+        setup = Setup.standalone(BENCH, options.corner, cells=CELLS) if options.corner else Setup.from_environment()
         if seed := os.environ.get("SIGNOFF_SEED"):
             setup.tag = f" seed {seed}"
         if options.starts:
