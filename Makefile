@@ -9,10 +9,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-# Arguments are refused before anything runs.
-ifneq ($(filter loop tuning settle blocks sampling trim duty unit model,$(MAKECMDGOALS)),)
+# Arguments are refused before anything runs. The crossings run only on the benches that hold no corner's fitted set.
+CROSSINGS := ss_cold ff_hot ss_low_passives ff_high_passives
+ifneq ($(filter loop blocks sampling trim duty model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
+endif
+endif
+ifneq ($(filter tuning settle unit,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CORNER),tt ss ff $(CROSSINGS)),)
+$(error unknown corner '$(CORNER)': choose tt, ss, ff or a crossing, $(CROSSINGS))
 endif
 endif
 ifneq ($(filter loop model,$(MAKECMDGOALS)),)
@@ -21,7 +27,7 @@ $(error N = $(N) is outside 12 to 24)
 endif
 endif
 
-.PHONY: all setup netlists unit loop blocks sampling trim duty tuning settle jitter model logic flow cases trim-tables drawing layout test pytest signoff clean
+.PHONY: all setup netlists unit loop blocks sampling trim duty tuning range-sweep settle jitter model logic flow cases trim-tables drawing layout datasheet test pytest signoff clean
 
 all: netlists
 
@@ -43,7 +49,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
 
 # BENCHES
-unit: setup $(DRAWN)
+unit: setup $(DRAWN) drawing
 	@test -n "$(CELL)" || { echo "usage: make unit CELL=name CORNER=tt"; exit 2; }
 	$(PYTHON) -m dryss.unit $(CELL) $(CORNER)
 
@@ -52,6 +58,13 @@ loop: setup netlists drawing
 
 tuning: setup netlists drawing
 	$(PYTHON) -m dryss.bench tuning --corner $(CORNER)
+
+# Every band at the window's bottom, middle and top at every corner and crossing into doc/range_sweep.md, JOBS corners
+# at once, one ngspice process each.
+JOBS ?= 3
+
+range-sweep: setup netlists drawing
+	$(PYTHON) -m dryss.range_sweep --jobs $(JOBS)
 
 settle: setup netlists drawing
 	$(PYTHON) -m dryss.bench settle --corner $(CORNER)
@@ -131,6 +144,15 @@ layout: setup netlists drawing
 	$(MAKE) --no-print-directory tuning CORNER=tt
 	@echo "layout: loop bench at tt on the extracted vco"
 	$(MAKE) --no-print-directory loop CORNER=tt
+
+# DOCUMENTS
+# The datasheet and its plots from the sign-off run under BUILD/signoff, build/ unless given. RUN names the run.
+BUILD ?= build
+
+datasheet: setup
+	@test -f $(BUILD)/signoff/dryss/report.json -a -f $(BUILD)/signoff/vco/report.json || { \
+	  echo "datasheet: no complete sign-off run under $(BUILD)/signoff (both dryss/report.json and vco/report.json are needed): run make signoff"; exit 1; }
+	$(PYTHON) -m dryss.datasheet --build $(BUILD) $(if $(RUN),--run "$(RUN)")
 
 # TESTS
 pytest: setup

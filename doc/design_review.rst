@@ -4,8 +4,15 @@ Design review
 The plan was reviewed before design by reviewers who had only the specification, the plan and the limits. They
 worked concrete cases by hand and from the kit's model files, with no circuit simulation. Each finding below was
 shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan
-added cases S1 to S4. The status column says what has been run, with figures on the schematic from the runs that
-the README's Results name; a finding stays open until its test or run exists and passes.
+added cases S1 to S4.
+
+Each status starts with one word for the finding's state now: fixed or met where its test or run passes, open, or out
+of reach after recorded attempts. Its figures name the run that made them and their source, which is the model, the
+RTL around the model, the schematic with the extracted vco (every bench that holds the vco simulates the drawn vco's
+extraction), the schematic of blocks without the vco, or a drawn or routed layout. "The run of 68f1d6b" is the
+clean-clone ``.ci/run`` of that commit, whose figures the README's Results give. Its jitter bench stopped on the
+changed dcc, so the jitter figures come from a work-tree run of b0c48d2 with the mended bench. A finding stays open
+until its test or run exists and passes.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -24,28 +31,34 @@ the README's Results name; a finding stays open until its test or run exists and
      - tt covers about 0.4 to 1.9 GHz, every band spans at least 28% inside the window, overlap aim 6% at tt and 4%
        at ss and ff.
      - tuning bench at tt, ss, ff; ``make range-sweep`` at the crossings
-     - range met at tt, ss and ff; overlap 15.3% at tt and 29.5% at ff but 2.30% at ss, listed as pending
+     - open; met at tt, ss and ff with range 0.233 to 1.736, 0.212 to 1.397 and 0.291 to 2.381 GHz, band_overlap 127.9,
+       92.3 and 44.3% and every band spanning at least 81.9, 66.8 and 40.1% (tuning bench, run of 68f1d6b, schematic
+       with the extracted vco), but ``make range-sweep`` at the crossings is not written yet (signoff/pending)
    * - R2
      - A restoring buffer feeding the sampler fixes the edge rate, so dV/dphi scales as 1/f and N = 12 trims to about
        5.9 MHz when N = 24 trims to 2.5 MHz.
      - blocks bandwidth rows
      - The sampler is fed by a non-restoring tap, a starved copy of a ring stage.
      - blocks bench, dV/dphi at N = 12 and 24
-     - the held slope moves 0.41 to 0.51 V/rad from N = 24 to 12 at tt; bandwidth rows met at every corner (model)
+     - fixed; the hold node's slope at the sampling instant is 0.77 and 0.82 V/rad at N = 24 and 12 at tt, 0.58 and 0.67
+       at ss and 0.77 and 0.76 at ff (blocks bench, run of 68f1d6b, schematic with the extracted vco), and bandwidth_low
+       is met at every corner (model, same run)
    * - R3
      - A delay-based pump pulse spreads about 2.3:1 from ff to ss, beyond the filter's 2.2:1 allowance.
      - blocks bandwidth_low at ff
      - The sscp conducts for M ring cycles counted from the tap, so Tp/Tref = M/N.
      - blocks bench, Tp/Tref at N = 12 and 24
-     - PULSE lasts M ring cycles (5 at N = 12, 7 at N = 24 in the blocks run); in the free-running run a pulse whose
-       sampling edge falls near its retiming edge comes out one cycle short; bandwidth rows met (model)
+     - fixed; PULSE lasts 6.97 ring cycles at N = 24 and 4.98 at N = 12 (M = 7 and 5), Tp/Tref 0.290 to 0.291 and 0.415
+       at tt, ss and ff, with no pulse a cycle short (sampling bench, run of 68f1d6b, schematic with the extracted vco).
+       The bandwidth rows are met (model, same run).
    * - R4
      - The loop-gain budget was added in quadrature. Stacked, it reached x/÷1.76 against the filter's x/÷1.45.
      - risks bandwidth and peaking rows
      - gm x R is a resistor ratio, Kvco within ±8% of its chord over the middle 70%, trim rounding within ±4%,
        budget stacked to x/÷1.36.
      - bandwidth and peaking rows from the fitted model
-     - bandwidth 2.18 to 2.66 MHz and peaking at most 0.83 dB over N and corners (model)
+     - met; bandwidth 2.65 to 2.83, 1.80 to 2.25 and 2.25 to 2.42 MHz and peaking 1.03, 0.89 and 1.39 dB at tt, ss and
+       ff over N = 12 to 24 (model fitted to the blocks bench, run of 68f1d6b)
    * - R5
      - The lock window ignored the sampler's reference path and grew at ss, leaving 27 to 75 ps against an offset of
        110 to 256 ps.
@@ -53,28 +66,34 @@ the README's Results name; a finding stays open until its test or run exists and
      - The pfd takes its reference from SCLK through a replica of the retiming flip-flop, which is clocked from the
        tap, and W comes from replica ring stages at about T/4. The offset must stay under 60 ps.
      - blocks bench, lock-point offset and W; logic bench cases from both sides of the window
-     - W is 0.21 T at N = 24 and 0.30 T at N = 12 (tt); e0 17 to 54 ps (L7) over N = 12 and 24 and the corners; the
-       logic bench acquires from 0.35, 1 and 8 ring periods on both sides with ss parameters
+     - fixed; W is 0.19, 0.18 and 0.30 T at N = 24 and 0.32, 0.30 and 0.29 T at N = 12 at tt, ss and ff, and e0 at most
+       4.5, 7.8 and 3.2 ps over both N (sampling bench, run of 68f1d6b, schematic with the extracted vco). The logic
+       bench's six acquire cases from 0.35, 1 and 8 ring periods on both sides pass with ss parameters (same run, RTL
+       around the model).
    * - R6
      - The slow pole decays in about 1 us, so a preset 0.4 mV off moves the 20 ps step response by 8.6 ps.
      - blocks model agreement, risks lock rows
      - The loop run corrects VCTRL and the C1 node twice from the open-loop frequency, then closes the loop with the
        step. Manual mode enters the locked state directly.
+       Instead, the open-loop runs repeat the correction, from the band bank's settled state with VCTRL held, until the
+       ring is within 20 ppm of N x 50 MHz (loop_closure note).
      - loop bench
-     - lock met at tt, ss and ff (2.66, 6.05 and 2.87 ps), with the open-loop corrections repeated until the ring
-       is within 50 ppm (four runs at most); model agreement 25 to 30%, listed
+     - met; lock 1.06, 1.32 and 1.06 ps at N = 24 and 1.02, 2.38 and 1.25 ps at N = 12 at tt, ss and ff, after two or
+       three open-loop runs that ended 1.8 to 13.8 ppm off (loop bench, run of 68f1d6b, schematic with the extracted
+       vco). model_agreement reads 10.3, 7.1 and 15.3% and model_agreement_n12 13.9, 19.98 and 16.9%, all met.
    * - R7
      - A band whose Kvco sags above mid window cannot reach a target 8.3% above its middle, and the search had no retry.
      - risks lock time
      - After trim, a target outside the two trim counts steps the band and trims once more.
      - logic bench case at a band boundary
-     - logic bench cases band_boundary_retry and band_boundary_no_retry pass
+     - fixed; band_boundary_retry and band_boundary_no_retry pass (logic bench, run of 68f1d6b, RTL around the model)
    * - R8
      - At 1.71 V a ladder across VDD moves the mid preset 1.1% and the trim chord to 0.532 V.
      - risks lock time and bandwidth at ss and ff
      - Window and presets are fractions of VDD, and the chord's ±5% is in the budget.
      - tuning bench and pump_compliance at every corner
-     - pump_compliance 3.1% at tt, 3.0% at ss and 3.4% at ff
+     - met; pump_compliance 3.06, 2.99 and 3.36% at tt, ss and ff (blocks bench, run of 68f1d6b, schematic with the
+       extracted vco)
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
@@ -93,8 +112,8 @@ the README's Results name; a finding stays open until its test or run exists and
      - PULSE is generated from SCLK, retimed on the tap's falling edge, and lasts M ring cycles, whatever the
        divider's phase.
      - sampling bench figure pulse_margin_ps at two divider phases, and its own row pulse_in_hold
-     - fixed; pulse_in_hold 520, 422 and 585 ps at tt, ss and ff against 100 ps, with the reference placed as in
-       lock
+     - fixed; pulse_in_hold 482, 405 and 526 ps at tt, ss and ff against 100 ps, at two divider phases with the
+       reference placed as in lock (sampling bench, run of 68f1d6b, schematic with the extracted vco)
    * - S2
      - With 3% overlap, a band retry can leave a band that reaches the target for one that does not, and the fastest
        band can step past the last code.
@@ -102,27 +121,28 @@ the README's Results name; a finding stays open until its test or run exists and
      - Retry only when the target lies outside the full window extrapolated from the two trim counts, never past an
        end code, and hold the Kvco limit across the whole window.
      - logic bench case
-     - logic bench cases band_retry_end_code, far_band_reaches and far_band_no_band pass
+     - fixed; band_retry_end_code, far_band_reaches and far_band_no_band pass (logic bench, run of 68f1d6b, RTL around
+       the model)
    * - S3
      - After drift out of the band at hot and low supply, the logic waits in acquire for ever.
      - clock stays off frequency
      - Acquire times out after about 400 cycles and restarts from the band search, reporting the event in STATUS.
      - logic bench case
-     - logic bench case drift_out_of_band passes
+     - open; drift_out_of_band fails (logic bench, run of 68f1d6b, RTL around the model) and stays in as a listed miss
+       on signoff/pending. The acquire times out and the search restarts, but after the case's drift no band reaches
+       1.2 GHz, because band 0's top lies only 4.8% above band 1's where 8.7% is needed (logic note).
    * - S4
      - A duty bench driven by a 50% clock passes with a corrector that corrects nothing.
      - spine duty rows
      - The duty bench drives the dcc with the worst duty of the vco's CK buffer, above and below 50%, and the dcc's
        required correction range is 42% to 58% at 1.2 GHz.
      - dcc unit bench at 42% and 58%; duty bench (duty_low, duty_high)
-     - fixed; the duty bench drives the dcc at 42% and 58% at 0.6 and 1.2 GHz through 1 kOhm with the CK buffer's
-       edges, and prints the input duty it corrected (41.97 to 58.03%) beside the far-end duty, 49.24 to 50.72% over
-       eight mismatch samples at tt, ss and ff (`signoff sim signoff/dryss.toml duty` at each corner, dcc note)
+     - met; duty_low 49.45, 50.04 and 49.24% and duty_high 49.88, 50.72 and 49.82% at tt, ss and ff, the worst of eight
+       mismatch samples, with the dcc's input at 41.97 to 58.03% at 0.6 and 1.2 GHz (duty bench, run of 68f1d6b,
+       schematic of bias, dcc and spine without the vco)
 
 The first whole-transistor loop was reviewed again from its netlists and waveforms (L1 to L10), and the plan as
-changed was read once more (C1 to C5). The status column gives the figures of the design as it stands, all on the
-schematic or from the model fitted to it, from the runs that the README's Results name (the tuning, blocks and loop
-benches run by `python3 -m dryss.bench` at each corner on the committed design).
+changed was read once more (C1 to C5). Each status names its run and source, as above.
 
 .. list-table:: Findings of the review of the first transistor loop
    :header-rows: 1
@@ -142,14 +162,16 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
        MOhm in one strip put too much of the strip's parasitic on the plate (band 0 lost 13%), and four legs cost
        the vco six times its simulation time (vco note, Design failures met).
      - settle bench, project row band_settle (at most 20 ppm)
-     - fixed; band_settle 3.1, 7.4 and 0.7 ppm at tt, ss and ff
+     - fixed; band_settle 0.29, 1.01 and 0.03 ppm at tt, ss and ff (settle bench, run of 68f1d6b, schematic with the
+       extracted vco)
    * - L2
      - The loop bench turned the held error into time with the tap's slope, so its 20 ps step was about 0 ps.
      - blocks model agreement, hides the lock figures' start
      - The reference is placed with the held sample's own slope, from two short runs 20 ps apart, and the closed run
        prints the step it saw.
      - loop bench, project row step_applied (17 to 23 ps)
-     - fixed; step_applied 19.3, 18.4 and 19.9 ps at tt, ss and ff
+     - fixed; step_applied 19.5, 19.4 and 19.3 ps at N = 24 and 18.9, 18.8 and 18.8 ps at N = 12 at tt, ss and ff (loop
+       bench, run of 68f1d6b, schematic with the extracted vco)
    * - L3
      - At -40 C the dynamic nodes of the divider and pfd had no DC path, and the ff loop deck fell back to the
        transient operating point.
@@ -157,25 +179,29 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - ``.option rshunt=1e11`` in the loop decks, the sampler's isolated nodes forced once VDC is known, and the
        ring's first node held high at time zero (operating_point note).
      - loop rows at ff
-     - fixed; every loop deck reaches its operating point at tt, ss and ff, and ff locks (2.87 ps)
+     - fixed; the loop bench stops on any deck whose operating point falls back to the transient method, and in the run
+       of 68f1d6b it ran at tt, ss and ff and locked at ff with 1.06 ps at N = 24 and 1.25 ps at N = 12 (schematic with
+       the extracted vco)
    * - L4, C3
      - At TRIM 16 and M 4 the loop runs near 6.5 MHz with 2.3 dB of peaking at tt; the codes that meet the rows lie
        where a trim step is ±8 to ±17%.
      - bandwidth and peaking rows
      - Halve the sscp's gm and let the trim rule choose M and TRIM together, TRIM 12 to 31, M capped by N.
      - model's bandwidth and peaking rows; loop run at the rule's codes
-     - fixed; R1 of the sscp doubled (5.25 uA/V at code 16, tt), and the rule of dryss/trim.py in the RTL and the
-       model; bandwidth 2.18 to 2.52, 2.21 to 2.31 and 2.27 to 2.66 MHz and peaking at most 0.67, 0.54 and 0.83 dB
-       at tt, ss and ff over N = 12 to 24 (model); the loop bench runs at the rule's codes
+     - fixed; bandwidth 2.65 to 2.83, 1.80 to 2.25 and 2.25 to 2.42 MHz and peaking 1.03, 0.89 and 1.39 dB at tt, ss and
+       ff over N = 12 to 24 (model, run of 68f1d6b), and the loop bench locks at the rule's codes, M and TRIM 2 and 28,
+       3 and 28, 2 and 22 at N = 24 (schematic with the extracted vco). The sscp's legs later went to a quarter of their
+       current for the ring's higher Kvco, 1.39 uA/V at code 16 at tt (blocks bench, same run, sscp note).
    * - L5, C2
      - The sampler loads the tap, so the held slope is 0.38 V/rad at tt and 0.29 at ss and moves 25% with N.
      - bandwidth rows over N
      - Halve the hold capacitor and its dummy, measure the held slope at N = 12 and 24, and give the trim table a
        factor for N.
      - blocks bench
-     - hold and dummy capacitors halved (9.9 fF); held dV/dphi read late in the hold phase 0.41, 0.37 and 0.49
-       V/rad at N = 24 and 0.51, 0.44 and 0.52 at N = 12 (tt, ss, ff), a spread of about ±15% that the trim tables
-       absorb by centring TARGET on all three corners; over the plan's ±8%
+     - fixed; the detector is measured end to end (K1), and the hold node's slope at the sampling instant moves from
+       N = 24 to 12 by +6, +14 and -1% at tt, ss and ff (0.77 to 0.82, 0.58 to 0.67 and 0.77 to 0.76 V/rad, blocks
+       bench, run of 68f1d6b, schematic with the extracted vco). Over corners and N it spreads ±17%, over the plan's
+       ±8%, which the trim tables absorb with bandwidth met at every corner (model).
    * - L6
      - Bands spanned 18 to 23% at ss and overlapped 0.72%, and band 0 had no margin for the drawn ring's wiring.
      - band_overlap at ss, range_high after extraction
@@ -189,31 +215,35 @@ benches run by `python3 -m dryss.bench` at each corner on the committed design).
      - risks the helper handover
      - One matched starved stage in front of both flip-flops; e0 measured in lock at N = 12 and 24.
      - project row lock_offset (at most 60 ps), sampling bench at N = 12 and 24
-     - fixed; stage built in the divider and the pfd, its nfet 2.5 um in the second attempt; e0 at N = 24 and 12 is
-       31 and 47 ps at tt, 32 and 57 ps at ss, 18 and 33 ps at ff in the sampling bench (divider note)
+     - fixed; e0 is -3.8 and 4.5 ps at N = 24 and 12 at tt, -4.6 and 7.8 ps at ss and -0.7 and -3.2 ps at ff, against
+       60 ps (sampling bench, run of 68f1d6b, schematic with the extracted vco). The stage's nfet is 2.5 um after two
+       attempts (divider note).
    * - L8
      - DIV's retiming lands in the prescaler's unclean window at ss (estimate).
      - risks the handover at ss
      - Clock the prescaler from CK and print the retiming margin.
      - project row retiming_margin (at least 100 ps), sampling bench at N = 12 and 24
-     - fixed; the prescaler runs on CK, and the least margin is 132.8, 197.7 and 103.7 ps at tt, ss and ff in the
-       sampling bench, set by the hold side; the operating point then needed the ring's first node forced high
-       (operating_point note)
+     - fixed; retiming_margin 197.7, 265.2 and 155.5 ps at tt, ss and ff, set by the hold side at N = 24 (sampling
+       bench, run of 68f1d6b, schematic with the extracted vco)
    * - L9
      - The ring draws 0.8 mW against 3 mW planned, with no jitter figure.
      - risks the jitter row
      - Estimate the schematic ring's jitter at ss before drawing it.
      - jitter bench
-     - open; the bench is built (jitter note) and gives 32.7 ps at ss on the schematic, model estimate, 94% of it
-       from the bias chain's noise through the starving mirrors; the ring's own devices give -88.5 dBc/Hz at 1 MHz
+     - met; jitter 9.11 ps at ss against 12 ps, the ring's devices alone giving 6.56 ps and the bias chain 5.68 ps
+       (jitter bench, work-tree run of b0c48d2, model estimate from .noise and the ISF on the schematic with the
+       extracted vco). In the run of 68f1d6b the bench stopped on the changed dcc, and no clean-clone run of the mended
+       bench has been made.
    * - L10, C5
      - The loop run cost 52 to 54 minutes a corner.
      - CI time on a 2-core machine
      - With L1 and L2 mended, a closed run of 1 us.
+       Instead, the closed run lasts 1.2 us, because the ss run of the 1.5 um bank units needed about 30 reference
+       cycles to reach its lock point, and N = 12 runs beside N = 24 (loop_closure note).
      - loop bench CPU time at every corner
-     - fixed; a closed run of 1 us, and 1008, 999 and 1113 s of CPU at tt, ss and ff; the band step in its own
-       bench and the tuning bench's coarse runs cut to the end bands; in CI the benches and the two faults that
-       rerun them took 179 minutes of CPU together, and the jitter bench adds about 6 (loop_cpu_time note)
+     - open; the loop bench took 3749, 3496 and 4083 s of CPU at tt, ss and ff for N = 24 and 12 side by side, and the
+       whole run 429 CPU minutes and 62 minutes 50 s of wall time, against the 150 and 30 that the README aims at (run
+       of 68f1d6b on a loaded machine, loop_cpu_time note). No cut has been made since N = 12 joined the loop bench.
 
 The loop as it first locked at tt, ss and ff was reviewed from its netlists, notes, plots and the waveforms of one CI
 run (K1 to K8). The plan as changed by K1 to K6 was read again (D1 to D5), and the ring's bias and devices were
@@ -238,10 +268,11 @@ redesigned for K2, K3 and K8 with those fixes.
        rule's codes, at every corner, with the first cycle's share; the model, the trim tables and the loop's
        comparison take it, and the model starts from the closed run's own offset.
      - blocks bench (kpd beside the product), model_agreement at every corner
-     - open; measured end to end, the settled gain is 0.74 to 0.98 of the product and about 1.1 to 1.2 times the
-       late-hold model's, and at N = 24 a pulse's charge follows the sample before its own; the model, the trim
-       tables (TARGET 10 to 42% lower) and the loop's comparison take it; model_agreement 36.9%, 63.6% and 15.0% at
-       tt, ss and ff, after four attempts (model_agreement note)
+     - met; the detector measured end to end reads 0.82, 0.83 and 0.75 of the product at N = 24 and 0.84, 0.81 and 0.81
+       at N = 12 at tt, ss and ff (blocks bench, run of 68f1d6b, schematic with the extracted vco), and model_agreement
+       reads 10.3, 7.1 and 15.3% and model_agreement_n12 13.9, 19.98 and 16.9% (loop bench, same run, model against that
+       schematic). The N = 12 row is met by 0.02 points at ss, and the term by which the transistors recover faster than
+       the model over the first six cycles is not found (model_agreement note).
    * - K4
      - The ring was still settling while the loop bench read it open-loop and while the closed run started:
        about -900 ppm at 5 to 15 ns, still moving past 45 ns at ss.
@@ -249,9 +280,9 @@ redesigned for K2, K3 and K8 with those fixes.
      - Find the node that settles, start every run from its settled state, read the ring once settled, print the
        drift over the open-loop run's last two windows.
      - loop bench's open-loop drift, step_applied and model_agreement at every corner
-     - fixed; the band bank's floating plates started 0.9 V off and the disabled sscp's dump buffer moved VCTRL by
-       up to 0.2 mV (ring_start note); every run starts from the bank's settled state and the open-loop runs hold
-       VCTRL, and their drift between two reference periods is -26.9, +4.5 and +46.2 ppm at tt, ss and ff
+     - fixed; the open-loop runs drift by -9.3, +3.9 and -16.9 ppm between their halves at N = 24 and -3.7, +1.1 and
+       -6.4 ppm at N = 12 at tt, ss and ff, and step_applied is 18.8 to 19.5 ps (loop bench, run of 68f1d6b, schematic
+       with the extracted vco)
    * - K5
      - `make model` printed a stale line and no jitter.
      - the specification's `make model`
@@ -259,25 +290,26 @@ redesigned for K2, K3 and K8 with those fixes.
        through the model's loop at that N.
      - tests/test_phase_noise.py (white source through a first-order loop, and a 1/f^2 source through its
        high-pass), `make model`
-     - fixed; `make model N=12` prints 34.7 ps at tt, a model estimate from the ss spectra, and the model at ss and
-       N = 24 gives the jitter bench's own 46.3 ps
+     - fixed; tests/test_phase_noise.py passes in the pytest stage of the run of 68f1d6b. The spectra in tests/cases/
+       were written again from the jitter bench on the extracted ring, and no run of ``make model`` on them is recorded,
+       so its jitter figure has no run behind it now (34.7 ps at tt and N = 12 came from the schematic's spectra).
    * - K6
      - One 913-line bench script, and two import circles (bench and jitter, model and trim).
      - readers and changes
      - One module a bench, the deck helpers in a module that imports no bench, the N range and trim constants in
        dryss/parameters.py, and the table generator apart from the rule.
      - reading, once; the tuning and settle benches at tt before and after
-     - fixed; no module imports one that imports it back; after the split the tuning bench at tt read 0.363 to
-       1.835 GHz and 41.8% overlap and the settle bench 3.06 ppm and 1.671 GHz, the figures of before
+     - open; the benches keep one module each, but a reading of commit 081ba07 finds one circle again, dryss/sources.py
+       importing dryss/phase_noise.py, which imports sources inside a function. The split itself left the tuning and
+       settle benches' figures at tt as they were (schematic of that time).
    * - K7
      - The trim rule's four lanes made a 32.6 ns path in the 20 ns reference cycle at the slow Liberty corner
        (slack -12.8 ns).
      - flow_setup_slow, once the flow exists
      - Register between the lane products, their errors and the compare, and compare the four lanes at once.
      - flow bench (flow_setup_slow), on the routed layout with its extracted wires
-     - fixed; the routed logic has +0.480 ns of setup slack at the slow Liberty corner with the 5% derate, on the
-       register read port, and no trim path is among the worst; the band search's count path has +2.37 ns
-       (`python3 -m dryss.flow` in the work tree, logic note, Flow)
+     - fixed; flow_setup_slow is +0.480 ns at the slow Liberty corner with the 5% derate, on the register read port
+       (flow bench, run of 68f1d6b, routed layout with its extracted wires)
    * - K2, D1
      - The bias chain set 94% of the jitter estimate at ss (31.8 of 32.7 ps): the floor copied the bias cell's noise
        through its gate and 1:6 mirrors copied PB's noise into every stage; the planned 1:2 mirrors still gave 4.1 ps.
@@ -286,18 +318,19 @@ redesigned for K2, K3 and K8 with those fixes.
        17 kHz of res_xhigh_po and MIM, bypassed and precharged while BYPASS is high; PB and NB diodes at 1:1 with the
        starving devices, all degenerated; the NB path counted in the bias group.
      - jitter bench at ss (bias group with the NB path), the logic bench's BYPASS case and the reset test
-     - fixed; the bias group is 3.39 ps alone at ss in attempt 1 and 4.59 ps in attempt 2, against 50.6 ps
-       before, and 5.50 ps through the slower loop of the later parameter sets (jitter note)
+     - fixed; the bias chain with the NB path is 5.68 ps alone at ss, 38.9% of the variance, against 50.6 ps before
+       (jitter bench, work-tree run of b0c48d2, model estimate from .noise and the ISF on the schematic with the
+       extracted vco). The logic bench's bypass_sequence and reset cases pass (run of 68f1d6b, RTL around the model).
    * - K3
      - The ring's own devices sat 13 to 15 dB above a ring's thermal floor, from the starving devices' channel noise.
      - jitter
      - Starving devices at low gm/I by about 0.1 V of source degeneration, more ring current, inverters wide enough
        for the stand-in load.
      - jitter bench at ss (ring group), fmax_doubled_wires, range and overlap
-     - open; the ring group is 5.28 ps at ss in attempt 1, 5.50 ps in attempt 2 and 6.50 ps through the slower
-       loop of the later parameter sets, against the 4 ps budget, and
-       the free ring reads -93.6 dBc/Hz at 1 MHz against -88.5; the inverters stay at L = 0.15, because band 0 at ss
-       with the stand-in load has only 1.400 GHz at that length (vco and jitter notes)
+     - open; the ring's devices give 6.56 ps alone at ss against their 4 ps budget (jitter bench, work-tree run of
+       b0c48d2, model estimate from .noise and the ISF on the schematic with the extracted vco), while the jitter row is
+       met with 9.11 ps. The inverters stay at L = 0.15 for band 0's speed, 1.397 GHz at ss (tuning bench, run of
+       68f1d6b), after two recorded attempts (jitter note).
    * - K8
      - Band 15 bottomed at 0.654 GHz at fast and hot at low supply, and the tuning bench stopped at slow and cold.
      - range_low at a crossing
@@ -315,9 +348,9 @@ redesigned for K2, K3 and K8 with those fixes.
        minimum-size switch opens about 100 ns later and takes back the wide one's charge.
      - settle bench at every corner: bypass_release_ppm (project row, at most 100), the precharge's time constant
        and how far the gate sits from its reference when BYPASS falls
-     - fixed at the corners; bypass_release 35.9, 47.5 and 74.2 ppm at tt, ss and ff, the precharge's tail time
-       constant 11.6, 13.8 and 6.1 ns read at 1 ns steps (clean-clone run of 5912601); open at ss, 1.71 V, -40 C, where
-       the switch barely conducts and the gate is 12.5 mV short when BYPASS falls (vco and crossings notes)
+     - met; bypass_release 22.2, 61.9 and 22.0 ppm at tt, ss and ff and 24.8 ppm at ss, 1.71 V, -40 C, with the
+       precharge's tail 8.5, 12.3, 6.0 and 9.8 ns and the gate 0.01 to 0.06 uV from its reference when BYPASS falls
+       (settle bench, run of 68f1d6b, schematic with the extracted vco), the slow-and-cold case closed by E1
    * - D3
      - Doubled 3 fF wires were a milder stand-in than extraction, and longer inverters spent band 0's margin.
      - fmax_doubled_wires, range_high
@@ -332,14 +365,18 @@ redesigned for K2, K3 and K8 with those fixes.
      - Low gm/I by degeneration of about 0.1 V, pfets wide for PB's headroom, and the floor's and V-to-I's margins
        printed at both ends of the window.
      - tuning bench at the corners and the crossings
-     - fixed; the V-to-I keeps 37 mV above saturation at the window's top at ss, 1.71 V, -40 C and 94 mV at ss
+     - fixed; the V-to-I keeps 105, 110 and 110 mV above saturation at the window's top at tt, ss and ff (tuning bench,
+       run of 68f1d6b, deck with the vco's own schematic), and 37 mV at ss, 1.71 V, -40 C in the crossings' tuning run
+       of the schematic before the vco was drawn, the crossings note recording none from the later runs on the extracted
+       ring
    * - D5
      - Simulating the ring through the 18 us after BYPASS falls would cost about 48 CPU minutes a corner.
      - CI time
      - The ring bias alone over the 18 us with the ring's nodes held, and a sensitivity of the ring's frequency to
        the floor's gate from two short ring runs.
      - settle bench, bypass_release_ppm
-     - fixed; the whole settle bench takes 138 to 241 s of CPU a corner in the clean-clone run
+     - fixed; the whole settle bench, the ring bias's 18 us included, took 443, 450 and 496 s of CPU at tt, ss and ff
+       (run of 68f1d6b)
 
 The loop with the vco's own ring bias was reviewed from its netlists, notes, plots and one CI run on a fresh clone
 (E1 to E5), and the plan as changed by those findings was read once more (F1 to F5). The rows below are the ring
@@ -362,8 +399,9 @@ bias's release and the floor at the crossings, which were mended on the schemati
      - A 64-cycle bias state in the RTL, the logic bench and the settle bench, with a precharge tail under about
        128 ns at slow and cold; the settle bench at ss runs the ring bias alone at -40 C as a second case.
      - settle bench at ss: bypass_release_cold (project row, at most 100 ppm); the logic bench's BYPASS case
-     - fixed; a native precharge switch (nfet_03v3_nvt, 4 / 0.5 um) gives a tail of 9.5 ns at slow and cold and
-       5.8 to 11.9 ns at tt, ss and ff; bypass_release_cold 6.7 ppm (settle bench at ss in the work tree, vco note)
+     - fixed; bypass_release_cold 24.8 ppm with a precharge tail of 9.8 ns at ss, 1.71 V, -40 C (settle bench at ss, run
+       of 68f1d6b, schematic with the extracted vco), and the logic bench's bypass_sequence case passes with the
+       64-cycle bias state (same run, RTL around the model)
    * - F5
      - At slow and cold the late bypass gate's time constant is near 1 us against its 100 ns on-time, so it returns
        a tenth of the wide gate's kick: 236 ppm with the precharge finished.
@@ -371,8 +409,9 @@ bias's release and the floor at the crossings, which were mended on the schemati
      - Half-size dummies on the wide and the late switch take back their charge, the late switch is native too, and
        it opens 50 to 110 ns after BYPASS falls, before the band search's first count.
      - settle bench at every corner and its slow-and-cold case
-     - fixed; bypass_release 4.0, 34.5 and 1.3 ppm at tt, ss and ff and 6.7 ppm at slow and cold, and 7.8 to
-       14.5 ppm at the other three crossings (settle bench and its ring bias run, vco and crossings notes)
+     - met; bypass_release 22.2, 61.9 and 22.0 ppm at tt, ss and ff and 24.8 ppm at slow and cold (settle bench, run of
+       68f1d6b, schematic with the extracted vco). The other three crossings read 7.8 to 14.5 ppm in scratch runs of the
+       ring bias on the schematic before the vco was drawn (crossings note), and no later run of them is recorded.
    * - E2
      - At ff, 1.89 V, -40 C with high passives, bands 0 to 3 stopped oscillating at the window's bottom.
      - a ring left without a clock at that crossing
@@ -394,8 +433,7 @@ bias's release and the floor at the crossings, which were mended on the schemati
        band 0 at slow and cold 1.208 GHz with the stand-in (crossings note); to be run again on the extracted ring
 
 The rows below make the benches ready for the drawn oscillator's extraction and mend the model's start, the faults and
-CI's CPU, on the schematic, before the layout key goes in. The figures come from the clean-clone `.ci/run` of commit
-83eb91e unless the row says otherwise.
+CI's CPU, on the schematic, before the layout key goes in. Each status names its run.
 
 .. list-table:: Benches, model, faults and CPU before the extracted ring
    :header-rows: 1
@@ -414,15 +452,17 @@ CI's CPU, on the schematic, before the layout key goes in. The figures come from
      - The model starts from the closed run's own first error against the mean of its last 10 samples, and from
        its frequency offset, and the gap is a share of that error. step_applied keeps the placed step.
      - loop bench at every corner, model_agreement
-     - open at ss; 12.1%, 20.1% and 8.7% at tt, ss and ff (45.9% at ss before), attempt 5 in the model_agreement
-       note; at ss the transistors now recover more slowly than the model after the fourth cycle
+     - met; model_agreement 10.3, 7.1 and 15.3% at tt, ss and ff (loop bench, run of 68f1d6b, model against the
+       schematic with the extracted vco), met at every corner since the first clean-clone run of the drawn oscillator,
+       70e04b3 (attempt 5 in the model_agreement note)
    * - E4
      - logic_failed is 1 without any fault while drift_out_of_band is a listed miss, so band_search_sign, judged on
        it, could catch nothing.
      - one of the faults void
      - The fault is judged on logic_passed.
      - faults stage
-     - fixed; the fault takes logic_passed to 6 against the row's 8 (27 without it)
+     - fixed; band_search_sign takes logic_passed to 6 against the row's 8, and 28 cases pass without it (faults stage
+       and logic bench, run of 68f1d6b, RTL around the model)
    * - F2
      - The band-bit fault patched the vco's schematic alone, which the benches no longer simulate once the layout key
        is given.
@@ -432,9 +472,12 @@ CI's CPU, on the schematic, before the layout key goes in. The figures come from
        of the proportion to TRIM that the trim rule assumes. The trim-mirror fault is judged on the same row instead
        of bandwidth_low. The drawn bank is to get its own fault, an open connection under LVS, with the drawn
        oscillator.
+       G8 later moved the trim-mirror fault to the model row trim_bandwidth_low.
      - faults stage
-     - fixed; trim_law 0.54 to 0.89 codes without a fault, 4.17 with the exchanged bits and 6.40 to 6.47 with the
-       legs at half weight (sscp note)
+     - fixed; trim_law 0.67, 0.89 and 0.54 codes at tt, ss and ff without a fault and 4.17 with the exchanged bits, and
+       the mirror fault takes trim_bandwidth_low to 1.26, 1.02 and 1.07 MHz (trim bench and faults stage, run of
+       68f1d6b, schematic of bias and sscp without the vco, the bandwidth from the model). The drawn bank's fault
+       bank_open is caught by LVS in signoff/vco.toml (same run, drawn layout).
    * - F1
      - The tuning bench read the floor's and the V-to-I's operating points inside the vco, and the settle bench
        doubled capacitors whose names begin with CW, which an extracted netlist renumbers or lacks.
@@ -444,18 +487,20 @@ CI's CPU, on the schematic, before the layout key goes in. The figures come from
        TAP. The frequency sweeps take the divider's input stages from its netlist by its port names.
      - tuning and settle benches; unit tests of the card reader and of the input stages on schematic-like and
        extraction-like netlists (tests/test_netlists.py)
-     - fixed; on the schematic the doubled case now doubles the stand-in, its plate couplings and the wire load,
-       26.6 fF a node, and fmax_doubled_wires reads 1.132 GHz at ss (1.337 with the wire load alone doubled), open
-       until the drawn oscillator's extraction replaces the stand-in (stand_in note)
+     - fixed; the tuning and settle benches run on the extracted ring and print every row's figure in the run of
+       68f1d6b, the doubled-wire case adding a copy of the 22.8, 22.8, 27.4 and 16.7 fF of parasitics on R1, R2, R3 and
+       TAP (extracted vco alone), and tests/test_netlists.py passes in its pytest stage. fmax_doubled_wires itself reads
+       1.131 GHz at ss and stays open on signoff/pending (G2).
    * - F3
      - The jitter bench took VCTRL from the committed ss parameter set and never checked the ring's frequency.
      - an estimate at the wrong frequency on the extracted ring
      - A secant of up to three short runs sets VCTRL on the ring that the bench simulates, and the bench stops when
        the kicked runs' ring is more than 0.5% from 1.2 GHz.
      - jitter bench at ss
-     - fixed; at the model's VCTRL the secant's first run read the ring 0.76% fast, and at its 0.9149 V the kicked
-       runs read it 0.043% fast; the estimate is 9.04 ps against 8.83 (jitter note), and the stretch goal of 9 ps is
-       missed by 0.04 ps
+     - fixed; in the run of 68f1d6b the secant read the ring 0.70% fast at the model's 0.9294 V and 0.044% slow at
+       0.9203 V in its second run (jitter bench, schematic with the extracted vco), before the bench stopped on the
+       changed dcc. The mended bench gives 9.11 ps in the work-tree run of b0c48d2 (model estimate), 0.11 ps over the
+       9 ps stretch.
    * - E5
      - The clean-clone run took 154 CPU minutes and 41 minutes of wall time, over the 110 that keep a 2-core CI
        within its 120, before the extracted ring adds to every bench that holds the vco.
@@ -463,7 +508,9 @@ CI's CPU, on the schematic, before the layout key goes in. The figures come from
      - Each circuit fault reruns the trim bench. The frequency sweeps carry the divider's input stages only, about
        40% less CPU a deck and within 50 ppm at the window's top.
      - the clean-clone run's CPU (loop_cpu_time note)
-     - fixed; 89.5 CPU minutes and 14 minutes 53 s of wall time on 8 cores; the faults stage 48 s
+     - open; the faults stage took 85 s of wall time, but with the loop at N = 12, the duty bench and the flow the run
+       of 68f1d6b took 429 CPU minutes and 62 minutes 50 s of wall time, against the 150 CPU minutes and 30 minutes that
+       the README aims at (loop_cpu_time note). The run of 83eb91e took 89.5 CPU minutes when this finding was closed.
 
 The drawn oscillator
 --------------------
@@ -511,8 +558,9 @@ benches on the design as committed, named in the extraction note, unless the row
      - six rows stop on the extracted ring
      - Benches read nets only.
      - tuning, settle, blocks, sampling, loop and jitter benches on the extracted ring
-     - fixed; every bench runs on the extraction. The tuning deck's operating point at ss first landed with VG at
-       6.55 V, and VG and VREF now get a .nodeset at 0.6 of VDD (extraction note)
+     - fixed; the tuning, settle, blocks, sampling and loop benches ran on the extraction in the run of 68f1d6b, and the
+       jitter bench in the work-tree run of b0c48d2. The tuning deck's operating point at ss once put VG at 6.55 V, and
+       VG and VREF now get a .nodeset at 0.6 of VDD (extraction note).
 
 The loop at N = 12, the core clock and the labels
 -------------------------------------------------
@@ -540,8 +588,10 @@ unless the row says otherwise.
        none. The parameter sets and the jitter spectra carry their source.
      - tests/test_sources.py (jitter, range, spur and lock-time labels, every row's figure covered, an unknown figure
        refused)
-     - fixed; signoff's own column is signoff's and still reads "schematic", so the README and the datasheet take
-       their labels from the project's table
+     - fixed; every bench in the run of 68f1d6b printed a source for each figure, and tests/test_sources.py passes in
+       its pytest stage. signoff's values.csv still reads "schematic", its own column, so the README takes its labels
+       from the project's table, and since that run the trim and duty benches name the schematic of blocks without the
+       vco (04933d5).
    * - G2
      - Band 0 at slow and cold passes 1.2 GHz by 0.8%, and fmax_doubled_wires reads 1.131 GHz at ss.
      - range_high with no margin at a crossing
@@ -557,8 +607,9 @@ unless the row says otherwise.
        Kvco is measured about the lock point, and the loop bench closes N = 12 beside N = 24 with three project rows.
      - loop bench at tt, ss and ff: lock_n12, lock_frequency_n12, model_agreement_n12 (loop_closure and
        model_agreement notes)
-     - lock_n12 1.02, 2.38 and 1.25 ps at tt, ss and ff; model_agreement_n12 13.9, 19.98 and 16.9% in the
-       clean-clone run of 68f1d6b (20.05% at ss before the dcc changed), met by 0.02 points at ss
+     - met; lock_n12 1.02, 2.38 and 1.25 ps, lock_frequency_n12 0.62, 1.91 and 1.85 ppm and model_agreement_n12 13.9,
+       19.98 and 16.9% at tt, ss and ff (loop bench, run of 68f1d6b, schematic with the extracted vco, the last row
+       model against it), met by 0.02 points at ss (20.05% in the clean-clone run of f0df1ff, before the dcc changed)
    * - G4
      - EN_DCC was high only in the locked state, and the dcc's uncorrected path swallows a 42% clock at ss, so every
        loss of lock stopped the core clock.
@@ -566,25 +617,27 @@ unless the row says otherwise.
      - EN_DCC rises at the first acquire and stays high through loss of lock, relock and the logic's own search after
        an acquire time-out. It is low before the first acquire and after a start by register.
      - logic bench: loss-of-lock, manual, bypass and band-retry cases check EN_DCC every cycle; reset test
-     - fixed; the README's pins table says what the spine carries before the first acquire
+     - fixed; band_retry_end_code, loss_of_lock_recovery, manual_mode, bypass_sequence and both reset cases pass with
+       EN_DCC checked every period (logic bench, run of 68f1d6b, RTL around the model), and the README's pins table says
+       what the spine carries before the first acquire
    * - G5
      - The planned duty bench costs 30 to 70 CPU minutes and could read an unsettled corrector.
      - duty rows judged on unsettled runs, or CI over time
      - One ngspice session a sample, VC started near its settled value, a failure when VC moves more than 2 mV over
        the last 50 cycles.
      - the duty bench
-     - fixed; one session a sample with its four cases, each started from a table of where it settles, 75 steps a
-       cycle, and a failure when VC moves more than 2 mV over a case's last 50 cycles; the largest move is 0.54 mV
-       and the bench takes 15.9 CPU minutes for 24 samples (`signoff sim`, dcc note). Getting there took a zero in
-       the integrator, a wider input pair and twice the tail, three recorded attempts
+     - fixed; VC moves at most 0.54 mV over a case's last 50 cycles, and the bench took 22 CPU minutes for its 24
+       samples (duty bench, run of 68f1d6b, schematic of bias, dcc and spine with mismatch), 15.9 on a lighter load (dcc
+       note). Getting there took a zero in the integrator, a wider input pair and twice the tail, three recorded
+       attempts.
    * - G6
      - The duty budget leaves out the spine's far-end receiver, and the dcc's own set point is 1.3% off at ss.
      - duty_high at ss with mismatch
      - A duty budget over spread, input pair and receiver, and a receiver sized for matching.
      - the duty bench, the dcc note's duty budget
-     - fixed; the receiver is an 8/0.15 um pfet and a 4.5/0.3 um nfet, its threshold sigma 2.6 mV (12.5 before), and
-       it centres the nominal far end at 50.49% at ss and 49.32% at ff (51.31 and 49.20 before); nominal and three
-       sigma give 50.77% and 49.04%, and the worst of eight samples is 50.72% at ss and 49.24% at ff
+     - met; the worst of eight samples is 50.72% at ss and 49.24% at ff (duty bench, run of 68f1d6b, schematic of bias,
+       dcc and spine with mismatch), inside the budget's 50.77% and 49.04%. The receiver's threshold sigma is 2.6 mV
+       against 12.5 before, from design runs with mismatch (dcc note).
    * - G7
      - The band search's count path had +2.53 ns before placement at the slow corner and -2.58 ns under another
        mapping, and the DIV-domain flip-flops are untimed unless the flow declares DIV.
@@ -592,10 +645,10 @@ unless the row says otherwise.
      - The decoded count has a register of its own, shared by both snapshots, and each count's window moves by that
        cycle. The flow declares DIV as a clock of its own.
      - logic bench (count_windows case), flow bench (flow_setup_slow, flow_hold_fast)
-     - fixed; the count path starts at the register, +2.37 ns after routing at the slow corner (+4.54 before
-       placement); the flow's constraints declare DIV as a 5 ns clock asynchronous to REF and bound the Gray count
-       into div_sync.first by name, with +1.38 ns on the DIV counter and 0.84 of the 5 ns bound used
-       (`python3 -m dryss.flow` in the work tree, logic note, Flow)
+     - fixed; the count path starts at its register, +2.37 ns after routing at the slow corner
+       (``python3 -m dryss.flow`` in the work tree, routed layout, logic note). In the run of 68f1d6b the flow bench
+       meets flow_setup_slow with +0.480 ns and flow_hold_fast with +0.193 ns, the DIV counter has +1.38 ns of its 5 ns
+       clock (routed layout with its extracted wires), and count_windows passes (logic bench, RTL around the model).
    * - G8
      - Both circuit faults were judged on trim_law, a transistor figure, so no fault moved a row of the model.
      - the specification's fault on a model row missing
@@ -603,5 +656,7 @@ unless the row says otherwise.
        prints the bandwidth and peaking over N = 12 to 24. trim_mirror_ratio is judged on the new project row
        trim_bandwidth_low (at least 1.5 MHz).
      - faults stage
-     - fixed; the mirror fault takes the least bandwidth to 1.26, 1.02 and 1.07 MHz at tt, ss and ff (2.65, 1.80 and
-       2.25 without it), sscp note; trim_bit_weight stays on trim_law, because it moves no model row past a limit
+     - fixed; the mirror fault takes trim_bandwidth_low to 1.26, 1.02 and 1.07 MHz at tt, ss and ff against 2.65, 1.80
+       and 2.25 without it (faults stage and trim bench, run of 68f1d6b, model with the sscp's law measured on the
+       schematic of bias and sscp). trim_bit_weight stays on trim_law (4.17 codes), because it moves no model row past a
+       limit.

@@ -18,12 +18,16 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc/plots"
 
 
-def tuning(folder, corner):
+def bands(axes, folder):
     table = np.genfromtxt(Path(folder) / "tuning.csv", delimiter=",", names=True)
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for band, low, high in zip(table["band"], table["f_low_ghz"], table["f_high_ghz"]):
         axes.plot([0.28, 0.72], [low, high], color="tab:blue" if int(band) % 2 else "tab:orange", lw=1.2)
     axes.axhspan(0.6, 1.2, color="0.9", zorder=0)
+
+
+def tuning(folder, corner):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    bands(axes, folder)
     axes.set(xlabel="VCTRL / VDD", ylabel="frequency (GHz)",
              title=f"vco bands at the window's edges, {corner}\n{SCHEMATIC}")
     axes.title.set_fontsize(9)
@@ -31,8 +35,48 @@ def tuning(folder, corner):
     figure.savefig(OUT / f"tuning_{corner}.png")
 
 
-def lock(folder, corner):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+def tuning_corners(folders, path):
+    """Every band at the window's edges, one panel a corner, from {corner: tuning bench folder}."""
+    figure, panels = plt.subplots(1, len(folders), figsize=(8, 5), dpi=100, sharey=True)
+    for axes, (corner, folder) in zip(np.atleast_1d(panels), folders.items()):
+        bands(axes, folder)
+        axes.set(xlabel="VCTRL / VDD", title=corner)
+    np.atleast_1d(panels)[0].set_ylabel("frequency (GHz)")
+    figure.suptitle(f"vco bands at the window's edges, {SCHEMATIC}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def range_sweep(table_path, path):
+    """Every band at the window's bottom, middle and top, one panel a corner or crossing, from the range sweep's
+    table. A stalled point reads 0 GHz, so it is drawn as a cross and left out of its band's line."""
+    table = np.genfromtxt(table_path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    corners = list(dict.fromkeys(table["corner"]))
+    figure, panels = plt.subplots(1, len(corners), figsize=(8, 5), dpi=100, sharey=True, squeeze=False)
+    for axes, corner in zip(panels[0], corners):
+        rows = table[table["corner"] == corner]
+        for band in sorted(set(rows["band"])):
+            points = np.sort(rows[rows["band"] == band], order="vctrl")
+            running = points[points["frequency_ghz"] > 0]
+            axes.plot(running["vctrl"], running["frequency_ghz"], color="tab:blue" if int(band) % 2 else "tab:orange",
+                      lw=1)
+            stalled = points[points["frequency_ghz"] == 0]
+            axes.plot(stalled["vctrl"], stalled["frequency_ghz"], "rx", ms=6)
+        axes.axhspan(0.6, 1.2, color="0.9", zorder=0)
+        axes.set_xlabel("VCTRL (V)", fontsize=8)
+        axes.set_title(corner, fontsize=8)
+        axes.tick_params(labelsize=7)
+    panels[0][0].set_ylabel("frequency (GHz)")
+    figure.suptitle(f"range sweep, every band at the window's bottom, middle and top, {SCHEMATIC}\n"
+                    "a cross at 0 GHz is a stalled point", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def lock(folder, corner, path=None, size=(5, 4)):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=size, dpi=100, sharex=True)
     # The loop bench keeps N = 12 in a folder of its own inside N = 24's.
     runs = [(24, Path(folder))] + [(12, Path(folder) / "n12")] * (Path(folder) / "n12" / "phase_error_ps.txt").exists()
     for n_value, run in runs:
@@ -51,12 +95,13 @@ def lock(folder, corner):
     bottom.legend(fontsize=6)
     bottom.set(xlabel="reference cycle", ylabel="VCTRL, from its end (mV)")
     figure.tight_layout()
-    figure.savefig(OUT / f"lock_{corner}.png")
+    figure.savefig(path or OUT / f"lock_{corner}.png")
+    plt.close(figure)
 
 
-def phase_noise(folder, corner):
+def phase_noise(folder, corner, path=None, size=(5, 3.4)):
     table = np.genfromtxt(Path(folder) / "phase_noise.csv", delimiter=",", names=True)
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=size, dpi=100)
     names = [name for name in table.dtype.names if name != "frequency_hz"]
     for name in names:
         axes.semilogx(table["frequency_hz"], table[name], lw=1, label=name.removesuffix("_dbc_hz"))
@@ -67,7 +112,8 @@ def phase_noise(folder, corner):
     axes.legend(fontsize=6, ncol=2)
     axes.title.set_fontsize(9)
     figure.tight_layout()
-    figure.savefig(OUT / f"phase_noise_{corner}.png")
+    figure.savefig(path or OUT / f"phase_noise_{corner}.png")
+    plt.close(figure)
 
 
 def main(arguments):

@@ -67,6 +67,9 @@ FIGURES["jitter"] |= {"band": MODEL} | dict.fromkeys(["rms_ps", "tap_floor_ps", 
 FIGURES["jitter"] |= {f"{kind}_{group}_{unit}": JITTER for kind, unit in (("share", "pct"), ("alone", "ps"))
                       for group in GROUPS}
 FIGURES["logic"] = {"failed": RTL, "passed": RTL}
+# signoff/vco.toml: the vco_top deck, and the drawn cell's own figures from LVS and extraction
+FIGURES["oscillator"] = {"fmax_ghz": EXTRACTED}
+FIGURES["vco"] = {"area_um2": EXTRACTED, "wiring_fF": EXTRACTED}
 # python3 -m dryss.flow: slack at the slow and fast corners, power at the typical one
 FIGURES["flow"] = dict.fromkeys(["route_violations", "antenna_violations", "setup_slack_slow_ns",
                                  "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns", "area_um2",

@@ -22,7 +22,8 @@ def run(cell, corner_name):
     folder.mkdir(parents=True)
     (folder / "corner.spice").write_text(corners.header(corner_name))
     present = [name for name in corners.CELLS if Path("build/netlist", f"{name}.spice").exists()]
-    (folder / "cells.spice").write_text(corners.netlist(cells=present))
+    # The drawn cells run as their extraction, as in every other bench.
+    (folder / "cells.spice").write_text(corners.netlist(cells=present, extracted=Path(".")))
     (folder / ".spiceinit").write_text(corners.SPICEINIT)
     shutil.copy(deck, folder / "deck.sp")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

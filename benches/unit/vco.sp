@@ -66,9 +66,10 @@ let ctable[5] = 15
 let ctable[6] = 15
 let ctable[7] = 15
 let ftable = vector(8)
-* The slowest points get a longer run so that 12 periods fit at ss.
+* The slowest points get a longer run so that 12 periods fit at ss. Band 15 at the window's bottom runs near 0.1 GHz
+* at slow and cold, so its point runs 160 ns.
 let stoptable = 0 * vector(8) + 40e-9
-let stoptable[5] = 80e-9
+let stoptable[5] = 160e-9
 let stoptable[6] = 60e-9
 let stoptable[7] = 60e-9
 let index = 0

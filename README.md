@@ -211,7 +211,9 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make cases` | copies the three corners' fitted parameters and the jitter bench's source spectra into tests/cases/ |
 | `make trim-tables` | writes the trim rule's tables from tests/cases/ |
 | `make duty CORNER=tt` | the dcc and spine with the 1 pF wire at 0.6 and 1.2 GHz with 42% and 58% inputs, without mismatch (signoff runs eight mismatch samples a corner): far-end duty, the input duty corrected, VC's last move, dcc and spine power |
+| `make range-sweep` | every band at the window's bottom, middle and top on the extracted vco at tt, ss, ff and the four crossings, `JOBS=3` corners at once, with its progress and a summary against range_low, range_high and band_overlap; writes doc/range_sweep.md (committed, failures included) and build/range_sweep/range_sweep.csv |
 | `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run under build/signoff (`BUILD=` another folder, `RUN=` the run's name) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
 | `make drawing` | draws the vco in Magic (layout/vco.tcl) into build/layout, extracts it with `signoff extract` and folds its parallel fingers into the netlist that the benches simulate (build/layout/vco.spice) |
 | `make layout` | the drawing, then `signoff run signoff/vco.toml` (DRC in Magic and KLayout, LVS, extraction, vco_top), where the extracted capacitance sits, the picture doc/plots/vco_layout.png, and the tuning and loop benches at tt on the extracted vco |

@@ -506,3 +506,23 @@ N = 24, and band 0's top lies 4.8% above band 1's (1.736 against 1.657 GHz, tuni
 The logic bench fails the case again (27 passed, 1 failed, `python3 -m dryss.logic` in the work tree), and it stays a
 listed miss. Cold starts pick bands 13 and 1 at tt, 9 and 0 at ss, and 15 and 7 at ff for N = 12 and 24, with lock
 times from 21.3 to 26.4 us.
+
+Attempts on the case, for the record. The case asks for a drift that the band plan cannot follow, so each attempt
+widens band 0's lead over the band that the search picks.
+
+| attempt | change, scratch run | band 0's top over the picked band's top at tt | band 0's top at ss_cold (GHz), at least 1.2 | outcome |
+|---|---|---|---|---|
+| 1 | bit 1's switch at 0.84 um, schematic with the 1.5 um units | 9.4% over band 2, 4.4% over band 1 | not run | band 1, which the search can pick, stays too close |
+| 2 | every switch at 0.42 um a unit, same schematic | 9.3% | 1.187 | range_high missed at slow and cold |
+| 3 | bank units of 2.35 um instead of 1.65 um (twice the area), extracted ring with the MIM cards edited in a copy | 7.1% over band 1 (1.7087 against 1.5952 GHz) | 1.192 | still under 8.7%, and range_high missed at slow and cold |
+
+Attempt 3 ran on the extraction of this note's commit with only the bank's MIM sizes changed, so the plates' own wiring
+is not grown with them (scratch script on `oscillator_frequencies`, one run a corner at tt, ss_cold and ff_hot). The
+same script with the units as drawn gave 1.7362, 1.6575 and 1.5751 GHz for bands 0 to 2 at tt and 1.2099 GHz for band
+0 at slow and cold, the tuning bench's figures. Band 15 at fast and hot fell from 0.4924 to 0.3025 GHz.
+
+Band 0 is the bank with every switch open, so its speed is set by the ring's fixed load, and any step that widens
+the gap to band 1 adds the open switches' capacitance to band 0 as well. Twice the unit's area bought 2.3 points of
+lead, and the case needs 3.9 more than the drawn bank gives. The attempts on band 0's speed (vco note) found up to 12%
+more speed at slow and cold in scratch runs, which could pay for larger units there, but no run has joined the two.
+The case stays in as a listed miss, and logic_failed stays on signoff/pending with its best figure, 1 failed of 29.

@@ -338,3 +338,157 @@ on the way, each with the schematic and the drawing together.
 - The CK buffer's first stage and its dummy on R2 went from 16/8 to 8/4 um. Each ring node then drives one ring stage
   and half an inverter, except R3, which drives the first stage and the tap. Band 0 at the window's top at ss gained
   15% on the vco alone (vco_top, 1.208 to 1.393 GHz).
+
+## Attempts on band 0's speed
+
+On the extracted ring band 0 at the window's top passes range_high at slow and cold by 0.8% (1.2099 GHz), and with
+its parasitic capacitance doubled it reads 1.131 GHz at ss against fmax_doubled_wires' 1.2. We made three attempts at
+more speed in band 0 without touching the committed circuit, layout or benches.
+
+Every figure below is a scratch run at commit 081ba07 on an edited copy of the extracted vco (build/layout/vco.spice,
+fingers folded), outside the make targets. A script took the tuning bench's cells from `Setup.standalone`, put the
+edited vco in their netlist and ran the project's own `oscillator_frequencies` (a 20 ns coarse run, then 16 cycles at
+50 steps a cycle) and, at ss, the settle bench's `doubled_wires`. The window's ends are 0.28 and 0.72 of VDD. The
+committed vco read 1.2099, 1.1308 and 0.4924 GHz in the same script, as in the tuning and settle benches.
+
+At ff with high passives the script ran bands 0 to 5 at the window's bottom for 60 ns each at 8 ps steps. A band
+counts as stalled when R1 swings under 1 mV over the last 10 ns. Every stalled band read about 0.14 mV there, and
+every running band more than 1.2 V.
+
+### What limits band 0 at slow and cold
+
+Scratch runs at ss_cold, band 0 at the window's top, one change each.
+
+| change | GHz | against 1.2099 |
+|---|---|---|
+| every starving device shorted, the ring's own ceiling | 2.792 | +131% |
+| starving pfets shorted, starving nfets in place | 1.356 | +12.1% |
+| starving nfets shorted, starving pfets in place | 2.043 | +68.8% |
+| CK buffer's first stage and its dummy 4/2 um instead of 8/4 | 1.2883 | +6.5% |
+| R3's wiring to VSS and MID cut to R1's (its return removed) | 1.2320 | +1.8% |
+| starving nfets and NB diode 36 um instead of 24 (1:1 kept) | 1.2948 | +7.0% |
+| starving pfets and PB diode 160 um instead of 120 (1:1 kept) | 1.2428 | +2.7% |
+| RV 2 / 3.5 um instead of 2 / 5 (V-to-I less degenerated) | 1.2560 | +3.8% |
+| MV2 40 / 6 um instead of 20 / 6 | 1.2737 | +5.3% |
+| MV2 60 / 6 um | 1.2967 | +7.2% |
+| MV2 100 / 6 um | 1.3139 | +8.6% |
+| RNS and RND 2 / 0.34 um instead of 2 / 0.51 | 1.2208 | +0.9% |
+| RPS and RPD 2 / 0.53 um instead of 2 / 0.8 | 1.2078 | -0.2% |
+| ring and tap inverters 20 / 10 um instead of 16 / 8 | 1.1823 | -2.3% |
+
+- The starving nfets set band 0's top at slow and cold. NB sits at 1.18 V there (operating point of the committed
+  deck), so the starving nfet and its degeneration leave the inverter's nfet little of the 1.71 V. Wider starving nfets
+  lower NB at the same current, and more current through the V-to-I buys speed in spite of the headroom.
+- Wider inverters load their own nodes more than they gain. The degeneration resistors cost little speed.
+
+### The three attempts
+
+| attempt | change | band 0 top, ss_cold (GHz) | band 0 top, ss (GHz) | doubled wires, ss (GHz) | band 15 bottom, ff_hot (GHz) | stalled at ff_high_passives' bottom |
+|---|---|---|---|---|---|---|
+| committed | | 1.2099 | 1.3969 | 1.1308 | 0.4924 | bands 0 to 2, band 3 from 0.473 GHz |
+| 1 | CK buffer's first stage and dummy 4/2 um, R3's return wiring removed | 1.3123 | 1.5226 | 1.2355 | 0.5324 | bands 0 to 3, band 4 from 0.419 GHz |
+| 1, buffer alone | CK buffer's first stage and dummy 4/2 um | 1.2883 | 1.4968 | 1.2003 | 0.5248 | bands 0 to 3, band 4 from 0.406 GHz |
+| 2a | starving nfets and NB diode 36 um | 1.2948 | 1.5262 | 1.2271 | 0.5322 | bands 0 to 4 |
+| 2b | RV 2 / 3.5 um | 1.2560 | 1.4355 | 1.1650 | 0.5166 | bands 0 to 2, band 3 from 0.488 GHz |
+| 2c | MV2 60 / 6 um | 1.2967 | 1.4579 | 1.1848 | 0.4969 | bands 0 to 2, band 3 from 0.474 GHz |
+| 2d | MV2 100 / 6 um | 1.3139 | 1.4796 | 1.2039 | 0.5015 | not run |
+| 3 | buffer 4/2 um and MV2 40 / 6 um | 1.3554 | 1.5373 | 1.2360 | 0.5272 | bands 0 to 3, band 4 from 0.406 GHz |
+| 3, short MV2 | buffer 4/2 um and MV2 20 / 3 um | 1.3521 | 1.5356 | 1.2345 | 0.5265 | bands 0 to 3, band 4 from 0.406 GHz |
+| 3, wider | buffer 4/2 um and MV2 60 / 6 um | 1.3796 | 1.5604 | 1.2562 | 0.5297 | bands 0 to 3, band 4 from 0.407 GHz |
+| 3, with pfets | as 3, wider, and starving pfets and PB diode 160 um | 1.4146 | 1.5918 | 1.2900 | 0.5991 | not run |
+
+- The committed vco stalls in band 2 as well in these 60 ns runs. The same deck at the tuning bench's run length read
+  band 2 at 0.753 GHz, from the ring's decaying start.
+- Attempt 1 gains 8.5% at slow and cold and meets fmax_doubled_wires by 3.0%. The buffer gives most of it. Removing R3's
+  return is a bound, since a ring in one row always has one long node. A drawing with the stages in the order tap,
+  stage 3, stage 1, stage 2 would shorten R3 to one abutment and move about one stage pitch of wire to R2, and a return
+  on metal5 would keep part of its capacitance. Neither is drawn.
+- The buffer at 4/2 um drives MB2 (4/2 um) at a fanout of one. R1's gate load falls from 36 to 30 um of gate.
+- Attempt 2a gains as much as the buffer at the window's top but lifts band 15 at fast and hot by 8% and stalls two
+  more bands at ff with high passives, because the wider nfets' drains also speed the ring at the window's bottom.
+- The square-law device MV2 conducts only in the upper half of the window, so attempts 2c and 2d leave band 15 at fast
+  and hot and the stall at ff with high passives as they were. The extra current lowers PB, and the V-to-I leaves
+  saturation at the window's top at slow and cold (operating point at band 0, figures below).
+- Attempt 3 joins the buffer, which speeds every band, to MV2 at twice its W/L, which speeds only the window's top. It
+  meets fmax_doubled_wires by 3.0% and range_high at slow and cold by 13%, and keeps band 15 at fast and hot at
+  0.527 GHz. MV2 drawn at 20 / 3 um reads within 0.3% of 40 / 6 um at every point.
+- With the starving pfets at 160 um as well, band 15 at fast and hot reaches 0.599 GHz, over range_low.
+
+Operating point of the oscillator deck at ss_cold, band 0, window's top (extracted, the same scratch runs):
+
+| run | PB (V) | floor MFL, margin (V) | V-to-I MV, margin (V), current (uA) | MV2, margin (V), current (uA) |
+|---|---|---|---|---|
+| committed | 0.622 | +0.358 | +0.036, 452 | +0.123, 215 |
+| 2c, MV2 60 / 6 | 0.443 | +0.179 | -0.118, 380 | -0.056, 617 |
+| 2d, MV2 100 / 6 | 0.333 | +0.069 | -0.192, 291 | -0.166, 917 |
+| 3, MV2 40 / 6 | 0.520 | +0.255 | -0.058, 429 | +0.021, 424 |
+| 3, MV2 20 / 3 | 0.527 | +0.263 | -0.051, 432 | +0.049, 407 |
+
+The margin is the drain-source voltage above saturation. The extraction names MV's and MV2's drains as their sources, so
+the margin here takes the drain-source voltage's magnitude.
+
+### All bands at tt, ss and ff
+
+The tuning bench's sweep (`tuning` in dryss/tuning.py, every band at both ends of the window) on the committed vco
+and on attempt 3 with MV2 at 20 / 3 um, scratch runs on the same edited copies. The bench's bias margins were left
+out, because they come from the committed schematic's deck whatever vco the bench is given.
+
+| figure | tt, committed | tt, attempt 3 | ss, committed | ss, attempt 3 | ff, committed | ff, attempt 3 |
+|---|---|---|---|---|---|---|
+| band 0 at the window's top (GHz) | 1.736 | 1.924 | 1.397 | 1.536 | 2.381 | 2.656 |
+| lowest band 15 (GHz) | 0.233 | 0.244 | 0.212 | 0.221 | 0.291 | 0.307 |
+| least overlap (%) | 127.9 | 117.5 | 92.3 | 86.6 | 44.3 | 31.8 |
+| least span (%) | 81.9 | 78.0 | 66.8 | 64.0 | 40.1 | 31.6 |
+| least step between band centres (%), band_order at least 2 | 2.87 | 2.99 | 3.47 | 3.61 | 2.52 | 2.64 |
+| stalled points | 0 | 0 | 0 | 0 | 0 | 0 |
+
+- band_order, band_overlap and range hold at the three corners, and the least band step grows a little, because a
+  bank unit is a larger share of the lighter R1 and R2.
+- At ff the fastest bands run near their stall at the window's bottom, where the bottom falls by far more than the
+  slower bands' 10% or so a band. On the committed vco it reads 1.586, 1.322, 0.913, 0.715 and 0.566 GHz in bands 0
+  to 4, and on attempt 3 1.932, 1.845, 1.645, 1.318 and 0.682 GHz, so the least overlap falls from 44% to 32%.
+
+### Ring current
+
+At tt, band 8, VCTRL 0.9 V (scratch runs of the committed vco and of attempt 3 with MV2 40 / 6 um, each 3 ns and 40
+cycles long, averaged over whole CK cycles after the first 10):
+
+| run | ring frequency (GHz) | vco supply (uA) | three ring starving pfets (uA) | tap's starving pfet (uA) |
+|---|---|---|---|---|
+| committed | 0.7774 | 2122 | 533 | 169 |
+| attempt 3 | 0.8954 | 2277 | 578 | 186 |
+
+- The vco draws 155 uA more there (0.28 mW at 1.8 V), 7.3%, and the ring itself 8.4% more, while the ring runs 15.2%
+  faster. At 1.2 GHz the lighter ring should need less current than before, so we expect the power row (10.05 mW of
+  20) to move little. No bench that gives the power row was run.
+
+### Jitter, estimated
+
+The jitter bench was not run. At 1.2 GHz at ss the lighter R1 and R2 of attempts 1 and 3 let the ring run on about 4%
+less current. The ring's own noise and the floor's share of the current then rise by about that much, and the square-law
+device adds under 1% of PB's noise (jitter note). From the groups of the 9.11 ps estimate, that gives about 9.3 ps for
+attempt 3 and for attempt 1, and a figure near 9.1 ps for 2c. Attempt 2a raises the starving nfets' gm at the same
+current, so its NB path adds noise that we have not estimated. These are estimates from what changes, not runs.
+
+### Adoption
+
+We would adopt attempt 3 with MV2 at 20 / 3 um, after the runs listed below.
+- xschem/vco.sch. MB1P and MDP from 8 to 4 um, MB1N and MDN from 4 to 2 um, MV2 from 20 / 6 to 20 / 3 um.
+- layout/vco.tcl. `inverter_columns` from 2 to 1 for vco_clock, and MV2 from `{w 20 l 6 nf 2}` to
+  `{w 20 l 3 nf 2}`. The clock cell keeps its width, which the ring's pitch sets, and MV2's two fingers shrink from
+  10 / 6 to 10 / 3 um, so the vco's bounding box (20818 um²) does not grow. Drawing MV2 at 40 / 6 um instead needs two
+  more fingers, about 13 um more in its row beside MFL, and would grow vco_pbias.
+- Runs before the change lands. DRC, LVS and vco_top through `signoff run signoff/vco.toml`, the tuning and settle
+  benches at every corner and crossing through their make targets, the blocks bench for new parameter sets and trim
+  tables (Kvco in the upper window rises with MV2), the jitter bench at ss, the unit bench for TAP's lead over CK, and
+  the logic bench's drift_out_of_band case. The Design and Sizes sections above change with the sizes.
+- Costs. At ff with high passives bands 0 to 3 stall at the window's bottom instead of 0 to 2. The tuning bench's
+  coarse run then finds band 0 at the window's bottom silent for 80 ns and stops, so its run at that crossing needs
+  its guesses from a running band first. MV leaves saturation by about 50 mV at slow and cold at the window's top.
+- Not run here. The tuning bench's sweep at the crossings, the settle bench's band step, Kvco's linearity, the jitter
+  bench, vco_top, the loop, and any corner other than those in the tables.
+
+Attempt 3 is not adopted yet. It needs the redraw, sign-off of the drawing and every bench above run again with new
+parameter sets and trim tables, and it widens the stall at ff with high passives by a band and takes the V-to-I out of
+saturation at slow and cold. fmax_doubled_wires stays on signoff/pending at 1.131 GHz at ss, with attempt 3's
+1.2345 GHz in a scratch run as the best figure so far.
