@@ -159,4 +159,4 @@ def test_vc_and_the_averages_start_from_the_table(tmp_path):
 
 def test_a_corner_without_start_values_fails():
     with pytest.raises(BenchError, match="no start values"):
-        duty.starts("ss_cold")
+        duty.starts("ff_hot")

@@ -100,12 +100,12 @@ C {lab_pin.sym} 400 690 0 1 {name=l104 lab=VC}
 C {lab_pin.sym} 400 750 0 1 {name=l105 lab=VSS}
 T {50 fF, filters ripple through RZ} 580 710 0 0 0.2 0.2 {}
 T {MID REFERENCE AND RESET} 980 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -560 0 0 {name=R3 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -560 0 0 {name=R3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -590 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1000 -530 0 1 {name=l38 lab=VMID}
 C {lab_pin.sym} 980 -560 0 0 {name=l39 lab=VSS}
-T {0.6 VDD, 9 uA} 1180 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -400 0 0 {name=R4 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {0.7 VDD, 9 uA, more overdrive for M16 when slow and cold} 1180 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -400 0 0 {name=R4 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -430 0 1 {name=l40 lab=VMID}
 C {lab_pin.sym} 1000 -370 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 980 -400 0 0 {name=l42 lab=VSS}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1620 90 0 1 {name=l78 lab=STAGE2}
 C {lab_pin.sym} 1620 120 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1620 150 0 1 {name=l80 lab=FOOT2}
 T {same as stage one} 1780 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 280 0 0 {name=M16 W=0.72 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 280 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1580 280 0 0 {name=l81 lab=VMID}
 C {lab_pin.sym} 1620 250 0 1 {name=l82 lab=FOOT2}
 C {lab_pin.sym} 1620 280 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1620 310 0 1 {name=l84 lab=VSS}
-T {narrower, balances at VC = VMID} 1780 270 0 0 0.2 0.2 {}
+T {minimum width at 0.7 VDD, keeps the delay at ff} 1780 270 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 2180 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -43,10 +43,11 @@ at the window's bottom in the vco's unit bench (below).
 | sspd | yes | held slope at ss_cold the lowest yet, spread ±34% against the plan's ±8% (±29% at the corners) |
 | sscp | yes, at the common mode the loop uses | no output at 1.2 V common mode at ss_cold |
 | loop_filter | yes | leakage 4.34 nA at ff_hot against 1 nA, preset chord 6.5% under tt's at ss_low_passives against ±5% |
-| dcc | no, at ss_cold | at ss_cold its loop does not settle at 1.2 GHz and the far end loses pulses |
-| spine | no, at ss_cold | without mismatch 47.87% at ss_cold, under 48%, and 51.62% at ff_hot |
+| dcc | yes, after its mend below | at ss_cold its loop did not settle at 1.2 GHz and the far end lost pulses, mended by VMID at 0.7 VDD and M16 at 0.42 um |
+| spine | no, at ss_cold | without mismatch 47.87% at ss_cold, under 48%, and 51.62% at ff_hot (47.84% at ss_cold after the dcc's mend) |
 
-No circuit was changed for these runs, and no mend is chosen here.
+No circuit was changed for these runs. The dcc was mended afterwards (dcc, below, and the dcc note, slow and cold), and the
+other misses stand on signoff/pending as crossing items.
 
 We did not run the blocks, sampling, trim, jitter and loop benches at the crossings, nor the settle bench beyond its
 ring bias run, the divider's retiming margins (build/timing), the duty bench with mismatch, or any unit bench fed by
@@ -302,7 +303,15 @@ CK through 50 Ohm with 30 ps edges and closes the loop through the spine and its
   reach 3.3 ns. With a 42% input and an ideal 20 uA in place of the bias cell VC moves 61 mV. So neither the input's
   duty nor the bias cell's low current is the cause, and the corrector's loop does not hold still at ss_cold at 1.2 GHz.
   The likely reason is a higher loop gain at -40 C, where M13's threshold is highest and the delay it sets turns
-  steeper with VC where the loop settles. The loop gain there was not measured.
+  steeper with VC where the loop settles. The loop gain there was not measured in these runs.
+
+Mend. The loop's gain at ss_cold was 7.4 times that at ss, and its set point sat 8 mV of VC above the point where stage
+two swallows a pulse (dcc note, slow and cold, open-loop sweeps). VMID at 0.7 VDD with M16 at 0.42 um takes the slope
+from 50.9 to 18.3 and the lost-pulse point to 17 mV under the set point. After the mend, on the schematic without
+mismatch, the duty bench's start runs at ss_cold pass every far-end edge from 1 to 2 us with VC moving at most
+0.163 mV, the far end sits at 47.84 to 48.93%, and `python3 -m dryss.duty --corner ss_cold` moves VC by at most
+0.18 mV (work tree of 2e36d18 with the mend). The duty bench's STARTS table now holds ss_cold. The duty rows at tt, ss
+and ff hold with eight mismatch samples each (dcc note).
 
 ## spine
 
@@ -330,8 +339,9 @@ output (build/unit/scratch/rxdiag).
 - Both duties come from the receiver's threshold, which sits 97.8 mV under VDD/2 at ss_cold and 59.7 mV over it at
   ff_hot, against +8.4 and -49.1 mV at ss and ff between which the receiver was centred. At the spine note's 0.024% a
   mV that predicts 47.9% and 52.0%, against 47.87% and 51.62% run.
-- The duty rows are set at tt, ss and ff only. They were not run with mismatch at the crossings, and the bench's STARTS
-  table has no crossing entries, because the ss_cold start run has not settled.
+- The duty rows are set at tt, ss and ff only. They were not run with mismatch at the crossings. The bench's STARTS
+  table holds ss_cold since the dcc's mend, and the far end there then sits at 47.84% at 1.2 GHz, still from the
+  receiver's threshold. The receiver is not mended, and the item stands on signoff/pending.
 
 ## Tuning bench
 
@@ -437,3 +447,23 @@ runs of the design as committed with the drawn oscillator, 1.65 um bank units an
 - Band 0 at slow and cold passes 1.2 GHz by 0.8%, the thinnest margin of the range at any corner or crossing.
 - At ff with high passives, -40 C and 1.89 V, band 0 and band 1 still stop at the window's bottom (two stalled
   points, three on the schematic with the stand-in), so E2 stays open as listed.
+
+## Range sweep
+
+`make range-sweep` on a clean clone of 2e36d18 (doc/range_sweep.md, its plot doc/plots/range_sweep.png) ran every band
+at the window's bottom, middle and top at tt, ss, ff and the four crossings on the extracted ring, 67 CPU minutes and
+22 minutes of wall time with four corners at once. The dcc's mend came after it and changes no device that CK drives.
+
+- range_low, range_high and band_overlap hold at every corner and crossing. Band 0 at slow and cold reaches 1.2099 GHz,
+  still the thinnest margin, and band 15 at fast and hot 0.492 GHz.
+- At ff with high passives bands 0 to 2 die out at the window's bottom. The tuning bench's short run and the sweep's
+  first cut read band 2 there at 0.753 GHz from the ring's decaying start, and the sweep now runs the window's bottom
+  for at least 50 ns and calls a ring stalled when it stops before the run's end. For every target from 0.6 to
+  1.2 GHz the search there can stop in band 3 or a slower one, whose middle runs at 1.229 GHz and whose bottom runs.
+  No run of the band search and the helper loop at that crossing has been made, and the item stays on
+  signoff/pending.
+- At ff the fast bands start slowly at the window's bottom. Band 3's bottom still moves by 3.7% between the last two
+  groups of 16 cycles of a 50 ns run, and bands 0 and 1 run at 1.68 and 1.49 GHz there, against 1.72 and 1.64 GHz
+  at the window's middle, so their lower half barely tunes. The tuning bench reads those points after 3 ns and 16
+  cycles, 1.586 and 1.322 GHz, which moves its least overlap at ff from 36.1 to 44.3%. No row changes its verdict,
+  and the loop at ff locks in band 7 at N = 24 and band 15 at N = 12.
