@@ -207,9 +207,10 @@ changed was read once more (C1 to C5). Each status names its run and source, as 
      - band_overlap at ss, range_high after extraction
      - More tuning-current range and a stronger band 0.
      - band_overlap at every corner; project row fmax_doubled_wires (at least 1.2 GHz)
-     - fixed; floor current 40 to 25 uA, 48 squares of degeneration and a stronger ring; band_overlap 41.8, 22.1
-       and 60.6% and band 0 with doubled wire loads 1.67, 1.35 and 2.16 GHz at tt, ss and ff; band 0's Kvco falls
-       11.5% under its chord near the window's top at ss (vco note)
+     - fixed for band_overlap, open for fmax_doubled_wires; band_overlap 127.9, 92.3 and 44.3% at tt, ss and ff
+       (tuning bench, run of 68f1d6b, schematic with the extracted vco). With every parasitic capacitor on the ring's
+       nodes doubled band 0 reads 1.131 GHz at ss (settle bench, same run), on signoff/pending after three recorded
+       attempts (G2)
    * - L7, C1
      - The lock-point offset was read off lock, and the pfd's replica flip-flop sees SCLK's edge, not the tap's.
      - risks the helper handover
@@ -337,9 +338,10 @@ redesigned for K2, K3 and K8 with those fixes.
      - The floor set so that band 15 reaches about 0.57 GHz at fast and hot; the tuning bench runs longer coarse runs
        for a slow ring and prints stalled points; the bias cell's start-up mended (it did not start at slow and cold).
      - tuning bench at the four crossings (crossings note)
-     - fixed at the two crossings; band 15 reaches 0.577 GHz at fast and hot and band 0 1.219 GHz at slow and cold,
-       with every band in order and no stalled point, after three recorded attempts; at ff with high passives, -40 C
-       and 1.89 V bands 0 to 3 stall at the window's bottom, which stays open on signoff/pending
+     - fixed at ff_hot and ss_cold, open at ff_high_passives; band 15 reaches 0.492 GHz at fast and hot and band 0
+       1.2099 GHz at slow and cold, with every band in order (range sweep of 2e36d18, extracted vco, doc/range_sweep.md);
+       at ff with high passives bands 0 to 2 die out at the window's bottom (E2, crossings_vco_stall on
+       signoff/pending)
    * - D2
      - A bypass that shorts only the filter resistor leaves the capacitor charging through a high-impedance
        reference, and the ring relaxes through the band search and the trim.
@@ -357,8 +359,9 @@ redesigned for K2, K3 and K8 with those fixes.
      - One stage with its bank column drawn in Magic (layout/vco.tcl) and extracted; its load a node times 1.5 on
        every ring node beside the wires.
      - `make stand-in`; tuning and settle benches with the stand-in
-     - fixed; 15 fF a node to VSS and 0.5 to 3.7 fF to the plates (stand_in note); band 0 at the window's top at ss
-       1.400 GHz, and 1.350 GHz with the wires doubled (clean-clone run)
+     - replaced by the drawing; the stand-in gave way to the drawn vco's extraction (second D3 below), and band 0
+       with its extracted capacitance doubled reads 1.131 GHz at ss (settle bench, run of 68f1d6b), open as
+       fmax_doubled_wires
    * - D4
      - PB could not hold a high-overdrive diode, a degenerated floor and the V-to-I at ss, 1.71 V.
      - range_high, Kvco
@@ -418,10 +421,11 @@ bias's release and the floor at the crossings, which were mended on the schemati
      - A floor that tracks the passives less, or a run of the band search and the helper loop there that shows no
        ring left stalled.
      - tuning bench at the crossing (stalled points)
-     - open after three recorded attempts; the floor is not the cause (x0.5 to x2 left it), a small-signal run of one
-       stage shows the degenerated source nodes' phase lead, and the cuts in degeneration that cure it took the jitter
-       at ss to 17.5 and 10.8 ps; bands 0 to 2 still stall (3 points, tuning bench); the band search and helper run
-       has not been made (vco note)
+     - open after three recorded attempts (vco note); the floor is not the cause, and the cuts in degeneration that
+       cure it took the jitter at ss to 17.5 and 10.8 ps. On the extracted ring bands 0 to 2 die out at the window's
+       bottom (range sweep of 2e36d18, 50 ns runs). Every target from 0.6 to 1.2 GHz lies in band 3 or a slower band
+       there, whose bottom runs, but no run of the band search and the helper loop at that crossing has been made
+       (crossings_vco_stall on signoff/pending)
    * - F4
      - With the bare extracted stage's load, band 15 at fast and hot ran at 0.667 GHz at the window's bottom, over
        range_low's 0.6 GHz.
@@ -429,8 +433,8 @@ bias's release and the floor at the crossings, which were mended on the schemati
      - Band 15 moved down by the bank: units of 1.5 um with switches of 0.42, 0.56, 1.06 and 2.12 um, so the bits
        keep their order and band 0 keeps 1.2 GHz at slow and cold.
      - tuning bench at the crossings, and scratch runs of the two ends with the bare and the stand-in loads
-     - fixed on the schematic; band 15 at fast and hot 0.543 GHz with the bare stage and 0.483 GHz with the stand-in,
-       band 0 at slow and cold 1.208 GHz with the stand-in (crossings note); to be run again on the extracted ring
+     - fixed; on the extracted ring band 15 at fast and hot reads 0.492 GHz at the window's bottom (range sweep of
+       2e36d18, doc/range_sweep.md), between the bare stage's 0.543 and the stand-in's 0.483 GHz on the schematic
 
 The rows below make the benches ready for the drawn oscillator's extraction and mend the model's start, the faults and
 CI's CPU, on the schematic, before the layout key goes in. Each status names its run.
@@ -534,25 +538,25 @@ benches on the design as committed, named in the extraction note, unless the row
      - range_high after extraction
      - A stronger band 0, checked again on the extracted ring.
      - vco_top in signoff/vco.toml, range_high and band_overlap in the tuning bench at every corner
-     - met; the first assembly gave 1.168 GHz at ss on the vco alone. The CK buffer moved under the ring row, R3's
-       return went inside the row, and the CK buffer's first stage and its dummy went from 16/8 to 8/4 um (attempts
-       1 to 5, extraction note): vco_top 1.738, 1.400 and 2.383 GHz and range_high 1.736, 1.397 and 2.381 GHz at tt,
-       ss and ff, band_overlap at least 44%
+     - met; vco_top 1.738, 1.400 and 2.383 GHz (vco run, extracted vco alone) and range_high 1.736, 1.397 and
+       2.381 GHz at tt, ss and ff (tuning bench, run of 68f1d6b, schematic with the extracted vco), and 1.2099 GHz at
+       slow and cold (range sweep of 2e36d18). The first assembly gave 1.168 GHz at ss, before five recorded attempts
+       (extraction note)
    * - D3
      - Doubled wires were a milder stand-in than extraction.
      - the ring's speed after drawing
      - The drawn ring's own extraction replaces the stand-in and the wire estimate on the schematic.
      - tuning and settle benches on the extracted ring
-     - fixed; a ring node carries 23 to 27 fF of extracted wiring, and the ring runs at 0.67 to 0.68 of its bare
-       schematic at band 0's top and 0.79 to 0.83 at band 15's bottom. The doubled-wire case now doubles that
-       extraction and reads 1.131 GHz at ss, which stays open (fmax_doubled_wires)
+     - fixed; a ring node carries 23 to 27 fF of extracted wiring (extraction note). The doubled-wire case doubles
+       that extraction and reads 1.131 GHz at ss (settle bench, run of 68f1d6b), open as fmax_doubled_wires after three
+       recorded attempts (G2)
    * - F4
      - The stand-in's margin held band 15 under 0.6 GHz at fast and hot; a bare stage's load gave 0.667 GHz.
      - range_low at fast and hot
      - The crossings' tuning bench runs on the extracted ring.
      - tuning bench at ff_hot
      - fixed; band 15 at the window's bottom reads 0.492 GHz at ff_hot on the extracted ring, and band 0 at its top
-       1.210 GHz at ss_cold (crossings note)
+       1.2099 GHz at ss_cold (range sweep of 2e36d18, doc/range_sweep.md)
    * - F1
      - Benches read devices that the extracted netlist renumbers.
      - six rows stop on the extracted ring
@@ -597,7 +601,12 @@ unless the row says otherwise.
      - range_high with no margin at a crossing
      - Up to three recorded attempts at band 0's speed before the range sweep.
      - the range sweep and the crossings' tuning runs
-     - open; belongs to the range sweep's part, fmax_doubled_wires on signoff/pending
+     - open after three recorded attempts (vco note, attempts on band 0's speed, scratch runs on the extracted
+       netlist). A 4/2 um CK buffer first stage with MV2 at twice its W/L takes band 0 at slow and cold to 1.352 GHz
+       and the doubled case at ss to 1.2345 GHz, with band 15 at fast and hot at 0.527 GHz. It widens the stall at ff
+       with high passives to band 3 and takes the V-to-I 51 mV out of saturation at slow and cold, and it needs the
+       redraw and every bench again, so it is not adopted yet. Band 0 at slow and cold stays at 1.2099 GHz (range
+       sweep of 2e36d18) and fmax_doubled_wires on signoff/pending
    * - G3
      - ``make loop N=12`` missed lock at tt (10.67 ps) and the model was 22 to 38% off at N = 12. The open-loop
        readings scattered by 50 to 100 ppm and a secant over 0.07 mV gave half the band's Kvco.
@@ -660,3 +669,60 @@ unless the row says otherwise.
        and 2.25 without it (faults stage and trim bench, run of 68f1d6b, model with the sscp's law measured on the
        schematic of bias and sscp). trim_bit_weight stays on trim_law (4.17 codes), because it moves no model row past a
        limit.
+
+Every block at the crossings
+----------------------------
+
+Each block's shortest bench ran once at the four crossings (crossings note), and the range sweep covers every band
+there. What failed is below. The figures come from work-tree runs of 081ba07 and 783c5dd and the range sweep of
+2e36d18, named in the crossings and dcc notes.
+
+.. list-table:: Findings of the crossings
+   :header-rows: 1
+   :widths: 4 30 12 30 24 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - X1
+     - At ss_cold the dcc's loop cycled by 40 to 60 mV at 1.2 GHz and the far end lost two or three clock edges a cycle.
+     - the core clock loses edges at slow and cold
+     - VMID at 0.7 VDD instead of 0.6 and M16 at 0.42 um, which cut the loop's slope at ss_cold from 50.9 to 18.3 and
+       put the lost-pulse point 17 mV under the set point.
+     - dcc unit bench and the duty bench's start runs at ss_cold; the duty bench at tt, ss and ff with mismatch
+     - fixed; every far-end edge passes and VC moves at most 0.18 mV at ss_cold, and duty_low and duty_high hold at
+       tt, ss and ff with eight samples each (schematic of blocks without the vco, dcc note)
+   * - X2
+     - The spine's receiver moves its threshold with temperature, so the far end reads 47.84% at ss_cold and 51.62% at
+       ff_hot without mismatch.
+     - duty_low at slow and cold
+     - None yet. The receiver was centred between ss and ff, which pair slow with hot and fast with cold.
+     - the duty bench's start runs at the crossings
+     - open; crossings_spine_duty on signoff/pending
+   * - X3
+     - At ff_hot the loop filter's switches leak 4.34 nA into it, and at ss_low_passives the preset chord sits 6.5%
+       under tt's.
+     - the 1 nA leakage budget and R8's 5% chord allowance
+     - None yet.
+     - loop_filter unit bench at the crossings
+     - open; crossings_loop_filter on signoff/pending
+   * - X4
+     - At ff the fast bands start slowly at the window's bottom, and the tuning bench reads them after 3 ns and 16
+       cycles. At ff with high passives band 2 dies out after 20 ns and read as running.
+     - stalled rings read as running, overlap read high
+     - The range sweep runs the window's bottom for at least 50 ns, reads the last 16 cycles, calls a ring that stops
+       before the run's end stalled and marks a point still drifting by more than 1%.
+     - the range sweep (tests/test_range_sweep.py for the readings)
+     - fixed in the range sweep; the tuning bench keeps its short runs, which read 44.3% against the sweep's 36.1%
+       least overlap at ff, with no verdict changed
+   * - X5
+     - The bias cell's current runs 14.0 uA at ss_cold and ff_high_passives and 29 to 31 uA at ff_hot and
+       ss_low_passives, because the crossings pair temperature and passives so that they add.
+     - every block's bias at the crossings
+     - None needed for the blocks' own benches, which take an ideal 20 uA. The tuning bench and the range sweep hold
+       the bias cell.
+     - bias unit bench at the crossings
+     - open as a gap; no block bench fed by the bias cell, and no loop, has run at the crossings

@@ -581,10 +581,11 @@ def write(build, root=ROOT, out=None, run=None):
                                                                values[entry["configuration"]]),
                        entry["verdict"]["words"], reason))
     lines += table(["row", "limit", "worst figure", "verdict", "reason"], listed) if listed else ["Every row is met."]
-    parts = [(name, reason) for name, reason in pending.items() if ":" not in name]
-    if parts:
-        lines += ["", "Parts not built yet, from signoff/pending:", ""]
-        lines += table(["part", "reason"], parts)
+    # The project's own items, such as the misses at the crossings, carry no configuration in their names.
+    items = [(name, reason) for name, reason in pending.items() if ":" not in name]
+    if items:
+        lines += ["", "The project's other open items, from signoff/pending:", ""]
+        lines += table(["item", "reason"], items)
     out.write_text("\n".join(lines) + "\n")
     return out
 

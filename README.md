@@ -227,6 +227,34 @@ extraction and vco_top against signoff/vco.limits.toml), and `make test` runs bo
 are all listed in signoff/pending ends SIGNOFF OPEN, which is not a sign-off. signoff/pending names every row not met
 yet and every part of the specification not built yet, each with its reason.
 
+### Release
+
+`signoff run CONFIG --release` holds the release bars, under which nothing may be open. We ran it once for each
+configuration on a clone of commit 783c5dd on this machine.
+
+The drawn oscillator, `signoff run signoff/vco.toml --release` (3.3 CPU minutes, 1 minute 14 s of wall time):
+
+```
+signoff 1.6c: vco (analog, sky130); logs in build/signoff/vco
+N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   lef          no block is handed over with a LEF
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 4 s
+        note: wire resistance is extracted only where parasitics = "rc"
+PASS  lvs          1 of 1 items passed, 4 s
+PASS  drc          1 of 1 items passed, 12 s
+        note: density rules run only on cells with density = true
+        note: antenna rules are not run
+PASS  spec         2 of 2 items passed, 64 s
+        note: stretch row area_vco, measured: 20817.59 (no limit) at the bounding box of vco
+        note: decks with kit devices that are in no layout: oscillator (29)
+        note: mismatch was not simulated
+N/A   goals        no [[goal]] has a bound
+PASS  faults       1 of 1 items passed, 9 s
+figures: vco.area_um2=20818
+SIGNOFF PASS vco: 6 passed; not applicable: lef, rebuilt, goals
+```
+
 ## Blocks
 
 | cell | ports | job |
@@ -312,8 +340,9 @@ Every output to the core is a flip-flop that follows the state one reference per
   so the clock runs on, off frequency, while STATUS shows LOCKED low.
 - Before the first acquire EN_DCC is low, and the spine carries the dcc's uncorrected path. That is not a usable clock.
   With EN low the dcc passes CK with its own distortion, and a 42% clock at 1.2 GHz leaves the spine's far end at
-  35.7% at tt and 41.9% at ff. At ss the same clock is swallowed and the spine stays low (0.00%). These figures are
-  the dcc note's `make unit CELL=dcc` runs on the schematic. Nothing may run from the spine before the first acquire.
+  58.3% at tt, 65.3% at ss and 52.8% at ff (the dcc note's `make unit CELL=dcc` runs on the schematic, with VMID at
+  0.7 VDD since the dcc's mend for slow and cold; before it the same clock was swallowed at ss). Nothing may run from
+  the spine before the first acquire.
   The band search and the trim count DIV, and the divider is clocked from the ring's restoring buffer, not the spine.
 
 The logic bench (`make logic`, `python3 -m dryss.logic`) runs the RTL under Icarus with cocotb, around a

@@ -458,8 +458,8 @@ at the window's bottom, middle and top at tt, ss, ff and the four crossings on t
   still the thinnest margin, and band 15 at fast and hot 0.492 GHz.
 - At ff with high passives bands 0 to 2 die out at the window's bottom. The tuning bench's short run and the sweep's
   first cut read band 2 there at 0.753 GHz from the ring's decaying start, and the sweep now runs the window's bottom
-  for at least 50 ns and calls a ring stalled when it stops before the run's end. For every target from 0.6 to
-  1.2 GHz the search there can stop in band 3 or a slower one, whose middle runs at 1.229 GHz and whose bottom runs.
+  for at least 50 ns and calls a ring stalled when it stops before the run's end. Every target from 0.6 to 1.2 GHz
+  lies inside band 3 or a slower band there, and band 3's bottom runs, at 0.475 GHz.
   No run of the band search and the helper loop at that crossing has been made, and the item stays on
   signoff/pending.
 - At ff the fast bands start slowly at the window's bottom. Band 3's bottom still moves by 3.7% between the last two
