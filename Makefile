@@ -9,14 +9,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-# Arguments are refused before anything runs. The crossings run only on the benches that hold no corner's fitted set.
+# Arguments are refused before anything runs. Only the tuning and unit benches have run at the crossings.
 CROSSINGS := ss_cold ff_hot ss_low_passives ff_high_passives
-ifneq ($(filter loop blocks sampling trim duty model,$(MAKECMDGOALS)),)
+ifneq ($(filter loop blocks sampling settle trim duty model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
 endif
 endif
-ifneq ($(filter tuning settle unit,$(MAKECMDGOALS)),)
+ifneq ($(filter tuning unit,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff $(CROSSINGS)),)
 $(error unknown corner '$(CORNER)': choose tt, ss, ff or a crossing, $(CROSSINGS))
 endif

@@ -33,18 +33,17 @@ around it, the lock time. The oscillator with its band bank is drawn in Magic (l
 
 ## Results
 
-The rows of the table below come from the clean-clone `.ci/run` of commit 68f1d6b (its
-build/signoff/dryss/spec/values.csv and each bench's command.log), the design with the flow, the duty bench and the
-changed dcc and spine receiver. In that run the jitter bench stopped on the changed dcc (a kick on VC that the new RZ
-and CP no longer absorb), so the jitter rows come from a work-tree run of the mended bench, named at the jitter table.
+The rows of the table below come from the clean-clone `.ci/run` of commit e679dc4 (its
+build/signoff/dryss/spec/values.csv and each bench's command.log), the design with the dcc mended for slow and cold.
 The tables after the results table are from the clean-clone run of commit f0df1ff, before the dcc changed, unless
 they say otherwise. Both runs are `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter|trim` at each corner
-(what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop`, `make jitter` and `make trim` run) and
-`python3 -m dryss.logic`. Each bench prints the source of every figure from the project's table of sources
-(dryss/sources.py), and the rows below carry it. The transistor figures come from the schematic of every block with
-the drawn vco's extraction in its place ("schematic with the extracted vco"). Bandwidth and peaking come from the model
-fitted to the blocks bench at each corner, lock time from the RTL around the model, and jitter is a model estimate.
-signoff's own values.csv labels every row "schematic", which is its column, not ours. "open" rows stand in
+(what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop`, `make jitter` and `make trim` run),
+`python3 -m dryss.duty`, `python3 -m dryss.flow` and `python3 -m dryss.logic`. Each bench prints the source of every
+figure from the project's table of sources (dryss/sources.py), and the rows below carry it. The transistor figures
+come from the schematic of every block with the drawn vco's extraction in its place ("schematic with the extracted
+vco"), the trim and duty figures from the schematic of blocks without the vco. Bandwidth and peaking come from the
+model fitted to the blocks bench at each corner, lock time from the RTL around the model, and jitter is a model
+estimate. signoff's own values.csv labels every row "schematic", which is its column, not ours. "open" rows stand in
 signoff/pending with their reasons. The limits are the specification's, and the project's own rows are marked so.
 
 | row | limit | tt | ss | ff | verdict |
@@ -52,11 +51,11 @@ signoff/pending with their reasons. The limits are the specification's, and the 
 | range_low (GHz) | at most 0.6 | 0.233 | 0.212 | 0.291 | met |
 | range_high (GHz) | at least 1.2 | 1.736 | 1.397 | 2.381 | met |
 | band_overlap (%) | at least 3 | 127.9 | 92.3 | 44.3 | met |
-| band_order, least step between band centres (%, project row) | at least 2 | 2.87 | 3.47 | 2.52 | met |
-| band_settle (ppm, project row) | at most 20 | 0.29 | 1.01 | 0.03 | met |
-| bypass_release (ppm, project row) | at most 100 | 22.2 | 61.9 | 22.0 | met |
-| bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 |  | 24.8 |  | met |
-| fmax_doubled_wires, every capacitor card on the ring's nets doubled (GHz, project row) | at least 1.2 | 1.405 | 1.131 | 1.922 | open (ss) |
+| band_order, least step between band centres (%, project row) | at least 2 | 2.87 | 3.47 | 2.51 | met |
+| band_settle (ppm, project row) | at most 20 | 0.19 | 0.70 | 0.86 | met |
+| bypass_release (ppm, project row) | at most 100 | 22.2 | 61.9 | 21.9 | met |
+| bypass_release_cold, at ss, 1.71 V, -40 C (ppm, project row) | at most 100 |  | 24.9 |  | met |
+| fmax_doubled_wires, every capacitor card on the ring's nets doubled (GHz, project row) | at least 1.2 | 1.405 | 1.131 | 1.922 | open (ss), three recorded attempts |
 | trim_law, the sscp's gain from proportion to TRIM (codes, project row) | at most 1 | 0.67 | 0.89 | 0.54 | met |
 | trim_bandwidth_low, least bandwidth over N with the measured trim law (MHz, model, project row) | at least 1.5 | 2.65 | 1.80 | 2.25 | met |
 | pump_compliance (%) | at most 10 | 3.06 | 2.99 | 3.36 | met |
@@ -64,46 +63,46 @@ signoff/pending with their reasons. The limits are the specification's, and the 
 | lock_offset, e0 at N = 12 and 24 (ps, project row) | at most 60 | 4.5 | 7.8 | 3.2 | met |
 | retiming_margin (ps, project row) | at least 100 | 197.7 | 265.2 | 155.5 | met |
 | lock_time_n12 (us, RTL around the model) | at most 40 | 22.97 | 22.85 | 23.61 | met |
-| lock_time_n24 (us, RTL around the model) | at most 40 | 23.37 | 26.83 | 23.45 | met |
+| lock_time_n24 (us, RTL around the model) | at most 40 | 23.37 | 26.83 | 23.43 | met |
 | bandwidth_low (MHz, model) | at least 1.5 | 2.65 | 1.80 | 2.25 | met |
 | bandwidth_high (MHz, model) | at most 4 | 2.83 | 2.25 | 2.42 | met |
 | peaking (dB, model) | at most 1.5 | 1.03 | 0.89 | 1.39 | met |
-| lock_typical (ps) | at most 10 | 1.06 |  |  | met |
-| lock_frequency_typical (ppm) | at most 100 | 0.35 |  |  | met |
-| lock, N = 24 (ps) | at most 10 | 1.06 | 1.32 | 1.06 | met |
-| lock_frequency, N = 24 (ppm) | at most 100 | 0.35 | 1.49 | 0.65 | met |
-| lock_n12 (ps, project row) | at most 10 | 1.02 | 2.38 | 1.25 | met |
-| lock_frequency_n12 (ppm, project row) | at most 100 | 0.62 | 1.91 | 1.85 | met |
-| spur, N = 24 (dBc) | at most -35 | -63.4 | -53.3 | -67.1 | met |
-| step_applied (ps, project row) | 17 to 23 | 19.5 | 19.4 | 19.3 | met |
-| model_agreement, N = 24, from the transistors' first error (%, model against transistors) | at most 20 | 10.3 | 7.1 | 15.3 | met |
-| model_agreement_n12 (%, model against transistors, project row) | at most 20 | 13.9 | 19.98 | 16.9 | met, by 0.02 at ss |
+| lock_typical (ps) | at most 10 | 0.99 |  |  | met |
+| lock_frequency_typical (ppm) | at most 100 | 0.33 |  |  | met |
+| lock, N = 24 (ps) | at most 10 | 0.99 | 1.46 | 1.46 | met |
+| lock_frequency, N = 24 (ppm) | at most 100 | 0.33 | 1.56 | 1.51 | met |
+| lock_n12 (ps, project row) | at most 10 | 0.90 | 2.33 | 1.51 | met |
+| lock_frequency_n12 (ppm, project row) | at most 100 | 0.48 | 1.91 | 1.65 | met |
+| spur, N = 24 (dBc) | at most -35 | -63.4 | -53.2 | -66.5 | met |
+| step_applied (ps, project row) | 17 to 23 | 19.6 | 19.0 | 19.3 | met |
+| model_agreement, N = 24, from the transistors' first error (%, model against transistors) | at most 20 | 9.5 | 7.2 | 16.1 | met |
+| model_agreement_n12 (%, model against transistors, project row) | at most 20 | 13.2 | 19.9 | 15.4 | met, by 0.1 at ss |
 | power (mW) | at most 20 | 10.05 |  |  | met |
-| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate, work-tree run after 68f1d6b) | at most 12 |  | 9.11 |  | met |
-| jitter_stretch (ps, model estimate, the same run) | at most 9 |  | 9.11 |  | missed (stretch, gates nothing) |
+| jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 |  | 9.13 |  | met |
+| jitter_stretch (ps, model estimate) | at most 9 |  | 9.13 |  | missed (stretch, gates nothing) |
 | logic_failed, logic_passed (RTL around the model) | 0, at least 8 | 1 failed, 28 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
-| duty_low, far-end duty after correction, 0.6 and 1.2 GHz, 42% and 58% in, worst of 8 mismatch samples (%, schematic of blocks without the vco) | at least 48 | 49.45 | 50.04 | 49.24 | met |
-| duty_high, as duty_low (%) | at most 52 | 49.88 | 50.72 | 49.82 | met |
+| duty_low, far-end duty after correction, 0.6 and 1.2 GHz, 42% and 58% in, worst of 8 mismatch samples (%, schematic of blocks without the vco) | at least 48 | 49.46 | 50.07 | 49.24 | met |
+| duty_high, as duty_low (%) | at most 52 | 49.88 | 50.72 | 49.80 | met |
 | flow_route, detailed-route violations of the logic (routed layout) | at most 0 | 0 | | | met |
 | flow_antenna, antenna violations of the logic (routed layout) | at most 0 | 0 | | | met |
 | flow_setup_slow, setup slack at the slow Liberty corner with a 5% derate (ns, routed layout) | at least 0 | +0.480 | | | met |
 | flow_hold_slow, hold slack at the slow corner (ns, routed layout) | at least 0 | +0.548 | | | met |
 | flow_setup_fast, setup slack at the fast Liberty corner (ns, routed layout) | at least 0 | +2.885 | | | met |
 | flow_hold_fast, hold slack at the fast corner (ns, routed layout) | at least 0 | +0.193 | | | met |
+| vco_top, band 0 at the window's top on the vco alone (GHz, extracted vco alone, signoff/vco.toml) | at least 1.2 | 1.738 | 1.400 | 2.383 | met |
 
 Jitter at ss by source group, a model estimate from .noise and the ISF on the schematic with the extracted vco
-(`python3 -m dryss.bench jitter --corner ss` in the work tree of b0c48d2 with the bench's dcc kick on C3's side of RZ,
-600 s of CPU, doc/notes/jitter.md):
+(the jitter bench in the clean-clone run of e679dc4, 1067 s of CPU, doc/notes/jitter.md):
 
 | group | ps alone | share |
 |---|---|---|
-| ring devices | 6.56 | 51.8% |
-| bias chain, with the NB path | 5.68 | 38.9% |
+| ring devices | 6.58 | 51.9% |
+| bias chain, with the NB path | 5.68 | 38.8% |
 | filter resistor | 2.47 | 7.4% |
 | sscp | 0.93 | 1.0% |
-| dcc and spine | 0.82 | 0.8% |
+| dcc and spine | 0.85 | 0.9% |
 | tap, sampler, reference buffer | under 0.06 each | under 0.01% |
-| total | 9.11 | |
+| total | 9.13 | |
 
 Other figures of the same run, schematic with the extracted vco unless the row says otherwise:
 
@@ -156,9 +155,23 @@ Other figures of the same run, schematic with the extracted vco unless the row s
 - The committed parameter sets in tests/cases/ were written again by the blocks bench of the extracted design, with
   their source. The trim tables stay as written from the sets before; on the new sets the generator would move TARGET
   by 0.2 to 3.5% (doc/notes/model.md).
-- The tuning bench also ran at the specification's crossings on the extracted ring (doc/notes/crossings.md): band 0
-  at slow and cold reaches 1.210 GHz, band 15 at fast and hot 0.492 GHz. At ff with high passives, -40 C and 1.89 V,
-  bands 0 and 1 stop oscillating at the window's bottom, which stays open after three recorded attempts (vco note).
+- The range sweep (`make range-sweep`, doc/range_sweep.md and doc/plots/range_sweep.png, a clean clone of 2e36d18,
+  67 CPU minutes and 22 minutes of wall time) ran every band at the window's bottom, middle and top on the extracted
+  ring at tt, ss, ff and the four crossings. range_low, range_high and band_overlap hold at all seven. Band 0 at slow
+  and cold reaches 1.2099 GHz, the thinnest margin, and band 15 at fast and hot 0.492 GHz. At ff with high passives,
+  -40 C and 1.89 V, bands 0 to 2 die out at the window's bottom (crossings_vco_stall on signoff/pending).
+- Each block's shortest bench ran once at the four crossings (doc/notes/crossings.md, work-tree runs of 081ba07, the
+  vco on its extraction and the other cells on their schematics). At slow and cold the dcc's loop cycled at 1.2 GHz
+  and the far end lost clock edges. VMID at 0.7 VDD and M16 at 0.42 um mend it, with duty_low and duty_high still met
+  at tt, ss and ff over eight samples (dcc note). The spine's receiver leaves the far end at 47.84% at slow and cold
+  and 51.62% at fast and hot, and the loop filter leaks 4.34 nA at fast and hot. Both stand on signoff/pending.
+- Three recorded attempts at band 0's speed (vco note) reach fmax_doubled_wires in scratch runs on the extracted
+  netlist, 1.2345 GHz at ss with a 4/2 um CK buffer first stage and MV2 at twice its W/L, but widen the stall at ff
+  with high passives and take the V-to-I out of saturation at slow and cold. They are not adopted, and the row stays
+  open at 1.131 GHz. Three recorded attempts on the bank for drift_out_of_band (logic note) gave at best a 7.1% lead
+  of band 0 over band 1 against the 8.7% the case needs.
+- The datasheet (doc/datasheet.md) is written by `make datasheet` from the last sign-off run, and `.ci/run` writes it
+  after the tests.
 - Plots: doc/plots/tuning_tt.png (bands at the window's edges), lock_tt.png, lock_ss.png and lock_ff.png (the step at
   N = 24 and 12, transistors against the model, and VCTRL), made by `python3 -m dryss.plots` from the bench folders of
   the same run; phase_noise_ss.png (phase noise in lock by source, model estimate) from the work-tree jitter run of the
@@ -173,8 +186,11 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   gave the same figures in 333 CPU minutes and 48 minutes 56 s.
 - The clean-clone `.ci/run` of commit 68f1d6b, with the flow and the duty bench, took 429 CPU minutes and 62 minutes
   50 s, and failed: SIGNOFF PASS for the vco, SIGNOFF FAIL for the core, because the jitter bench stopped on the
-  changed dcc. Every other failure in it was on signoff/pending. The jitter bench was mended afterwards and run alone
-  in the work tree; no clean-clone run of the mended tree has been made.
+  changed dcc. Every other failure in it was on signoff/pending. The jitter bench was mended afterwards.
+- The clean-clone `.ci/run` of commit e679dc4, alone on this idle 8-core machine with an empty HOME, passed: SIGNOFF
+  PASS for the vco, SIGNOFF OPEN for the core with every failure on signoff/pending, faults 3 of 3, and the datasheet
+  written after the tests. It took 414 CPU minutes (24665 s of user and 149 s of system time) and 60 minutes 38 s of
+  wall time, far over the 150 CPU minutes and 30 minutes that we aim at (doc/notes/loop_cpu_time.md).
 
 ## Using it
 
@@ -212,7 +228,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make trim-tables` | writes the trim rule's tables from tests/cases/ |
 | `make duty CORNER=tt` | the dcc and spine with the 1 pF wire at 0.6 and 1.2 GHz with 42% and 58% inputs, without mismatch (signoff runs eight mismatch samples a corner): far-end duty, the input duty corrected, VC's last move, dcc and spine power |
 | `make range-sweep` | every band at the window's bottom, middle and top on the extracted vco at tt, ss, ff and the four crossings, `JOBS=3` corners at once, with its progress and a summary against range_low, range_high and band_overlap; writes doc/range_sweep.md (committed, failures included) and build/range_sweep/range_sweep.csv |
-| `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/) |
+| `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/), the vco on its extraction; `CORNER` may also be a crossing, as for `make tuning` |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run under build/signoff (`BUILD=` another folder, `RUN=` the run's name) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
 | `make drawing` | draws the vco in Magic (layout/vco.tcl) into build/layout, extracts it with `signoff extract` and folds its parallel fingers into the netlist that the benches simulate (build/layout/vco.spice) |
@@ -225,12 +241,12 @@ signoff/dryss.toml at the typical, slow and fast corners and holds each figure t
 signoff/dryss.limits.toml carries unchanged. signoff/vco.toml signs off the drawn oscillator alone (DRC, LVS,
 extraction and vco_top against signoff/vco.limits.toml), and `make test` runs both. Only a last line of SIGNOFF PASS is signed off. A run whose failures
 are all listed in signoff/pending ends SIGNOFF OPEN, which is not a sign-off. signoff/pending names every row not met
-yet and every part of the specification not built yet, each with its reason.
+yet, every miss at the specification's crossings and every part not built yet, each with its reason.
 
 ### Release
 
-`signoff run CONFIG --release` holds the release bars, under which nothing may be open. We ran it once for each
-configuration on a clone of commit 783c5dd on this machine.
+`signoff run CONFIG --release` holds the release bars, under which nothing may be open. We started it once for each
+configuration on a clone of commit 783c5dd on this machine, and the vco's ran to its end.
 
 The drawn oscillator, `signoff run signoff/vco.toml --release` (3.3 CPU minutes, 1 minute 14 s of wall time):
 
@@ -254,6 +270,12 @@ PASS  faults       1 of 1 items passed, 9 s
 figures: vco.area_um2=20818
 SIGNOFF PASS vco: 6 passed; not applicable: lef, rebuilt, goals
 ```
+
+The core's release run, `signoff run signoff/dryss.toml --release`, started beside the clean-clone `.ci/run` of the
+same commit on the same machine. Under that load its jitter bench and loop benches ran toward or past their minutes,
+which signoff counts in wall time, so we stopped both runs before either printed its verdict (CPU note, two whole runs
+at once). The core's release run has not been made again. It cannot pass while signoff/pending holds items, since a
+release allows nothing open.
 
 ## Blocks
 

@@ -338,3 +338,19 @@ The benches' own CPU (`cpu_seconds`, the flow's from its stage log) in that run,
 - The flow started about 35 minutes into the spec stage, behind the loop benches, and its detailed route ran last,
   so it set the run's end. Its 17.5 minutes of wall time alone would fit beside the loop benches if it started first.
 - The run is further over the 150 CPU minutes and the 30 minutes of wall time than before. No cut was made.
+
+## Two whole runs at once
+
+We started the clean-clone `.ci/run` of 783c5dd and `signoff run signoff/dryss.toml --release` in a second clone of
+the same commit at the same time on the 8-core machine. The load stood at 22 to 25 for the next 95 minutes, the
+jitter bench passed its 40 minutes in the first (command.log ends in its last stage, and no process was left), and
+the loop benches, started at 05:07 to 05:20, were still in their closed runs after 80 to 95 minutes against
+their 100. We stopped both runs. signoff's minutes are wall time, so a whole run needs the machine to itself, and the
+release run of the core waits for a machine of its own.
+
+The clean-clone `.ci/run` of e679dc4, started alone on the idle 8-core machine with an empty HOME, passed: SIGNOFF PASS
+for the vco, SIGNOFF OPEN for the core with every failure on signoff/pending, faults 3 of 3, and the datasheet written
+after the tests. It took 414 CPU minutes (24665 s of user and 149 s of system time) and 60 minutes 38 s of wall
+time. The load stood near 11 through the spec stage and fell to 2 to 3 in the faults stage. The flow started about
+35 minutes into the spec stage again and set the run's end. The run stays far over the 150 CPU minutes and the
+30 minutes of wall time, and no cut was made.
