@@ -10,9 +10,10 @@ Each status starts with one word for the finding's state now: fixed or met where
 of reach after recorded attempts. Its figures name the run that made them and their source, which is the model, the
 RTL around the model, the schematic with the extracted vco (every bench that holds the vco simulates the drawn vco's
 extraction), the schematic of blocks without the vco, or a drawn or routed layout. "The run of 68f1d6b" is the
-clean-clone ``.ci/run`` of that commit, whose figures the README's Results give. Its jitter bench stopped on the
-changed dcc, so the jitter figures come from a work-tree run of b0c48d2 with the mended bench. A finding stays open
-until its test or run exists and passes.
+clean-clone ``.ci/run`` of that commit. Its jitter bench stopped on the changed dcc, so the jitter figures come from a
+work-tree run of b0c48d2 with the mended bench. The README's Results now give the clean-clone run of e679dc4, after
+the dcc's mend for slow and cold, in which every row keeps the verdict it had in the run of 68f1d6b. A finding stays
+open until its test or run exists and passes.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
