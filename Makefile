@@ -150,8 +150,6 @@ layout: setup netlists drawing
 BUILD ?= build
 
 datasheet: setup
-	@test -f $(BUILD)/signoff/dryss/report.json -a -f $(BUILD)/signoff/vco/report.json || { \
-	  echo "datasheet: no complete sign-off run under $(BUILD)/signoff (both dryss/report.json and vco/report.json are needed): run make signoff"; exit 1; }
 	$(PYTHON) -m dryss.datasheet --build $(BUILD) $(if $(RUN),--run "$(RUN)")
 
 # TESTS

@@ -216,6 +216,16 @@ def verdict(result, bounds):
     return text
 
 
+def summary_cells(result, bounds):
+    """The summary's figures of one corner as text, in the order of both summary tables."""
+    if result.error:
+        return ["", "", "", "", "", "", verdict(result, bounds)]
+    figures = summary(result.table)
+    return [figure_text(figures["lowest_ghz"], 3), figure_text(figures["highest_ghz"], 3),
+            figure_text(figures["overlap_min_pct"], 1), figure_text(figures["band_step_min_pct"], 2),
+            str(figures["stalled_points"]), str(unsettled_points(result)), verdict(result, bounds)]
+
+
 def revision():
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
@@ -257,14 +267,7 @@ def document(results, bounds, commit, workers, wall_seconds):
              "## Summary", "",
              "| corner | lowest (GHz) | highest (GHz) | least overlap (%) | least band step (%) | stalled points | drifting points | verdict |",
              "|---|---|---|---|---|---|---|---|"]
-    for result in results:
-        if result.error:
-            lines.append(f"| {result.corner} | | | | | | | {verdict(result, bounds)} |")
-            continue
-        figures = summary(result.table)
-        lines.append(f"| {result.corner} | {figure_text(figures['lowest_ghz'], 3)} | {figure_text(figures['highest_ghz'], 3)} "
-                     f"| {figure_text(figures['overlap_min_pct'], 1)} | {figure_text(figures['band_step_min_pct'], 2)} "
-                     f"| {figures['stalled_points']} | {unsettled_points(result)} | {verdict(result, bounds)} |")
+    lines += ["| " + " | ".join([result.corner, *summary_cells(result, bounds)]) + " |" for result in results]
     cpu = sum(result.cpu_seconds for result in results)
     lines += ["", f"The sweep took {cpu / 60:.0f} min of ngspice CPU and {wall_seconds / 60:.0f} min wall, {workers} "
               f"{'corners' if workers > 1 else 'corner'} at once on a shared 8-core machine.", ""]
@@ -297,14 +300,11 @@ def csv_text(results):
 
 def summary_lines(results, bounds):
     lines = ["", "corner            lowest  highest  overlap     step  stalled  drifting  verdict"]
+    widths = (6, 7, 7, 8, 7, 8)
     for result in results:
-        if result.error:
-            lines.append(f"{result.corner:17s} {'':56s} {verdict(result, bounds)}")
-            continue
-        figures = summary(result.table)
-        lines.append(f"{result.corner:17s} {figure_text(figures['lowest_ghz'], 3):>6s}  {figure_text(figures['highest_ghz'], 3):>7s}"
-                     f"  {figure_text(figures['overlap_min_pct'], 1):>6s}%  {figure_text(figures['band_step_min_pct'], 2):>7s}%"
-                     f"  {figures['stalled_points']:7d}  {unsettled_points(result):8d}  {verdict(result, bounds)}")
+        cells = summary_cells(result, bounds)
+        lines.append(f"{result.corner:17s} " + "  ".join(f"{cell:>{width}s}" for cell, width in zip(cells, widths))
+                     + f"  {cells[-1]}")
     return lines
 
 
