@@ -9,16 +9,23 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-# Arguments are refused before anything runs. Only the tuning and unit benches have run at the crossings.
+# Arguments are refused before anything runs. Only the tuning and unit benches have run at the crossings. The blocks
+# bench has run at the further point too, whose set the logic bench reads.
 CROSSINGS := ss_cold ff_hot ss_low_passives ff_high_passives
-ifneq ($(filter loop blocks sampling settle trim duty model,$(MAKECMDGOALS)),)
+FURTHER_POINTS := ff_hot_high_supply
+ifneq ($(filter loop sampling settle trim duty model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),tt ss ff),)
 $(error unknown corner '$(CORNER)': choose tt, ss or ff)
 endif
 endif
+ifneq ($(filter blocks,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CORNER),tt ss ff $(FURTHER_POINTS)),)
+$(error unknown corner '$(CORNER)': choose tt, ss, ff or $(FURTHER_POINTS))
+endif
+endif
 ifneq ($(filter tuning unit,$(MAKECMDGOALS)),)
-ifeq ($(filter $(CORNER),tt ss ff $(CROSSINGS)),)
-$(error unknown corner '$(CORNER)': choose tt, ss, ff or a crossing, $(CROSSINGS))
+ifeq ($(filter $(CORNER),tt ss ff $(CROSSINGS) $(FURTHER_POINTS)),)
+$(error unknown corner '$(CORNER)': choose tt, ss, ff, a crossing ($(CROSSINGS)) or $(FURTHER_POINTS))
 endif
 endif
 ifneq ($(filter loop model,$(MAKECMDGOALS)),)
@@ -104,11 +111,12 @@ flow: setup
 	@echo "flow: rtl/ through OpenROAD-flow-scripts on sky130hd into build/flow, about 20 minutes on 2 cores"
 	$(PYTHON) -m dryss.flow
 
-# The logic bench's plants, copied from the blocks runs at every corner to tests/cases/parameters_CORNER.json, and
-# the jitter bench's open-loop source spectra at ss, copied to tests/cases/jitter_sources_ss.csv for make model.
+# The logic bench's plants, copied from the blocks runs at every corner and the further point to
+# tests/cases/parameters_CORNER.json, and the jitter bench's open-loop source spectra at ss, copied to
+# tests/cases/jitter_sources_ss.csv for make model.
 cases:
 	@test -f build/jitter/ss/jitter_sources.csv || { echo "no build/jitter/ss/jitter_sources.csv: run make jitter"; exit 1; }
-	@for corner in tt ss ff; do \
+	@for corner in tt ss ff $(FURTHER_POINTS); do \
 	  test -f build/blocks/$$corner/parameters.json || { echo "no build/blocks/$$corner/parameters.json: run make blocks CORNER=$$corner"; exit 1; }; \
 	  cp build/blocks/$$corner/parameters.json tests/cases/parameters_$$corner.json; done
 	@cp build/jitter/ss/jitter_sources.csv tests/cases/jitter_sources_ss.csv

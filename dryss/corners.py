@@ -18,6 +18,12 @@ CROSSINGS = {
     "ff_high_passives": {"process": "ff", "vdd": 1.89, "temp": -40, "passives": "high"},
 }
 
+# Other points inside the specification's ranges, run outside CI where a finding needs them. At fast, hot and high
+# supply the slowest band reaches least far below 0.6 GHz.
+FURTHER_POINTS = {
+    "ff_hot_high_supply": {"process": "ff", "vdd": 1.89, "temp": 125, "passives": "low"},
+}
+
 CELLS = ["bias", "vco", "divider", "pfd", "helper_cp", "sspd", "sscp", "loop_filter", "dcc", "spine"]
 
 
@@ -26,7 +32,7 @@ class CornerError(ValueError):
 
 
 def corner(name):
-    settings = CORNERS | CROSSINGS
+    settings = CORNERS | CROSSINGS | FURTHER_POINTS
     if name not in settings:
         raise CornerError(f"unknown corner {name!r}: choose one of {', '.join(settings)}")
     return settings[name]

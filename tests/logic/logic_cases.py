@@ -5,6 +5,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
 from dryss import trim
+from dryss.plant import Plant
 from harness import (ADDRESS, STATES, Bench, DccWatch, Status, corner_parameters, hold, lock, reset_inputs,
                      scaled_bands)
 
@@ -226,6 +227,33 @@ async def far_band_no_band(dut):
     await bench.run(200)
     assert bench.status.state == "NO_BAND" and not bench.status.locked, f"did not stop: {bench.status}"
     assert bench.outputs.band == 15 and not bench.outputs.en_helper and not bench.outputs.en_sscp
+
+
+# Presets of the loop filter's unit bench at fast, hot and high supply, as fractions of VDD. Preset a sits 0.012 VDD
+# above its place in the window there, and the plant holds its presets in their places.
+FILTER_PRESETS_HOT = {"a": 0.3584, "mid": 0.5055, "b": 0.6587}
+
+
+def presets_moved(parameters, levels):
+    """The set with each band's points taken where the filter's presets put VCTRL, so that the plant's counts at its
+    presets are the ones that the ring gives at the filter's."""
+    plant = Plant(parameters)
+    moved = copy.deepcopy(parameters)
+    for band in moved.bands:
+        band.f_a_hz, band.f_mid_hz, band.f_b_hz = (plant.frequency(band.code, levels[name] * parameters.vdd)
+                                                   for name in ("a", "mid", "b"))
+    return moved
+
+
+@case("slowest_band_hot_high_supply")
+async def slowest_band_hot_high_supply(dut):
+    # Band 15 is the only band that reaches 600 MHz there, at about 0.3 VDD. Its mid count lies far off 64 and its
+    # curve flattens towards the window's top, so the trim's window edges must still find its bottom under the target.
+    bench = Bench(dut, presets_moved(corner_parameters("ff_hot_high_supply"), FILTER_PRESETS_HOT))
+    await lock(bench, 12)
+    assert bench.outputs.band == 15, f"band {bench.outputs.band}"
+    assert not bench.status.no_band and not bench.status.timed_out, f"status {bench.status}"
+    await hold(bench)
 
 
 async def lock_after_start(bench, cycles=3000):
