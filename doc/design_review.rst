@@ -466,8 +466,8 @@ CI's CPU, on the schematic, before the layout key goes in. Each status names its
      - one of the faults void
      - The fault is judged on logic_passed.
      - faults stage
-     - fixed; band_search_sign takes logic_passed to 6 against the row's 8, and 28 cases pass without it (faults stage
-       and logic bench, run of 68f1d6b, RTL around the model)
+     - fixed; band_search_sign takes logic_passed to 7 against the row's 8, and 29 cases pass without it (logic bench
+       on a scratch copy with the fault and on the work tree of the band retry's two fits, RTL around the model)
    * - F2
      - The band-bit fault patched the vco's schematic alone, which the benches no longer simulate once the layout key
        is given.
@@ -727,3 +727,9 @@ there. What failed is below. The figures come from work-tree runs of 081ba07 and
        the bias cell.
      - bias unit bench at the crossings
      - open as a gap; no block bench fed by the bias cell, and no loop, has run at the crossings
+   * - X6
+     - ff, 1.89 V, 125 C, N = 12: the retry's straight line put band 15's bottom above the target, so NO_BAND.
+     - no lock at 0.6 GHz
+     - Wider of the line and the parabola through the mid count.
+     - slowest_band_hot_high_supply
+     - fixed (logic bench, RTL around the model)

@@ -253,14 +253,36 @@ def trim_counts(parameters, band, n_value):
     return count(parameters, band, "a", n_value, TRIM_CYCLES), count(parameters, band, "b", n_value, TRIM_CYCLES)
 
 
-def retry_step(count_a, count_b):
-    """Band step toward the target when it lies outside the window extrapolated from the trim counts, else 0."""
-    span = PRESETS["b"] - PRESETS["a"]
-    below = Fraction(PRESETS["a"]).limit_denominator(100) / Fraction(span).limit_denominator(100)
-    delta = count_b - count_a
-    if TRIM_CYCLES < count_a - below * delta:
+def through(points, level):
+    """Value at a level of the polynomial through the points, in Lagrange's form."""
+    total = Fraction(0)
+    for index, (xi, yi) in enumerate(points):
+        term = Fraction(yi)
+        for other, (xj, _) in enumerate(points):
+            if other != index:
+                term *= (level - xj) / (xi - xj)
+        total += term
+    return total
+
+
+def window_edges(count_a, count_b, mid_count=None):
+    """Counts at the window's bottom and top, the wider of the straight line through the counts at presets a and b and
+    the parabola through those and the search's 64-cycle mid count, scaled to 256 cycles. Without a mid count, the
+    line alone."""
+    fraction = lambda name: Fraction(PRESETS[name]).limit_denominator(100)
+    line = [(fraction("a"), count_a), (fraction("b"), count_b)]
+    fits = [line]
+    if mid_count is not None:
+        fits.append(line + [(fraction("mid"), TRIM_CYCLES // SEARCH_CYCLES * mid_count)])
+    return min(through(points, 0) for points in fits), max(through(points, 1) for points in fits)
+
+
+def retry_step(count_a, count_b, mid_count=None):
+    """Band step toward the target when it lies outside the window's edges, else 0."""
+    bottom, top = window_edges(count_a, count_b, mid_count)
+    if TRIM_CYCLES < bottom:
         return 1  # too fast at the window's bottom: slower band
-    if TRIM_CYCLES > count_b + below * delta:
+    if TRIM_CYCLES > top:
         return -1
     return 0
 
@@ -279,7 +301,7 @@ def logic_band(parameters, n_value):
         raise ModelError(f"N = {n_value} is outside 12 to 24")
     band = search_band(parameters, n_value)
     count_a, count_b = trim_counts(parameters, band, n_value)
-    step = retry_step(count_a, count_b)
+    step = retry_step(count_a, count_b, count(parameters, band, "mid", n_value, SEARCH_CYCLES))
     if not step or not 0 <= band + step <= 15:
         return band, False, count_a, count_b
     band += step

@@ -196,16 +196,6 @@ module dryss_logic (
     .trim  (rule_trim)
   );
 
-  // BAND RETRY TEST
-  // The counts are extrapolated from presets a and b (0.15 and 0.85 across the window) to its edges, 3/14 of the
-  // difference beyond each, and compared at 14 times scale to avoid a divider.
-  logic signed [19:0] edge_low_x14;
-  logic signed [19:0] edge_high_x14;
-  localparam logic signed [19:0] TARGET_X14 = 20'sd14 * 20'sd256;
-
-  assign edge_low_x14  = 20'sd14 * $signed({8'd0, count_a}) - 20'sd3 * 20'(trim_delta);
-  assign edge_high_x14 = 20'sd14 * $signed({8'd0, count_b}) + 20'sd3 * 20'(trim_delta);
-
   // SEQUENCER
   logic [8:0]             timer;
   logic [8:0]             acquire_timer;
@@ -237,6 +227,67 @@ module dryss_logic (
                                                       input logic [COUNT_WIDTH-1:0] target);
     return (count > target) ? count - target : target - count;
   endfunction
+
+  // BAND RETRY TEST
+  // The window's edges are extrapolated from the counts at presets a, mid and b (0.15, 0.5 and 0.85 across the window)
+  // both on the straight line through a and b and on the parabola through all three, and the wider of the two is
+  // taken at each edge. A band flattens towards the window's top, so the line alone sets its bottom too high, while
+  // the 64-cycle mid count makes the parabola's edges four times coarser than the line's. The band is stepped or given
+  // up only when neither fit reaches the target, and a fit that reaches falsely costs an acquire time-out. At 98
+  // times scale the line gives 98 a - 21 delta and 98 b + 21 delta, and the parabola adds 51 (a + b - 8 m) to both,
+  // where m is the mid count. A band whose mid count the search did not take is judged on the line alone.
+  logic [3:0]             pair_band;    // the search's last two counts are of this band and the next slower one
+  logic [COUNT_WIDTH-1:0] pair_fast_count;
+  logic [COUNT_WIDTH-1:0] pair_slow_count;
+  logic [COUNT_WIDTH-1:0] mid_count;
+  logic                   mid_known;
+  logic signed [23:0]     wide_a;
+  logic signed [23:0]     wide_b;
+  logic signed [23:0]     wide_delta;
+  logic signed [23:0]     sag;          // twice the chord's height over the mid count, a + b - 8 m
+  logic signed [23:0]     line_low;     // edges on the line and the parabola's departure from it, at 98 times scale
+  logic signed [23:0]     line_high;
+  logic signed [23:0]     bend;
+  logic signed [23:0]     edge_low;
+  logic signed [23:0]     edge_high;
+  logic                   too_fast;     // the window's bottom lies above the target
+  logic                   too_slow;     // the window's top lies below the target
+  localparam logic signed [23:0] TARGET_X98 = 24'sd98 * 24'sd256;
+
+  always_comb begin
+    mid_known = 1'b1;
+    mid_count = pair_fast_count;
+    if (band_auto == pair_band + 4'd1)
+      mid_count = pair_slow_count;
+    else if (band_auto != pair_band)
+      mid_known = 1'b0;
+  end
+
+  // The sums are registered to keep their adders off the sequencer's paths. Their inputs hold through the four or
+  // more cycles of TRIM_RULE, so RETRY reads settled edges. The constant products are written as shifts.
+  assign wide_a     = $signed({12'd0, count_a});
+  assign wide_b     = $signed({12'd0, count_b});
+  assign wide_delta = 24'(trim_delta);
+  assign sag        = wide_a + wide_b - $signed({9'd0, mid_count, 3'd0});
+
+  always_ff @(posedge REF or negedge RST_N) begin
+    if (!RST_N) begin
+      line_low  <= '0;
+      line_high <= '0;
+      bend      <= '0;
+    end else begin
+      line_low  <= (wide_a <<< 6) + (wide_a <<< 5) + (wide_a <<< 1)
+                 - ((wide_delta <<< 4) + (wide_delta <<< 2) + wide_delta);
+      line_high <= (wide_b <<< 6) + (wide_b <<< 5) + (wide_b <<< 1)
+                 + ((wide_delta <<< 4) + (wide_delta <<< 2) + wide_delta);
+      bend      <= mid_known ? (sag <<< 5) + (sag <<< 4) + (sag <<< 1) + sag : '0;
+    end
+  end
+
+  assign edge_low  = bend < 0 ? line_low + bend : line_low;
+  assign edge_high = bend > 0 ? line_high + bend : line_high;
+  assign too_fast  = edge_low > TARGET_X98;
+  assign too_slow  = edge_high < TARGET_X98;
 
   // Search decisions on the count that ends this cycle.
   logic                   search_done;
@@ -289,6 +340,9 @@ module dryss_logic (
       search_code   <= 4'd8;
       kept          <= 1'b0;
       kept_count    <= '0;
+      pair_band       <= '0;
+      pair_fast_count <= '0;
+      pair_slow_count <= '0;
       band_auto     <= 4'd8;
       m_auto        <= TRIM_DEFAULT_M;
       trim_auto     <= TRIM_DEFAULT_TRIM;
@@ -354,7 +408,10 @@ module dryss_logic (
               timer      <= '0;
               last_count <= count_now;
               if (search_done) begin
-                band_auto <= chosen;
+                band_auto       <= chosen;
+                pair_band       <= band_found;
+                pair_fast_count <= kept ? kept_count : count_now;
+                pair_slow_count <= kept ? count_now : kept_count;
                 // A band wider than the least span may still reach a target beyond FIT_LIMIT, so only a gross miss
                 // stops here and the trim's window edges judge the rest.
                 if (chosen_count <= COUNT_WIDTH'(FAR_LOW) || chosen_count >= COUNT_WIDTH'(FAR_HIGH)) begin
@@ -411,15 +468,15 @@ module dryss_logic (
 
           S_RETRY: begin
             timer <= '0;
-            if (!retried && edge_low_x14 > TARGET_X14 && band_auto != 4'd15) begin
+            if (!retried && too_fast && band_auto != 4'd15) begin
               retried   <= 1'b1;
               band_auto <= band_auto + 4'd1;
               state     <= S_TRIM_A;
-            end else if (!retried && edge_high_x14 < TARGET_X14 && band_auto != 4'd0) begin
+            end else if (!retried && too_slow && band_auto != 4'd0) begin
               retried   <= 1'b1;
               band_auto <= band_auto - 4'd1;
               state     <= S_TRIM_A;
-            end else if (far_band && (edge_low_x14 > TARGET_X14 || edge_high_x14 < TARGET_X14)) begin
+            end else if (far_band && (too_fast || too_slow)) begin
               no_band <= 1'b1;
               state   <= S_NO_BAND;
             end else begin

@@ -189,13 +189,36 @@ def test_loop_at_uses_trim_rule():
 
 
 def test_retry_steps_toward_target():
-    # Counts 270 and 330 put the window's bottom at 270 - 3/14 x 60 = 257.1, above 256: the band is too fast.
+    # Without a mid count, counts 270 and 330 put the window's bottom at 270 - 3/14 x 60 = 257.1, above 256: the band
+    # is too fast.
     assert model.retry_step(270, 330) == 1
     assert model.retry_step(268, 328) == 0
     # Counts 190 and 242 put the top at 242 + 3/14 x 52 = 253.1, below 256: the band is too slow.
     assert model.retry_step(190, 242) == -1
     assert model.retry_step(200, 250) == 0
 
+
+
+def test_window_edges_on_the_parabola():
+    # Counts 327 and 575 at presets a and b and 124 at mid (496 on 256 cycles): the parabola puts the bottom at
+    # (170 x 327 - 102 x 496 + 30 x 575) / 98 = 227.0, under the line's 327 - 3/14 x 248 = 273.9.
+    bottom, top = model.window_edges(327, 575, 124)
+    assert float(bottom) == pytest.approx(227.02, abs=0.01)
+    assert model.retry_step(327, 575, 124) == 0
+    assert model.retry_step(327, 575) == 1
+    # A mid count of 116 (464) raises the parabola's bottom to 260.3, above 256.
+    assert float(model.window_edges(327, 575, 116)[0]) == pytest.approx(260.33, abs=0.01)
+    assert model.retry_step(327, 575, 116) == 1
+
+
+def test_window_edges_take_the_wider_fit():
+    # Counts 327, 124 and 575 put the parabola's top at 581.3 and the line's at 575 + 3/14 x 248 = 628.1.
+    assert float(model.window_edges(327, 575, 124)[1]) == pytest.approx(628.14, abs=0.01)
+    # Counts 217, 60 (240) and 253 put the parabola's top at 255.5 and the line's at 260.7, so no step.
+    assert float(model.window_edges(217, 253, 60)[1]) == pytest.approx(260.71, abs=0.01)
+    assert model.retry_step(217, 253, 60) == 0
+    # Counts 190, 55 (220) and 242 put both under 256, at 249.0 and 253.1.
+    assert model.retry_step(190, 242, 55) == -1
 
 # PARAMETER FILES
 

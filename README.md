@@ -145,7 +145,7 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   integrator, a wider input pair and twice its tail current, and the spine's receiver was sized for matching (dcc and
   spine notes, with the duty budget).
 - Power by block at 1.2 GHz at tt: the dcc draws 0.12 mW and the spine buffer with its 1 pF wire 5.25 mW (duty bench,
-  the worse input, run of 68f1d6b), 5.37 of the loop's 10.05 mW, and the logic about 3.3 mW more (flow estimate,
+  the worse input, run of 68f1d6b), 5.37 of the loop's 10.05 mW, and the logic about 4.6 mW more (flow estimate,
   Control logic below).
 - The logic keeps EN_DCC high from the first acquire through loss of lock and relock (Control logic below), and the
   decoded divided count has a register of its own (doc/notes/logic.md). Both moved the lock times by under 2 us.
@@ -165,6 +165,11 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   and the far end lost clock edges. VMID at 0.7 VDD and M16 at 0.42 um mend it, with duty_low and duty_high still met
   at tt, ss and ff over eight samples (dcc note). The spine's receiver leaves the far end at 47.84% at slow and cold
   and 51.62% at fast and hot, and the loop filter leaks 4.34 nA at fast and hot. Both stand on signoff/pending.
+- At fast, hot and high supply (ff_hot_high_supply: ff, 1.89 V, 125 C) band 15 is the one band that reaches 0.6 GHz,
+  near the window's bottom. The band retry takes the wider of the straight line through the trim counts and the
+  parabola through them and the search's mid count, and the logic bench's slowest_band_hot_high_supply locks there
+  (logic note, RTL around the model). The model on that point's blocks set misses bandwidth and peaking at N = 12 to
+  15 (further_point_loop_gain on signoff/pending).
 - Three recorded attempts at band 0's speed (vco note) reach fmax_doubled_wires in scratch runs on the extracted
   netlist, 1.2345 GHz at ss with a 4/2 um CK buffer first stage and MV2 at twice its W/L, but widen the stall at ff
   with high passives and take the V-to-I out of saturation at slow and cold. They are not adopted, and the row stays
@@ -215,10 +220,10 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | target | what it does |
 |---|---|
 | `make loop CORNER=ss N=24` | closed loop on transistors at a corner and one N |
-| `make tuning CORNER=ff` | every band at the window's edges on the loaded, extracted vco, band order, and the floor's and V-to-I's saturation margins; also takes the crossings ss_cold, ff_hot, ss_low_passives and ff_high_passives (`python3 -m dryss.bench tuning --corner ff_hot`) |
+| `make tuning CORNER=ff` | every band at the window's edges on the loaded, extracted vco, band order, and the floor's and V-to-I's saturation margins; also takes the crossings ss_cold, ff_hot, ss_low_passives and ff_high_passives and the further point ff_hot_high_supply (`python3 -m dryss.bench tuning --corner ff_hot`) |
 | `make settle CORNER=ff` | the ring's settling after a band step, band 0 with the parasitic capacitance on the ring's nodes and the tap doubled, and the ring's move after BYPASS falls |
 | `make jitter` | the jitter estimate at ss from .noise and the ISF, and the plot of phase noise by source |
-| `make blocks CORNER=tt` | what the model needs at a corner (bands at the presets, the detector end to end, pumps, filter), the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start |
+| `make blocks CORNER=tt` | what the model needs at a corner (bands at the presets, the detector end to end, pumps, filter), the fitted parameters (build/blocks/tt/parameters.json), the model's bandwidth and peaking over N = 12 to 24, and the lock time from the logic's cold start; also takes ff_hot_high_supply |
 | `make sampling CORNER=tt` | the sampler's and divider's timing: PULSE's margin to tracking, e0 and the retiming margin at N = 12 and 24 |
 | `make trim CORNER=tt` | the sscp's gain at every trim code against the proportion to the code that the trim rule assumes, and the model's bandwidth and peaking over N on the corner's committed parameter set with that measured law |
 | `make model N=12 CORNER=tt` | the model at one N from the corner's last blocks run, or else from tests/cases/: band, codes, bandwidth, peaking, jitter (model estimate from the jitter bench's source spectra at ss) and lock time |
@@ -228,7 +233,7 @@ It runs pytest on the measurement code, then `signoff run signoff/dryss.toml` wh
 | `make trim-tables` | writes the trim rule's tables from tests/cases/ |
 | `make duty CORNER=tt` | the dcc and spine with the 1 pF wire at 0.6 and 1.2 GHz with 42% and 58% inputs, without mismatch (signoff runs eight mismatch samples a corner): far-end duty, the input duty corrected, VC's last move, dcc and spine power |
 | `make range-sweep` | every band at the window's bottom, middle and top on the extracted vco at tt, ss, ff and the four crossings, `JOBS=3` corners at once, with its progress and a summary against range_low, range_high and band_overlap; writes doc/range_sweep.md (committed, failures included) and build/range_sweep/range_sweep.csv |
-| `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/), the vco on its extraction; `CORNER` may also be a crossing, as for `make tuning` |
+| `make unit CELL=sscp CORNER=tt` | one block's unit bench (benches/unit/), the vco on its extraction; `CORNER` may also be a crossing or the further point, as for `make tuning` |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run under build/signoff (`BUILD=` another folder, `RUN=` the run's name) |
 | `make netlists` | xschem netlists of every leaf cell into build/netlist/ |
 | `make drawing` | draws the vco in Magic (layout/vco.tcl) into build/layout, extracts it with `signoff extract` and folds its parallel fingers into the netlist that the benches simulate (build/layout/vco.spice) |
@@ -375,21 +380,22 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd by one script, 
 `python3 -m dryss.flow`), with REF at 20 ns and DIV as a 5 ns clock of its own, asynchronous to REF, whose crossing
 into the synchroniser is bounded by name (doc/notes/logic.md, Flow). It is routed with no violation and times with
 positive slack at both Liberty corners with a 5% derate. Figures of the routed layout with its extracted wires, from
-`python3 -m dryss.flow` in the work tree on 0cec1b8 with the flow added and the RTL unchanged, and the same figures in
-the clean-clone run of 68f1d6b:
+`python3 -m dryss.flow` in the work tree of cb94824 with the band retry's two fits:
 
 | figure | value |
 |---|---|
-| area of the cells (um2) | 52640, 45% of a 344 by 344 um core |
-| cells, of which flip-flops | 5486, 560 |
-| worst setup slack, slow and fast corners (ns) | +0.480, +2.885 (REG_ADDR to REG_RDATA through the read mux) |
-| worst hold slack, slow and fast corners (ns) | +0.548, +0.193 |
-| power at the typical corner (mW) | 3.34, with 0.1 transitions a REF cycle on each data input and DIV at 20 ns |
-| CPU and wall time of the flow (min) | 31.3 and 17.4 on 2 cores |
+| area of the cells (um2) | 61199, 45% of the core |
+| cells, of which flip-flops | 6287, 655 |
+| worst setup slack, slow and fast corners (ns) | +0.490, +2.846 (REG_ADDR to REG_RDATA through the read mux) |
+| worst hold slack, slow and fast corners (ns) | +0.543, +0.191 |
+| power at the typical corner (mW) | 4.61, with 0.1 transitions a REF cycle on each data input and DIV at 20 ns |
+| CPU and wall time of the flow's stages (min) | 23.5 and 12.8 on 2 cores |
 
-The power is OpenSTA's estimate from an assumed activity, not a simulation of the sequence. Of it, 1.20 mW is the
-clock trees and 1.23 mW the flip-flops. That is over the plan's 0.5 mW for the logic. It sits outside the power row,
-which is judged on the transistors, and with it the PLL draws about 13.3 mW at tt against the 20 mW row.
+Before the retry's two fits the same flow gave 52640 um2, 5486 cells and 3.34 mW (a checkout of b683e62, same
+session). The power is OpenSTA's estimate from an assumed activity, not a simulation of the sequence. Of it,
+1.43 mW is the clock trees, 1.51 mW the flip-flops and 1.66 mW the rest. That is over the plan's 0.5 mW for the logic.
+It sits outside the power row, which is judged on the transistors, and with it the PLL draws about 14.7 mW at tt
+against the 20 mW row.
 
 ## Layout of the repository
 
@@ -406,7 +412,7 @@ which is judged on the transistors, and with it the PLL draws about 13.3 mW at t
 | rtl/ | control logic in SystemVerilog, and the trim tables generated by dryss/trim.py |
 | tests/ | pytest cases of the measurement code, the model, the trim rule and the plant |
 | tests/logic/ | cocotb cases of the logic bench and the reset test |
-| tests/cases/ | the fitted parameter sets of tt, ss and ff that the logic bench and the jitter bench run on, and the jitter bench's source spectra that `make model` reads, written by `make cases` |
+| tests/cases/ | the fitted parameter sets of tt, ss, ff and the further point ff_hot_high_supply that the logic bench runs on (the jitter bench reads ss's), and the jitter bench's source spectra that `make model` reads, written by `make cases` |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review table, notes, plots |
 

@@ -467,3 +467,26 @@ at the window's bottom, middle and top at tt, ss, ff and the four crossings on t
   at the window's middle, so their lower half barely tunes. The tuning bench reads those points after 3 ns and 16
   cycles, 1.586 and 1.322 GHz, which moves its least overlap at ff from 36.1 to 44.3%. No row changes its verdict,
   and the loop at ff locks in band 7 at N = 24 and band 15 at N = 12.
+
+## Fast, hot and high supply
+
+The crossings above take fast and hot at low supply. At high supply the ring runs faster, and band 15 keeps least
+reach below 600 MHz. dryss/corners.py names that point ff_hot_high_supply (ff, 1.89 V, 125 C, low passives) beside
+the crossings. It is not a sign-off corner, and the range sweep does not cover it. Band 15's bottom reads 0.545 GHz
+there in a short run (below), where the range sweep read 0.492 GHz at ff_hot after at least 50 ns.
+
+| run | what it gave |
+|---|---|
+| `python3 -m dryss.unit loop_filter ff_hot_high_supply` | presets a, mid and b at 0.358, 0.506 and 0.659 VDD, against 0.338, 0.495 and 0.647 at ff |
+| `python3 -m dryss.bench blocks --corner ff_hot_high_supply`, 520 s of CPU | the parameter set in tests/cases/, band 15 at 0.727, 1.155 and 1.346 GHz at the window's presets; the RTL with the band retry's two fits, cold started on that set by `dryss.logic.cold_start`, locks in 24.33 and 24.23 us at N = 12 and 24 |
+| scratch run of `oscillator_frequencies` at the filter's presets | band 15 at 0.545 GHz at the window's bottom and 1.385 GHz at its top, the counts of the logic note |
+
+- The band retry's straight line stopped the logic in NO_BAND at N = 12 there. The mend and its case are in the logic
+  note (band 15 at fast, hot and high supply).
+- The model on the blocks bench's set, with the trim tables fitted at tt, ss and ff, gives more than 4 MHz of
+  bandwidth at N = 12 to 14 and more than 1.5 dB of peaking at N = 12 to 15, at most 4.41 MHz and 2.21 dB at N = 12.
+  No mend has been made, and the item stays on signoff/pending.
+- The blocks bench's loop filter there gives 7.29 kOhm and 106.9 pF, its helper pump 147 and 139 uA, and its sscp
+  1.52 uA/V at code 16 (1.65 at ff).
+
+The loop bench, the jitter bench and the duty bench have not run at this point.

@@ -69,10 +69,21 @@ stays on after the first acquire, in every state but IDLE and the BIAS of a star
   the best so far only on a strictly smaller error, so the first found wins a tie exactly as in Python. The products,
   errors and compare are registered stages (see the trim rule's timing), so TRIM_RULE takes 5 x cap + 6 cycles, or 4
   on TRIM_FAIL.
-- Band retry. The two trim counts are extrapolated to the window's edges, 3/14 of delta beyond each (presets at 0.15
-  and 0.85 across the window), and compared with 256 at 14 times scale. Only a target outside that range steps the
-  band one code toward it and trims once more, once a sequence and never past code 0 or 15. A far band whose target
-  is still outside the range with no step left sets NO_BAND and stops. A band within 9 counts goes on to acquire.
+- Band retry. The counts are extrapolated to the window's edges in two ways, on the straight line through the trim
+  counts at presets a and b (0.15 and 0.85 across the window) and on the parabola through those and the search's
+  64-cycle count at mid, times four. The wider of the two fits sets each edge, and the edges are compared with 256 at
+  98 times scale. The bands flatten towards the window's top, so the line alone puts a band's bottom too high, while
+  the short mid count makes the parabola's edges about four times coarser than the line's. A band is therefore
+  stepped or given up only when neither fit reaches the target, and a fit that reaches falsely costs an acquire
+  time-out and a new search. Only a target outside the edges steps the band one code toward it and trims once more,
+  once a sequence and never past code 0 or 15. A far band whose target is still outside the edges with no step left
+  sets NO_BAND and stops. A band within 9 counts goes on to acquire.
+- Mid counts. The search's last two counts are of the band it found and the next slower one, and the logic keeps
+  both, so the chosen band and a retry between the two have their mid count. A retry to any other band, which the
+  counts of a band that rises with VCTRL cannot call for, is judged on the line alone.
+- Retry timing. The line's two edges and the parabola's departure from the line, 51 (a + b - 8 m) at 98 times scale,
+  are registered. Their inputs hold through TRIM_RULE's four or more cycles, so RETRY reads settled sums and their
+  adders stay off the sequencer's paths.
 - Acquire. The presets move to mid for 16 cycles and are released with the helper and the sscp on. A time-out of 400
   cycles without handover sets ACQUIRE_TIMEOUT in STATUS and restarts at BIAS, so a band that drift has left behind is
   searched again.
@@ -152,9 +163,9 @@ and INWIN for that period. It reads one corner's parameters (dryss/parameters.py
 ## Bench
 
 tests/logic/ holds the cocotb cases, run under Icarus by `python3 -m dryss.logic` with cocotb's Python runner. The
-plant parameter sets are the blocks-bench tt, ss and ff sets in tests/cases/, and the special cases edit the bands
-of one of them. A case that needs a band out of reach sizes its stimulus from the set, so it keeps its meaning when
-the sets change.
+plant parameter sets are the blocks-bench tt, ss and ff sets in tests/cases/ and the set of the further point
+ff_hot_high_supply, and the special cases edit the bands of one of them. A case that needs a band out of reach sizes
+its stimulus from the set, so it keeps its meaning when the sets change.
 
 | case | parameters | asserts |
 |---|---|---|
@@ -168,6 +179,7 @@ the sets change.
 | band_retry_end_code | ss, band 0 narrowed to 4% either side of its mid and the bank slowed until it tops out 6% under 1.2 GHz, N = 24 | band 0 cannot reach, no retry past code 0, acquire times out; EN_DCC each period, high through the search after the time-out |
 | far_band_reaches | tt bank slowed until band 15 sits 25% above 600 MHz at mid, band 15 spread 20% either side, N = 12 | band 15 kept through the trim, LOCKED without NO_BAND or time-out |
 | far_band_no_band | as far_band_reaches with band 15 spread 4% either side | NO_BAND after the trim, no acquire, stopped with the pumps off |
+| slowest_band_hot_high_supply | ff_hot_high_supply (ff, 1.89 V, 125 C) with each band's points moved to the loop filter's presets there (0.358, 0.506 and 0.659 VDD), N = 12 | band 15, the one band that reaches 600 MHz, kept through the trim, LOCKED without NO_BAND or time-out, 192 cycles held |
 | acquire_ss_n24_div_{late,early}_{0.35,1,8} | ss, N = 24 | with DIV placed that many ring periods from its lock point at the release, lock within 400 cycles on the right edge |
 | drift_out_of_band | tt | a slow drift after lock until the band's top lies 8% under the target gives a loss, a time-out and a relock in a faster band |
 | loss_of_lock_recovery | tt | a 0.25 V kick on VCTRL gives LOSSES = 1 and a relock without a time-out; EN_DCC each period, low from BIAS to MID, high from ACQUIRE on through the loss and relock |
@@ -193,21 +205,20 @@ We planted five errors in scratch copies of the RTL and ran the cases below on e
 
 ## Results
 
-Run: `python3 -m dryss.logic` in the work tree with the count register and the dcc enable, on the blocks-bench sets
-in tests/cases/ written from blocks runs with the drawn oscillator's extraction (their source field still reads
-"blocks bench at tt, schematic" and likewise for ss and ff) and rtl/trim_table.svh as generated for them. The figures
-come from the RTL around the plant model (dryss/plant.py), not from a transistor run.
+Run: `python3 -m dryss.logic` in the work tree of commit cb94824 with the band retry's two fits, on the parameter sets
+in tests/cases/ and rtl/trim_table.svh as committed. The figures come from the RTL around the plant model
+(dryss/plant.py), not from a transistor run.
 
 | corner | N = 12 lock time (us) | band, M, TRIM | N = 24 lock time (us) | band, M, TRIM |
 |---|---|---|---|---|
-| tt | 22.87 | 13, 3, 13 | 23.57 | 1, 2, 28 |
-| ss | 23.07 | 9, 2, 24 | 26.81 | 0, 3, 28 |
-| ff | 23.61 | 15, 1, 25 | 23.39 | 7, 2, 22 |
+| tt | 22.97 | 13, 3, 13 | 23.37 | 1, 3, 19 |
+| ss | 22.85 | 9, 2, 24 | 26.83 | 0, 3, 28 |
+| ff | 23.61 | 15, 1, 25 | 23.45 | 7, 2, 22 |
 
-28 of 29 cases pass. drift_out_of_band fails as described below (drift_out_of_band with the ring bias) and stays in
-as a listed miss. Yosys elaborates the RTL through read_slang with no warnings, and `synth -top dryss_logic` maps it
-to 5036 generic cells with 552 flip-flops. The timing in the two sections below is from the mapped netlist alone,
-and that of the routed block is under Flow.
+29 of 30 cases pass. drift_out_of_band fails as described below (drift_out_of_band with the ring bias) and stays in
+as a listed miss. Yosys elaborates the same RTL through read_slang with no warnings, and `synth -top dryss_logic` maps
+it to 6015 generic cells with 642 flip-flops (5036 and 552 before the retry's two fits). The timing in the two
+sections below is from the mapped netlist alone, and that of the routed block is under Flow.
 
 Earlier runs of the same bench, for the record. On the sets of the ring with its own bias, the native bypass switch
 and the 1.5 um bank units, before the drawn oscillator, it gave 23.65, 23.15 and 23.51 us at N = 12 and 23.39, 26.35
@@ -441,6 +452,12 @@ as committed give the same ten figures from both runs' reports.
 - A first run of flow/run.sh into a scratch folder, with INWIN's input delay named against DIV instead of REF, gave
   the same ten figures in 35.1 CPU minutes and 19.5 minutes of wall time.
 
+With the band retry's two fits, `python3 -m dryss.flow` in the work tree of cb94824 routes with no violation and
+meets every row: setup slack +0.490 and +2.846 ns and hold slack +0.543 and +0.191 ns at slow and fast, the worst
+setup path still REG_ADDR to REG_RDATA. The cells take 61199 um2 (6287 cells, 655 flip-flops), and the power estimate
+is 4.61 mW, of which 1.51 sequential, 1.66 combinational and 1.43 the clock trees. A checkout of b683e62 in the same
+session gave the figures of the table above.
+
 ## Failures found with the redesigned vco
 
 - Negative e0. The blocks-bench sets give e0 of -4.6 fs (tt), -3.9 ps (ss) and -4.7 ps (ff). The plant placed the pfd's
@@ -470,10 +487,12 @@ With the ring bias's parameter sets the tree without the patch passes 27 and fai
 logic_failed fails with or without the fault and could catch nothing. The fault is judged on logic_passed (at least 8)
 instead. Applied to a scratch copy of the tree and run with `python3 -m dryss.logic`, it gives 6 passed and 22 failed.
 
-The count register moved the patch's lines but not their text, and its hunk now names line 246. Applied to a scratch
-copy of the tree with the count register and run the same way, it gives 6 passed and 23 failed of 29. count_windows
-fails with the rest, since with the wrong sign a count of exactly 64 drops every trial bit and the search takes five
-steps instead of ending on band 15 after four. The tree without the patch passes 28 and fails drift_out_of_band.
+The count register and the band retry's two fits moved the patch's lines but not their text, and its hunk now names
+line 297. Applied to a scratch copy of the tree with the two fits and run the same way, it gives 7 passed and 23
+failed of 30, one under logic_passed's limit of 8. count_windows fails with the rest, since with the wrong sign a
+count of exactly 64 drops every trial bit and the search takes five steps instead of ending on band 15 after four.
+cold_start_ss_n12 passes under the fault and locks in band 1 after 28.53 us, where with the line alone its acquire
+timed out and the case ran out of periods. The tree without the patch passes 29 and fails drift_out_of_band.
 
 Before the vco's redesign, on the 25-case bench, we also ran three other altered copies once to see that the bench
 notices. With the rule search keeping the last code on a tie, trim_rule_every_delta reports 765 of 13377 pairs
@@ -526,3 +545,45 @@ the gap to band 1 adds the open switches' capacitance to band 0 as well. Twice t
 lead, and the case needs 3.9 more than the drawn bank gives. The attempts on band 0's speed (vco note) found up to 12%
 more speed at slow and cold in scratch runs, which could pay for larger units there, but no run has joined the two.
 The case stays in as a listed miss, and logic_failed stays on signoff/pending with its best figure, 1 failed of 29.
+
+## Band 15 at fast, hot and high supply
+
+At ff with low passives, 1.89 V and 125 C (ff_hot_high_supply in dryss/corners.py) and N = 12, band 15 is the one
+band that reaches 600 MHz, and the logic stopped in NO_BAND.
+
+- Ring. On the extracted vco at the loop filter's own presets (scratch run of `oscillator_frequencies`, folder
+  build/scratch_filter_presets), band 15 runs 0.545 GHz at the window's bottom, 0.766 GHz at preset a (0.358 VDD),
+  1.166 GHz at mid (0.506 VDD), 1.349 GHz at preset b (0.659 VDD) and 1.385 GHz at the top. The presets come from the
+  loop_filter unit bench there, and preset a sits 0.012 VDD above its place in the window (0.346 VDD).
+- Fault. The counts are 326, 124 and 575. The retry's straight line through a and b put the bottom at 272.6 counts
+  (0.639 GHz), above 256. Band 15 has no slower neighbour and its mid count is far from 64, so the logic set NO_BAND.
+- Cause. The band flattens towards the window's top, and a line through a and b alone misses a concave band's bottom
+  on the high side. Preset a sitting high adds to it. The band keeps only 9% of its reach below 600 MHz there.
+- Case. slowest_band_hot_high_supply runs the set of the blocks bench at that point
+  (`python3 -m dryss.bench blocks --corner ff_hot_high_supply`, 520 s of CPU) with each band's points moved to the
+  filter's presets. The plant then counts 328, 124 and 575, and the RTL of commit b683e62 stopped in NO_BAND.
+- Fix. The retry takes the wider of the line and the parabola through a, mid and b at each edge (Sequence, band
+  retry). The parabola puts band 15's bottom at 228.8 counts (0.536 GHz), the case locks in band 15, and every other
+  case keeps its verdict (29 of 30 pass, Results). At tt, ss and ff every N keeps its band, so the trim tables and the
+  cold starts are unchanged.
+
+Attempts, each a run of `python3 -m dryss.logic` in the work tree:
+
+| attempt | retry test | outcome |
+|---|---|---|
+| 1 | parabola alone, mid count times four plus two | slowest_band_hot_high_supply locks, band_boundary_no_retry retries to band 2 and fails |
+| 2 | wider of the line and the parabola, mid count times four | every case but drift_out_of_band passes, adopted |
+
+Attempt 1 failed on the mid count's grain. Band 3 of band_boundary_no_retry tops out at 1.221 GHz on the plant's curve,
+1.8% above the target, and its counts 217, 59 and 253 put the parabola's top at 257.6. One edge more in the mid count
+moves that top by 4.2 counts, and the case retried. A count of edges over a window is unbiased, so the two counts that
+attempt 1 added to the mid count were wrong as well.
+
+The search's gross-miss bound lies close at this point. Band 15's mid count is 124 against FAR_HIGH of 128, so a ring
+3% faster would end the search in NO_BAND before any trim, although band 15 reaches 600 MHz up to a mid count of
+about 137 there. We tried FAR_HIGH at 160 in the work tree and left it at 128, because it is a separate change. With
+it the planted band_search_sign fault left 8 cases passing, at logic_passed's limit.
+
+At the same point the model on the blocks bench's set misses two rows. With the trim tables fitted at tt, ss and ff,
+the bandwidth exceeds 4 MHz at N = 12 to 14 and the peaking 1.5 dB at N = 12 to 15, at most 4.41 MHz and 2.21 dB at
+N = 12. This stays on signoff/pending (crossings note).
