@@ -33,8 +33,10 @@ around it, the lock time. The oscillator with its band bank is drawn in Magic (l
 
 ## Results
 
-The rows of the table below come from the clean-clone `.ci/run` of commit e679dc4 (its
-build/signoff/dryss/spec/values.csv and each bench's command.log), the design with the dcc mended for slow and cold.
+The rows of the table below come from the clean-clone `.ci/run` of commit 2306ad9 (its
+build/signoff/dryss/spec/values.csv and each bench's command.log), the design with the dcc mended for slow and cold
+and the band retry's two fits. Every row but the logic bench's and the flow's has the figure that it had in the
+clean-clone run of e679dc4.
 The tables after the results table are from the clean-clone run of commit f0df1ff, before the dcc changed, unless
 they say otherwise. Both runs are `python3 -m dryss.bench tuning|settle|blocks|sampling|loop|jitter|trim` at each corner
 (what `make tuning`, `make settle`, `make blocks`, `make sampling`, `make loop`, `make jitter` and `make trim` run),
@@ -80,15 +82,15 @@ signoff/pending with their reasons. The limits are the specification's, and the 
 | power (mW) | at most 20 | 10.05 |  |  | met |
 | jitter (ps, 10 kHz to 25 MHz at 1.2 GHz, model estimate) | at most 12 |  | 9.13 |  | met |
 | jitter_stretch (ps, model estimate) | at most 9 |  | 9.13 |  | missed (stretch, gates nothing) |
-| logic_failed, logic_passed (RTL around the model) | 0, at least 8 | 1 failed, 28 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
+| logic_failed, logic_passed (RTL around the model) | 0, at least 8 | 1 failed, 29 passed | | | logic_failed open (drift_out_of_band), logic_passed met |
 | duty_low, far-end duty after correction, 0.6 and 1.2 GHz, 42% and 58% in, worst of 8 mismatch samples (%, schematic of blocks without the vco) | at least 48 | 49.46 | 50.07 | 49.24 | met |
 | duty_high, as duty_low (%) | at most 52 | 49.88 | 50.72 | 49.80 | met |
 | flow_route, detailed-route violations of the logic (routed layout) | at most 0 | 0 | | | met |
 | flow_antenna, antenna violations of the logic (routed layout) | at most 0 | 0 | | | met |
-| flow_setup_slow, setup slack at the slow Liberty corner with a 5% derate (ns, routed layout) | at least 0 | +0.480 | | | met |
-| flow_hold_slow, hold slack at the slow corner (ns, routed layout) | at least 0 | +0.548 | | | met |
-| flow_setup_fast, setup slack at the fast Liberty corner (ns, routed layout) | at least 0 | +2.885 | | | met |
-| flow_hold_fast, hold slack at the fast corner (ns, routed layout) | at least 0 | +0.193 | | | met |
+| flow_setup_slow, setup slack at the slow Liberty corner with a 5% derate (ns, routed layout) | at least 0 | +0.490 | | | met |
+| flow_hold_slow, hold slack at the slow corner (ns, routed layout) | at least 0 | +0.543 | | | met |
+| flow_setup_fast, setup slack at the fast Liberty corner (ns, routed layout) | at least 0 | +2.846 | | | met |
+| flow_hold_fast, hold slack at the fast corner (ns, routed layout) | at least 0 | +0.191 | | | met |
 | vco_top, band 0 at the window's top on the vco alone (GHz, extracted vco alone, signoff/vco.toml) | at least 1.2 | 1.738 | 1.400 | 2.383 | met |
 
 Jitter at ss by source group, a model estimate from .noise and the ISF on the schematic with the extracted vco
@@ -196,6 +198,12 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   PASS for the vco, SIGNOFF OPEN for the core with every failure on signoff/pending, faults 3 of 3, and the datasheet
   written after the tests. It took 414 CPU minutes (24665 s of user and 149 s of system time) and 60 minutes 38 s of
   wall time, far over the 150 CPU minutes and 30 minutes that we aim at (doc/notes/loop_cpu_time.md).
+- The clean-clone `.ci/run` of commit 2306ad9, alone on this idle 8-core machine with an empty HOME, passed with the
+  same verdicts: SIGNOFF PASS for the vco, SIGNOFF OPEN for the core with logic_failed and fmax_doubled_wires on
+  signoff/pending, faults 3 of 3, and the datasheet written. It took 196 CPU minutes (11617 s of user and 153 s of
+  system time) and 32 minutes 18 s of wall time, still over the 150 CPU minutes and 30 minutes that we aim at. Its
+  benches gave the figures of the run of e679dc4 with under half their CPU, so the two runs' CPU figures do not
+  compare (doc/notes/loop_cpu_time.md). doc/datasheet.md comes from this run.
 
 ## Using it
 

@@ -85,7 +85,7 @@ Every sign-off bench runs at the three corners. The crossings that the specifica
 
 ## Results
 
-Core rows from signoff/dryss.toml, the clean-clone .ci/run of e679dc4, signoff 1.6c, verdict OPEN. Drawn vco rows from signoff/vco.toml, the clean-clone .ci/run of e679dc4, signoff 1.6c, verdict PASS.
+Core rows from signoff/dryss.toml, the clean-clone .ci/run of 2306ad9, signoff 1.6c, verdict OPEN. Drawn vco rows from signoff/vco.toml, the clean-clone .ci/run of 2306ad9, signoff 1.6c, verdict PASS.
 
 Each figure is the row's figure at that corner, the worst of the mismatch samples where the row has them. The verdict is signoff's, and the source is the project's own table of sources (dryss/sources.py). A stretch row gates nothing.
 
@@ -113,13 +113,13 @@ Each figure is the row's figure at that corner, the worst of the mismatch sample
 | lock_frequency | at most 100 | ppm | 0.3332 | 1.555 | 1.509 | met | schematic with the extracted vco | dryss |
 | model_agreement | at most 20 | % | 9.544 | 7.205 | 16.08 | met | model against the schematic with the extracted vco | dryss |
 | logic_failed | at most 0 | count | 1 | judged at tt only | judged at tt only | missed, on signoff/pending | RTL around the model | dryss |
-| logic_passed | at least 8 | count | 28 | judged at tt only | judged at tt only | met | RTL around the model | dryss |
+| logic_passed | at least 8 | count | 29 | judged at tt only | judged at tt only | met | RTL around the model | dryss |
 | flow_route | at most 0 | count | 0 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
 | flow_antenna | at most 0 | count | 0 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
-| flow_setup_slow | at least 0 | ns | 0.48 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
-| flow_hold_slow | at least 0 | ns | 0.548 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
-| flow_setup_fast | at least 0 | ns | 2.885 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
-| flow_hold_fast | at least 0 | ns | 0.193 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
+| flow_setup_slow | at least 0 | ns | 0.49 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
+| flow_hold_slow | at least 0 | ns | 0.543 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
+| flow_setup_fast | at least 0 | ns | 2.846 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
+| flow_hold_fast | at least 0 | ns | 0.191 | judged at tt only | judged at tt only | met | routed layout of the logic with its extracted wires | dryss |
 | pulse_in_hold | at least 100 | ps | 482.2 | 405.2 | 525.8 | met | schematic with the extracted vco | dryss |
 | band_settle | at most 20 | ppm | 0.1949 | 0.7014 | 0.858 | met | schematic with the extracted vco | dryss |
 | step_applied | 17 to 23 | ps | 19.55 | 18.99 | 19.35 | met | schematic with the extracted vco | dryss |
@@ -179,7 +179,7 @@ Supply power at 1.2 GHz unless the block names another frequency. The whole core
 |---|---|---|---|---|---|
 | dcc | 0.1225 | 0.1049 | 0.1427 | duty bench, 1.2 GHz, the larger of the two inputs, largest of 8 mismatch samples | schematic of blocks without the vco |
 | spine buffer with its 1 pF wire | 5.248 | 4.709 | 5.853 | duty bench, 1.2 GHz, the larger of the two inputs, largest of 8 mismatch samples | schematic of blocks without the vco |
-| control logic, clocked by REF at 50 MHz | 3.336 | typical corner only | typical corner only | flow, OpenSTA's estimate | routed layout of the logic with its extracted wires, at the typical corner with 0.1 transitions a REF cycle on each data input |
+| control logic, clocked by REF at 50 MHz | 4.606 | typical corner only | typical corner only | flow, OpenSTA's estimate | routed layout of the logic with its extracted wires, at the typical corner with 0.1 transitions a REF cycle on each data input |
 | whole core at N = 24 (1.2 GHz), dcc and spine included | 10.05 | 9.12 | 11.98 | loop bench, locked | schematic with the extracted vco |
 | whole core at N = 12 (0.6 GHz), dcc and spine included | 7.37 | 6.448 | 7.795 | loop bench, locked | schematic with the extracted vco |
 
@@ -188,7 +188,7 @@ Supply power at 1.2 GHz unless the block names another frequency. The whole core
 | block | area (um2) | source |
 |---|---|---|
 | vco with its band bank, bounding box of the drawing | 20818 | extracted vco alone |
-| control logic, standard cells (5486 cells, 560 flip-flops) | 52640 | routed layout of the logic with its extracted wires |
+| control logic, standard cells (6287 cells, 655 flip-flops) | 61199 | routed layout of the logic with its extracted wires |
 
 ## Rows not met
 
@@ -197,7 +197,7 @@ Every row that this run missed or could not measure, stretch rows included, with
 | row | limit | worst figure | verdict | reason |
 |---|---|---|---|---|
 | jitter_stretch | at most 9 | 9.126 ps at ss | missed (stretch, gates nothing) | a stretch row, which gates nothing. signoff: 9.12565 ps (at most 9) at ss |
-| logic_failed | at most 0 | 1 at tt | missed, on signoff/pending | drift_out_of_band fails (1 of 29): after lock in band 1 at tt the case slows the ring until that band's top lies 8% under the target, and band 0's top lies only 4.8% above band 1's (8.7% needed), so no band reaches 1.2 GHz; three recorded attempts on the bank (logic note) gave at best 7.1% with twice the unit area and took band 0 at slow and cold under 1.2 GHz; the case stays in as a listed miss |
+| logic_failed | at most 0 | 1 at tt | missed, on signoff/pending | drift_out_of_band fails (1 of 30): after lock in band 1 at tt the case slows the ring until that band's top lies 8% under the target, and band 0's top lies only 4.8% above band 1's (8.7% needed), so no band reaches 1.2 GHz; three recorded attempts on the bank (logic note) gave at best 7.1% with twice the unit area and took band 0 at slow and cold under 1.2 GHz; the case stays in as a listed miss |
 | fmax_doubled_wires | at least 1.2 | 1.131 GHz at ss | missed, on signoff/pending | 1.131 GHz at ss (1.2 needed) on the extracted ring, whose doubled case adds a copy of every parasitic capacitor on R1, R2, R3 and TAP; three recorded attempts in scratch runs (vco note, attempts on band 0's speed): a 4/2 um CK buffer first stage with MV2 at twice its W/L gives 1.2345 GHz, but it widens the stall at ff with high passives by a band and takes the V-to-I out of saturation at slow and cold, and it needs the redraw and every bench run again, so it is not adopted yet |
 
 The project's other open items, from signoff/pending:
@@ -207,3 +207,4 @@ The project's other open items, from signoff/pending:
 | crossings_vco_stall | at ff with high passives, -40 C and 1.89 V, bands 0 to 2 die out at the window's bottom on the extracted ring (range sweep, 60 ns runs in the vco note); three recorded attempts left it (vco note: the floor from x0.5 to x2, and cuts in degeneration that cost the jitter at ss 17.5 and 10.8 ps); no target from 0.6 to 1.2 GHz picks bands 0 to 2 there, whose middles run at 1.31 GHz and more, but no run of the band search and the helper loop at that crossing has been made |
 | crossings_spine_duty | the spine's far-end receiver moves its threshold with temperature, 97.8 mV under VDD/2 at ss_cold and 59.7 mV over at ff_hot, so the far end reads 47.84% at ss_cold (duty_low needs 48) and 51.62% at ff_hot, without mismatch (duty bench's start runs, crossings note) |
 | crossings_loop_filter | at ff_hot the filter's switches leak 4.34 nA into it against the 1 nA budget, and at ss_low_passives the preset chord sits 6.5% under tt's against the budget's 5% (loop_filter unit bench, crossings note) |
+| further_point_loop_gain | at ff, 1.89 V and 125 C (ff_hot_high_supply) the model on the blocks bench's set, with the trim tables fitted at tt, ss and ff, gives more than 4 MHz of bandwidth at N = 12 to 14 and more than 1.5 dB of peaking at N = 12 to 15, at most 4.41 MHz and 2.21 dB at N = 12 (crossings note); no mend yet |

@@ -354,3 +354,25 @@ after the tests. It took 414 CPU minutes (24665 s of user and 149 s of system ti
 time. The load stood near 11 through the spec stage and fell to 2 to 3 in the faults stage. The flow started about
 35 minutes into the spec stage again and set the run's end. The run stays far over the 150 CPU minutes and the
 30 minutes of wall time, and no cut was made.
+
+The clean-clone `.ci/run` of 2306ad9, which adds the band retry's two fits to the logic, started alone on the idle
+8-core machine with an empty HOME and passed with the verdicts of the run of e679dc4. It took 196 CPU minutes (11617 s
+of user and 153 s of system time) and 32 minutes 18 s of wall time. Every analog bench gave the same figures as in
+the run of e679dc4 with under half its CPU, so the machine, not the design, moved these figures, and they compare
+only with each other. The benches' own CPU (`cpu_seconds`, the flow's from its stage log), in seconds:
+
+| bench | tt | ss | ff | together |
+|---|---|---|---|---|
+| tuning | 119 | 108 | 196 | 423 |
+| settle | 212 | 211 | 285 | 707 |
+| blocks | 571 | 544 | 704 | 1818 |
+| sampling | 267 | 262 | 368 | 896 |
+| loop, N = 24 and 12 | 1585 | 1449 | 1780 | 4813 |
+| jitter | | 420 | | 420 |
+| duty, 8 samples a corner | 223 | 217 | 242 | 681 |
+| flow, no corner | | | | 1470 |
+| trim | 2 | 2 | 3 | 7 |
+
+- The loop benches take 41% of the run's CPU, as before. The flow's detailed route took 18.3 of its 24.5 CPU minutes.
+- The run is 46 CPU minutes and 2.3 minutes of wall time over the aims. No cut was made.
+
