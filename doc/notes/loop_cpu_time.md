@@ -357,7 +357,8 @@ time. The load stood near 11 through the spec stage and fell to 2 to 3 in the fa
 
 The clean-clone `.ci/run` of 2306ad9, which adds the band retry's two fits to the logic, started alone on the idle
 8-core machine with an empty HOME and passed with the verdicts of the run of e679dc4. It took 196 CPU minutes (11617 s
-of user and 153 s of system time) and 32 minutes 18 s of wall time. Every analog bench gave the same figures as in
+of user and 153 s of system time) and 32 minutes 18 s of wall time. The load stood near 11 ten and twenty minutes
+in and near 2 at thirty. Every analog bench gave the same figures as in
 the run of e679dc4 with under half its CPU, so the machine, not the design, moved these figures, and they compare
 only with each other. The benches' own CPU (`cpu_seconds`, the flow's from its stage log), in seconds:
 
