@@ -12,6 +12,7 @@ from scipy.optimize import brentq, minimize_scalar
 
 from . import trim
 from .phase_noise import PhaseNoiseError, loop_jitter, read_sources
+from .plant import lagrange
 from .sources import JITTER, labels, written_source
 from .parameters import N_VALUES, PRESETS, SEARCH_CYCLES, TRIM_CYCLES, WINDOW, ParameterError, Parameters
 
@@ -253,18 +254,6 @@ def trim_counts(parameters, band, n_value):
     return count(parameters, band, "a", n_value, TRIM_CYCLES), count(parameters, band, "b", n_value, TRIM_CYCLES)
 
 
-def through(points, level):
-    """Value at a level of the polynomial through the points, in Lagrange's form."""
-    total = Fraction(0)
-    for index, (xi, yi) in enumerate(points):
-        term = Fraction(yi)
-        for other, (xj, _) in enumerate(points):
-            if other != index:
-                term *= (level - xj) / (xi - xj)
-        total += term
-    return total
-
-
 def window_edges(count_a, count_b, mid_count=None):
     """Counts at the window's bottom and top, the wider of the straight line through the counts at presets a and b and
     the parabola through those and the search's 64-cycle mid count, scaled to 256 cycles. Without a mid count, the
@@ -274,7 +263,7 @@ def window_edges(count_a, count_b, mid_count=None):
     fits = [line]
     if mid_count is not None:
         fits.append(line + [(fraction("mid"), TRIM_CYCLES // SEARCH_CYCLES * mid_count)])
-    return min(through(points, 0) for points in fits), max(through(points, 1) for points in fits)
+    return min(lagrange(points, 0) for points in fits), max(lagrange(points, 1) for points in fits)
 
 
 def retry_step(count_a, count_b, mid_count=None):

@@ -11,6 +11,18 @@ DIV_HIGH_CYCLES = 2  # DIV is high for two CK cycles
 PRESET_NAMES = {0b00: "mid", 0b01: "a", 0b10: "b", 0b11: "mid"}
 
 
+def lagrange(points, level):
+    """Value at a level of the polynomial through the points, in Lagrange's form. Fractions in give a fraction out."""
+    total = 0
+    for i, (xi, yi) in enumerate(points):
+        term = yi
+        for j, (xj, _) in enumerate(points):
+            if j != i:
+                term *= (level - xj) / (xi - xj)
+        total += term
+    return total
+
+
 @dataclass
 class Outputs:
     """The logic's outputs that the plant reads, as sampled at a reference edge."""
@@ -100,14 +112,7 @@ class Plant:
         low, high = WINDOW[0] * p.vdd, WINDOW[1] * p.vdd
         v = min(max(vctrl, low), high)
         points = ((p.preset("a"), entry.f_a_hz), (p.preset("mid"), entry.f_mid_hz), (p.preset("b"), entry.f_b_hz))
-        total = 0.0
-        for i, (xi, yi) in enumerate(points):
-            term = yi
-            for j, (xj, _) in enumerate(points):
-                if j != i:
-                    term *= (v - xj) / (xi - xj)
-            total += term
-        return total * self.drift
+        return lagrange(points, v) * self.drift
 
     def held_error(self, n_value, phase_error):
         """Held sample against VDC for a ring phase error in cycles, sine-like and bounded at the tap's swing."""

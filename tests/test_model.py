@@ -198,7 +198,6 @@ def test_retry_steps_toward_target():
     assert model.retry_step(200, 250) == 0
 
 
-
 def test_window_edges_on_the_parabola():
     # Counts 327 and 575 at presets a and b and 124 at mid (496 on 256 cycles): the parabola puts the bottom at
     # (170 x 327 - 102 x 496 + 30 x 575) / 98 = 227.0, under the line's 327 - 3/14 x 248 = 273.9.
@@ -219,6 +218,7 @@ def test_window_edges_take_the_wider_fit():
     assert model.retry_step(217, 253, 60) == 0
     # Counts 190, 55 (220) and 242 put both under 256, at 249.0 and 253.1.
     assert model.retry_step(190, 242, 55) == -1
+
 
 # PARAMETER FILES
 
