@@ -203,7 +203,10 @@ Other figures of the same run, schematic with the extracted vco unless the row s
   signoff/pending, faults 3 of 3, and the datasheet written. It took 196 CPU minutes (11617 s of user and 153 s of
   system time) and 32 minutes 18 s of wall time, still over the 150 CPU minutes and 30 minutes that we aim at. Its
   benches gave the figures of the run of e679dc4 with under half their CPU, so the two runs' CPU figures do not
-  compare (doc/notes/loop_cpu_time.md). doc/datasheet.md comes from this run.
+  compare (doc/notes/loop_cpu_time.md).
+- The clean-clone `.ci/run` of commit bfed609, which shares one Lagrange helper between the plant and the model, gave
+  the same values.csv and verdicts in 210 CPU minutes (12486 s of user and 151 s of system time) and 33 minutes 40 s
+  of wall time, alone on the idle machine. doc/datasheet.md comes from this run.
 
 ## Using it
 

@@ -85,7 +85,7 @@ Every sign-off bench runs at the three corners. The crossings that the specifica
 
 ## Results
 
-Core rows from signoff/dryss.toml, the clean-clone .ci/run of 2306ad9, signoff 1.6c, verdict OPEN. Drawn vco rows from signoff/vco.toml, the clean-clone .ci/run of 2306ad9, signoff 1.6c, verdict PASS.
+Core rows from signoff/dryss.toml, the clean-clone .ci/run of bfed609, signoff 1.6c, verdict OPEN. Drawn vco rows from signoff/vco.toml, the clean-clone .ci/run of bfed609, signoff 1.6c, verdict PASS.
 
 Each figure is the row's figure at that corner, the worst of the mismatch samples where the row has them. The verdict is signoff's, and the source is the project's own table of sources (dryss/sources.py). A stretch row gates nothing.
 

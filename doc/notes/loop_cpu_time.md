@@ -377,3 +377,8 @@ only with each other. The benches' own CPU (`cpu_seconds`, the flow's from its s
 - The loop benches take 41% of the run's CPU, as before. The flow's detailed route took 18.3 of its 24.5 CPU minutes.
 - The run is 46 CPU minutes and 2.3 minutes of wall time over the aims. No cut was made.
 
+The clean-clone `.ci/run` of bfed609, the same design with one Lagrange helper shared by the plant and the model,
+started alone on the idle machine with an empty HOME and gave the same values.csv, the same verdicts and faults 3 of 3.
+It took 210 CPU minutes (12486 s of user and 151 s of system time) and 33 minutes 40 s of wall time, with the load
+near 11 twenty minutes in and near 2 at thirty. It is 60 CPU minutes and 3.7 minutes of wall time over the aims.
+
